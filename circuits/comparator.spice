@@ -1,0 +1,52 @@
+* Comparator with hysteresis
+
+.subckt comparator vdd vss inp inn outp ib
+
+* Mirror ib, 1 uA per unit of 2u/2u
+XMbias ib ib vss vss sg13_hv_nmos w=4u l=2u ng=2            ; two units take the 2 uA of ib
+XMtail tail ib vss vss sg13_hv_nmos w=16u l=2u ng=8         ; eight units, 8 uA tail for speed
+
+* Steer the tail with the inputs
+XMin_p left inp tail vss sg13_hv_nmos w=4u l=1u ng=1        ; small gate, because its charge kicks back into vmid
+XMin_n right inn tail vss sg13_hv_nmos w=4u l=1u ng=1       ; matched to XMin_p
+
+* Decide with hysteresis, cross-coupled loads at 4/3 of the diodes.
+* Lengths of 1 um and the wire loads below slow the regenerative flip. With 0.5 um
+* the flip was so fast that ngspice's timestep collapsed in the whole-chip run.
+XMdiode_l left left vdd vdd sg13_hv_pmos w=3u l=1u ng=3      ; three units of 1u/1u
+XMdiode_r right right vdd vdd sg13_hv_pmos w=3u l=1u ng=3    ; three units
+XMcross_l left right vdd vdd sg13_hv_pmos w=4u l=1u ng=4     ; four units
+XMcross_r right left vdd vdd sg13_hv_pmos w=4u l=1u ng=4     ; four units
+
+* Convert to single-ended at a third of the decision current
+XMout_l mirror left vdd vdd sg13_hv_pmos w=1u l=1u ng=1      ; one unit, copies a third of the left diode
+XMout_r stage right vdd vdd sg13_hv_pmos w=1u l=1u ng=1      ; one unit, copies a third of the right diode
+XMmirror_d mirror mirror vss vss sg13_hv_nmos w=1u l=1u ng=1 ; small, for the stage's small current
+XMmirror_o stage mirror vss vss sg13_hv_nmos w=1u l=1u ng=1  ; small, for the stage's small current
+
+* Hold stage low while ib is zero, so that the buffer sees a logic level
+* and draws no crowbar current
+XMidle_pull idle vss vdd vdd sg13_hv_pmos w=0.5u l=40u      ; weak, about 0.2 uA against the bias sense
+XMidle_sense idle ib vss vss sg13_hv_nmos w=2u l=1u          ; pulls idle low whenever ib flows
+XMidle_clamp stage idle vss vss sg13_hv_nmos w=1u l=0.45u    ; minimum, holds a node only
+
+* Buffer the output with three inverters
+XMbuf1_n buf1 stage vss vss sg13_hv_nmos w=1u l=0.45u        ; minimum, a light load on stage
+XMbuf1_p buf1 stage vdd vdd sg13_hv_pmos w=2u l=0.4u         ; twice the NMOS for a centred threshold
+XMbuf2_n buf2 buf1 vss vss sg13_hv_nmos w=1u l=0.45u         ; minimum logic
+XMbuf2_p buf2 buf1 vdd vdd sg13_hv_pmos w=2u l=0.4u          ; minimum logic
+XMbuf3_n outp buf2 vss vss sg13_hv_nmos w=2u l=0.45u         ; drives the level-down inverter and the wire
+XMbuf3_p outp buf2 vdd vdd sg13_hv_pmos w=4u l=0.4u          ; drives the level-down inverter and the wire
+
+* Wire-load estimates
+Cw_tail tail vss 10f
+Cw_left left vss 20f
+Cw_right right vss 20f
+Cw_mirror mirror vss 10f
+Cw_stage stage vss 10f
+Cw_idle idle vss 3f
+Cw_ib ib vss 10f
+Cw_buf1 buf1 vss 10f
+Cw_buf2 buf2 vss 10f
+
+.ends comparator

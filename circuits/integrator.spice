@@ -1,0 +1,218 @@
+* PI integrator with fast attack
+
+.subckt integrator vdd vss pk rep en vref ctl fast ib
+Xcore vdd vss pk rep en vref ctl vg fast ib integrator_core
+Xfeedback ctl vg vss integrator_feedback
+.ends integrator
+
+* The feedback network is a subcircuit of its own, so that the stability
+* testbench can break the loop between the OTA output and this network.
+.subckt integrator_feedback ctl vg vss
+
+* Integrate on 32 pF
+XCint1 vg zero cap_cmim w=73u l=73u   ; 8 pF, just under the 5625 um2 device limit
+XCint2 vg zero cap_cmim w=73u l=73u   ; 8 pF
+XCint3 vg zero cap_cmim w=73u l=73u   ; 8 pF
+XCint4 vg zero cap_cmim w=73u l=73u   ; 8 pF
+
+* Place the zero near 1.4 kHz
+XRz1 ctl z1 vss rppd w=0.5u l=200u ; 102k segment, 40 in series give 4.07M for kp
+XRz2 z1 z2 vss rppd w=0.5u l=200u ; same segment
+XRz3 z2 z3 vss rppd w=0.5u l=200u ; same segment
+XRz4 z3 z4 vss rppd w=0.5u l=200u ; same segment
+XRz5 z4 z5 vss rppd w=0.5u l=200u ; same segment
+XRz6 z5 z6 vss rppd w=0.5u l=200u ; same segment
+XRz7 z6 z7 vss rppd w=0.5u l=200u ; same segment
+XRz8 z7 z8 vss rppd w=0.5u l=200u ; same segment
+XRz9 z8 z9 vss rppd w=0.5u l=200u ; same segment
+XRz10 z9 z10 vss rppd w=0.5u l=200u ; same segment
+XRz11 z10 z11 vss rppd w=0.5u l=200u ; same segment
+XRz12 z11 z12 vss rppd w=0.5u l=200u ; same segment
+XRz13 z12 z13 vss rppd w=0.5u l=200u ; same segment
+XRz14 z13 z14 vss rppd w=0.5u l=200u ; same segment
+XRz15 z14 z15 vss rppd w=0.5u l=200u ; same segment
+XRz16 z15 z16 vss rppd w=0.5u l=200u ; same segment
+XRz17 z16 z17 vss rppd w=0.5u l=200u ; same segment
+XRz18 z17 z18 vss rppd w=0.5u l=200u ; same segment
+XRz19 z18 z19 vss rppd w=0.5u l=200u ; same segment
+XRz20 z19 z20 vss rppd w=0.5u l=200u ; same segment
+XRz21 z20 z21 vss rppd w=0.5u l=200u ; same segment
+XRz22 z21 z22 vss rppd w=0.5u l=200u ; same segment
+XRz23 z22 z23 vss rppd w=0.5u l=200u ; same segment
+XRz24 z23 z24 vss rppd w=0.5u l=200u ; same segment
+XRz25 z24 z25 vss rppd w=0.5u l=200u ; same segment
+XRz26 z25 z26 vss rppd w=0.5u l=200u ; same segment
+XRz27 z26 z27 vss rppd w=0.5u l=200u ; same segment
+XRz28 z27 z28 vss rppd w=0.5u l=200u ; same segment
+XRz29 z28 z29 vss rppd w=0.5u l=200u ; same segment
+XRz30 z29 z30 vss rppd w=0.5u l=200u ; same segment
+XRz31 z30 z31 vss rppd w=0.5u l=200u ; same segment
+XRz32 z31 z32 vss rppd w=0.5u l=200u ; same segment
+XRz33 z32 z33 vss rppd w=0.5u l=200u ; same segment
+XRz34 z33 z34 vss rppd w=0.5u l=200u ; same segment
+XRz35 z34 z35 vss rppd w=0.5u l=200u ; same segment
+XRz36 z35 z36 vss rppd w=0.5u l=200u ; same segment
+XRz37 z36 z37 vss rppd w=0.5u l=200u ; same segment
+XRz38 z37 z38 vss rppd w=0.5u l=200u ; same segment
+XRz39 z38 z39 vss rppd w=0.5u l=200u ; same segment
+XRz40 z39 zero vss rppd w=0.5u l=200u ; same segment
+
+* Bypass the zero resistor at high frequency, so that the capacitance at vg
+* adds no pole inside the OTA loop
+XCz ctl zero cap_cmim w=26u l=26u     ; about 1 pF, pole near 40 kHz, far above the 2 kHz crossover
+
+* Wire-load estimate
+Cw_zero zero vss 20f
+.ends integrator_feedback
+
+.subckt integrator_core vdd vss pk rep en vref drive vg fast ib
+
+* Mirror ib, 100 nA per unit of 1u/4u
+XMbias ib ib vss vss sg13_hv_nmos w=10u l=4u ng=10        ; ten units take the 1 uA of ib
+XMtail tail ib vss vss sg13_hv_nmos w=4u l=4u ng=4        ; 0.4 uA sets the OTA bandwidth
+XMsink drive ib vss vss sg13_hv_nmos w=15u l=4u ng=15     ; 1.5 uA pulls ctl down to 0.5 V against the attenuator
+XMcmp_tail cmp_tail ib vss vss sg13_hv_nmos w=1u l=4u ng=1 ; 100 nA, fast enough for the fast-attack comparator
+XMcmp_sink attack ib vss vss sg13_hv_nmos w=1u l=4u ng=1  ; 100 nA, matched to the comparator's gain stage
+XMfeed pbias ib vss vss sg13_hv_nmos w=1u l=8u ng=1       ; half a unit, 50 nA into the PMOS diode
+
+* Mirror 50 nA into the PMOS references
+XMpdiode pbias pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=8   ; W/L 4, reference for the ratios below
+XMgm_tail gm_tail pbias vdd vdd sg13_hv_pmos w=1u l=8u     ; W/L 1/8, 1.6 nA for about 20 nS
+XMpullup vlow pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=8    ; 50 nA, weak against the vref detector
+XMattack_src attack_src pbias vdd vdd sg13_hv_pmos w=1u l=2u ; W/L 1/2, 6 nA gives about 10 times the PI slope
+
+* Convert the error to current, about 20 nS
+XMgm_pk gm_mirror pk gm_tail vdd sg13_hv_pmos w=20u l=5u ng=4  ; large area for offset, deep weak inversion
+XMgm_rep vg rep gm_tail vdd sg13_hv_pmos w=20u l=5u ng=4       ; matched to XMgm_pk
+XMgm_load gm_mirror gm_mirror vss vss sg13_hv_nmos w=4u l=10u  ; long for matching and output resistance
+XMgm_out vg gm_mirror vss vss sg13_hv_nmos w=4u l=10u          ; matched to XMgm_load
+
+* Divide vref by 12/22 for the 1.2 V reference
+XRcm1 vref cm1 vss rhigh w=1u l=70u ; 104k unit, 2.3M in all keeps vref's load near 1 uA
+XRcm2 cm1 cm2 vss rhigh w=1u l=70u ; ratio unit
+XRcm3 cm2 cm3 vss rhigh w=1u l=70u ; ratio unit
+XRcm4 cm3 cm4 vss rhigh w=1u l=70u ; ratio unit
+XRcm5 cm4 cm5 vss rhigh w=1u l=70u ; ratio unit
+XRcm6 cm5 cm6 vss rhigh w=1u l=70u ; ratio unit
+XRcm7 cm6 cm7 vss rhigh w=1u l=70u ; ratio unit
+XRcm8 cm7 cm8 vss rhigh w=1u l=70u ; ratio unit
+XRcm9 cm8 cm9 vss rhigh w=1u l=70u ; ratio unit
+XRcm10 cm9 vcm vss rhigh w=1u l=70u ; ratio unit
+XRcm11 vcm cm11 vss rhigh w=1u l=70u ; ratio unit
+XRcm12 cm11 cm12 vss rhigh w=1u l=70u ; ratio unit
+XRcm13 cm12 cm13 vss rhigh w=1u l=70u ; ratio unit
+XRcm14 cm13 cm14 vss rhigh w=1u l=70u ; ratio unit
+XRcm15 cm14 cm15 vss rhigh w=1u l=70u ; ratio unit
+XRcm16 cm15 cm16 vss rhigh w=1u l=70u ; ratio unit
+XRcm17 cm16 cm17 vss rhigh w=1u l=70u ; ratio unit
+XRcm18 cm17 cm18 vss rhigh w=1u l=70u ; ratio unit
+XRcm19 cm18 cm19 vss rhigh w=1u l=70u ; ratio unit
+XRcm20 cm19 cm20 vss rhigh w=1u l=70u ; ratio unit
+XRcm21 cm20 cm21 vss rhigh w=1u l=70u ; ratio unit
+XRcm22 cm21 vss vss rhigh w=1u l=70u ; ratio unit
+XCcm vcm vss cap_cmim w=26u l=26u      ; 1 pF against kickback on the 0.5M source
+
+* Amplify in the first OTA stage
+XMin_neg first_mirror vg tail vss sg13_hv_nmos w=8u l=2u ng=2   ; inverting input, area for matching
+XMin_pos first vcm tail vss sg13_hv_nmos w=8u l=2u ng=2         ; non-inverting input, matched
+XMload_a first_mirror first_mirror vdd vdd sg13_hv_pmos w=4u l=2u ; mirror load, long for gain
+XMload_b first first_mirror vdd vdd sg13_hv_pmos w=4u l=2u      ; mirror load, matched
+
+* Drive ctl from the output stage
+XMout drive first vdd vdd sg13_hv_pmos w=36u l=0.8u ng=4        ; sources 1.5 uA plus up to 5 uA into the attenuator
+XCc first miller cap_cmim w=37u l=37u                           ; 2 pF sets the OTA crossover near 250 kHz
+XRc miller drive vss rppd w=0.5u l=77u                          ; 39k, about 1/gm of XMout
+
+* Hold the output stage off while en is low and ib is zero
+XMoff first en vdd vdd sg13_hv_pmos w=1u l=0.4u                 ; minimum, only holds a gate
+
+* Detect vref, so that a late vref keeps the preset instead of winding up
+XMdetect vlow vcm vss vss sg13_hv_nmos w=2u l=2u                ; overpowers the 50 nA pull-up once vcm passes Vt
+
+* Combine en and the vref detector
+XMen_n en_b en vss vss sg13_hv_nmos w=1u l=0.45u                ; minimum logic
+XMen_p en_b en vdd vdd sg13_hv_pmos w=2u l=0.4u                 ; twice the NMOS for a centred threshold
+XMrun_p1 run_mid vlow vdd vdd sg13_hv_pmos w=2u l=0.4u          ; NOR series pull-up, minimum logic
+XMrun_p2 run en_b run_mid vdd sg13_hv_pmos w=2u l=0.4u          ; NOR series pull-up, minimum logic
+XMrun_n1 run vlow vss vss sg13_hv_nmos w=1u l=0.45u             ; NOR pull-down, minimum logic
+XMrun_n2 run en_b vss vss sg13_hv_nmos w=1u l=0.45u             ; NOR pull-down, minimum logic
+
+* Release the preset about 20 us after run, once the bias and the OTA have
+* settled. preset rises at once but falls only through a 100 nA sink.
+XMpreset_p preset run vdd vdd sg13_hv_pmos w=2u l=0.4u          ; fast rise when en falls
+XMpreset_n preset run preset_slow vss sg13_hv_nmos w=1u l=0.45u ; minimum, the sink below sets the rate
+XMpreset_sink preset_slow ib vss vss sg13_hv_nmos w=1u l=4u     ; one 100 nA unit
+XCpreset preset vss cap_cmim w=26u l=26u                        ; 1 pF, 0.1 V/us with the sink
+XMreleased_n released preset vss vss sg13_hv_nmos w=1u l=0.45u  ; minimum logic
+XMreleased_p released preset vdd vdd sg13_hv_pmos w=2u l=0.4u   ; twice the NMOS for a centred threshold
+
+* Divide vref by 0.55 for the preset, only while preset is asserted. The
+* preset sets gm about 10% above the condition of oscillation at every corner,
+* because the transconductor's gm and R1 both scale with rppd. A higher preset
+* grows the sine into the buffer's clipping before the loop can walk gm back.
+XRps1 vref ps1 vss rppd w=1u l=21u ; 5.5k unit, 109k in all keeps the tap stiff against 500k
+XRps2 ps1 ps2 vss rppd w=1u l=21u ; ratio unit
+XRps3 ps2 ps3 vss rppd w=1u l=21u ; ratio unit
+XRps4 ps3 ps4 vss rppd w=1u l=21u ; ratio unit
+XRps5 ps4 ps5 vss rppd w=1u l=21u ; ratio unit
+XRps6 ps5 ps6 vss rppd w=1u l=21u ; ratio unit
+XRps7 ps6 ps7 vss rppd w=1u l=21u ; ratio unit
+XRps8 ps7 ps8 vss rppd w=1u l=21u ; ratio unit
+XRps9 ps8 preset_tap vss rppd w=1u l=21u ; ratio unit
+XRps10 preset_tap ps10 vss rppd w=1u l=21u ; ratio unit
+XRps11 ps10 ps11 vss rppd w=1u l=21u ; ratio unit
+XRps12 ps11 ps12 vss rppd w=1u l=21u ; ratio unit
+XRps13 ps12 ps13 vss rppd w=1u l=21u ; ratio unit
+XRps14 ps13 ps14 vss rppd w=1u l=21u ; ratio unit
+XRps15 ps14 ps15 vss rppd w=1u l=21u ; ratio unit
+XRps16 ps15 ps16 vss rppd w=1u l=21u ; ratio unit
+XRps17 ps16 ps17 vss rppd w=1u l=21u ; ratio unit
+XRps18 ps17 ps18 vss rppd w=1u l=21u ; ratio unit
+XRps19 ps18 ps19 vss rppd w=1u l=21u ; ratio unit
+XRps20 ps19 preset_foot vss rppd w=1u l=21u ; ratio unit
+XMps_foot preset_foot preset vss vss sg13_hv_nmos w=10u l=0.45u ; about 200 Ohm, 0.3% of the lower leg
+
+* Preset ctl and vg. The OTA follows vcm through the vg switch while it is
+* powered, and the divider holds ctl while it is not.
+XMpctl_n drive preset preset_tap vss sg13_hv_nmos w=4u l=0.45u  ; about 2k with the PMOS, 5 mV under the load
+XMpctl_p drive released preset_tap vdd sg13_hv_pmos w=8u l=0.4u ; twice the NMOS for a flat on-resistance
+XMpvg_n vg preset drive vss sg13_hv_nmos w=0.5u l=0.45u         ; small, because its leakage lands on vg
+XMpvg_p vg released drive vdd sg13_hv_pmos w=0.5u l=0.4u        ; small, because its leakage lands on vg
+
+* Compare pk with rep + n Ut ln 4, about 48 mV
+XMcmp_pk cmp_out pk cmp_tail vss sg13_hv_nmos w=2u l=2u ng=1    ; one unit
+XMcmp_rep cmp_mirror rep cmp_tail vss sg13_hv_nmos w=8u l=2u ng=4 ; four units set the trip offset
+XMcmp_load_a cmp_mirror cmp_mirror vdd vdd sg13_hv_pmos w=2u l=2u ; mirror load
+XMcmp_load_b cmp_out cmp_mirror vdd vdd sg13_hv_pmos w=2u l=2u  ; mirror load, matched
+XMcmp_gain attack cmp_out vdd vdd sg13_hv_pmos w=4u l=2u        ; twice the load against 100 nA, trips near balance
+
+* Gate fast with the preset
+XMnand_p1 fast_b attack vdd vdd sg13_hv_pmos w=2u l=0.4u        ; NAND, minimum logic
+XMnand_p2 fast_b released vdd vdd sg13_hv_pmos w=2u l=0.4u      ; NAND, minimum logic
+XMnand_n1 fast_b attack nand_mid vss sg13_hv_nmos w=2u l=0.45u  ; NAND series, doubled for the stack
+XMnand_n2 nand_mid released vss vss sg13_hv_nmos w=2u l=0.45u   ; NAND series, doubled for the stack
+XMfast_n fast fast_b vss vss sg13_hv_nmos w=2u l=0.45u          ; drives the wire to the peak detector
+XMfast_p fast fast_b vdd vdd sg13_hv_pmos w=4u l=0.4u           ; drives the wire to the peak detector
+
+* Discharge into the virtual ground during fast attack
+XMattack_sw vg fast_b attack_src vdd sg13_hv_pmos w=0.5u l=4u   ; long, because its off leakage at 125 C lands on vg
+
+* Wire-load estimates
+Cw_vg vg vss 10f
+Cw_vcm vcm vss 10f
+Cw_first first vss 5f
+Cw_tail tail vss 5f
+Cw_ib ib vss 10f
+Cw_pbias pbias vss 5f
+Cw_gm_tail gm_tail vss 5f
+Cw_gm_mirror gm_mirror vss 5f
+Cw_cmp_out cmp_out vss 5f
+Cw_attack attack vss 5f
+Cw_attack_src attack_src vss 3f
+Cw_vlow vlow vss 5f
+Cw_preset preset vss 10f
+Cw_run run vss 5f
+Cw_released released vss 10f
+Cw_fast fast vss 20f
+Cw_preset_tap preset_tap vss 10f
+.ends integrator_core

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second reading of the plan later added the cases C1 to C3. The table keeps each finding, what was done about it, and the run that covers it. Results of the runs outside CI are in the review runs record (doc/review_runs.md), which its generator rewrites.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - The peak follower conducts only in a pulse about 8 times its mean current, so a replica at the same density leaves 60 to 100 mV of extra gate drive and the amplitude settles at 460 to 500 mV.
+     - serious
+     - Replica at 8 times the follower's sink current, both in weak inversion. While fast attack raises the bleed, the replica current is raised by the same factor.
+     - amplitude and amplitude_mismatch rows; peak detector bench at -40, 27 and 125 C (review runs)
+   * - R2
+     - Each buffer input pair sees the whole swing against vmid, and a plain pair steers fully at 0.28 V, so the buffer loses its loop for half of each cycle.
+     - serious
+     - Both pairs degenerated with split tails and 120 kOhm of rppd; vmid from an rppd divider off vref at R1's ratio.
+     - buffer DC transfer bench over +-0.6 V at the slow corner (review runs); thd row
+   * - R3
+     - The buffer's closed-loop pole and the capacitance at z pull f0 down, so the slow corner can run out of trim codes and the drift grows.
+     - serious
+     - fb above 10 MHz at tt and 7 MHz slow, under 0.3 pF at z. R2's span is fixed by the specification, so its fixed part was not lowered.
+     - stability bench prints fb_mhz; freq_trimmed row at the slow corner
+   * - R4
+     - A high gm preset grows the oscillation to the clipping level within microseconds, and the integrator needs 1.5 ms or more to walk gm back. A preset below the oscillation point, or vref arriving after en, winds the integrator up.
+     - serious
+     - Preset at 0.55 vref, about 1.1 times the condition of oscillation at every corner; fast attack while pk exceeds rep by 50 mV; the preset holds while vref is absent.
+     - startup, function and amplitude rows at every corner; start-up run with vref arriving 100 us after en (review runs)
+   * - R5
+     - A pair linear to 0.5% at 179 mV cannot be steered over 0.7 to 2.5 times 25 uS by its tail current without losing linearity or headroom.
+     - serious
+     - Fixed-bias V-I stage with rppd degeneration, gm steered by weak-inversion PMOS pairs at the fold. Current THD at the lowest gm setting is still 0.66 to 0.96% (signoff/pending).
+     - transconductor bench: current THD at 179 mV at the lowest, nominal and highest gm (review runs); thd row
+   * - R6
+     - The CI estimate left out the run counts of mismatch samples, trim searches and planted faults.
+     - serious
+     - Run-count table in the plan; circuit faults aim at short benches; the trim bench runs its neighbour and drift points in parallel.
+     - CI wall time printed by .ci/run
+   * - R7
+     - An integrator gain of 10 uS/V needs 4.5 V of output to cover the gm range.
+     - minor
+     - The steering gives 20 to 27 uS/V, and the integrator swings 0.5 to 2.5 V.
+     - integrator_stability and startup rows
+   * - R8
+     - vmid had no stated DC source.
+     - minor
+     - rppd divider from vref with R1's ratio, filtered by 5 pF.
+     - buffer DC transfer bench
+   * - R9
+     - The amplitude budget added random terms linearly and left out the buffer gain term.
+     - minor
+     - Systematic terms added, random terms root-sum-square.
+     - amplitude_mismatch row
+   * - C1
+     - The buffer was sized without the DC current of a grounded 100 kOhm load, which draws 18 uA DC and 22 uA at the positive peak.
+     - serious
+     - Every bench returns 10 pF and 100 kOhm to vss, DC-coupled. The buffer's output stage sources 32 uA at 2.24 V at the slow corner.
+     - osc bench load; buffer DC transfer bench at the slow corner with the real load
+   * - C2
+     - Fast attack keeps cutting gm while the hold capacitor bleeds slowly, so the oscillation collapses and regrows.
+     - serious
+     - The hold capacitor bleeds three times faster while fast is high, with the replica raised alike so that the detector stays calibrated. Fast attack discharges at about 8 times the PI rate at 50 mV, so its momentum is small.
+     - startup and function rows; lock from the highest gm at each corner (review runs)
+   * - C3
+     - Rows of the extracted layout have no extracted run, and nothing gates DRC or LVS.
+     - serious
+     - Not built yet: the drawn core, its configuration of kind analog, and the thd and drift rows on its extracted netlist are listed in signoff/pending.
+     - signoff/pending

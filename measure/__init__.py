@@ -1,0 +1,1 @@
+"""Waveform measurements for bianco-sine benches."""

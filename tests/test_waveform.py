@@ -1,0 +1,161 @@
+"""Waveform measurement tests"""
+
+import numpy as np
+import pytest
+
+from measure.waveform import (MeasurementError, cycle_amplitudes, frequency, load_table, rising_crossings,
+                              settled_crossings, settled_figures, settling_time, startup_time, thd)
+from measure import osc
+
+CASES = "tests/cases"
+F0 = 100e3
+
+
+def sine(amplitude=0.4, frequency_hz=F0, periods=30, harmonics=(), dc=1.8, points=400, phase=0.3):
+    time = np.arange(int(periods * points)) / (points * frequency_hz)
+    wave = dc + amplitude * np.sin(2 * np.pi * frequency_hz * time + phase)
+    for order, share, shift in harmonics:
+        wave += share * amplitude * np.sin(order * (2 * np.pi * frequency_hz * time + phase) + shift)
+    return time, wave
+
+
+def record(time, out, current=-150e-6, enable_at=10e-6):
+    enable = np.where(time < enable_at, 0.0, 3.3)
+    return {"time": time, "v(out)": out, "v(en)": enable, "i(vdd)": np.full_like(time, current)}
+
+
+# frequency and crossings
+def test_crossings_interpolate_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    signal = np.array([-1.0, 1.0, -1.0, 3.0])
+    assert np.allclose(rising_crossings(time, signal, 0.0), [0.5, 2.25])
+
+
+def test_frequency_of_known_sine():
+    for target in (95e3, 100e3, 187e3):
+        time, wave = sine(frequency_hz=target, points=97)
+        _, crossings = settled_crossings(time, wave)
+        assert frequency(crossings) == pytest.approx(target, rel=1e-5)
+
+
+def test_falling_edges_are_not_counted():
+    time, wave = sine(points=97)
+    _, up = settled_crossings(time, wave)
+    _, down = settled_crossings(time, 3.6 - wave)
+    assert frequency(up) == pytest.approx(frequency(down), rel=1e-5)
+    assert abs(((down[-1] - up[-1]) * F0) % 1 - 0.5) < 1e-3
+
+
+# amplitude and THD
+def test_amplitude_and_supply_of_settled_sine():
+    time, wave = sine(amplitude=0.4)
+    figures = settled_figures(record(time, wave))
+    assert figures["amplitude_mv"] == pytest.approx(400, abs=0.5)
+    assert figures["envelope_ripple_pct"] < 0.05
+    assert figures["supply_ua"] == pytest.approx(150, rel=1e-6)
+    assert figures["freq_khz"] == pytest.approx(100, rel=1e-5)
+    assert figures["dc_level_v"] == pytest.approx(1.8, abs=1e-4)
+    half = settled_figures(record(time, 1.8 + (wave - 1.8) / 2))
+    assert half["amplitude_mv"] == pytest.approx(200, abs=0.5)
+
+
+def test_thd_of_known_second_harmonic():
+    for share in (0.01, 0.02):
+        time, wave = sine(harmonics=[(2, share, 0.7)])
+        level, crossings = settled_crossings(time, wave)
+        assert thd(time, wave, crossings[-21], crossings[-1], 20) == pytest.approx(100 * share, rel=0.02)
+
+
+def test_thd_adds_harmonics_in_power_and_ignores_the_eleventh():
+    time, wave = sine(harmonics=[(2, 0.03, 0.0), (3, 0.04, 1.0), (11, 0.05, 0.0)])
+    assert thd(time, wave, time[0], time[0] + 20 / F0, 20) == pytest.approx(5.0, rel=0.02)
+
+
+def test_thd_of_truncated_record_fails():
+    time, wave = sine(periods=12, harmonics=[(2, 0.01, 0.0)])
+    with pytest.raises(MeasurementError):
+        thd(time, wave, time[0], time[0] + 20 / F0, 20)
+    with pytest.raises(MeasurementError, match="fewer than 20"):
+        settled_figures(record(time, wave))
+
+
+# envelope ripple, both orders
+def test_ripple_is_the_same_for_rising_and_falling_envelopes():
+    time, wave = sine(periods=30)
+    envelope = 1 + 0.02 * (time - time[0]) / (time[-1] - time[0])
+    rising = settled_figures(record(time, 1.8 + (wave - 1.8) * envelope))
+    falling = settled_figures(record(time, 1.8 + (wave - 1.8) * envelope[::-1]))
+    assert rising["envelope_ripple_pct"] == pytest.approx(falling["envelope_ripple_pct"], rel=0.05)
+    assert 1.0 < rising["envelope_ripple_pct"] < 1.6
+
+
+# start-up
+def test_startup_of_growing_envelope():
+    time, wave = sine(periods=200, points=100)
+    grow = np.clip((time - 20e-6) / 500e-6, 0, 1)
+    figures = settled_figures(record(time, 1.8 + (wave - 1.8) * grow))
+    assert figures["startup_ms"] == pytest.approx(0.460, abs=0.012)
+
+
+def test_startup_takes_the_last_low_cycle_in_either_order():
+    crossings = np.arange(11) * 10e-6
+    early_dip = np.array([0.1, 0.5, 0.95, 0.5, 1, 1, 1, 1, 1, 1])
+    late_dip = np.array([0.1, 0.5, 0.95, 1, 1, 1, 0.5, 1, 1, 1])
+    assert startup_time(crossings, early_dip, 1.0, 0.0) == pytest.approx(40e-6)
+    assert startup_time(crossings, late_dip, 1.0, 0.0) == pytest.approx(70e-6)
+    assert startup_time(crossings, late_dip, 1.0, 5e-6) == pytest.approx(65e-6)
+
+
+def test_settling_counts_overshoot_that_startup_allows():
+    crossings = np.arange(9) * 10e-6
+    overshoot = np.array([0.2, 1.5, 1.2, 1.06, 0.97, 1.0, 1.0, 1.0])
+    undershoot = np.array([0.2, 0.5, 0.8, 0.94, 1.03, 1.0, 1.0, 1.0])
+    assert startup_time(crossings, overshoot, 1.0, 0.0) == pytest.approx(10e-6)
+    assert settling_time(crossings, overshoot, 1.0, 0.0) == pytest.approx(40e-6)
+    assert settling_time(crossings, undershoot, 1.0, 0.0) == pytest.approx(40e-6)
+
+
+def test_cycle_amplitudes_follow_the_signal():
+    time, wave = sine(periods=5, amplitude=0.3)
+    _, crossings = settled_crossings(time, wave, cycles=4)
+    assert np.allclose(cycle_amplitudes(time, wave, crossings), 0.3, atol=1e-4)
+
+
+# broken inputs
+@pytest.mark.parametrize("name", ["garbled.dat", "ragged.dat", "header_only.dat", "absent.dat", "backwards.dat"])
+def test_broken_files_fail(name):
+    with pytest.raises(MeasurementError):
+        load_table(f"{CASES}/{name}")
+
+
+def test_repeated_time_keeps_the_later_sample():
+    table = load_table(f"{CASES}/repeated_time.dat")
+    assert list(table["time"]) == [0.0, 1e-8, 2e-8]
+    assert table["v(out)"][1] == pytest.approx(1.8002)
+
+
+def test_missing_column_fails():
+    time, wave = sine()
+    table = record(time, wave)
+    del table["i(vdd)"]
+    with pytest.raises(MeasurementError, match="no column"):
+        settled_figures(table)
+
+
+def test_enable_that_falls_fails():
+    time, wave = sine()
+    table = record(time, wave)
+    table["v(en)"] = 3.3 - table["v(en)"]
+    with pytest.raises(MeasurementError):
+        settled_figures(table)
+
+
+def test_post_script_reports_and_fails(tmp_path, capsys):
+    time, wave = sine()
+    table = record(time, wave)
+    path = tmp_path / "osc.dat"
+    np.savetxt(path, np.column_stack(list(table.values())), header=" ".join(table), comments="")
+    assert osc.main([str(path)]) == 0
+    assert "amplitude_mv = 400" in capsys.readouterr().out
+    assert osc.main([f"{CASES}/garbled.dat"]) == 1
+    assert capsys.readouterr().out.startswith("error:")
