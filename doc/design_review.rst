@@ -65,7 +65,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - C2
      - Fast attack keeps cutting gm while the hold capacitor bleeds slowly, so the oscillation collapses and regrows.
      - serious
-     - The hold capacitor bleeds three times faster while fast is high, with the replica raised alike so that the detector stays calibrated. Fast attack discharges at about 8 times the PI rate at 50 mV, so its momentum is small.
+     - The hold capacitor bleeds three times faster while fast is high, with the replica raised alike so that the detector stays calibrated. Fast attack discharges at about 8 times the PI rate at 50 mV, so its momentum is small. The run that starts at the highest gm does not lock, because the integrator stays latched at its top rail; that case is open in signoff/pending.
      - startup and function rows; lock from the highest gm at each corner (review runs)
    * - C3
      - Rows of the extracted layout have no extracted run, and nothing gates DRC or LVS.

@@ -8,6 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from measure.waveform import print_figures
+
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 CORNERS = {
@@ -73,8 +75,7 @@ def main():
     except RuntimeError as error:
         print(f"error: {error}")
         return 1
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -3,7 +3,7 @@
 import os
 import sys
 
-from measure.waveform import MeasurementError, load_table, settled_figures
+from measure.waveform import MeasurementError, load_table, print_figures, settled_figures
 
 
 def main(arguments):
@@ -14,8 +14,7 @@ def main(arguments):
     except MeasurementError as error:
         print(f"error: {error}")
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -9,6 +9,12 @@ class MeasurementError(ValueError):
     pass
 
 
+def print_figures(figures):
+    """Print figures as name = value lines, the form that the sign-off benches read."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def load_table(path):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:

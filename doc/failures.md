@@ -22,10 +22,13 @@ While fast was high, the peak detector bled its hold capacitor 13 times faster, 
 The transconductor's own bench gives 0.71% current THD at tt, 0.96% at slow and 0.66% at fast with ctl at 0.5 V, against its 0.5% block budget. The nominal and highest settings give 0.13 to 0.37%. At the low end the steering pairs pass under 40% of each side's current and leave weak inversion, so the split depends on the current. Wider steering devices helped, but the capacitance limit at z stops them there. In the oscillator the amplitude loop holds ctl between 1.0 and 1.2 V, where the block bench gives 0.49 to 0.68% at 1.0 V and 0.22 to 0.37% at 1.5 V. The oscillator's THD is 0.42 to 0.66% at the three corners, so the block figure stays open in signoff/pending.
 
 ## Buffer phase margin at fast with the real trim bank
-The buffer's own bench, with a plain 44 kOhm for R2, gave 54 to 79 degrees of phase margin. In the stability bench the buffer drives the real trim bank at code 0, whose closed transmission gates put about 2.6 pF on out, and is biased by the real bias block. The margin there is 48.6 degrees at tt, 54.4 at slow and 40.3 at fast, against the 45 degree row. A larger compensation capacitor (384 fF instead of 250 fF) gave 64.6 degrees at fast but 41.5 at slow, with the closed-loop bandwidth falling to 4 MHz, so the output stage needs a second look rather than a larger capacitor. The row stays open in signoff/pending.
+The buffer's own bench, with a plain 44 kOhm for R2, gave 54 to 79 degrees of phase margin. In the stability bench the buffer drives the real trim bank at code 0, whose closed transmission gates put about 2.6 pF on out, and is biased by the real bias block. The margin there is 48.6 degrees at tt, 54.4 at slow and 40.3 at fast, against the 45 degree row. A larger compensation capacitor (384 fF instead of 250 fF) gave 64.6 degrees at fast but 41.5 at slow, with the closed-loop bandwidth falling to 4 MHz. As a second attempt the output stage's sink current was doubled to 40 uA and its PMOS widened by half, which raises the output pole. The stability bench then gave 52.7 degrees at tt, 52.4 at slow and 45.8 at fast, with fb of 17.8, 18.8 and 15.4 MHz. In the whole sign-off run with that buffer, however, the osc run at tt, the trim runs at tt and fast, and three mismatch samples stopped with timestep too small, so function_typical had no figure. The buffer was put back to its first sizing, and the row stays open in signoff/pending with its first figure. The compensation network still wants a second look, and the simulator's fragility has to be solved first.
 
 ## Amplitude spread under mismatch
 Ten fixed-seed mismatch samples at tt gave 403.8 to 459.5 mV in the nine runs that finished, against 360 to 440 mV, and the spread is one-sided. The buffer's offset (5.5 mV sigma on its own bench) and the transconductor's output offset current (about 130 nA rms, 10 mV rms on out through R1) move out's DC level one for one, and the integrator's input pair and the detector's two followers add to it. The row stays open in signoff/pending until each term is measured on its own bench under mismatch.
 
 ## Timestep failures that remain
 With the options above, one of the ten mismatch samples (sample 7, at 1.89 ms) and one trim hold run (fast process at -40 C and 3.0 V, at 0.19 ms) still stop with "timestep too small". The rows that these runs feed are listed in signoff/pending as not measured.
+
+## Integrator latched at its top rail when started at the highest gm
+The review run that starts the chip with en high and ctl set to 2.5 V by an initial condition (doc/review_runs.md, C2) did not lock. ctl went to vdd at once and stayed there for the whole 2.4 ms at tt, although pk stood 0.7 V above rep and fast attack was asserted, so the sine ran rail to rail (1.25 V peak at tt, 1.08 V at slow; the fast run stopped with a timestep failure). The fast-attack current of 6 nA into the virtual ground cannot pull the OTA out of that state. The cause inside the integrator has not been found yet. The normal start from the preset locks at every corner, but the case stays open in signoff/pending, because a host that holds en high while vref or ibias fails could reach it.
