@@ -31,4 +31,4 @@ Ten fixed-seed mismatch samples at tt gave 403.8 to 459.5 mV in the nine runs th
 With the options above, one of the ten mismatch samples (sample 7, at 1.89 ms) and one trim hold run (fast process at -40 C and 3.0 V, at 0.19 ms) still stop with "timestep too small". The rows that these runs feed are listed in signoff/pending as not measured.
 
 ## Integrator latched at its top rail when started at the highest gm
-The review run that starts the chip with en high and ctl set to 2.5 V by an initial condition (doc/review_runs.md, C2) did not lock. ctl went to vdd at once and stayed there for the whole 2.4 ms at tt, although pk stood 0.7 V above rep and fast attack was asserted, so the sine ran rail to rail (1.25 V peak at tt, 1.08 V at slow; the fast run stopped with a timestep failure). The fast-attack current of 6 nA into the virtual ground cannot pull the OTA out of that state. The cause inside the integrator has not been found yet. The normal start from the preset locks at every corner, but the case stays open in signoff/pending, because a host that holds en high while vref or ibias fails could reach it.
+The review run that starts the chip with en high and ctl set to 2.5 V by an initial condition (doc/review_runs.md, C2) did not lock. ctl went to vdd at once and stayed there for the whole 2.4 ms at tt, although pk stood 0.7 V above rep and fast attack was asserted, so the sine ran rail to rail (1.24 V peak at tt, 1.08 V at slow). At fast the operating point converged only through ngspice's transient fallback, which the review runner refuses. The fast-attack current of 6 nA into the virtual ground cannot pull the OTA out of that state. The cause inside the integrator has not been found yet. The normal start from the preset locks at every corner, but the case stays open in signoff/pending, because a host that holds en high while vref or ibias fails could reach it.
