@@ -56,7 +56,7 @@ Figures come from `signoff run signoff/bianco_sine.toml` on the schematic view (
 
 The plot shows the osc bench at tt on the schematic, from the same sign-off run. The start-up figure is small because the bias's turn-on kicks the sine to about 600 mV within 10 us of en, which is above 90% of the final amplitude. The sine then settles to within 5% of its final amplitude in 0.72 ms at tt, 0.44 ms at slow and 0.98 ms at fast (settling_ms of the osc bench). The untrimmed frequency at code 22 is 92.5 kHz at tt, 78.1 kHz at slow and 109.7 kHz at fast, so the trim covers the process spread with codes 2 (slow) to 36 (fast). The buffer's closed-loop bandwidth fb is 15.0, 15.8 and 13.0 MHz at tt, slow and fast (stability bench).
 
-The table is from one whole `signoff run signoff/bianco_sine.toml` of this revision on a clean clone through .ci/run (schematic view; verdict SIGNOFF OPEN, 1537 s on 8 cores). The CI log of each landing prints the current verdict. The runs that the design review asked for outside CI are recorded, failures too, in doc/review_runs.md.
+The table is from one whole `signoff run signoff/bianco_sine.toml` through .ci/run on a clean clone of revision f5737ea, whose circuits, benches and configuration are unchanged since (schematic view; verdict SIGNOFF OPEN, 1537 s on 8 cores). The same run on the next revision gave the same verdict in 1576 s. The CI log of each landing prints the current verdict. The runs that the design review asked for outside CI are recorded, failures too, in doc/review_runs.md.
 
 ## Use
 
