@@ -1,6 +1,5 @@
 * bias block testbench
-.include models.spice
-.include circuits/bias.spice
+.include ../../circuits/bias.spice
 
 * Supply, reference current and enable
 VDD vdd 0 {vdd}
@@ -71,14 +70,20 @@ dc VLOAD 0.5 2.0 0.05
 let ipin = 10u - v(ibias)/10Meg
 let r = vecmax(abs(100*(i(VMGM)/(0.5*ipin) - 1)))
 echo "err_gm_pct = $&r"
+let err_max = r
 let r = vecmax(abs(100*(i(VMBUF)/(0.5*ipin) - 1)))
 echo "err_buf_pct = $&r"
+let err_max = max(err_max, r)
 let r = vecmax(abs(100*(i(VMPK)/(0.1*ipin) - 1)))
 echo "err_pk_pct = $&r"
+let err_max = max(err_max, r)
 let r = vecmax(abs(100*(i(VMINT)/(0.1*ipin) - 1)))
 echo "err_int_pct = $&r"
+let err_max = max(err_max, r)
 let r = vecmax(abs(100*(i(VMCMP)/(0.2*ipin) - 1)))
 echo "err_cmp_pct = $&r"
+let err_max = max(err_max, r)
+echo "err_max_pct = $&err_max"
 let r = vecmax(abs(100*(i(VMGM)/5u - 1)))
 echo "err_gm_vs_10ua_pct = $&r"
 
@@ -123,6 +128,8 @@ let r = 1e6*(tsint - ten)
 echo "tsettle_int_us = $&r"
 let r = 1e6*(tscmp - ten)
 echo "tsettle_cmp_us = $&r"
+let r = 1e6*(max(max(max(tsgm, tsbuf), max(tspk, tsint)), tscmp) - ten)
+echo "tsettle_us = $&r"
 quit
 .endc
 

@@ -1,6 +1,5 @@
 buffer loop gain, closed-loop response and output impedance
-.include models.spice
-.include circuits/buffer.spice
+.include ../../circuits/buffer.spice
 
 Vdd vdd 0 {vdd}
 

@@ -1,6 +1,5 @@
 buffer transfer over z - v = +-0.6 V, supply current and power-down
-.include models.spice
-.include circuits/buffer.spice
+.include ../../circuits/buffer.spice
 
 Vdd vdd 0 {vdd}
 

@@ -1,6 +1,5 @@
 buffer distortion at 0.4 V peak and 100 kHz
-.include models.spice
-.include circuits/buffer.spice
+.include ../../circuits/buffer.spice
 
 Vdd vdd 0 {vdd}
 

@@ -1,8 +1,6 @@
 Comparator and level-down inverter
-.include models.spice
-.include circuits/comparator.spice
-.include circuits/level_down.spice
-.include sg13g2_stdcell.spice
+.include ../../circuits/comparator.spice
+.include ../../circuits/level_down.spice
 
 * Drive supplies, bias and vref
 Vvdd vdd 0 {vdd}

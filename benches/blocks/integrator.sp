@@ -1,6 +1,5 @@
 Integrator gains, fast attack, preset and stability
-.include models.spice
-.include circuits/integrator.spice
+.include ../../circuits/integrator.spice
 
 * Drive supply, bias, vref and en
 Vvdd vdd 0 {vdd}

@@ -1,6 +1,5 @@
 Peak detector residual and droop
-.include models.spice
-.include circuits/peak_detector.spice
+.include ../../circuits/peak_detector.spice
 
 * Drive supply, bias and vref
 Vvdd vdd 0 {vdd}

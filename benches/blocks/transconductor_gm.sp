@@ -1,6 +1,5 @@
 * transconductor gm testbench
-.include models.spice
-.include circuits/transconductor.spice
+.include ../../circuits/transconductor.spice
 
 * Supply, bias current, vmid divider and integrator output
 VDD vdd 0 {vdd}

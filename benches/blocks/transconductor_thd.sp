@@ -1,6 +1,5 @@
 * transconductor distortion testbench
-.include models.spice
-.include circuits/transconductor.spice
+.include ../../circuits/transconductor.spice
 
 * Supply, bias current, vmid divider and integrator output
 VDD vdd 0 {vdd}
@@ -23,6 +22,7 @@ XGM vdd 0 inp inn z vctl vmid ib transconductor
 set noaskquit
 let f0 = 100k
 let n = 0
+let thd_worst = 0
 
 * Run each gm setting, then take the harmonics over ten whole periods
 foreach vc 0.5 1.5 2.5 1.0
@@ -74,7 +74,9 @@ foreach vc 0.5 1.5 2.5 1.0
   echo "vd_{$tag}_mv = $&vdm"
   echo "gm_{$tag}_us = $&gm"
   echo "thd_{$tag}_pct = $&thd"
+  let thd_worst = max(thd_worst, thd)
 end
+echo "thd_pct = $&thd_worst"
 quit
 .endc
 

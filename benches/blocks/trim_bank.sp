@@ -1,6 +1,5 @@
 trim bank resistance per code and switch on-resistance
-.include models.spice
-.include circuits/trim_bank.spice
+.include ../../circuits/trim_bank.spice
 
 Vdd vdd 0 {vdd}
 
