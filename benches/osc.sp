@@ -4,6 +4,14 @@ bianco-sine oscillator from enable to settled output
 
 .param vdd=3.3 vddd=1.2
 
+* Run settings, changed with signoff sim --at NAME=VALUE
+* code: trim code on t5..t0, 22 is the design code at tt
+* en_at: rising edge of en
+* vref_delay: vref rises this long after en, 0 holds it from the start
+* ctl_start: gm control level at the start, 0 leaves the integrator's own preset
+* tstop: end of the transient
+.param code=22 en_at=10u vref_delay=0 ctl_start=0 tstop=2.4m
+
 * Unbiased nodes float while en is low, which leaves the operating point singular.
 * A 1 TOhm shunt on every node removes that and draws at most a few pA.
 .option rshunt=1e12
@@ -11,20 +19,21 @@ bianco-sine oscillator from enable to settled output
 * supplies and host-side sources
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
-Vref vref_host 0 2.2
+* With vref_delay at 0 the pulse is flat and starts at tstop, so it adds no breakpoint.
+Vref vref_host 0 PULSE({vref_delay > 0 ? 0 : 2.2} 2.2 {vref_delay > 0 ? en_at + vref_delay : tstop} 1u 1u 1 2)
 Rref vref_host vref 100
 Ibias 0 ibias 10u
 Ribias ibias 0 10Meg
-Ven en_host 0 PWL(0 0 10u 0 10.01u {vdd})
+Ven en_host 0 PWL(0 0 {en_at} 0 {en_at + 10n} {vdd})
 Ren en_host en 1k
 
-* design code 22 at tt
-Vt0 t0_host 0 0
-Vt1 t1_host 0 {vdd}
-Vt2 t2_host 0 {vdd}
-Vt3 t3_host 0 0
-Vt4 t4_host 0 {vdd}
-Vt5 t5_host 0 0
+* trim pins from the bits of code
+Vt0 t0_host 0 {vdd*(code - 2*floor(code/2))}
+Vt1 t1_host 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vt2 t2_host 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+Vt3 t3_host 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+Vt4 t4_host 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+Vt5 t5_host 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 Rt0 t0_host t0 1k
 Rt1 t1_host t1 1k
 Rt2 t2_host t2 1k
@@ -39,8 +48,14 @@ Cload out 0 10p
 Rload out 0 100k
 Xgate sq_b sq vddd 0 sg13g2_inv_1
 
+* Start the integrator from ctl_start. Its capacitor's inner node takes the same
+* level, so that the preset does not pull ctl back through the zero resistor.
+.if (ctl_start > 0)
+.ic v(xdut.vctl)={ctl_start} v(xdut.xint.xfeedback.zero)={ctl_start}
+.endif
+
 .save v(out) v(en) i(vdd)
-.tran 20n 2.4m 0 20n
+.tran 20n {tstop} 0 20n
 
 .control
 set wr_singlescale
