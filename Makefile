@@ -3,9 +3,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCK := $(PYTHON) -m measure.blockrun
 
-.PHONY: all test pytest signoff osc-tt review-runs lock clean
+.PHONY: all test pytest signoff osc-tt review-runs crossings robustness lock clean
 
 all: test
 
@@ -26,6 +25,14 @@ osc-tt:
 # design review runs outside CI, recorded in doc/review_runs.md
 review-runs:
 	$(PYTHON) -m measure.review doc/review_runs.md
+
+# each block's shortest bench and the oscillator at the crossings, recorded in doc/crossings.md
+crossings:
+	$(PYTHON) -m measure.crossings doc/crossings.md
+
+# oscillator at tt under 20 more mismatch draws, recorded in doc/robustness.md
+robustness:
+	$(PYTHON) -m measure.robustness doc/robustness.md
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
