@@ -14,8 +14,9 @@ MIDDLE_CODE = 32
 CODES = 64
 SETTLE = "1.2m"
 EXTREMES = [(-40, 3.0), (-40, 3.6), (125, 3.0), (125, 3.6)]
-LEAVES = ("bias", "transconductor", "buffer", "trim_bank", "peak_detector", "integrator", "comparator", "level_down")
+DECK = "benches/osc.sp"
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+JOBS = int(os.environ.get("TRIM_JOBS", "4"))
 
 
 def code_for(frequency_hz):
@@ -48,32 +49,58 @@ def drift_pct(reference_hz, frequencies):
     return max(100 * abs(value - reference_hz) / reference_hz for value in frequencies)
 
 
-def bench_text(deck, code, temp, vdd, header, netlist, record):
-    """The oscillator deck at another code, temperature and supply, on the given header and cells."""
-    lines = [f"bianco-sine trim run, code {code}, {temp} C, {vdd} V"]
-    header_text = Path(header).read_text()
-    header_text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header_text)
-    header_text = re.sub(r"(?m)^\.param vdd=\S+", f".param vdd={vdd}", header_text)
-    lines += header_text.splitlines()
-    lines += [f".include {netlist}", f".include {os.path.expandvars(STDCELLS)}"]
-    root = Path(deck).resolve().parent.parent
-    for line in Path(deck).read_text().splitlines()[1:]:
-        include = re.match(r"\.include\s+\.\./circuits/(\w+)\.spice", line)
-        if include:
-            if include[1] not in LEAVES:
-                lines.append(f".include {root}/circuits/{include[1]}.spice")
-            continue
-        if re.match(r"(?i)\.param vdd=", line):
-            continue
-        bit = re.match(r"(?i)(Vt(\d) t\d_host 0) ", line)
-        if bit:
-            line = f"{bit[1]} {'{vdd}' if code >> int(bit[2]) & 1 else 0}"
-        line = re.sub(r"^\.tran (\S+) \S+", rf".tran \1 {SETTLE}", line)
-        line = line.replace("wrdata osc.dat", f"wrdata {record}")
-        lines.append(line)
-    if not any(line.startswith(".tran") for line in lines) or not any(f"wrdata {record}" in line for line in lines):
-        raise MeasurementError(f"{deck} has no .tran or wrdata line to adapt")
-    return "\n".join(lines) + "\n"
+def keyword(line):
+    words = line.split()
+    return words[0].lower() if words else ""
+
+
+def deck_parameters(lines):
+    """Names that the deck's own .param lines define."""
+    names = set()
+    for line in lines:
+        if keyword(line) == ".param":
+            names.update(word.split("=")[0].lower() for word in line.split()[1:] if "=" in word)
+    return names
+
+
+def defined_cells(netlist):
+    """Subcircuits that a netlist defines."""
+    return {line.split()[1].lower() for line in Path(netlist).read_text().splitlines()
+            if keyword(line) == ".subckt" and len(line.split()) > 1}
+
+
+def bench_text(deck, settings, header, netlist, temp=None):
+    """The deck on signoff's header and cells, with its parameters set after its own and the corner's."""
+    lines = Path(deck).read_text().splitlines()
+    unknown = sorted(set(settings) - deck_parameters(lines))
+    if unknown:
+        raise MeasurementError(f"{deck} has no parameter {', '.join(unknown)}")
+    if not any(keyword(line) == ".end" for line in lines):
+        raise MeasurementError(f"{deck} has no .end line")
+    cells = defined_cells(netlist)
+    run = ", ".join(f"{name} {value}" for name, value in settings.items())
+    text = [f"{lines[0]}, {run}" + (f", {temp} C" if temp is not None else ""),
+            f".include {header}", f".include {netlist}", f".include {os.path.expandvars(STDCELLS)}"]
+
+    # Copy the deck up to .end, with its includes found from its own folder
+    for line in lines[1:]:
+        if keyword(line) == ".end":
+            break
+        if keyword(line) == ".include":
+            path = (Path(deck).resolve().parent / line.split()[1]).resolve()
+            if path.stem.lower() in cells:
+                continue
+            line = f".include {path}"
+        text.append(line)
+
+    # Set the corner again over the deck's defaults, then this run's settings
+    text.append("* corner, then this run")
+    text += [line for line in Path(header).read_text().splitlines() if keyword(line) in (".param", ".temp")]
+    text += [f".param {name}={value}" for name, value in settings.items()]
+    if temp is not None:
+        text.append(f".temp {temp}")
+    text.append(".end")
+    return "\n".join(text) + "\n"
 
 
 def simulate(folder, name, text):
@@ -94,28 +121,29 @@ def simulate(folder, name, text):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    deck = "benches/osc.sp"
 
-    def run(name, code, temp=27, vdd=3.3):
-        print(f"running {name}: code {code}, {temp} C, {vdd} V", file=sys.stderr, flush=True)
-        return simulate(folder, name, bench_text(deck, code, temp, vdd, header, netlist, "osc.dat"))
+    def run(name, code, temp=None, vdd=None):
+        settings = {"code": code, "tstop": SETTLE} | ({"vdd": vdd} if vdd is not None else {})
+        print(f"running {name}: code {code}, {temp if temp is not None else os.environ['SIGNOFF_TEMP']} C, "
+              f"{vdd if vdd is not None else os.environ['SIGNOFF_VDD']} V", file=sys.stderr, flush=True)
+        return simulate(folder, name, bench_text(DECK, settings, header, netlist, temp))
 
-    # measure the middle code and compute the trim
+    # Measure the middle code and compute the trim
     middle = run("code32", MIDDLE_CODE)
     code = code_for(middle)
     print(f"middle_code_khz = {middle / 1e3:.6g}")
     print(f"computed_code = {code}")
 
-    # confirm against the neighbours
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+    # Confirm against the neighbours
+    with concurrent.futures.ThreadPoolExecutor(min(JOBS, 3)) as pool:
         found = dict(zip(neighbours(code), pool.map(lambda c: run(f"code{c}", c), neighbours(code))))
     chosen = closest(found)
     print(f"trimmed_code = {chosen}")
     print(f"trimmed_khz = {found[chosen] / 1e3:.6g}")
     print(f"error_pct = {error_pct(found[chosen]):.6g}")
 
-    # hold the code over supply and temperature
-    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+    # Hold the code over supply and temperature
+    with concurrent.futures.ThreadPoolExecutor(min(JOBS, 4)) as pool:
         extremes = list(pool.map(lambda point: run(f"hold_{point[0]}C_{point[1]}V", chosen, *point), EXTREMES))
     for (temp, vdd), value in zip(EXTREMES, extremes):
         print(f"hold_{'m' if temp < 0 else ''}{abs(temp)}c_{str(vdd).replace('.', 'v')}_khz = {value / 1e3:.6g}")

@@ -1,5 +1,6 @@
 """Trim arithmetic tests"""
 
+import math
 import re
 
 import pytest
@@ -47,23 +48,54 @@ def test_error_and_drift_take_magnitudes():
         drift_pct(100e3, [])
 
 
-def test_trim_deck_sets_code_corner_and_cells(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.lib models mos_tt\n.option seed=1\n.temp 27\n.param vdd=3.3\n.param vddd=1.2\n")
-    text = bench_text("benches/osc.sp", 37, -40, 3.6, header, tmp_path / "cells.spice", "osc.dat")
-    assert ".temp -40" in text and ".temp 27" not in text
-    assert ".param vdd=3.6" in text and ".param vdd=3.3" not in text
-    bits = {int(bit): value for bit, value in re.findall(r"(?m)^Vt(\d) t\d_host 0 (\S+)$", text)}
-    assert bits == {0: "{vdd}", 1: "0", 2: "{vdd}", 3: "0", 4: "0", 5: "{vdd}"}
-    assert re.search(r"(?m)^\.tran \S+ 1\.2m", text)
-    assert "circuits/core.spice" in text and "circuits/bianco_sine.spice" in text
-    assert "circuits/transconductor.spice" not in text
+def corner_files(folder):
+    header = folder / "header.spice"
+    header.write_text("* slow\n.lib models mos_ss\n.option seed=1\n.temp -40\n.param vdd=3.0\n.param vddd=1.08\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text(".subckt core vdd vss\n.ends core\n.subckt trim_bank vdd vss a b\n.ends trim_bank\n")
+    return header, netlist
 
 
-def test_trim_deck_without_transient_fails(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.include ../circuits/core.spice\n")
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n.param vdd=3.3\n")
+def test_trim_deck_sets_parameters_after_the_deck_and_corner(tmp_path):
+    header, netlist = corner_files(tmp_path)
+    text = bench_text("benches/osc.sp", {"code": 37, "tstop": "1.2m", "vdd": 3.6}, header, netlist, temp=125)
+    lines = text.splitlines()
+    assert lines[-1] == ".end" and lines.count(".end") == 1
+    assert lines.index(".param code=37") > lines.index(".param code=22 en_at=10u vref_delay=0 ctl_start=0 tstop=2.4m")
+    assert lines.index(".param vdd=3.6") > lines.index(".param vdd=3.0") > lines.index(".param vdd=3.3 vddd=1.2")
+    assert [line for line in lines if line.startswith(".temp")][-1] == ".temp 125"
+    assert ".param tstop=1.2m" in lines
+    assert lines[0].startswith("bianco-sine oscillator") and "code 37" in lines[0]
+
+
+def test_trim_deck_includes_only_cells_that_signoff_does_not_give(tmp_path):
+    header, netlist = corner_files(tmp_path)
+    text = bench_text("benches/osc.sp", {"code": 5}, header, netlist)
+    includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    assert includes[:2] == [str(header), str(netlist)]
+    assert any(path.endswith("/circuits/bianco_sine.spice") and path.startswith("/") for path in includes)
+    assert not any(path.endswith("/circuits/core.spice") for path in includes)
+
+
+def test_trim_deck_keeps_its_own_code_decoding(tmp_path):
+    header, netlist = corner_files(tmp_path)
+    text = bench_text("benches/osc.sp", {"code": 37}, header, netlist)
+    sources = dict(re.findall(r"(?m)^Vt(\d) t\d_host 0 \{(.+)\}$", text))
+    assert sorted(sources) == list("012345")
+    for code in (37, 26, 0, 63):
+        bits = [eval(sources[str(bit)], {"floor": math.floor, "code": code, "vdd": 1.0}) for bit in range(6)]
+        assert bits == [code >> bit & 1 for bit in range(6)]
+
+
+def test_trim_deck_with_an_unknown_parameter_fails(tmp_path):
+    header, netlist = corner_files(tmp_path)
     with pytest.raises(MeasurementError):
-        bench_text(deck, 1, 27, 3.3, header, tmp_path / "cells.spice", "osc.dat")
+        bench_text("benches/osc.sp", {"kode": 37}, header, netlist)
+
+
+def test_trim_deck_without_end_fails(tmp_path):
+    header, netlist = corner_files(tmp_path)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param code=22\n.tran 20n 1m\n")
+    with pytest.raises(MeasurementError):
+        bench_text(deck, {"code": 1}, header, netlist)
