@@ -31,8 +31,10 @@ crossings:
 	$(PYTHON) -m measure.crossings doc/crossings.md
 
 # oscillator at tt under 20 more mismatch draws, recorded in doc/robustness.md
+SAMPLES ?= 20
+SEED ?= 2
 robustness:
-	$(PYTHON) -m measure.robustness doc/robustness.md
+	$(PYTHON) -m measure.robustness doc/robustness.md --samples $(SAMPLES) --seed $(SEED)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -2,89 +2,87 @@
 
 import concurrent.futures
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from measure import blockrun
+from measure.simrun import ROOT, RunError, cell, revision_text, run_folders, sim, stop_in
 from measure.waveform import MeasurementError, load_table, settled_figures
 
-LEAVES = ("bias", "transconductor", "buffer", "trim_bank", "peak_detector", "integrator", "comparator", "level_down")
+CONFIG = "signoff/bianco_sine.toml"
+OUT = Path("build/review")
+CHIP = ["amplitude_mv", "envelope_ripple_pct", "startup_ms", "settling_ms"]
+FALLBACK = "transient fallback"
 
-
-def chip_deck(variant):
-    """The oscillator bench for a hand run: models from the run folder, every block from circuits/."""
-    text = Path(blockrun.ROOT, "benches/osc.sp").read_text()
-    includes = ["models.spice"] + [f"circuits/{name}.spice" for name in ("bianco_sine", "core", *LEAVES)] + ["sg13g2_stdcell.spice"]
-    text = re.sub(r"(?m)^\.include \.\./circuits/bianco_sine\.spice$", "\n".join(f".include {name}" for name in includes), text)
-    text = re.sub(r"(?m)^\.include \.\./circuits/core\.spice\n", "", text)
-    text = re.sub(r"(?m)^\.param vdd=3\.3 vddd=1\.2\n", "", text)
-    if variant == "late_vref":
-        text = re.sub(r"(?m)^Vref vref_host 0 2\.2$", "Vref vref_host 0 PWL(0 0 110u 0 111u 2.2)", text)
-    elif variant == "highest_gm":
-        text = re.sub(r"(?m)^Ven en_host 0 PWL.*$", "Ven en_host 0 {vdd}", text)
-        text = text.replace(".tran", ".ic v(xdut.vctl)=2.5 v(xdut.xint.xfeedback.zero)=2.5\n.tran", 1)
-    if "PWL(0 0 110u" not in text and variant == "late_vref" or variant == "highest_gm" and ".ic v(xdut.vctl)" not in text:
-        raise MeasurementError(f"benches/osc.sp no longer has the lines that the {variant} run changes")
-    return text
-
-
-def chip_run(variant, corner, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "run.sp"
-    deck.write_text(chip_deck(variant))
-    blockrun.run(deck, corner, folder)
-    table = load_table(folder / "osc.dat")
-    if variant == "highest_gm":
-        # en is high from the start here, so start-up counts from t = 0
-        table["v(en)"] = (table["time"] > 0).astype(float)
-    return settled_figures(table)
-
-
+# Finding, what is run, bench, corner, settings, figures
 RUNS = [
-    ("R1", "peak detector residual, 400 mV sine, -40/27/125 C", "block", "benches/blocks/peak_detector.sp", "tt",
+    ("R1", "peak detector residual, 400 mV sine, -40/27/125 C", "peak_detector", "tt", [],
      ["residual_m40_mv", "residual_27_mv", "residual_125_mv", "droop_mv"]),
-    ("R2", "buffer DC transfer over +-0.6 V with the real load", "block", "benches/blocks/buffer_dc.sp", "slow", ["dev_mv", "gain"]),
-    ("R5", "transconductor current THD at 179 mV", "block", "benches/blocks/transconductor_thd.sp", "tt",
-     ["thd_low_pct", "thd_nom_pct", "thd_high_pct"]),
-    ("R5", "transconductor current THD at 179 mV", "block", "benches/blocks/transconductor_thd.sp", "slow",
-     ["thd_low_pct", "thd_nom_pct", "thd_high_pct"]),
-    ("R5", "transconductor current THD at 179 mV", "block", "benches/blocks/transconductor_thd.sp", "fast",
-     ["thd_low_pct", "thd_nom_pct", "thd_high_pct"]),
-    ("R4", "whole chip, vref arriving 100 us after en", "chip", "late_vref", "tt",
-     ["amplitude_mv", "envelope_ripple_pct", "startup_ms", "settling_ms"]),
-    ("C2", "whole chip, lock from the highest gm (ctl at 2.5 V)", "chip", "highest_gm", "tt",
-     ["amplitude_mv", "envelope_ripple_pct", "startup_ms", "settling_ms"]),
-    ("C2", "whole chip, lock from the highest gm (ctl at 2.5 V)", "chip", "highest_gm", "slow",
-     ["amplitude_mv", "envelope_ripple_pct", "startup_ms", "settling_ms"]),
-    ("C2", "whole chip, lock from the highest gm (ctl at 2.5 V)", "chip", "highest_gm", "fast",
-     ["amplitude_mv", "envelope_ripple_pct", "startup_ms", "settling_ms"]),
+    ("R2", "buffer DC transfer over +-0.6 V with the real load", "buffer_dc", "slow", [], ["dev_mv", "gain"]),
+    ("R5", "transconductor current THD at 179 mV", "transconductor_thd", "tt", [], ["thd_low_pct", "thd_nom_pct", "thd_high_pct"]),
+    ("R5", "transconductor current THD at 179 mV", "transconductor_thd", "slow", [], ["thd_low_pct", "thd_nom_pct", "thd_high_pct"]),
+    ("R5", "transconductor current THD at 179 mV", "transconductor_thd", "fast", [], ["thd_low_pct", "thd_nom_pct", "thd_high_pct"]),
+    ("R4", "whole chip, vref arriving 100 us after en", "osc", "tt", ["vref_delay=100u"], CHIP),
+    ("C2", "whole chip, lock from the highest gm (ctl at 2.5 V, en at 10 ns)", "osc", "tt", ["ctl_start=2.5", "en_at=10n"], CHIP),
+    ("C2", "whole chip, lock from the highest gm (ctl at 2.5 V, en at 10 ns)", "osc", "slow", ["ctl_start=2.5", "en_at=10n"], CHIP),
+    ("C2", "whole chip, lock from the highest gm (ctl at 2.5 V, en at 10 ns)", "osc", "fast", ["ctl_start=2.5", "en_at=10n"], CHIP),
 ]
 
 
-def one(run):
-    finding, what, kind, source, corner, names = run
-    folder = Path("build/review", f"{finding}_{Path(source).stem}_{corner}")
-    print(f"running {finding} {source} at {corner}", file=sys.stderr, flush=True)
+def printed(output, bench, names):
+    """Figures of one bench from the line that signoff sim prints for it."""
+    line = next((line for line in output.splitlines() if line.startswith(f"{bench} ")), None)
+    if line is None:
+        raise RunError(f"signoff sim printed no figures of {bench}")
+    figures = {}
+    for name in names:
+        found = re.search(rf"\b{name}=([-+0-9.eE]+)(?=[,\s]|$)", line)
+        if found:
+            figures[name] = float(found[1])
+    return figures
+
+
+def one(index, run):
+    finding, _, bench, corner, settings, names = run
+    out = OUT / f"{index}_{finding}_{bench}_{corner}"
     try:
-        figures = chip_run(source, corner, folder) if kind == "chip" else blockrun.run(source, corner, folder)
+        code, output = sim(CONFIG, [bench], out, corner=corner, at=settings, jobs=1)
+        folders = run_folders(out, bench)
+        stops = [(folder, stop_in(folder)) for folder in folders.values() if stop_in(folder)]
+        if stops:
+            folder, (when, node) = stops[0]
+            return run, f"failed: timestep too small at {when * 1e3:.4g} ms, trouble with {node} ({folder.relative_to(ROOT)})"
+        if FALLBACK in output:
+            return run, "failed: the operating point converged only by ngspice's transient fallback, so the start state is not the circuit's"
+        if bench == "osc":
+            if len(folders) != 1:
+                raise RunError(f"expected one run folder of osc, found {len(folders)}")
+            figures = settled_figures(load_table(next(iter(folders.values())) / "osc.dat"))
+        else:
+            figures = printed(output, bench, names)
         missing = [name for name in names if name not in figures]
         if missing:
-            return run, f"no figure {', '.join(missing)}"
+            return run, f"no figure {', '.join(missing)} (signoff sim exit {code})"
         return run, ", ".join(f"{name} = {figures[name]:.4g}" for name in names)
-    except (RuntimeError, MeasurementError, subprocess.SubprocessError) as error:
+    except (RunError, MeasurementError, OSError) as error:
         return run, f"failed: {error}"
 
 
 def main(arguments):
     target = Path(arguments[0] if arguments else "doc/review_runs.md")
-    with concurrent.futures.ThreadPoolExecutor(4) as pool:
-        results = list(pool.map(one, RUNS))
+    revision = revision_text()
+
+    # Run two at a time, one ngspice run each
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(lambda pair: one(*pair), enumerate(RUNS)))
+
     lines = ["# Review runs", "",
-             "This file is written by `make review-runs` (measure/review.py). Each run is a schematic simulation outside CI, "
-             "at the corner named, with the kit's models; a failed run is kept here with its error.", "",
-             "| Finding | Run | Corner | Result |", "|---|---|---|---|"]
-    lines += [f"| {run[0]} | {run[1]} ({run[3]}) | {run[4]} | {text} |" for run, text in results]
+             f"This file is written by `make review-runs` (measure/review.py) on {revision}. Each run is a "
+             f"`signoff sim {CONFIG}` of the bench named, on the schematic view at the corner named, with the "
+             "settings given by --at and without mismatch. A failed run is kept here with its error.", "",
+             "| Finding | Run | Bench and settings | Corner | Result |", "|---|---|---|---|---|"]
+    for run, text in results:
+        finding, what, bench, corner, settings, _ = run
+        lines.append(f"| {finding} | {what} | {' '.join([bench, *settings])} | {corner} | {cell(text)} |")
     target.write_text("\n".join(lines) + "\n")
     print(f"wrote {target}", file=sys.stderr)
     return 1 if any(text.startswith(("failed", "no figure")) for _, text in results) else 0
