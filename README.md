@@ -56,7 +56,7 @@ Figures come from `signoff run signoff/bianco_sine.toml` on the schematic view (
 
 The plot shows the osc bench at tt on the schematic, from the same sign-off run. The start-up figure is small because the bias's turn-on kicks the sine to about 600 mV within 10 us of en, which is above 90% of the final amplitude. The sine then settles to within 5% of its final amplitude in 0.72 ms at tt, 0.44 ms at slow and 0.98 ms at fast (settling_ms of the osc bench). The untrimmed frequency at code 22 is 92.5 kHz at tt, 78.1 kHz at slow and 109.7 kHz at fast, so the trim covers the process spread with codes 2 (slow) to 36 (fast). The buffer's closed-loop bandwidth fb is 15.0, 15.8 and 13.0 MHz at tt, slow and fast (stability bench).
 
-The table is from one whole `signoff run signoff/bianco_sine.toml` through .ci/run on a clean clone of revision f5737ea, whose circuits, benches and configuration are unchanged since (schematic view; verdict SIGNOFF OPEN, 1537 s on 8 cores). The same run on the next revision gave the same verdict in 1576 s. The CI log of each landing prints the current verdict. The runs that the design review asked for outside CI are recorded, failures too, in doc/review_runs.md.
+The table is from one whole `signoff run signoff/bianco_sine.toml` through .ci/run on a clean clone of revision f5737ea (schematic view; verdict SIGNOFF OPEN, 1537 s on 8 cores). The circuits are unchanged since. The osc bench has since taken its run settings as parameters with the same defaults, and the block benches have joined the configuration with rows of their own, and no whole run has been made on that revision yet. The same run on the next revision gave the same verdict in 1576 s. The CI log of each landing prints the current verdict. The runs that the design review asked for outside CI are recorded, failures too, in doc/review_runs.md.
 
 ## Use
 
@@ -70,7 +70,37 @@ Run the tests, which is the project's test command (pytest, then `signoff run` o
 
 The sign-off command `signoff` is a tool that this project needs; it is installed on the design machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending.
 
-The runs that the design review asked for outside CI are `make review-runs`, which writes doc/review_runs.md.
+Every bench is a `[[bench]]` of signoff/bianco_sine.toml, the block benches under benches/blocks/ too, so you run any of them at any corner with `signoff sim`. Add `--samples 0` to leave out the mismatch samples:
+
+    signoff sim signoff/bianco_sine.toml transconductor_thd buffer_ac --corner tt,slow,fast --samples 0 -j 2
+
+`signoff run` runs a bench only where a row reads it. Every block bench but buffer_dc carries rows from the block budgets of the architecture, and CI holds them at the three corners. The block benches take about 100 s of CPU at each corner.
+
+The osc bench takes its run settings as parameters, which `--at` sets:
+
+| Parameter | Default | Use |
+|---|---|---|
+| code | 22 | trim code, bit 0 on t0 |
+| en_at | 10u | time of the rising edge of en |
+| vref_delay | 0 | vref rises this long after en; 0 holds it at 2.2 V from the start |
+| ctl_start | 0 | gm control level at the start, set by an initial condition; 0 leaves the integrator's own preset |
+| tstop | 2.4m | end of the transient |
+
+For example, the oscillator at the middle code at the slow corner:
+
+    signoff sim signoff/bianco_sine.toml osc --corner slow --samples 0 --at code=32
+
+The trim bench runs the same deck through signoff's header and cells with these parameters set. TRIM_JOBS caps its parallel ngspice runs (4 by default).
+
+Three records are made outside CI, each by a make target that runs `signoff sim` two runs at a time and writes its record with the git revision that it ran on. Rerun them after a change to the circuits, and commit the new record:
+
+| Target | Runs | Record |
+|---|---|---|
+| `make review-runs` | the runs that the design review asked for | doc/review_runs.md |
+| `make crossings` | each block's shortest bench, the stability bench and the osc bench at the crossings of benches/crossings.toml | doc/crossings.md |
+| `make robustness` | the osc bench at tt under 20 mismatch draws of seed 2, which CI does not make (`SAMPLES=4` for fewer) | doc/robustness.md |
+
+Each target exits non-zero when a run stops or a row is missed, after it has written its record.
 
 ## Trim
 
@@ -81,10 +111,10 @@ The production tester reads the frequency at the middle code 32, computes the co
 | Folder | Content |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the core and top levels |
-| benches/ | the sign-off benches (osc, stability) and block benches in benches/blocks/ |
-| measure/ | waveform measurements, the trim search, plots and the review runs |
+| benches/ | the benches (osc, stability, block benches in benches/blocks/) and the crossing configuration |
+| measure/ | waveform measurements, the trim search, plots, and the scripts behind the records |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | pytest tests of the measurements, with their inputs in tests/cases/ |
-| doc/ | design review, failures met on the way, review runs |
+| doc/ | design review, failures met on the way, and the records of the review, crossing and robustness runs |
 
 The Python scripts use numpy, pytest and matplotlib (requirements.txt). The specification also names scipy, which no script needs yet, so it is not installed.
