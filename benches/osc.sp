@@ -12,10 +12,6 @@ bianco-sine oscillator from enable to settled output
 * tstop: end of the transient
 .param code=22 en_at=10u vref_delay=0 ctl_start=0 tstop=2.4m
 
-* Unbiased nodes float while en is low, which leaves the operating point singular.
-* A 1 TOhm shunt on every node removes that and draws at most a few pA.
-.option rshunt=1e12
-
 * supplies and host-side sources
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}

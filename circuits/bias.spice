@@ -29,9 +29,16 @@ XMPOFFC pc en vdd vdd sg13_hv_pmos w=1u l=0.4u ; minimum
 XMPBG pdg pg vdd vdd sg13_hv_pmos w=20u l=4u ng=5 ; five units, 5 uA
 XMPCG ib_gm pc pdg pdg sg13_hv_pmos w=20u l=1u ng=5 ; five units
 
-* Output ib_buf
-XMPBB pdb pg vdd vdd sg13_hv_pmos w=20u l=4u ng=5 ; five units, 5 uA
-XMPCB ib_buf pc pdb pdb sg13_hv_pmos w=20u l=1u ng=5 ; five units
+* Output ib_buf from a reference of its own that en does not switch
+* The buffer then holds out at z's DC level while en is low, so the sine
+* grows from a small start instead of from 0 V.
+XMNBB ncb nb vss vss sg13_hv_nmos w=2u l=2u ; one unit, 2 uA
+XMNCB pcb ibias ncb vss sg13_hv_nmos w=2u l=2u ; one unit
+XRPB pgb pcb vss rppd w=0.5u l=288u ; 150k at 2 uA, as XRP
+XMPBRB pdrb pgb vdd vdd sg13_hv_pmos w=8u l=4u ng=2 ; two 1 uA units, as XMPBR
+XMPCRB pgb pcb pdrb pdrb sg13_hv_pmos w=8u l=1u ng=2 ; as XMPCR
+XMPBB pdb pgb vdd vdd sg13_hv_pmos w=20u l=4u ng=5 ; five units, 5 uA
+XMPCB ib_buf pcb pdb pdb sg13_hv_pmos w=20u l=1u ng=5 ; five units
 
 * Output ib_pk
 XMPBP pdp pg vdd vdd sg13_hv_pmos w=4u l=4u ; one unit, 1 uA
@@ -49,6 +56,8 @@ XMPCC ib_cmp pc pdc pdc sg13_hv_pmos w=8u l=1u ng=2 ; two units
 CWNB nb vss 10f
 CWPG pg vss 20f
 CWPC pc vss 20f
+CWPGB pgb vss 10f
+CWPCB pcb vss 10f
 CWIB ibias vss 10f
 
 .ends bias

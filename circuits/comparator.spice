@@ -4,15 +4,17 @@
 
 * Mirror ib, 1 uA per unit of 2u/2u
 XMbias ib ib vss vss sg13_hv_nmos w=4u l=2u ng=2            ; two units take the 2 uA of ib
-XMtail tail ib vss vss sg13_hv_nmos w=16u l=2u ng=8         ; eight units, 8 uA tail for speed
+XMtail tail ib vss vss sg13_hv_nmos w=2u l=2u ng=1          ; one unit, 1 uA
 
 * Steer the tail with the inputs
 XMin_p left inp tail vss sg13_hv_nmos w=4u l=1u ng=1        ; small gate, because its charge kicks back into vmid
 XMin_n right inn tail vss sg13_hv_nmos w=4u l=1u ng=1       ; matched to XMin_p
 
 * Decide with hysteresis, cross-coupled loads at 4/3 of the diodes.
-* Lengths of 1 um and the wire loads below slow the regenerative flip. With 0.5 um
-* the flip was so fast that ngspice's timestep collapsed in the whole-chip run.
+* The 1 uA tail, 1 um lengths and the wire loads stretch the flip (left - right
+* through +-0.2 V) to about 40 ns at tt. At 8 uA it took 15 ns, inside one 20 ns
+* step of the whole-chip run, and ngspice's timestep collapsed right after it.
+* At 100 kHz the slower decision costs only a fixed delay of about 0.3 us.
 XMdiode_l left left vdd vdd sg13_hv_pmos w=3u l=1u ng=3      ; three units of 1u/1u
 XMdiode_r right right vdd vdd sg13_hv_pmos w=3u l=1u ng=3    ; three units
 XMcross_l left right vdd vdd sg13_hv_pmos w=4u l=1u ng=4     ; four units

@@ -81,7 +81,21 @@ XRGD com dump vss rhigh w=0.5u l=68u ; sets the 0.085 V/V attenuation
 XRGO com out vss rhigh w=0.5u l=68u ; matches XRGD
 XRTAP tap out vss rhigh w=0.5u l=613u ; plus the tap source resistance, matches XRCTL
 
+* Power-down clamp
+* Without ib the degeneration and its cascodes form an island that only junction
+* leakage sets, at times above vdd, so the operating point failed to converge.
+* The clamp turns the feedback devices off and ties the island to vss.
+XMIDP idle vss vdd vdd sg13_hv_pmos w=0.5u l=40u ; weak, about 0.2 uA against the sense
+XMIDN idle ib vss vss sg13_hv_nmos w=2u l=1u ; pulls idle low whenever ib flows
+XMRNP run idle vdd vdd sg13_hv_pmos w=2u l=0.4u ; inverter, minimum logic
+XMRNN run idle vss vss sg13_hv_nmos w=1u l=0.45u ; inverter, minimum logic
+XMOFP ctl_p run vdd vdd sg13_hv_pmos w=1u l=0.4u ; minimum, holds a gate line
+XMOFN ctl_n run vdd vdd sg13_hv_pmos w=1u l=0.4u ; minimum, holds a gate line
+XMIDC deg_mid idle vss vss sg13_hv_nmos w=1u l=0.45u ; minimum, holds the island
+
 * Wire-load estimates
+CWI idle vss 3f
+CWR run vss 3f
 CWZ z vss 10f
 CWFP fold_p vss 10f
 CWFN fold_n vss 10f

@@ -32,3 +32,14 @@ With the options above, one of the ten mismatch samples (sample 7, at 1.89 ms) a
 
 ## Integrator latched at its top rail when started at the highest gm
 The review run that starts the chip with en high and ctl set to 2.5 V by an initial condition (doc/review_runs.md, C2) did not lock. ctl went to vdd at once and stayed there for the whole 2.4 ms at tt, although pk stood 0.7 V above rep and fast attack was asserted, so the sine ran rail to rail (1.24 V peak at tt, 1.08 V at slow). At fast the operating point converged only through ngspice's transient fallback, which the review runner refuses. The fast-attack current of 6 nA into the virtual ground cannot pull the OTA out of that state. The cause inside the integrator has not been found yet. The normal start from the preset locks at every corner, but the case stays open in signoff/pending, because a host that holds en high while vref or ibias fails could reach it.
+
+## Runs stopped at the comparator's flip
+Mismatch sample 7 at tt stopped at 1.517 ms with "timestep too small" at node xdut.xcmp.stage, and the nominal tt run of the same circuit with chgtol=1e-16 added stopped at 0.920 ms at node vref. A copy of each deck that saved the comparator's nodes showed the same event. The last accepted step, 16 to 17 ns long, held the whole regenerative flip of the decision pair (left from 2.41 to 2.59 V and right from 2.84 to 2.44 V in sample 7), and Newton then failed at every smaller step, so ngspice named whichever node had the largest error. With method=gear the same sample stopped at 1.050 ms at node t0, and chgtol=1e-16 made no difference at the flip: ngspice scales the charge tolerance by the node's whole charge to ground, so the truncation error test never saw the flip. The comparator block bench stopped the same way at fast (at node ib) with 1 ns steps.
+
+The decision pair's tail went from 8 uA to 1 uA. Its flip (left - right through +-0.2 V) now takes 42 ns at tt against 15 ns, the delay from a crossing to sq grows from 0.17 to 0.29 us, the hysteresis falls from 41 to 25 mV and the kickback on vmid from 14.5 to 5.2 mV. The comparator block bench passes at tt, slow and fast, and sample 7 and the nominal run at tt complete their 2.4 ms. Other failing runs of the same kind are tracked by `make robustness` and `make crossings`.
+
+## Operating point reached only through the transient fallback
+With en low, the osc bench's operating point failed gmin and source stepping and converged through ngspice's transient fallback in 6 of 37 decks (tt, slow and fast with ten samples each, and the four crossings). The printed solutions put the transconductor's degeneration centre, its sources and the cascode nodes at up to 3.37 V with vdd at 3.3 V. Without ib these nodes form an island that only junction leakage sets. The transconductor now has a power-down clamp: a sense of ib like the comparator's drives ctl_p and ctl_n to vdd, which turns the feedback devices off, and ties the degeneration centre to vss. The same 37 decks then converge with no fallback. The 1 TOhm shunt on every node moved from the osc deck into the option set that every bench uses.
+
+## Start-up from 0 V overshot
+out sat at 0 V while en was low, because every bias current stopped, so the core had to charge C1 and C2 to 1.8 V at enable. The step excited the first cycle to 790 mV of amplitude at tt, and the amplitude stayed near 600 mV for 0.25 ms. The buffer's bias now comes from a reference of its own that en does not switch, so the buffer holds out at z's DC level (1.80 V at tt) while en is low and draws 78 uA then. The sine now grows from 64 mV in the first 20 us, but the preset gm still lets it reach 608 mV at 60 to 100 us before the loop pulls it back (osc bench at tt, schematic). The overshoot is open in signoff/pending.
