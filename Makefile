@@ -4,18 +4,33 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff osc-tt review-runs crossings robustness lock clean
+KLAYOUT ?= klayout
+KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
+
+.PHONY: all test pytest signoff gds rules layout-png osc-tt review-runs crossings robustness lock clean
 
 all: test
 
 # README test command: unit tests, then every sign-off configuration whole
-test: pytest signoff
+test: pytest gds signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+# drawn core, rebuilt on every call because it takes seconds
+gds:
+	mkdir -p build/gds
+	$(KLAYOUT_RUN) layout/core.py
+
+# own measurement of LU.b and the wide-line spacing rules on the drawn core
+rules: gds
+	$(PYTHON) layout/rules.py build/gds/core.gds
+
+layout-png: gds
+	$(KLAYOUT_RUN) layout/picture.py
 
 # oscillator at tt with a plot of its start-up and spectrum
 osc-tt:
