@@ -12,7 +12,7 @@ KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -
 all: test
 
 # README test command: unit tests, then every sign-off configuration whole
-test: pytest gds signoff
+test: pytest gds rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

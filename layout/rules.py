@@ -79,8 +79,9 @@ def wide_space(layout, cell, number, width, run, window):
     wide = metal.sized(-half).sized(half) & metal
     if wide.is_empty():
         return None
+    # Shielding off: the wide part lies inside its own polygon, which would otherwise hide its neighbours
     pairs = wide.separation_check(metal, int(round(window / layout.dbu)), False, db.Metrics.Projection, None,
-                                  int(round(run / layout.dbu)) + 1)
+                                  int(round(run / layout.dbu)) + 1, None, False)
     found = [pair.distance() * layout.dbu for pair in pairs.each()]
     return min(found) if found else None
 
