@@ -80,23 +80,23 @@ SWITCH = {
     "MIN": ("n", 1, 0.45, 1, "t_bar", "t", "vss"),
 }
 
-# Resistors: name, model, w, l, first node, second node, series pieces
+# Resistors: model, w, l, first node, second node, series pieces of at most 96 um
 TRANSCONDUCTOR_RES = {
     "RSP": ("rppd", 0.5, 56.3, "src_p", "deg_mid", 1),
     "RSN": ("rppd", 0.5, 56.3, "deg_mid", "src_n", 1),
-    "RGC": ("rppd", 0.5, 700, "sw_top", "rep_top", 4),
-    "RT1": ("rhigh", 0.5, 147, "buf", "tap", 1),
-    "RT2": ("rhigh", 0.5, 735, "tap", "tap_low", 4),
-    "RCTL": ("rhigh", 0.5, 735, "vctl", "dump", 4),
+    "RGC": ("rppd", 0.5, 700, "sw_top", "rep_top", 8),
+    "RT1": ("rhigh", 0.5, 147, "buf", "tap", 2),
+    "RT2": ("rhigh", 0.5, 735, "tap", "tap_low", 8),
+    "RCTL": ("rhigh", 0.5, 735, "vctl", "dump", 8),
     "RGD": ("rhigh", 0.5, 68, "com", "dump", 1),
     "RGO": ("rhigh", 0.5, 68, "com", "out", 1),
-    "RTAP": ("rhigh", 0.5, 613, "tap", "out", 4),
+    "RTAP": ("rhigh", 0.5, 613, "tap", "out", 7),
 }
 BUFFER_RES = {
-    "RA": ("rppd", 0.5, 236, "src_z", "src_v", 2),
-    "RB": ("rppd", 0.5, 236, "src_ref", "src_out", 2),
+    "RA": ("rppd", 0.5, 236, "src_z", "src_v", 3),
+    "RB": ("rppd", 0.5, 236, "src_ref", "src_out", 3),
     "RC": ("rppd", 0.5, 79, "compensation", "drive_source", 1),
-    "RG": ("rhigh", 0.5, 930, "vdd", "hold", 5),
+    "RG": ("rhigh", 0.5, 930, "vdd", "hold", 10),
 }
 
 # Capacitors: name, side (um), top plate, bottom plate
@@ -104,7 +104,8 @@ TRANSCONDUCTOR_CAP = {"CCP": (11.5, "ctl_p", "deg_mid"), "CCN": (11.5, "ctl_n", 
 BUFFER_CAP = {"CC": (13, "out", "compensation")}
 
 # Core passives
-R1_UNIT = ("rppd", 1, 190)
+# R1 and vmid unit of 190 um, drawn as two halves in series to keep the row low
+R1_HALF = ("rppd", 1, 95)
 TRIM_UNIT = ("rppd", 1, 5.9)
 TRIM_PIECE = ("rppd", 1, 4.3)
 C_UNIT = 57.7
@@ -298,17 +299,17 @@ def mos(table, prefix, ports, names=None):
     return items
 
 
-def split(table, prefix, ports, order, dummy):
-    """Common-centroid line of single-finger copies, with a dummy at each end."""
+def split(table, prefix, ports, order):
+    """Common-centroid line of equal copies, each name once per copy, with a dummy finger at each end."""
     items = []
     kind, w, l, ng, *_ = table[order[0]]
     rail = "vss" if kind == "n" else "vdd"
-    items.append(Mos(prefix + "dummy", kind, w / ng, l, 1, rail, rail, rail))
+    dummy = Mos(prefix + "dummy", kind, w / ng, l, 1, rail, rail, rail)
     for name in order:
         kind, w, l, ng, *nets = table[name]
-        items.append(Mos(prefix + name, kind, w / ng, l, 1, *(ports.get(n, f"{prefix}{n}") for n in nets)))
-    items.append(Mos(prefix + "dummy", kind, w / ng, l, 1, rail, rail, rail))
-    return items
+        copies = order.count(name)
+        items.append(Mos(prefix + name, kind, w / copies, l, ng // copies, *(ports.get(n, f"{prefix}{n}") for n in nets)))
+    return [dummy] + items + [dummy]
 
 
 def chain(prefix, model, w, l, nodes):
@@ -331,13 +332,23 @@ def r1_and_vmid():
     """R1 (2 up, 9 down) and the vmid divider (4 up, 18 down) interleaved two vmid units to one R1 unit."""
     r1 = ["vref", "r1a", "z"] + [f"r1b{i}" for i in range(1, 9)] + ["vss"]
     vmid = ["vref", "m1", "m2", "m3", "vmid"] + [f"m{i}" for i in range(5, 22)] + ["vss"]
-    r1_items = chain("R1_", *R1_UNIT, r1)
-    vmid_items = chain("Rm", *R1_UNIT, vmid)
-    items = [Res("R1_dummy", *R1_UNIT, "vss", "vss")]
-    for index, unit in enumerate(r1_items):
-        items += [vmid_items[2 * index], unit, vmid_items[2 * index + 1]] if index % 2 else [vmid_items[2 * index], vmid_items[2 * index + 1], unit]
-    items.append(Res("R1_dummy", *R1_UNIT, "vss", "vss"))
+    r1_units = units("R1_", r1)
+    vmid_units = units("Rm", vmid)
+    items = [Res("R1_dummy", *R1_HALF, "vss", "vss")]
+    for index, unit in enumerate(r1_units):
+        order = [vmid_units[2 * index], unit, vmid_units[2 * index + 1]] if index % 2 else [vmid_units[2 * index], vmid_units[2 * index + 1], unit]
+        items += [piece for group in order for piece in group]
+    items.append(Res("R1_dummy", *R1_HALF, "vss", "vss"))
     return items
+
+
+def units(prefix, nodes):
+    """Chain of 190 um units, each two halves joined at the top, so that both ends of a unit are at the bottom."""
+    joined = []
+    for index, node in enumerate(nodes[:-1]):
+        joined += [node, f"{prefix}joint{index}"]
+    pieces = chain(prefix, *R1_HALF, joined + [nodes[-1]])
+    return [pieces[index:index + 2] for index in range(0, len(pieces), 2)]
 
 
 def trim_bank():
@@ -391,17 +402,15 @@ def passive_row():
 
 
 def transistor_rows():
-    gm_pairs = split(TRANSCONDUCTOR, "gm_", GM_PORTS, ["M1AP", "M1BN", "M1BP", "M1AN", "M1AN", "M1BP", "M1BN", "M1AP"], True)
+    gm_pairs = split(TRANSCONDUCTOR, "gm_", GM_PORTS, ["M1AP", "M1BN", "M1BP", "M1AN", "M1AN", "M1BP", "M1BN", "M1AP"])
     gm_n = [name for name in TRANSCONDUCTOR if TRANSCONDUCTOR[name][0] == "n" and not name.startswith("M1")]
     gm_p = [name for name in TRANSCONDUCTOR if TRANSCONDUCTOR[name][0] == "p"]
-    buf_pairs = split(BUFFER, "buf_", BUF_PORTS, ["M1", "M2", "M3", "M4", "M4", "M3", "M2", "M1"], True)
+    buf_pairs = split(BUFFER, "buf_", BUF_PORTS, ["M1", "M2", "M3", "M4", "M4", "M3", "M2", "M1"])
     buf_n = [name for name in BUFFER if BUFFER[name][0] == "n" and name not in ("M1", "M2", "M3", "M4")]
     buf_p = [name for name in BUFFER if BUFFER[name][0] == "p"]
     return [
-        Row("trim_n", "n", switches("n")),
-        Row("trim_p", "p", switches("p")),
-        Row("gm_n", "n", gm_pairs + mos(TRANSCONDUCTOR, "gm_", GM_PORTS, gm_n)),
-        Row("gm_p", "p", mos(TRANSCONDUCTOR, "gm_", GM_PORTS, gm_p)),
+        Row("trim_gm_n", "n", switches("n") + gm_pairs + mos(TRANSCONDUCTOR, "gm_", GM_PORTS, gm_n)),
+        Row("trim_gm_p", "p", switches("p") + mos(TRANSCONDUCTOR, "gm_", GM_PORTS, gm_p)),
         Row("buf_n", "n", buf_pairs + mos(BUFFER, "buf_", BUF_PORTS, buf_n)),
         Row("buf_p", "p", mos(BUFFER, "buf_", BUF_PORTS, buf_p)),
     ]
@@ -457,14 +466,33 @@ for index, (lower, upper, lower_nets, upper_nets) in enumerate(channels):
         y += rows[index].high + ROW_MARGIN
 height = y
 
-# Spines on Metal4 at the right for every net on more than one track, and for every port
-right = max(row.width for row in rows) + 4.0
-halves = {}
+# Spines on Metal4 for every net on more than one track and for every port, each placed
+# inside the span of its own terminals so that its tracks stay short
+halves, spans = {}, {}
 for (index, half, net), track_y in tracks.items():
     halves.setdefault(net, []).append(track_y)
-spine_nets = [net for net in sorted(halves, key=lambda n: (n not in PORTS, n)) if len(halves[net]) > 1 or net in PORTS]
-spine_x = {net: right + index * SPINE_PITCH for index, net in enumerate(spine_nets)}
-width = right + len(spine_nets) * SPINE_PITCH + 2.0
+for index, (lower, upper, _, _) in enumerate(channels):
+    for half, found in ((0, lower), (1, upper)):
+        for net, x, *_ in found:
+            spans.setdefault(net, {}).setdefault((index, half), []).append(x)
+blocked = []
+for found, base in zip(terminals, bases):
+    blocked += [(x, base + ty - 0.2, base + ty + 0.2) for net, x, ty, side, level in found if level == "m2"]
+spine_nets = [net for net in halves if len(halves[net]) > 1 or net in PORTS]
+spine_nets.sort(key=lambda net: min(halves[net]) - max(halves[net]))
+spine_x = {}
+for net in spine_nets:
+    low, high = min(halves[net]) - 0.3, max(halves[net]) + 0.3
+    lefts = [min(xs) for xs in spans[net].values()]
+    rights = [max(xs) for xs in spans[net].values()]
+    want = (max(lefts) + min(rights)) / 2 if max(lefts) <= min(rights) else sorted(lefts + rights)[len(lefts)]
+    for step in range(100000):
+        x = snap(want + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1))
+        if all(abs(x - bx) >= SPINE_PITCH or high + 0.5 < low2 or high2 < low - 0.5 for bx, low2, high2 in blocked):
+            break
+    spine_x[net] = x
+    blocked.append((x, low, high))
+width = max(max(row.width for row in rows), max(spine_x.values()) + 2.0)
 
 # Place rows, drop every terminal to its track and run the track to its spine
 for row, base in zip(rows, bases):
@@ -486,7 +514,10 @@ for index, (lower, upper, lower_nets, upper_nets) in enumerate(channels):
         for net, xs in ends.items():
             track_y = tracks[(index, half, net)]
             x2 = spine_x.get(net, max(xs))
-            rect("m3", min(xs) - PAD / 2, track_y - TRACK_WIDTH / 2, x2 + PAD / 2, track_y + TRACK_WIDTH / 2)
+            left, right = min(xs + [x2]) - PAD / 2, max(xs + [x2]) + PAD / 2
+            if right - left < 0.6:
+                left, right = (left + right) / 2 - 0.3, (left + right) / 2 + 0.3
+            rect("m3", left, track_y - TRACK_WIDTH / 2, right, track_y + TRACK_WIDTH / 2)
             if net in spine_x:
                 square("via3", x2, track_y, 0.19)
                 square("m4", x2, track_y, PAD)

@@ -15,7 +15,7 @@ view.max_hier()
 view.zoom_fit()
 
 # Show wells, diffusion, poly, metals and MIM, and hide the markers
-shown = {(31, 0), (1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0), (50, 25)}
+shown = {(31, 0), (1, 0), (5, 0), (128, 0), (10, 0), (30, 0), (50, 0), (36, 0), (50, 25)}
 for layer in view.each_layer():
     layer.visible = (layer.source_layer, layer.source_datatype) in shown
 view.save_image(PNG, 500, 750)
