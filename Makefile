@@ -7,23 +7,30 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-.PHONY: all test pytest signoff gds rules layout-png osc-tt review-runs crossings robustness lock clean
+.PHONY: all test pytest signoff gds schematic rules layout-png osc-tt review-runs crossings robustness lock clean
 
 all: test
 
-# README test command: unit tests, then every sign-off configuration whole
-test: pytest gds rules signoff
+# README test command: unit tests, the drawn core and its own rule measures, then every sign-off configuration whole
+test: pytest gds schematic rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds schematic
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # drawn core, rebuilt on every call because it takes seconds
 gds:
 	mkdir -p build/gds
 	$(KLAYOUT_RUN) layout/core.py
+
+# Schematic of the drawn core for signoff/core.toml. Drop the estimated wire loads (every
+# plain capacitor in these files) because extraction replaces them and LVS refuses ideal elements.
+DRAWN := core transconductor buffer trim_bank
+schematic:
+	mkdir -p build/schematic
+	for cell in $(DRAWN); do grep -v '^[Cc]' circuits/$$cell.spice > build/schematic/$$cell.spice; done
 
 # own measurement of LU.b and the wide-line spacing rules on the drawn core
 rules: gds

@@ -3,16 +3,11 @@ bianco-sine core DC level of out against its 0.818 vref target
 
 .param vdd=3.3
 
-* A 1 TOhm shunt on every node lets source stepping find the operating point, which
-* gmin stepping misses in the transconductor's loops.
-.option rshunt=1e12
-
 * supplies and host-side sources
 Vdd vdd 0 {vdd}
 Vref vref_host 0 2.2
 Rref vref_host vref 100
-* gm at its lowest setting, below the condition of oscillation, so that the core
-* alone has a stable operating point; at 1.2 V it oscillates and clips.
+* gm at its lowest setting, which keeps the core alone below the condition of oscillation
 Vctl vctl_host 0 0.5
 Rctl vctl_host vctl 10k
 
