@@ -34,7 +34,7 @@ The transconductor drives z from the difference of out and n. The buffer is a di
 
 ## Results
 
-Figures come from `signoff run signoff/bianco_sine.toml` on the schematic view (transistors of the kit with estimated wire loads), at the specification's corners: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). No layout exists yet, so no figure comes from an extracted layout, and the model does not exist yet. Rows that are not met, or not built, are listed in signoff/pending.
+Figures come from `signoff run signoff/bianco_sine.toml` on the schematic view (transistors of the kit with estimated wire loads), at the specification's corners: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The core is drawn and passes DRC and LVS in its own configuration, signoff/core.toml (doc/core_layout.md), but signoff/bianco_sine.toml still simulates the core's schematic, so no figure here comes from an extracted layout. The model does not exist yet. Rows that are not met, or not built, are listed in signoff/pending.
 
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,12 @@ Run the oscillator at tt and write a plot of its start-up and spectrum to doc/os
 
     make osc-tt
 
-Run the tests, which is the project's test command (pytest, then `signoff run` on every configuration in signoff/):
+Build the drawn core into build/gds/core.gds and the schematics that its LVS reads into build/schematic/, measure LU.b and the wide-line spacing rules on the core, and run its sign-off (doc/core_layout.md):
+
+    make gds schematic rules
+    signoff run signoff/core.toml
+
+Run the tests, which is the project's test command (pytest, the drawn core and its rule measures, then `signoff run` on every configuration in signoff/):
 
     make test
 
@@ -113,8 +118,9 @@ The production tester reads the frequency at the middle code 32, computes the co
 | circuits/ | one SPICE subcircuit per block, and the core and top levels |
 | benches/ | the benches (osc, stability, block benches in benches/blocks/) and the crossing configuration |
 | measure/ | waveform measurements, the trim search, plots, and the scripts behind the records |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| tests/ | pytest tests of the measurements, with their inputs in tests/cases/ |
-| doc/ | design review, failures met on the way, and the records of the review, crossing and robustness runs |
+| layout/ | the klayout.db script of the drawn core, its picture, and the measures of two layout rules |
+| signoff/ | the sign-off configurations of the oscillator and the drawn core, the locked limits and the list of open items |
+| tests/ | pytest tests of the measurements and the rule measures, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design review, failures met on the way, the drawn core, and the records of the review, crossing and robustness runs |
 
-The Python scripts use numpy, pytest and matplotlib (requirements.txt). The specification also names scipy, which no script needs yet, so it is not installed.
+The Python scripts use numpy, pytest, matplotlib and the klayout module (requirements.txt). The specification also names scipy, which no script needs yet, so it is not installed.
