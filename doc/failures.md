@@ -43,3 +43,6 @@ With en low, the osc bench's operating point failed gmin and source stepping and
 
 ## Start-up from 0 V overshot
 out sat at 0 V while en was low, because every bias current stopped, so the core had to charge C1 and C2 to 1.8 V at enable. The step excited the first cycle to 790 mV of amplitude at tt, and the amplitude stayed near 600 mV for 0.25 ms. The buffer's bias now comes from a reference of its own that en does not switch, so the buffer holds out at z's DC level (1.80 V at tt) while en is low and draws 78 uA then. The sine now grows from 64 mV in the first 20 us, but the preset gm still lets it reach 608 mV at 60 to 100 us before the loop pulls it back (osc bench at tt, schematic). The overshoot is open in signoff/pending.
+
+## Wire-load estimates in the drawn core's LVS
+The first LVS of the drawn core failed before any comparison, because the schematics of the core, the transconductor, the buffer and the trim bank hold their estimated wire loads as plain capacitors, which LVS refuses as ideal elements. The oscillator's schematic view still needs those estimates. `make schematic` therefore writes copies of the four files without their plain capacitors into build/schematic/, and signoff/core.toml compares the layout against those copies. The extracted netlist takes the place of the estimates wherever the core is simulated from its layout.
