@@ -51,7 +51,8 @@ Xgate sq_b sq vddd 0 sg13g2_inv_1
 .endif
 
 .save v(out) v(en) i(vdd)
-.tran 20n {tstop} 0 20n
+* The truncation error test sets the step at the edges, so 40 ns bounds it only on the sine.
+.tran 20n {tstop} 0 40n
 
 .control
 set wr_singlescale

@@ -34,9 +34,11 @@ With the options above, one of the ten mismatch samples (sample 7, at 1.89 ms) a
 The review run that starts the chip with en high and ctl set to 2.5 V by an initial condition (doc/review_runs.md, C2) did not lock. ctl went to vdd at once and stayed there for the whole 2.4 ms at tt, although pk stood 0.7 V above rep and fast attack was asserted, so the sine ran rail to rail (1.24 V peak at tt, 1.08 V at slow). At fast the operating point converged only through ngspice's transient fallback, which the review runner refuses. The fast-attack current of 6 nA into the virtual ground cannot pull the OTA out of that state. The cause inside the integrator has not been found yet. The normal start from the preset locks at every corner, but the case stays open in signoff/pending, because a host that holds en high while vref or ibias fails could reach it.
 
 ## Runs stopped at the comparator's flip
-Mismatch sample 7 at tt stopped at 1.517 ms with "timestep too small" at node xdut.xcmp.stage, and the nominal tt run of the same circuit with chgtol=1e-16 added stopped at 0.920 ms at node vref. A copy of each deck that saved the comparator's nodes showed the same event. The last accepted step, 16 to 17 ns long, held the whole regenerative flip of the decision pair (left from 2.41 to 2.59 V and right from 2.84 to 2.44 V in sample 7), and Newton then failed at every smaller step, so ngspice named whichever node had the largest error. With method=gear the same sample stopped at 1.050 ms at node t0, and chgtol=1e-16 made no difference at the flip: ngspice scales the charge tolerance by the node's whole charge to ground, so the truncation error test never saw the flip. The comparator block bench stopped the same way at fast (at node ib) with 1 ns steps.
+Mismatch sample 7 at tt stopped at 1.517 ms with "timestep too small" at node xdut.xcmp.stage, and the nominal tt run of the same circuit with chgtol=1e-16 added stopped at 0.920 ms at node vref. A copy of each deck that saved the comparator's nodes showed the same event. The last accepted step, 16 to 17 ns long, held the whole regenerative flip of the decision pair (left from 2.41 to 2.59 V and right from 2.84 to 2.44 V in sample 7), and Newton then failed at every smaller step, so ngspice named whichever node had the largest error. With method=gear the same sample stopped at 1.050 ms at node t0. chgtol=1e-16 made no difference at the flip, because ngspice scales the charge tolerance by the node's whole charge to ground. The comparator block bench stopped the same way at fast (at node ib) with 1 ns steps.
 
-The decision pair's tail went from 8 uA to 1 uA. Its flip (left - right through +-0.2 V) now takes 42 ns at tt against 15 ns, the delay from a crossing to sq grows from 0.17 to 0.29 us, the hysteresis falls from 41 to 25 mV and the kickback on vmid from 14.5 to 5.2 mV. The comparator block bench passes at tt, slow and fast, and sample 7 and the nominal run at tt complete their 2.4 ms. Other failing runs of the same kind are tracked by `make robustness` and `make crossings`.
+The decision pair's tail went from 8 uA to 1 uA. Its flip (left - right through +-0.2 V) now takes 42 ns at tt against 15 ns, the delay from a crossing to sq grows from 0.17 to 0.29 us, the hysteresis falls from 41 to 25 mV and the kickback on vmid from 14.5 to 5.2 mV. The comparator block bench then passed at tt, slow and fast, and sample 7 and the nominal run at tt completed.
+
+Two crossing runs still stopped, ss with bcs passives at 0.566 ms (node ibias) and ff with wcs passives at 0.961 ms (node xdut.xcmp.buf1). Their saved nodes showed the next stage: stage slewed through buf1's threshold over 80 ns, and buf1, buf2, cmp and sq then switched inside one 20 ns step. A chain of four sg13_hv inverters on its own shows why. Its output went from 0 to 3.3 V inside one 17 ns step, because with trtol at its default of 7 the truncation error test never shortens the step across a logic edge, and 10 fF on each node changed nothing. With trtol=1 the step falls to 0.7 ns at the edge. Both crossing runs complete with trtol=1, and the tt figures stay within 0.01% of their values (405.34 against 405.34 mV, THD 0.508%). trtol=1 cost 38% more CPU at tt with the 20 ns step limit. The option set now has trtol=1, and the osc bench limits its step to 40 ns, which leaves the edges to the truncation error test and takes 336 s at tt against 310 s before (amplitude 405.49 mV, THD 0.509%, 92.523 kHz).
 
 ## Operating point reached only through the transient fallback
 With en low, the osc bench's operating point failed gmin and source stepping and converged through ngspice's transient fallback in 6 of 37 decks (tt, slow and fast with ten samples each, and the four crossings). The printed solutions put the transconductor's degeneration centre, its sources and the cascode nodes at up to 3.37 V with vdd at 3.3 V. Without ib these nodes form an island that only junction leakage sets. The transconductor now has a power-down clamp: a sense of ib like the comparator's drives ctl_p and ctl_n to vdd, which turns the feedback devices off, and ties the degeneration centre to vss. The same 37 decks then converge with no fallback. The 1 TOhm shunt on every node moved from the osc deck into the option set that every bench uses.
