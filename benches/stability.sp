@@ -19,10 +19,8 @@ Ibias2 0 ibias2 10u
 Ribias2 ibias2 0 10Meg
 Xbias2 vdd 0 ibias2 en ib_gm2 ib_buf2 ib_pk2 ib_int2 ib_cmp2 bias
 Vsink sink 0 1
-Vsink_gm1 ib_gm1 sink 0
 Vsink_pk1 ib_pk1 sink 0
 Vsink_cmp1 ib_cmp1 sink 0
-Vsink_gm2 ib_gm2 sink 0
 Vsink_pk2 ib_pk2 sink 0
 Vsink_cmp2 ib_cmp2 sink 0
 
@@ -38,6 +36,28 @@ Rload out 0 100k
 Cgates out 0 0.3p
 Xtrim vdd 0 n out 0 0 0 0 0 0 trim_bank
 Vn n 0 1.8
+
+* transconductor loops broken at their feedback gates, inputs driven like out and n
+Vgm_out gm_out_host 0 1.8
+Rgm_out gm_out_host gm_out 100
+Vgm_n gm_n_host 0 1.8
+Rgm_n gm_n_host gm_n 80k
+Cgm_n gm_n 0 20p
+Vgm_z gm_z 0 1.8
+Vgm_ctl gm_ctl 0 1.2
+Rgm_mid vmid_host gm_vmid 160k
+Xgm vdd 0 gm_out gm_n gm_z gm_ctl gm_vmid ib_gm1 gm_src_p gm_src_n gm_buf gm_sense_p gm_sense_n gm_sense_buf transconductor_core
+Vgm_probe_p gm_sense_p gm_src_p dc 0 ac 0
+Vgm_probe_n gm_sense_n gm_src_n dc 0 ac 0
+Igm_probe_p 0 gm_sense_p dc 0 ac 0
+Igm_probe_n 0 gm_sense_n dc 0 ac 0
+Vgm_probe_buf gm_sense_buf gm_buf dc 0 ac 0
+Igm_probe_buf 0 gm_sense_buf dc 0 ac 0
+* The closed copy is the transconductor cell itself, so the deck instantiates it and
+* signoff supplies the schematic that holds transconductor_core.
+Xgmcl vdd 0 gm_out gm_n gm_zcl gm_ctl gm_vmidcl ib_gm2 transconductor
+Vgm_zcl gm_zcl 0 1.8
+Rgm_midcl vmid_host gm_vmidcl 160k
 
 * closed-loop buffer driven at z for its bandwidth
 Vzac zac_host 0 1.8 ac 0
@@ -114,5 +134,84 @@ let closed_db = db((v(outcl)-v(vmidcl))/(v(zac)-v(vmidcl)))
 meas ac fb when closed_db=-3
 let fb_mhz = fb/1e6
 print fb_mhz
+
+* transconductor input loops, differential then common mode, each as the buffer above
+alter Vzac acmag=0
+alter Vgm_probe_p acmag=1
+alter Vgm_probe_n acmag=1
+alter @Vgm_probe_n[acphase]=180
+ac dec 40 1k 1G
+alter Vgm_probe_p acmag=0
+alter Vgm_probe_n acmag=0
+alter Igm_probe_p acmag=1
+alter Igm_probe_n acmag=1
+alter @Igm_probe_n[acphase]=180
+ac dec 40 1k 1G
+alter @Igm_probe_n[acphase]=0
+ac dec 40 1k 1G
+alter Igm_probe_p acmag=0
+alter Igm_probe_n acmag=0
+alter @Vgm_probe_n[acphase]=0
+alter Vgm_probe_p acmag=1
+alter Vgm_probe_n acmag=1
+ac dec 40 1k 1G
+
+* differential: half the difference of the two sides
+let vb1 = (ac5.v(gm_sense_p) - ac5.v(gm_sense_n))/2
+let ib1 = -(ac5.i(Vgm_probe_p) - ac5.i(Vgm_probe_n))/2
+let vb2 = (ac6.v(gm_sense_p) - ac6.v(gm_sense_n))/2
+let ia2 = -(ac6.i(Vgm_probe_p) - ac6.i(Vgm_probe_n))/2
+let det = vb1*ia2 - vb2*ib1
+let gain_fwd = ((1 - vb1)*ia2 + vb2*ib1)/det
+let zout_open = -vb2/det
+let loop = gain_fwd/(1 + zout_open*ib1/vb1)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac gm_dm_ugf when loop_db=0 fall=last
+meas ac gm_dm_phase find loop_deg at=gm_dm_ugf
+let gm_dm_pm_deg = 180 + gm_dm_phase
+let gm_dm_ugf_mhz = gm_dm_ugf/1e6
+print gm_dm_pm_deg gm_dm_ugf_mhz
+
+* common mode: the mean of the two sides
+let vb1 = (ac8.v(gm_sense_p) + ac8.v(gm_sense_n))/2
+let ib1 = -(ac8.i(Vgm_probe_p) + ac8.i(Vgm_probe_n))/2
+let vb2 = (ac7.v(gm_sense_p) + ac7.v(gm_sense_n))/2
+let ia2 = -(ac7.i(Vgm_probe_p) + ac7.i(Vgm_probe_n))/2
+let det = vb1*ia2 - vb2*ib1
+let gain_fwd = ((1 - vb1)*ia2 + vb2*ib1)/det
+let zout_open = -vb2/det
+let loop = gain_fwd/(1 + zout_open*ib1/vb1)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac gm_cm_ugf when loop_db=0 fall=last
+meas ac gm_cm_phase find loop_deg at=gm_cm_ugf
+let gm_cm_pm_deg = 180 + gm_cm_phase
+let gm_cm_ugf_mhz = gm_cm_ugf/1e6
+print gm_cm_pm_deg gm_cm_ugf_mhz
+
+* vmid reference buffer inside the transconductor
+alter Vgm_probe_p acmag=0
+alter Vgm_probe_n acmag=0
+alter Vgm_probe_buf acmag=1
+ac dec 40 1k 1G
+alter Vgm_probe_buf acmag=0
+alter Igm_probe_buf acmag=1
+ac dec 40 1k 1G
+let vb1 = ac9.v(gm_sense_buf)
+let ib1 = -ac9.i(Vgm_probe_buf)
+let vb2 = ac10.v(gm_sense_buf)
+let ia2 = -ac10.i(Vgm_probe_buf)
+let det = vb1*ia2 - vb2*ib1
+let gain_fwd = ((1 - vb1)*ia2 + vb2*ib1)/det
+let zout_open = -vb2/det
+let loop = gain_fwd/(1 + zout_open*ib1/vb1)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac gm_ref_ugf when loop_db=0 fall=last
+meas ac gm_ref_phase find loop_deg at=gm_ref_ugf
+let gm_ref_pm_deg = 180 + gm_ref_phase
+let gm_ref_ugf_mhz = gm_ref_ugf/1e6
+print gm_ref_pm_deg gm_ref_ugf_mhz
 .endc
 .end

@@ -22,6 +22,8 @@ XGM vdd 0 inp inn z vctl vmid ib transconductor
 set noaskquit
 let iomax = 0
 let routmin = 1e9
+let phase_lock = 0
+let phase_120k = 0
 
 * Step vctl and measure offset, supply, gm at 100 kHz and output resistance
 foreach tag 05 10 15 20 25
@@ -41,6 +43,14 @@ foreach tag 05 10 15 20 25
   let ph = 180/pi*cph(i(VZ))
   echo "gm_{$tag}_us = $&gm"
   echo "gm_{$tag}_deg = $&ph"
+
+  * Keep the lag over the range where the amplitude loop holds ctl
+  if vcv ge 1.0 and vcv le 1.5
+    let phase_lock = min(phase_lock, ph)
+    ac lin 1 120k 120k
+    let ph120 = 180/pi*cph(i(VZ))
+    let phase_120k = min(phase_120k, ph120)
+  end
   dc VZ 1.36 2.24 0.02
   let rz = 1e-6/abs(deriv(i(VZ)))
   let rmin = vecmin(rz)
@@ -53,6 +63,8 @@ end
 * Report the worst cases
 echo "io_na = $&iomax"
 echo "rout_mohm = $&routmin"
+echo "gm_phase_deg = $&phase_lock"
+echo "gm_phase_120k_deg = $&phase_120k"
 quit
 .endc
 
