@@ -36,13 +36,13 @@ XMCN cascode_bias ib vss vss sg13_hv_nmos w=8u l=8u ng=1          ; 2.5 uA
 XMCP cascode_bias cascode_bias vdd vdd sg13_hv_pmos w=2u l=5u ng=1 ; weak diode, about 0.35 V across XM5 and XM6
 
 * output stage
-XMO out drive vdd vdd sg13_hv_pmos w=12u l=0.4u ng=2  ; 38 uA at tt, high density leaves headroom for XM6 and XM8
-XMS out ib vss vss sg13_hv_nmos w=64u l=8u ng=8       ; 20 uA, covers the R2 current at the negative peak
+XMO out drive vdd vdd sg13_hv_pmos w=18u l=0.4u ng=3  ; 58 uA at tt, high density leaves headroom for XM6 and XM8
+XMS out ib vss vss sg13_hv_nmos w=128u l=8u ng=16     ; 40 uA, covers the R2 current and sets the output pole
 
 * compensation
 * Feed the compensation current into the cascode source (Ahuja) to avoid the Miller right-half-plane zero.
 * The series resistor adds a left-half-plane zero near the output pole.
-XRC compensation drive_source vss rppd w=0.5u l=79u   ; 40k
+XRC compensation drive_source vss rppd w=0.5u l=65u   ; 34k, places the zero for the margin at fast
 XCC out compensation cap_cmim w=13u l=13u             ; 250 fF, sets the loop unity-gain frequency
 
 * power-down clamp

@@ -20,24 +20,24 @@ XMPRP pbias pbias vdd vdd sg13_hv_pmos w=2u l=4u ; small W/L so the switch below
 * input devices drops out of the gain.
 XMTP src_p ib vss vss sg13_hv_nmos w=15u l=4u ng=4 ; about 4 uA, long for tail matching
 XMTN src_n ib vss vss sg13_hv_nmos w=15u l=4u ng=4 ; matches XMTP
-XMOTP ota_p ib vss vss sg13_hv_nmos w=6u l=2u ng=3 ; 3 uA error-amplifier tail, sets the loop bandwidth
-XMOTN ota_n ib vss vss sg13_hv_nmos w=6u l=2u ng=3 ; matches XMOTP
+XMOTP ota_p ib vss vss sg13_hv_nmos w=5u l=2u ng=5 ; 2.5 uA error-amplifier tail, sets the loop bandwidth
+XMOTN ota_n ib vss vss sg13_hv_nmos w=5u l=2u ng=5 ; matches XMOTP
 XM1AP ctl_p inp ota_p vss sg13_hv_nmos w=8u l=4u ng=2 ; weak inversion for gm, area for offset
 XM1BP od_p sense_p ota_p vss sg13_hv_nmos w=8u l=4u ng=2 ; matches XM1AP
 XM1AN ctl_n inn ota_n vss sg13_hv_nmos w=8u l=4u ng=2 ; matches XM1AP
 XM1BN od_n sense_n ota_n vss sg13_hv_nmos w=8u l=4u ng=2 ; matches XM1AP
-XMLDP od_p od_p vdd vdd sg13_hv_pmos w=3u l=1u ; 1.5 uA load, short so its mirror pole stays far above the loop crossover
-XMLMP ctl_p od_p vdd vdd sg13_hv_pmos w=3u l=1u ; matches XMLDP
-XMLDN od_n od_n vdd vdd sg13_hv_pmos w=3u l=1u ; matches XMLDP
-XMLMN ctl_n od_n vdd vdd sg13_hv_pmos w=3u l=1u ; matches XMLDP
+XMLDP od_p od_p vdd vdd sg13_hv_pmos w=1.5u l=1.5u ; 1.25 uA load, W/L 1 for offset, short so its mirror pole stays far above the loop crossover
+XMLMP ctl_p od_p vdd vdd sg13_hv_pmos w=1.5u l=1.5u ; matches XMLDP
+XMLDN od_n od_n vdd vdd sg13_hv_pmos w=1.5u l=1.5u ; matches XMLDP
+XMLMN ctl_n od_n vdd vdd sg13_hv_pmos w=1.5u l=1.5u ; matches XMLDP
 
 * Loop compensation
 * The caps return to the degeneration centre, which is quiet for the
 * differential signal and moves with the common mode, so they split the
 * poles of the common-mode loop and only load ctl for the differential one.
 * The series resistors add a zero near the common-mode crossover.
-XRZP ctl_p cz_p vss rppd w=0.5u l=38.5u ; 20k
-XRZN ctl_n cz_n vss rppd w=0.5u l=38.5u ; matches XRZP
+XRZP ctl_p cz_p vss rppd w=0.5u l=44.2u ; 23k
+XRZN ctl_n cz_n vss rppd w=0.5u l=44.2u ; matches XRZP
 XCCP cz_p deg_mid cap_cmim w=11.5u l=11.5u ; 0.2 pF, a larger one injects distortion into the degeneration
 XCCN cz_n deg_mid cap_cmim w=11.5u l=11.5u ; matches XCCP
 
