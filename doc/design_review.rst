@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second reading of the plan later added the cases C1 to C3. The table keeps each finding, what was done about it, and the run that covers it. Results of the runs outside CI are in the review runs record (doc/review_runs.md), which its generator rewrites.
+The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second reading of the plan later added the cases C1 to C3, and the review of the first transistor release added R10 to R18, of which R15 and R16 are kept here. The table keeps each finding, what was done about it, and the run that covers it. Results of the runs outside CI are in the review runs record (doc/review_runs.md), which its generator rewrites.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,13 @@ The plan was reviewed before design work by readers who had only the requirement
      - serious
      - Not built yet: the drawn core, its configuration of kind analog, and the thd and drift rows on its extracted netlist are listed in signoff/pending.
      - signoff/pending
+   * - R15
+     - The transconductor's input loops and its vmid buffer had no probe, and the compensation was sized for 26 degrees of common-mode margin at fast. Probed, the common-mode margin was 25.5, 33.1 and 18.4 degrees at tt, slow and fast.
+     - serious
+     - transconductor_core has sense pins at its feedback gates. XM2 and XM3 are short, the error amplifiers run 2.5 uA into 1.5u/1.5u loads, and 23 kOhm sits in series with each compensation capacitor. src carries 20 fF of wire load for extraction.
+     - transconductor_dm_stability, transconductor_cm_stability and transconductor_ref_stability rows (stability bench)
+   * - R16
+     - The gm phase lag at f0 (1.4 to 2.2 degrees) pulled the oscillator 2.5 to 3.8% below the passives' frequency.
+     - serious
+     - Input-loop crossover raised to 7.5 to 14 MHz and the output mirror shortened to 14.4u/3.6u. The lag is 0.8 to 0.9 degrees at tt and slow and 1.18 at fast, which stays open because the sizings that meet it raise the current THD.
+     - transconductor_gm_phase row (gm bench); freq_trimmed at slow

@@ -58,6 +58,23 @@ The plot shows the osc bench at tt on the schematic, from the same sign-off run.
 
 The table is from one whole `signoff run signoff/bianco_sine.toml` through .ci/run on a clean clone of revision f5737ea (schematic view; verdict SIGNOFF OPEN, 1537 s on 8 cores). The circuits are unchanged since. The osc bench has since taken its run settings as parameters with the same defaults, and the block benches have joined the configuration with rows of their own, and no whole run has been made on that revision yet. The same run on the next revision gave the same verdict in 1576 s. The CI log of each landing prints the current verdict. The runs that the design review asked for outside CI are recorded, failures too, in doc/review_runs.md.
 
+### Loop stability and gm phase
+
+The buffer's output stage and the transconductor's input loops have changed since that run. Their rows come from `signoff sim signoff/bianco_sine.toml stability transconductor_gm transconductor_thd buffer_ac buffer_thd --corner tt,slow,fast --samples 0` on the schematic of this revision, and no whole run has been made with them yet.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| buffer_stability | at least 45 deg | 64.5 deg | 79.6 deg | 49.3 deg | met |
+| transconductor_dm_stability, differential | at least 45 deg | 70.1 deg | 66.6 deg | 74.1 deg | met |
+| transconductor_cm_stability, common mode | at least 45 deg | 56.9 deg | 54.5 deg | 49.1 deg | met |
+| transconductor_ref_stability, vmid buffer | at least 45 deg | 74.9 deg | 68.7 deg | 87.0 deg | met |
+| transconductor_gm_phase, at 100 kHz | at least -1 deg | -0.91 deg | -0.81 deg | -1.18 deg | not met at fast |
+| buffer_bandwidth | at least 7 MHz (10 MHz at tt) | 19.5 MHz | 7.15 MHz | 16.5 MHz | met |
+| transconductor_thd | at most 0.5% | 0.68% | 0.96% | 0.56% | not met, as before |
+| transconductor_thd_nominal | at most 0.5% | 0.15% | 0.20% | 0.23% | met |
+
+The stability bench breaks each loop at its feedback gate, which transconductor_core and buffer_core bring out as sense pins, and combines a voltage and a current injection there. The transconductor's two input loops are probed together, once for a differential and once for a common-mode signal. Before the change the common-mode margin was 25.5, 33.1 and 18.4 deg and the gm phase -1.64, -1.43 and -2.15 deg (the same benches on the previous sizes). With the smaller lag the osc bench at tt runs at 93.65 kHz at code 22 instead of 92.54 kHz, with 405.3 mV, 0.50% THD and 155.5 uA of supply current. The other corners of the osc bench have not been run with these circuits.
+
 ## Use
 
 Run the oscillator at tt and write a plot of its start-up and spectrum to doc/osc_tt.png:

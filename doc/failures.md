@@ -19,10 +19,14 @@ With the integrator preset at 1.5 V the transconductor gave 34.8 uS at tt, 1.4 t
 While fast was high, the peak detector bled its hold capacitor 13 times faster, but the replica kept its current. The follower's conduction pulse then grew, pk read about 180 mV low, and fast toggled on and off every cycle. The loop settled at 590 mV peak with 17% envelope ripple. The bleed with fast high is now three times the droop current, and the replica's current is raised by the same factor, so pk minus rep still measures the amplitude while fast attack runs.
 
 ## Transconductor THD at the lowest gm setting
-The transconductor's own bench gives 0.71% current THD at tt, 0.96% at slow and 0.66% at fast with ctl at 0.5 V, against its 0.5% block budget. The nominal and highest settings give 0.13 to 0.37%. At the low end the steering pairs pass under 40% of each side's current and leave weak inversion, so the split depends on the current. Wider steering devices helped, but the capacitance limit at z stops them there. In the oscillator the amplitude loop holds ctl between 1.0 and 1.2 V, where the block bench gives 0.49 to 0.68% at 1.0 V and 0.22 to 0.37% at 1.5 V. The oscillator's THD is 0.42 to 0.66% at the three corners, so the block figure stays open in signoff/pending.
+The transconductor's own bench gives 0.71% current THD at tt, 0.96% at slow and 0.66% at fast with ctl at 0.5 V, against its 0.5% block budget. The nominal and highest settings give 0.13 to 0.37%. At the low end the steering pairs pass under 40% of each side's current and leave weak inversion, so the split depends on the current. Wider steering devices helped, but the capacitance limit at z stops them there. In the oscillator the amplitude loop holds ctl between 1.0 and 1.2 V, where the block bench gives 0.49 to 0.68% at 1.0 V and 0.22 to 0.37% at 1.5 V. The oscillator's THD is 0.42 to 0.66% at the three corners, so the block figure stays open in signoff/pending. With the input-loop sizes of the entries below, the bench gives 0.68, 0.96 and 0.56% at ctl 0.5 V and 0.15 to 0.23% at 1.5 V.
 
 ## Buffer phase margin at fast with the real trim bank
-The buffer's own bench, with a plain 44 kOhm for R2, gave 54 to 79 degrees of phase margin. In the stability bench the buffer drives the real trim bank at code 0, whose closed transmission gates put about 2.6 pF on out, and is biased by the real bias block. The margin there is 48.6 degrees at tt, 54.4 at slow and 40.3 at fast, against the 45 degree row. A larger compensation capacitor (384 fF instead of 250 fF) gave 64.6 degrees at fast but 41.5 at slow, with the closed-loop bandwidth falling to 4 MHz. As a second attempt the output stage's sink current was doubled to 40 uA and its PMOS widened by half, which raises the output pole. The stability bench then gave 52.7 degrees at tt, 52.4 at slow and 45.8 at fast, with fb of 17.8, 18.8 and 15.4 MHz. In the whole sign-off run with that buffer, however, the osc run at tt, the trim runs at tt and fast, and three mismatch samples stopped with timestep too small, so function_typical had no figure. The buffer was put back to its first sizing, and the row stays open in signoff/pending with its first figure. The compensation network still wants a second look, and the simulator's fragility has to be solved first.
+The buffer's own bench, with a plain 44 kOhm for R2, gave 54 to 79 degrees of phase margin. In the stability bench the buffer drives the real trim bank at code 0, whose closed transmission gates put about 2.6 pF on out, and is biased by the real bias block. The margin there was 48.6 degrees at tt, 54.4 at slow and 40.3 at fast, against the 45 degree row. A larger compensation capacitor (384 fF instead of 250 fF) gave 64.6 degrees at fast but 41.5 at slow, with the closed-loop bandwidth falling to 4 MHz. As a second attempt the output stage's sink current was doubled to 40 uA and its PMOS widened by half, which raises the output pole. The stability bench then gave 52.7 degrees at tt, 52.4 at slow and 45.8 at fast, but in the whole sign-off run with that buffer the osc run at tt, the trim runs at tt and fast, and three mismatch samples stopped with timestep too small, and the buffer was put back.
+
+The cause is the spread of the loop's crossover against its second pole. The crossover is set by passives (the 120 kOhm degeneration and the 250 fF capacitor), which are lowest at the fast corner's bcs values, while the second pole, about gm of XMO times Cc over the load and drive-node capacitances, is slowest at 125 C. A 100 fF test load on drive took the fast margin from 40.3 to 27.9 degrees, and on the node between XRC and XCC to 29.0, while the mirror and cascode nodes moved it by a degree or less. A longer XRC (60 kOhm) lowers the margin to about 20 degrees everywhere.
+
+The third attempt keeps the 40 uA sink and an 18u output device, and shortens XRC to 65u (34 kOhm). `signoff sim ... stability --corner tt,slow,fast` gives 64.5, 79.6 and 49.3 degrees, with fb of 17.1, 18.2 and 14.7 MHz. The buffer's own bench (buffer_ac) gives fb of 19.5, 7.15 and 16.5 MHz. The slow figure is low because the closed-loop response at the wcs passive corner dips to -3.5 dB near 8 MHz before it peaks at about 18 MHz, and the row reads the first -3 dB crossing. The first sizing already dipped to -2.7 dB there, and 15 fF more on the buffer's source nodes takes either sizing below 7 MHz, so the drawn buffer's extraction must be checked against buffer_bandwidth. The osc run at tt with this buffer finished without a timestep failure.
 
 ## Amplitude spread under mismatch
 Ten fixed-seed mismatch samples at tt gave 403.8 to 459.5 mV in the nine runs that finished, against 360 to 440 mV, and the spread is one-sided. The buffer's offset (5.5 mV sigma on its own bench) and the transconductor's output offset current (about 130 nA rms, 10 mV rms on out through R1) move out's DC level one for one, and the integrator's input pair and the detector's two followers add to it. The row stays open in signoff/pending until each term is measured on its own bench under mismatch.
@@ -32,3 +36,16 @@ With the options above, one of the ten mismatch samples (sample 7, at 1.89 ms) a
 
 ## Integrator latched at its top rail when started at the highest gm
 The review run that starts the chip with en high and ctl set to 2.5 V by an initial condition (doc/review_runs.md, C2) did not lock. ctl went to vdd at once and stayed there for the whole 2.4 ms at tt, although pk stood 0.7 V above rep and fast attack was asserted, so the sine ran rail to rail (1.24 V peak at tt, 1.08 V at slow). At fast the operating point converged only through ngspice's transient fallback, which the review runner refuses. The fast-attack current of 6 nA into the virtual ground cannot pull the OTA out of that state. The cause inside the integrator has not been found yet. The normal start from the preset locks at every corner, but the case stays open in signoff/pending, because a host that holds en high while vref or ibias fails could reach it.
+
+## Transconductor common-mode loop at 18 degrees
+The stability bench now breaks the transconductor's two input loops at their feedback gates and probes them for a differential and a common-mode signal. With the first sizing the common-mode margin was 25.5 degrees at tt, 33.1 at slow and 18.4 at fast, and the differential margin 67 to 74 degrees. For a common-mode signal the degeneration carries no current, so src is a high-impedance node and each loop is a two-stage amplifier whose compensation capacitors act as Miller capacitors through deg_mid. Its second pole, gm of XM2 over the capacitance at ctl and src, sat near 10 MHz, close to the 8 to 10 MHz crossover, and the 2u/4u load diodes of the error amplifiers added a mirror pole near 14 MHz. XM2 and XM3 are now 1 um long at the same area, which raises gm of XM2 against its gate capacitance, the loads are 1.5u/1.5u, and a 23 kOhm rppd sits in series with each compensation capacitor. The error amplifiers run 2.5 uA instead of 2 uA. The margins are now 56.9, 54.5 and 49.1 degrees common mode at tt, slow and fast, and 70.1, 66.6 and 74.1 degrees differential (`signoff sim ... stability`), with src carrying 30 fF of wire load, 20 fF more than its first estimate, for extraction. Each further 10 fF at src costs about 1.5 degrees of common-mode margin at fast.
+
+## gm phase lag at f0
+The oscillator ran 7% below the passives' frequency at tt, and the gm phase explained most of it. The gm bench now prints the phase of gm at 100 kHz over the lock range of ctl (1.0 to 1.5 V), which was -1.64 degrees at tt, -1.43 at slow and -2.15 at fast. Currents probed at 100 kHz and ctl 1.5 V at tt put 1.15 degrees in the input loops, whose differential crossover (4.8 MHz at tt, 3.5 MHz at fast) sets the lag as about f over the crossover, and 0.7 degrees on the half of the signal that passes the output mirror at mir_in. The fold nodes and steering pairs add little. At fast and ctl 1.0 V the mirror still adds 0.9 degrees on its half, so it weighs more at low gm, where it carries less current.
+
+The sizes for the common-mode margin above raise the differential crossover to 10.9, 14.2 and 7.5 MHz. The output mirror is 14.4u/3.6u (was 16u/4u). The phase is now -0.91 degrees at tt, -0.81 at slow and -1.18 at fast (transconductor_gm, `signoff sim` at the three corners). The osc bench at tt now runs at 93.65 kHz at code 22 instead of 92.54 kHz.
+
+The fast corner stays above 1 degree. Other sizings met it and were not kept. With the error amplifiers at 4 uA, 0.4 pF capacitors and an 8u/2u mirror, the transconductor_gm and transconductor_thd benches gave -0.58, -0.49 and -0.79 degrees, but the current THD at the lowest gm rose from 0.96 to 1.33% at slow. In ngspice runs of variant netlists outside signoff (the gm bench's drive with the bias block's current), the 0.2 pF capacitors with an 8u/2u mirror gave -0.83 degrees at fast, and with a 12u/3u mirror -0.99 degrees, but the THD at slow rose to 1.01 and 0.98% at the lowest gm and to 0.260 and 0.226% at the nominal gm, against 0.957 and 0.221% before. The THD rises with the compensation capacitance and with a shorter mirror, and the transconductor_thd rows must not get worse, so the row transconductor_gm_phase stays open in signoff/pending.
+
+The new sizes also move the transconductor's output offset. Twenty fixed-seed mismatch draws of the gm bench at tt and ctl 1.0 V give 101 nA rms at z against 89 nA with the first sizing, about 8 mV rms at out through R1. Most of the increase comes from the shorter error-amplifier loads.
+
