@@ -56,22 +56,14 @@ XM3N fold_n ctl_n vdd vdd sg13_hv_pmos w=32u l=1u ng=4 ; matches XM3P
 * Steering pairs
 XMSOP z out fold_p vdd sg13_hv_pmos w=120u l=1u ng=12 ; wide for weak inversion, 12 fingers cap z
 XMSDP vss dump fold_p vdd sg13_hv_pmos w=120u l=1u ng=12 ; matches XMSOP
-XMSON ms_top out fold_n vdd sg13_hv_pmos w=120u l=1u ng=12 ; matches XMSOP
+XMSON mir_in out fold_n vdd sg13_hv_pmos w=120u l=1u ng=12 ; matches XMSOP
 XMSDN vss dump fold_n vdd sg13_hv_pmos w=120u l=1u ng=12 ; matches XMSOP
 
 * Output mirror
-* A wide-swing cascode leaves a single pole at mir_in, which halves the mirror's
-* share of the gm phase lag. XMPCN holds the n-side steering drain near z, so both
-* steering devices see the same drain voltage.
-XMNCI mir_in mir_cb mir_mid vss sg13_hv_nmos w=14.4u l=3.6u ng=2 ; cascode
-XMNBI mir_mid mir_in vss vss sg13_hv_nmos w=14.4u l=3.6u ng=2 ; area for offset
-XMNCO z mir_cb mir_out vss sg13_hv_nmos w=14.4u l=3.6u ng=2 ; matches XMNCI
-XMNBO mir_out mir_in vss vss sg13_hv_nmos w=14.4u l=3.6u ng=2 ; matches XMNBI
-XMPCN mir_in mir_cb ms_top vdd sg13_hv_pmos w=20u l=1u ng=2 ; weak inversion, its source sits 0.2 to 0.5 V above z
-
-* Cascode bias
-XMPCB mir_cb pbias vdd vdd sg13_hv_pmos w=2u l=4u ; 1 uA, matches XMPRP
-XMNCB mir_cb mir_cb vss vss sg13_hv_nmos w=1u l=10u ; weak diode, puts 0.2 to 0.4 V across the bases
+XMNCI mir_in mir_in mir_mid vss sg13_hv_nmos w=14.4u l=3.6u ng=2 ; cascode, area for offset against the mirror's phase lag
+XMNBI mir_mid mir_mid vss vss sg13_hv_nmos w=14.4u l=3.6u ng=2 ; W/L 4 keeps z usable down to 1.36 V at slow
+XMNCO z mir_in mir_out vss sg13_hv_nmos w=14.4u l=3.6u ng=2 ; matches XMNCI
+XMNBO mir_out mir_mid vss vss sg13_hv_nmos w=14.4u l=3.6u ng=2 ; matches XMNBI
 
 * Steering common level
 * The replica follows the steering Vsg over corners, so the fold nodes sit
@@ -112,6 +104,5 @@ CWOP od_p vss 5f
 CWON od_n vss 5f
 CWDM deg_mid vss 5f
 CWMI mir_in vss 10f
-CWMT ms_top vss 10f
 
 .ends transconductor_core

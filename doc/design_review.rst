@@ -80,5 +80,5 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R16
      - The gm phase lag at f0 (1.4 to 2.2 degrees) pulled the oscillator 2.5 to 3.8% below the passives' frequency.
      - serious
-     - Input-loop crossover raised to 7.5 to 14 MHz and the output mirror shortened to 14.4u/3.6u. The lag is 0.8 to 0.9 degrees at tt and slow and 1.18 at fast, which stays open because the sizings that meet it raise the current THD.
+     - Input-loop crossover raised to 7.5 to 14 MHz and the output mirror shortened to 14.4u/3.6u. The lag is 0.81 to 0.91 degrees at tt and slow and 1.18 at fast, which stays open because the sizings that meet it raise the THD.
      - transconductor_gm_phase row (gm bench); freq_trimmed at slow

@@ -72,6 +72,7 @@ The buffer's output stage and the transconductor's input loops have changed sinc
 | buffer_bandwidth | at least 7 MHz (10 MHz at tt) | 19.5 MHz | 7.15 MHz | 16.5 MHz | met |
 | transconductor_thd | at most 0.5% | 0.68% | 0.96% | 0.56% | not met, as before |
 | transconductor_thd_nominal | at most 0.5% | 0.15% | 0.20% | 0.23% | met |
+| transconductor_rout | at least 10 MOhm | 15.1 MOhm | 11.8 MOhm | 16.8 MOhm | met |
 
 The stability bench breaks each loop at its feedback gate, which transconductor_core and buffer_core bring out as sense pins, and combines a voltage and a current injection there. The transconductor's two input loops are probed together, once for a differential and once for a common-mode signal. Before the change the common-mode margin was 25.5, 33.1 and 18.4 deg and the gm phase -1.64, -1.43 and -2.15 deg (the same benches on the previous sizes). With the smaller lag the osc bench at tt runs at 93.65 kHz at code 22 instead of 92.54 kHz, with 405.3 mV, 0.50% THD and 155.5 uA of supply current. The other corners of the osc bench have not been run with these circuits.
 
