@@ -38,7 +38,7 @@ XMLMN ctl_n od_n vdd vdd sg13_hv_pmos w=1.5u l=1.5u ; matches XMLDP
 * The series resistors add a zero near the common-mode crossover.
 XRZP ctl_p cz_p vss rppd w=0.5u l=44.2u ; 23k
 XRZN ctl_n cz_n vss rppd w=0.5u l=44.2u ; matches XRZP
-XCCP cz_p deg_mid cap_cmim w=11.5u l=11.5u ; 0.2 pF, a larger one injects distortion into the degeneration
+XCCP cz_p deg_mid cap_cmim w=11.5u l=11.5u ; 0.2 pF, a larger one raised the current THD at low gm
 XCCN cz_n deg_mid cap_cmim w=11.5u l=11.5u ; matches XCCP
 
 * Degeneration
