@@ -24,9 +24,9 @@ The transconductor's own bench gives 0.71% current THD at tt, 0.96% at slow and 
 ## Buffer phase margin at fast with the real trim bank
 The buffer's own bench, with a plain 44 kOhm for R2, gave 54 to 79 degrees of phase margin. In the stability bench the buffer drives the real trim bank at code 0, whose closed transmission gates put about 2.6 pF on out, and is biased by the real bias block. The margin there was 48.6 degrees at tt, 54.4 at slow and 40.3 at fast, against the 45 degree row. A larger compensation capacitor (384 fF instead of 250 fF) gave 64.6 degrees at fast but 41.5 at slow, with the closed-loop bandwidth falling to 4 MHz. As a second attempt the output stage's sink current was doubled to 40 uA and its PMOS widened by half, which raises the output pole. The stability bench then gave 52.7 degrees at tt, 52.4 at slow and 45.8 at fast, but in the whole sign-off run with that buffer the osc run at tt, the trim runs at tt and fast, and three mismatch samples stopped with timestep too small, and the buffer was put back.
 
-The cause is the spread of the loop's crossover against its second pole. The crossover is set by passives (the 120 kOhm degeneration and the 250 fF capacitor), which are lowest at the fast corner's bcs values, while the second pole, about gm of XMO times Cc over the load and drive-node capacitances, is slowest at 125 C. A 100 fF test load on drive took the fast margin from 40.3 to 27.9 degrees, and on the node between XRC and XCC to 29.0, while the mirror and cascode nodes moved it by a degree or less. A longer XRC (60 kOhm) lowers the margin to about 20 degrees everywhere.
+The cause is the spread of the loop's crossover against its second pole. The crossover is set by passives (the 120 kOhm degeneration and the 250 fF capacitor), which are lowest at the fast corner's bcs values, while the second pole, about gm of XMO times Cc over the load and drive-node capacitances, is slowest at 125 C. In ngspice runs of the stability bench's buffer part outside signoff, a 100 fF test load on drive took the fast margin from 40.3 to 27.9 degrees, and on the node between XRC and XCC to 29.0, while the mirror and cascode nodes moved it by a degree or less. A longer XRC (62 kOhm) lowered the margin to 19 to 28 degrees.
 
-The third attempt keeps the 40 uA sink and an 18u output device, and shortens XRC to 65u (34 kOhm). `signoff sim ... stability --corner tt,slow,fast` gives 64.5, 79.6 and 49.3 degrees, with fb of 17.1, 18.2 and 14.7 MHz. The buffer's own bench (buffer_ac) gives fb of 19.5, 7.15 and 16.5 MHz. The slow figure is low because the closed-loop response at the wcs passive corner dips to -3.5 dB near 8 MHz before it peaks at about 18 MHz, and the row reads the first -3 dB crossing. The first sizing already dipped to -2.7 dB there, and 15 fF more on the buffer's source nodes takes either sizing below 7 MHz, so the drawn buffer's extraction must be checked against buffer_bandwidth. The osc run at tt with this buffer finished without a timestep failure.
+The third attempt keeps the 40 uA sink and an 18u output device, and shortens XRC to 65u (34 kOhm). `signoff sim ... stability --corner tt,slow,fast` gives 64.5, 79.6 and 49.3 degrees, with fb of 17.1, 18.2 and 14.7 MHz. The buffer's own bench (buffer_ac) gives fb of 19.5, 7.15 and 16.5 MHz. The slow figure is low because the closed-loop response at the wcs passive corner dips to -3.5 dB near 8 MHz before it peaks at about 18 MHz, and the row reads the first -3 dB crossing. The first sizing already dipped to -2.7 dB there. In the same runs outside signoff, 15 fF more on each source node of the buffer's pairs brought the first sizing to 7.7 MHz and the present one to 6.5 MHz, so the drawn buffer's extraction must be checked against buffer_bandwidth. The osc run at tt with this buffer finished without a timestep failure.
 
 ## Amplitude spread under mismatch
 Ten fixed-seed mismatch samples at tt gave 403.8 to 459.5 mV in the nine runs that finished, against 360 to 440 mV, and the spread is one-sided. The buffer's offset (5.5 mV sigma on its own bench) and the transconductor's output offset current (about 130 nA rms, 10 mV rms on out through R1) move out's DC level one for one, and the integrator's input pair and the detector's two followers add to it. The row stays open in signoff/pending until each term is measured on its own bench under mismatch.
@@ -38,7 +38,7 @@ With the options above, one of the ten mismatch samples (sample 7, at 1.89 ms) a
 The review run that starts the chip with en high and ctl set to 2.5 V by an initial condition (doc/review_runs.md, C2) did not lock. ctl went to vdd at once and stayed there for the whole 2.4 ms at tt, although pk stood 0.7 V above rep and fast attack was asserted, so the sine ran rail to rail (1.24 V peak at tt, 1.08 V at slow). At fast the operating point converged only through ngspice's transient fallback, which the review runner refuses. The fast-attack current of 6 nA into the virtual ground cannot pull the OTA out of that state. The cause inside the integrator has not been found yet. The normal start from the preset locks at every corner, but the case stays open in signoff/pending, because a host that holds en high while vref or ibias fails could reach it.
 
 ## Transconductor common-mode loop at 18 degrees
-The stability bench now breaks the transconductor's two input loops at their feedback gates and probes them for a differential and a common-mode signal. With the first sizing the common-mode margin was 25.5 degrees at tt, 33.1 at slow and 18.4 at fast, and the differential margin 67 to 74 degrees. For a common-mode signal the degeneration carries no current, so src is a high-impedance node and each loop is a two-stage amplifier whose compensation capacitors act as Miller capacitors through deg_mid. Its second pole, gm of XM2 over the capacitance at ctl and src, sat near 10 MHz, close to the 8 to 10 MHz crossover, and the 2u/4u load diodes of the error amplifiers added a mirror pole near 14 MHz. XM2 and XM3 are now 1 um long at the same area, which raises gm of XM2 against its gate capacitance, the loads are 1.5u/1.5u, and a 23 kOhm rppd sits in series with each compensation capacitor. The error amplifiers run 2.5 uA instead of 2 uA. The margins are now 56.9, 54.5 and 49.1 degrees common mode at tt, slow and fast, and 70.1, 66.6 and 74.1 degrees differential (`signoff sim ... stability`), with src carrying 30 fF of wire load, 20 fF more than its first estimate, for extraction. Each further 10 fF at src costs about 1.5 degrees of common-mode margin at fast.
+The stability bench now breaks the transconductor's two input loops at their feedback gates and probes them for a differential and a common-mode signal. With the first sizing the common-mode margin was 25.5 degrees at tt, 33.1 at slow and 18.4 at fast, and the differential margin 67 to 74 degrees. For a common-mode signal the degeneration carries no current, so src is a high-impedance node and each loop is a two-stage amplifier whose compensation capacitors act as Miller capacitors through deg_mid. By hand estimate its second pole, gm of XM2 over the capacitance at ctl and src, sat near 10 MHz, close to the 8 to 10 MHz crossover, and the 2u/4u load diodes of the error amplifiers added a mirror pole near 14 MHz. XM2 and XM3 are now 1 um long at the same area, which raises gm of XM2 against its gate capacitance, the loads are 1.5u/1.5u, and a 23 kOhm rppd sits in series with each compensation capacitor. The error amplifiers run 2.5 uA instead of 2 uA. The margins are now 56.9, 54.5 and 49.1 degrees common mode at tt, slow and fast, and 70.1, 66.6 and 74.1 degrees differential (`signoff sim ... stability`), with src carrying 30 fF of wire load, 20 fF more than its first estimate, for extraction. In ngspice runs outside signoff, each further 10 fF at src cost about 1.5 degrees of common-mode margin at fast.
 
 ## gm phase lag at f0
 The oscillator ran 7% below the passives' frequency at tt, and the gm phase explained most of it. The gm bench now prints the phase of gm at 100 kHz over the lock range of ctl (1.0 to 1.5 V), which was -1.64 degrees at tt, -1.43 at slow and -2.15 at fast. Currents probed at 100 kHz and ctl 1.5 V at tt put 1.15 degrees in the input loops, whose differential crossover (4.8 MHz at tt, 3.5 MHz at fast) sets the lag as about f over the crossover, and 0.7 degrees on the half of the signal that passes the output mirror at mir_in. The fold nodes and steering pairs add little. At fast and ctl 1.0 V the mirror still adds 0.9 degrees on its half, so it weighs more at low gm, where it carries less current.
