@@ -41,12 +41,12 @@ The review run that starts the chip with en high and ctl set to 2.5 V by an init
 The stability bench now breaks the transconductor's two input loops at their feedback gates and probes them for a differential and a common-mode signal. With the first sizing the common-mode margin was 25.5 degrees at tt, 33.1 at slow and 18.4 at fast, and the differential margin 67 to 74 degrees. For a common-mode signal the degeneration carries no current, so src is a high-impedance node and each loop is a two-stage amplifier whose compensation capacitors act as Miller capacitors through deg_mid. By hand estimate its second pole, gm of XM2 over the capacitance at ctl and src, sat near 10 MHz, close to the 8 to 10 MHz crossover, and the 2u/4u load diodes of the error amplifiers added a mirror pole near 14 MHz. XM2 and XM3 are now 1 um long at the same area, which raises gm of XM2 against its gate capacitance, the loads are 1.5u/1.5u, and a 23 kOhm rppd sits in series with each compensation capacitor. The error amplifiers run 2.5 uA instead of 2 uA. The margins are now 56.9, 54.5 and 49.1 degrees common mode at tt, slow and fast, and 70.1, 66.6 and 74.1 degrees differential (`signoff sim ... stability`), with src carrying 30 fF of wire load, 20 fF more than its first estimate, for extraction. In ngspice runs outside signoff, each further 10 fF at src cost about 1.5 degrees of common-mode margin at fast.
 
 ## gm phase lag at f0
-The oscillator ran 7% below the passives' frequency at tt, and the gm phase explained most of it. The gm bench now prints the phase of gm at 100 kHz over the lock range of ctl (1.0 to 1.5 V), which was -1.64 degrees at tt, -1.43 at slow and -2.15 at fast. Currents probed at 100 kHz and ctl 1.5 V at tt put 1.15 degrees in the input loops, whose differential crossover (4.8 MHz at tt, 3.5 MHz at fast) sets the lag as about f over the crossover, and 0.7 degrees on the half of the signal that passes the output mirror at mir_in. The fold nodes and steering pairs add little. At fast and ctl 1.0 V the mirror still adds 0.9 degrees on its half, so it weighs more at low gm, where it carries less current.
+The oscillator ran 7% below the passives' frequency at tt, and the gm phase explained most of it. The gm bench now prints the phase of gm at 100 kHz over the lock range of ctl (1.0 to 1.5 V), which was -1.64 degrees at tt, -1.43 at slow and -2.15 at fast. An ngspice run outside signoff, with ammeters at the fold, steering and mirror devices, put 1.15 degrees at 100 kHz, ctl 1.5 V and tt in the input loops, whose differential crossover (4.8 MHz at tt, 3.5 MHz at fast) sets the lag as about f over the crossover, and 0.7 degrees on the half of the signal that passes the output mirror at mir_in. The fold nodes and steering pairs add little. At fast and ctl 1.0 V the mirror still adds 0.9 degrees on its half, so it weighs more at low gm, where it carries less current.
 
 The sizes for the common-mode margin above raise the differential crossover to 10.9, 14.2 and 7.5 MHz. With the stacked-diode output mirror at 14.4u/3.6u that gave -0.91 degrees at tt, -0.81 at slow and -1.18 at fast (transconductor_gm, `signoff sim` at the three corners).
 
 Three other ways met 1 degree at fast and were not kept. The first two raised the current THD. With the error amplifiers at 4 uA, 0.4 pF capacitors and an 8u/2u mirror, the transconductor_gm and transconductor_thd benches gave -0.58, -0.49 and -0.79 degrees, but the THD at the lowest gm rose from 0.96 to 1.33% at slow. In ngspice runs of variant netlists outside signoff (the gm bench's drive with the bias block's current), the 0.2 pF capacitors with an 8u/2u stacked mirror gave -0.83 degrees at fast, and with a 12u/3u one -0.99 degrees, but the THD at slow rose to 1.01 and 0.98% at the lowest gm and to 0.260 and 0.226% at the nominal gm, against 0.957 and 0.221% before.
 
-A wide-swing cascode for the output mirror met the row as well and was taken out again. Its bases take their gates from mir_in and its cascodes from a 1 uA diode, so the signal sees one pole at mir_in instead of two, and a PMOS cascode on the same bias held the n-side steering drain near z. The gm bench gave -0.68, -0.57 and -0.94 degrees, and the THD bench with z held at 1.80 V gave lower figures than before at every setting. The output resistance at z fell from 11.77 to 11.46 MOhm at slow, and the osc bench at tt gave 0.61% THD against 0.50% with the stacked mirror, at 93.97 kHz and 403.0 mV. A variant of the THD bench with z swinging like out, run outside signoff at tt, shows the same rise, from 0.57 to 0.67% at ctl 1.0 V, and it goes with the PMOS cascode, which holds the n-side steering drain still while the z-side drain swings. Without that cascode the n-side drain sits at one Vgs, about 0.6 V, and the unequal drain voltages of the two steering devices leave a systematic output offset of about 55 nA. The row transconductor_gm_phase therefore stays open at fast with the stacked mirror, as its third attempt.
+A wide-swing cascode for the output mirror met the row as well and was taken out again. Its bases take their gates from mir_in and its cascodes from a 1 uA diode, so the signal sees one pole at mir_in instead of two, and a PMOS cascode on the same bias held the n-side steering drain near z. The gm bench gave -0.68, -0.57 and -0.94 degrees, and the THD bench with z held at 1.80 V gave lower figures than before at every setting. The output resistance at z fell from 11.77 to 11.46 MOhm at slow, and the osc bench at tt gave 0.61% THD against 0.50% with the stacked mirror, at 93.97 kHz and 403.0 mV. A variant of the THD bench with z swinging like out, run outside signoff at tt, shows the same rise, from 0.57 to 0.67% at ctl 1.0 V, and it goes with the PMOS cascode, which holds the n-side steering drain still while the z-side drain swings. Without that cascode (again outside signoff) the n-side drain sits at one Vgs, about 0.6 V, and the unequal drain voltages of the two steering devices leave a systematic output offset of about 55 nA. The row transconductor_gm_phase therefore stays open at fast with the stacked mirror, as its third attempt.
 
 The new sizes also move the random output offset. Twenty fixed-seed mismatch draws of the gm bench at tt and ctl 1.0 V give 101 nA rms at z, against 89 nA with the first sizing, about 8 mV rms at out through R1. With 3u/1u error-amplifier loads the same draws gave 110 nA, most of it from the shorter loads, which is why the loads are now 1.5u/1.5u.
