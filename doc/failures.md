@@ -50,3 +50,6 @@ Three other ways met 1 degree at fast and were not kept. The first two raised th
 A wide-swing cascode for the output mirror met the row as well and was taken out again. Its bases take their gates from mir_in and its cascodes from a 1 uA diode, so the signal sees one pole at mir_in instead of two, and a PMOS cascode on the same bias held the n-side steering drain near z. The gm bench gave -0.68, -0.57 and -0.94 degrees, and the THD bench with z held at 1.80 V gave lower figures than before at every setting. The output resistance at z fell from 11.77 to 11.46 MOhm at slow, and the osc bench at tt gave 0.61% THD against 0.50% with the stacked mirror, at 93.97 kHz and 403.0 mV. A variant of the THD bench with z swinging like out, run outside signoff at tt, shows the same rise, from 0.57 to 0.67% at ctl 1.0 V, and it goes with the PMOS cascode, which holds the n-side steering drain still while the z-side drain swings. Without that cascode (again outside signoff) the n-side drain sits at one Vgs, about 0.6 V, and the unequal drain voltages of the two steering devices leave a systematic output offset of about 55 nA. The row transconductor_gm_phase therefore stays open at fast with the stacked mirror, as its third attempt.
 
 The new sizes also move the random output offset. Twenty fixed-seed mismatch draws of the gm bench at tt and ctl 1.0 V give 101 nA rms at z, against 89 nA with the first sizing, about 8 mV rms at out through R1. With 3u/1u error-amplifier loads the same draws gave 110 nA, most of it from the shorter loads, which is why the loads are now 1.5u/1.5u.
+
+## Stability bench could not find transconductor_core
+The first run of the stability bench with the transconductor probes stopped with "unknown subckt" for transconductor_core. signoff supplies the schematic of a cell only when the deck instantiates that cell by its own name, and the probe instantiates the inner subcircuit. The bench now also holds a closed copy of the transconductor cell, biased from the second bias block, which brings in the file that defines both.
