@@ -2,10 +2,6 @@ bianco-sine feedback amplifier stability
 
 .param vdd=3.3
 
-* Use the default gmin here. The integrator's 1 GOhm DC path is comparable to the
-* 0.1 nS that the transient benches set, which leaves this operating point singular.
-.option gmin=1e-12
-
 Vdd vdd 0 {vdd}
 Vref vref_host 0 2.2
 Rref vref_host vref 100
@@ -78,7 +74,9 @@ Vpk pk_host 0 1.40
 Rpk pk_host pk 1Meg
 Cpk pk 0 12.5p
 Xint vdd 0 pk rep en vref drive vg fast ib_int2 integrator_core
-Rdc vg ctl 1g
+* The DC path stays ten times below the 0.1 nS of gmin on the devices at vg, and
+* its pole with the integrating capacitor lies near 50 Hz, far below the crossover.
+Rdc vg ctl 100Meg
 Vbreak ctl drive dc 0 ac 0
 Xfb ctl vg 0 integrator_feedback
 Rctl drive 0 500k

@@ -11,14 +11,16 @@ XMin_p left inp tail vss sg13_hv_nmos w=4u l=1u ng=1        ; small gate, becaus
 XMin_n right inn tail vss sg13_hv_nmos w=4u l=1u ng=1       ; matched to XMin_p
 
 * Decide with hysteresis, cross-coupled loads at 4/3 of the diodes.
-* The 1 uA tail, 1 um lengths and the wire loads stretch the flip (left - right
-* through +-0.2 V) to about 40 ns at tt. At 8 uA it took 15 ns, inside one 20 ns
-* step of the whole-chip run, and ngspice's timestep collapsed right after it.
-* At 100 kHz the slower decision costs only a fixed delay of about 0.3 us.
+* The 1 uA tail and the MIM capacitors on left and right stretch the regenerative
+* flip (left - right through +-50 mV) to 34 to 42 ns over the corners. A flip inside
+* one simulator step collapsed ngspice's timestep right after it. At 100 kHz the
+* slower decision costs only a fixed delay of about 0.6 us.
 XMdiode_l left left vdd vdd sg13_hv_pmos w=3u l=1u ng=3      ; three units of 1u/1u
 XMdiode_r right right vdd vdd sg13_hv_pmos w=3u l=1u ng=3    ; three units
 XMcross_l left right vdd vdd sg13_hv_pmos w=4u l=1u ng=4     ; four units
 XMcross_r right left vdd vdd sg13_hv_pmos w=4u l=1u ng=4     ; four units
+XCleft left vss cap_cmim w=14u l=14u                          ; 0.29 pF, slows the flip
+XCright right vss cap_cmim w=14u l=14u                        ; matches XCleft
 
 * Convert to single-ended at a third of the decision current
 XMout_l mirror left vdd vdd sg13_hv_pmos w=1u l=1u ng=1      ; one unit, copies a third of the left diode

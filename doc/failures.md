@@ -44,6 +44,8 @@ The decision pair's tail went from 8 uA to 1 uA. Its flip (left - right through 
 
 Two crossing runs still stopped, ss with bcs passives at 0.566 ms (node ibias) and ff with wcs passives at 0.961 ms (node xdut.xcmp.buf1). Their saved nodes showed the next stage: stage slewed through buf1's threshold over 80 ns, and buf1, buf2, cmp and sq then switched inside one 20 ns step. A chain of four sg13_hv inverters on its own shows why. Its output went from 0 to 3.3 V inside one 17 ns step, because with trtol at its default of 7 the truncation error test never shortens the step across a logic edge, and 10 fF on each node changed nothing. With trtol=1 the step falls to 0.7 ns at the edge. Both crossing runs complete with trtol=1, and the tt figures stay within 0.01% of their values (405.34 against 405.34 mV, THD 0.508%). trtol=1 cost 38% more CPU at tt with the 20 ns step limit. The option set now has trtol=1, and the osc bench limits its step to 40 ns, which leaves the edges to the truncation error test and takes 336 s at tt against 310 s before (amplitude 405.49 mV, THD 0.509%, 92.523 kHz).
 
+The trim bench's hold run at ff, -40 C and 3.0 V (code 33) still stopped, at 0.254 ms at node vref, with the 40 ns step. Its saved nodes showed the comparator's decision pair in the middle of its flip across one 40 ns step: left - right passes through +-50 mV in about 10 ns at every corner with the 1 uA tail. Two MIM capacitors of 0.29 pF on left and right now stretch that core of the flip to 34 to 42 ns at tt, slow, fast and ff at -40 C (comparator block bench with 0.1 ns steps), so it spans several steps. The delay from a crossing of vmid to sq grows to 0.51 to 0.62 us and the hysteresis is 31 to 41 mV. The same hold run then completes its 1.2 ms (104.16 kHz, 410 mV, THD 0.75%).
+
 ## Operating point reached only through the transient fallback
 With en low, the osc bench's operating point failed gmin and source stepping and converged through ngspice's transient fallback in 6 of 37 decks (tt, slow and fast with ten samples each, and the four crossings). The printed solutions put the transconductor's degeneration centre, its sources and the cascode nodes at up to 3.37 V with vdd at 3.3 V. Without ib these nodes form an island that only junction leakage sets. The transconductor now has a power-down clamp: a sense of ib like the comparator's drives ctl_p and ctl_n to vdd, which turns the feedback devices off, and ties the degeneration centre to vss. The same 37 decks then converge with no fallback. The 1 TOhm shunt on every node moved from the osc deck into the option set that every bench uses.
 
