@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-.PHONY: all test pytest signoff gds schematic rules layout-png osc-tt review-runs crossings robustness lock clean
+.PHONY: all test pytest signoff gds schematic rules layout-png osc-tt review-runs crossings robustness run-table lock clean
 
 all: test
 
@@ -57,6 +57,10 @@ SAMPLES ?= 20
 SEED ?= 2
 robustness:
 	$(PYTHON) -m measure.robustness doc/robustness.md --samples $(SAMPLES) --seed $(SEED)
+
+# run count and CPU minutes of every bench in the last sign-off runs, recorded in doc/run_table.md
+run-table:
+	$(PYTHON) -m measure.runtable doc/run_table.md $(wildcard build/signoff/*)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
