@@ -46,6 +46,8 @@ Two crossing runs still stopped, ss with bcs passives at 0.566 ms (node ibias) a
 
 The trim bench's hold run at ff, -40 C and 3.0 V (code 33) still stopped, at 0.254 ms at node vref, with the 40 ns step. Its saved nodes showed the comparator's decision pair in the middle of its flip across one 40 ns step: left - right passes through +-50 mV in about 10 ns at every corner with the 1 uA tail. Two MIM capacitors of 0.29 pF on left and right now stretch that core of the flip to 34 to 42 ns at tt, slow, fast and ff at -40 C (comparator block bench with 0.1 ns steps), so it spans several steps. The delay from a crossing of vmid to sq grows to 0.51 to 0.62 us and the hysteresis is 31 to 41 mV. The same hold run then completes its 1.2 ms (104.16 kHz, 410 mV, THD 0.75%).
 
+With trtol=1 two runs still stopped at the comparator's first inverter: mismatch sample 20003 at tt at 1.620 ms (node xdut.xcmp.buf1, `make robustness`) and the osc bench on the drawn core at tt at 0.195 ms (node xdut.xcmp.mirror). Saved nodes showed stage slewing at about 14 mV/ns through buf1's threshold while the steps stayed near 30 ns, so buf1, buf2, cmp and sq switched inside one step. trtol=0.3 shortens the steps there, and both runs then complete. The osc bench at tt takes 409 s against 336 s with trtol=1 and 310 s with the default, with the same figures (405.47 mV, THD 0.509%, 92.523 kHz).
+
 ## Operating point reached only through the transient fallback
 With en low, the osc bench's operating point failed gmin and source stepping and converged through ngspice's transient fallback in 6 of 37 decks (tt, slow and fast with ten samples each, and the four crossings). The printed solutions put the transconductor's degeneration centre, its sources and the cascode nodes at up to 3.37 V with vdd at 3.3 V. Without ib these nodes form an island that only junction leakage sets. The transconductor now has a power-down clamp: a sense of ib like the comparator's drives ctl_p and ctl_n to vdd, which turns the feedback devices off, and ties the degeneration centre to vss. The same 37 decks then converge with no fallback. The 1 TOhm shunt on every node moved from the osc deck into the option set that every bench uses.
 
