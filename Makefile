@@ -55,8 +55,9 @@ crossings:
 # oscillator at tt under 20 more mismatch draws, recorded in doc/robustness.md
 SAMPLES ?= 20
 SEED ?= 2
+JOBS ?= 2
 robustness:
-	$(PYTHON) -m measure.robustness doc/robustness.md --samples $(SAMPLES) --seed $(SEED)
+	$(PYTHON) -m measure.robustness doc/robustness.md --samples $(SAMPLES) --seed $(SEED) --jobs $(JOBS)
 
 # run count and CPU minutes of every bench in the last sign-off runs, recorded in doc/run_table.md
 run-table:

@@ -35,13 +35,14 @@ def main():
     parser.add_argument("target", nargs="?", default="doc/robustness.md")
     parser.add_argument("--samples", type=int, default=20)
     parser.add_argument("--seed", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args()
     revision = revision_text()
     started = time.strftime("%Y-%m-%d %H:%M %Z")
 
     # Run the draws two at a time
     clock = time.monotonic()
-    code, output = sim(CONFIG, ["osc"], OUT, corner="tt", samples=arguments.samples, seed=arguments.seed, jobs=2)
+    code, output = sim(CONFIG, ["osc"], OUT, corner="tt", samples=arguments.samples, seed=arguments.seed, jobs=arguments.jobs)
     minutes = (time.monotonic() - clock) / 60
 
     # Measure every run, nominal first
