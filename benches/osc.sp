@@ -1,6 +1,5 @@
 bianco-sine oscillator from enable to settled output
 .include ../circuits/bianco_sine.spice
-.include ../circuits/core.spice
 
 .param vdd=3.3 vddd=1.2
 

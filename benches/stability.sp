@@ -1,4 +1,8 @@
 bianco-sine feedback amplifier stability
+* The buffer and trim bank are drawn inside the core, whose extracted netlist has no place
+* to break the buffer's loop, so this bench runs their schematics.
+.include ../circuits/buffer.spice
+.include ../circuits/trim_bank.spice
 
 .param vdd=3.3
 

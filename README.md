@@ -34,7 +34,7 @@ The transconductor drives z from the difference of out and n. The buffer is a di
 
 ## Results
 
-Figures come from `signoff run signoff/bianco_sine.toml` on the schematic view (transistors of the kit with estimated wire loads), at the specification's corners: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The core is drawn and passes DRC and LVS in its own configuration, signoff/core.toml (doc/core_layout.md), but signoff/bianco_sine.toml still simulates the core's schematic, so no figure here comes from an extracted layout. The model does not exist yet. Rows that are not met, or not built, are listed in signoff/pending.
+Figures come from `signoff run signoff/bianco_sine.toml` on the schematic view (transistors of the kit with estimated wire loads), at the specification's corners: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The core is drawn and passes DRC and LVS in its own configuration, signoff/core.toml (doc/core_layout.md). signoff/bianco_sine.toml now simulates the core from its extracted layout, but the table below was made before that change, so every figure in it comes from the schematic. The model does not exist yet. Rows that are not met, or not built, are listed in signoff/pending.
 
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
@@ -57,6 +57,16 @@ Figures come from `signoff run signoff/bianco_sine.toml` on the schematic view (
 The plot shows the osc bench at tt on the schematic, from the same sign-off run. The start-up figure is small because the bias's turn-on kicks the sine to about 600 mV within 10 us of en, which is above 90% of the final amplitude. The sine then settles to within 5% of its final amplitude in 0.72 ms at tt, 0.44 ms at slow and 0.98 ms at fast (settling_ms of the osc bench). The untrimmed frequency at code 22 is 92.5 kHz at tt, 78.1 kHz at slow and 109.7 kHz at fast, so the trim covers the process spread with codes 2 (slow) to 36 (fast). The buffer's closed-loop bandwidth fb is 15.0, 15.8 and 13.0 MHz at tt, slow and fast (stability bench).
 
 The table is from one whole `signoff run signoff/bianco_sine.toml` through .ci/run on a clean clone of revision f5737ea (schematic view; verdict SIGNOFF OPEN, 1537 s on 8 cores). The circuits are unchanged since. The osc bench has since taken its run settings as parameters with the same defaults, and the block benches have joined the configuration with rows of their own, and no whole run has been made on that revision yet. The same run on the next revision gave the same verdict in 1576 s. The CI log of each landing prints the current verdict. The runs that the design review asked for outside CI are recorded, failures too, in doc/review_runs.md.
+
+One osc run at tt has been made on the extracted core (`signoff sim signoff/bianco_sine.toml osc --corner tt --samples 0`). It stopped with timestep too small at 0.438 ms, at a flip of the comparator (doc/failures.md), so it gave no row a figure. The slow and fast corners, the mismatch samples and the trim bench have not been run on the extracted core. Up to the stop it compares with a schematic run of the same deck to 0.44 ms as follows:
+
+| Figure at tt | Schematic | Extracted core |
+|---|---|---|
+| frequency at code 22, 0.2 to 0.44 ms | 92.40 kHz | 90.52 kHz |
+| amplitude of the cycle before 0.44 ms, still settling | 421.7 mV | 442.8 mV |
+| mean vdd current, 0.2 to 0.44 ms | 135.3 uA | 135.0 uA |
+| vdd current before en | 0.007 uA | 311 uA |
+| wall time to 0.44 ms | 64 s | 238 s |
 
 ## Use
 

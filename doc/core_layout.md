@@ -85,3 +85,7 @@ The extracted netlist replaces the wire-load estimates of the schematic. On the 
 | vmid | 30 fF | 137 fF |
 
 Note that Magic counts the area and edge of a MIM top plate against the substrate, on the top-plate net, although the bottom plate lies between them. About 118 fF of the capacitance from z to vss comes from C1's four top plates in this way, so the extracted netlist overstates the load at z. At about -0.5% of f0 for each 0.1 pF at z, this pulls the simulated frequency down by about 0.6%.
+
+## Simulation
+
+signoff/bianco_sine.toml simulates the oscillator with the extracted core. Magic extracts every finger as a transistor of its own, so the core holds 330 transistors against 83 in the schematic, and it keeps 2818 wiring capacitors, 1761 of them under 0.1 fF. The osc bench at tt reached 0.44 ms in 238 s on the extracted core, against 64 s on the schematic, so every bench that runs the whole oscillator takes about 3.7 times as long.
