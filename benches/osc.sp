@@ -11,10 +11,6 @@ bianco-sine oscillator from enable to settled output
 * tstop: end of the transient
 .param code=22 en_at=10u vref_delay=0 ctl_start=0 tstop=2.4m
 
-* Unbiased nodes float while en is low, which leaves the operating point singular.
-* A 1 TOhm shunt on every node removes that and draws at most a few pA.
-.option rshunt=1e12
-
 * supplies and host-side sources
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -54,7 +50,8 @@ Xgate sq_b sq vddd 0 sg13g2_inv_1
 .endif
 
 .save v(out) v(en) i(vdd)
-.tran 20n {tstop} 0 20n
+* The truncation error test sets the step at the edges, so 40 ns bounds it only on the sine.
+.tran 20n {tstop} 0 40n
 
 .control
 set wr_singlescale
