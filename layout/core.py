@@ -45,6 +45,13 @@ TRANSCONDUCTOR = {
     "MB3": ("p", 4, 4, 1, "bdiode", "bdiode", "vdd"),
     "MB4": ("p", 4, 4, 1, "buf", "bdiode", "vdd"),
     "MNTSW": ("n", 10, 0.45, 1, "tap_low", "ib", "vss"),
+    "MIDP": ("p", 0.5, 40, 1, "idle", "vss", "vdd"),
+    "MIDN": ("n", 2, 1, 1, "idle", "ib", "vss"),
+    "MRNP": ("p", 2, 0.4, 1, "run", "idle", "vdd"),
+    "MRNN": ("n", 1, 0.45, 1, "run", "idle", "vss"),
+    "MOFP": ("p", 1, 0.4, 1, "ctl_p", "run", "vdd"),
+    "MOFN": ("p", 1, 0.4, 1, "ctl_n", "run", "vdd"),
+    "MIDC": ("n", 1, 0.45, 1, "deg_mid", "idle", "vss"),
 }
 
 # Buffer devices (buffer_core with sense on out)

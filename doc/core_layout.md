@@ -8,7 +8,7 @@ The picture is written by `make layout-png` from the GDS that `make gds` builds.
 
 ## Floorplan
 
-The core is 364.7 um wide and 457.4 um high (166,814 um2). It is built from ten rows, from bottom to top:
+The core is 369.2 um wide and 463.4 um high (168,783 um2). It is built from ten rows, from bottom to top:
 
 | Row | Content |
 |---|---|
@@ -53,12 +53,12 @@ signoff/core.toml checks DRC with the kit's deck, LVS against the schematic, ext
 | Check | Result |
 |---|---|
 | DRC | no violation |
-| LVS | 232 devices and 14 ports match |
-| Extraction | 4921 fF of wiring capacitance |
+| LVS | 134 devices, after parallel and series merging, and 14 ports match |
+| Extraction | 5096 fF of wiring capacitance |
 | out_dc_error, extracted core | 2.56 mV at tt, 2.91 mV at slow, 2.40 mV at fast (limit 10 mV) |
 | Fault missing_pair_via | caught by LVS |
 
-These results come from one `signoff run signoff/core.toml` on the revision that added this record (SIGNOFF PASS in 14 s).
+These results come from one `signoff run signoff/core.toml` on the revision that added this record (SIGNOFF PASS in 13 s).
 
 layout/rules.py measures two of the kit's rules on the GDS as a figure of the project's own, apart from the kit's DRC:
 
