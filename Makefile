@@ -7,17 +7,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-.PHONY: all test pytest signoff gds schematic rules layout-png osc-tt review-runs crossings robustness lock clean
+.PHONY: all test pytest signoff gds schematic merged rules layout-png osc-tt review-runs crossings robustness lock clean
 
 all: test
 
 # README test command: unit tests, the drawn core and its own rule measures, then every sign-off configuration whole
-test: pytest gds schematic rules signoff
+test: pytest gds schematic merged rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds schematic
+signoff: gds schematic merged
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # drawn core, rebuilt on every call because it takes seconds
@@ -31,6 +31,13 @@ DRAWN := core transconductor buffer trim_bank
 schematic:
 	mkdir -p build/schematic
 	for cell in $(DRAWN); do grep -v '^[Cc]' circuits/$$cell.spice > build/schematic/$$cell.spice; done
+
+# Core netlist with Magic's fingers merged into one transistor each, as in the schematic.
+# The sign-off simulates this netlist because the finger-by-finger one runs 3.7 times slower.
+merged: gds schematic
+	$(SIGNOFF) extract signoff/core.toml core
+	mkdir -p build/merged
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/merged/core.spice
 
 # own measurement of LU.b and the wide-line spacing rules on the drawn core
 rules: gds

@@ -43,9 +43,9 @@ The device tables at the top of layout/core.py repeat the sizes of circuits/tran
 
 ## Verification
 
-Build the GDS and the schematics that LVS compares it with, measure the two rules below and run the core's sign-off:
+Build the GDS, the schematics that LVS compares it with and the merged extraction, measure the two rules below and run the core's sign-off:
 
-    make gds schematic rules
+    make gds schematic merged rules
     signoff run signoff/core.toml
 
 signoff/core.toml checks DRC with the kit's deck, LVS against the schematic, extraction, and one row on the core alone. Its bench (benches/core_dc.sp) feeds the core's bias currents from the testbench, holds gm at its lowest setting and measures the DC level of out against 0.818 vref. The planted fault in tests/faults/missing_pair_via.patch leaves out one Via1 of the transconductor input pair's drain wiring, and LVS must fail on it.
@@ -53,12 +53,12 @@ signoff/core.toml checks DRC with the kit's deck, LVS against the schematic, ext
 | Check | Result |
 |---|---|
 | DRC | no violation |
-| LVS | 134 devices, after parallel and series merging, and 14 ports match |
+| LVS | 239 devices and 14 ports match |
 | Extraction | 5096 fF of wiring capacitance |
 | out_dc_error, extracted core | 2.56 mV at tt, 2.91 mV at slow, 2.40 mV at fast (limit 10 mV) |
 | Fault missing_pair_via | caught by LVS |
 
-These results come from one `signoff run signoff/core.toml` on the revision that added this record (SIGNOFF PASS in 13 s).
+These results come from one `signoff run signoff/core.toml` on the revision that added this record (SIGNOFF PASS in 15 s).
 
 layout/rules.py measures two of the kit's rules on the GDS as a figure of the project's own, apart from the kit's DRC:
 
@@ -86,6 +86,10 @@ The extracted netlist replaces the wire-load estimates of the schematic. On the 
 
 Note that Magic counts the area and edge of a MIM top plate against the substrate, on the top-plate net, although the bottom plate lies between them. About 118 fF of the capacitance from z to vss comes from C1's four top plates in this way, so the extracted netlist overstates the load at z. At about -0.5% of f0 for each 0.1 pF at z, this pulls the simulated frequency down by about 0.6%.
 
-## Simulation
+## Merged extraction
 
-signoff/bianco_sine.toml simulates the oscillator with the extracted core. Magic extracts every finger as a transistor of its own, so the core holds 330 transistors against 83 in the schematic, and it keeps 2818 wiring capacitors, 1761 of them under 0.1 fF. The osc bench at tt reached 0.44 ms in 238 s on the extracted core, against 64 s on the schematic, so every bench that runs the whole oscillator takes about 3.7 times as long.
+Magic extracts every finger as a transistor of its own, so its netlist of the core holds 337 transistors against 90 in the schematic, and a simulation of the whole oscillator on it ran 3.7 times slower than on the schematic. `make merged` therefore runs `signoff extract signoff/core.toml core` and passes Magic's netlist through layout/merge_fingers.py, which writes build/merged/core.spice. The script joins fingers that share their terminals (drain and source in either order), model, l and finger width into one transistor with the summed w, as, ad, ps and pd and with ng set to the number of fingers. It also adds up capacitors between the same two nets, and keeps every resistor and every MIM as Magic wrote it. It stops with an error on any line it cannot read.
+
+The merged netlist holds 92 transistors: the 90 of the schematic and two groups of dummy fingers with every terminal on vss. Its 2824 wiring capacitors and 213 resistors are those of Magic's netlist. signoff/core.toml names it as the core's extraction (`extracted`), so the sign-off matches it against the schematic, checks that it holds at least half of Magic's capacitance, and simulates it in the core's own bench. tests/test_merge_fingers.py checks the script on tests/cases/fingers.spice.
+
+Note that the merged netlist is rebuilt only by `make merged` (and by `make test` and `make signoff`, which call it). Run it after every change to the layout, or the sign-off will judge an extraction of the previous layout.
