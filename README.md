@@ -34,7 +34,7 @@ The transconductor drives z from the difference of out and n. The buffer is a di
 
 ## Results
 
-Figures come from `signoff run signoff/bianco_sine.toml` on the schematic view (transistors of the kit with estimated wire loads), at the specification's corners: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The core is drawn and passes DRC and LVS in its own configuration, signoff/core.toml (doc/core_layout.md). signoff/bianco_sine.toml now simulates the core from its extracted layout, but the table below was made before that change, so every figure in it comes from the schematic. The model does not exist yet. Rows that are not met, or not built, are listed in signoff/pending.
+The table's figures come from `signoff run signoff/bianco_sine.toml` on the schematic view (transistors of the kit with estimated wire loads), at the specification's corners: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The core is drawn and passes DRC, LVS and extraction in its own configuration, signoff/core.toml (doc/core_layout.md). signoff/bianco_sine.toml now simulates the core from its extracted layout, with Magic's fingers merged, and every other block from its schematic. The table was made before that change, so every figure in it comes from the schematic. The model does not exist yet. Rows that are not met, or not built, are listed in signoff/pending.
 
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
@@ -56,17 +56,23 @@ Figures come from `signoff run signoff/bianco_sine.toml` on the schematic view (
 
 The plot shows the osc bench at tt on the schematic, from the same sign-off run. The start-up figure is small because the bias's turn-on kicks the sine to about 600 mV within 10 us of en, which is above 90% of the final amplitude. The sine then settles to within 5% of its final amplitude in 0.72 ms at tt, 0.44 ms at slow and 0.98 ms at fast (settling_ms of the osc bench). The untrimmed frequency at code 22 is 92.5 kHz at tt, 78.1 kHz at slow and 109.7 kHz at fast, so the trim covers the process spread with codes 2 (slow) to 36 (fast). The buffer's closed-loop bandwidth fb is 15.0, 15.8 and 13.0 MHz at tt, slow and fast (stability bench).
 
-The table is from one whole `signoff run signoff/bianco_sine.toml` through .ci/run on a clean clone of revision f5737ea (schematic view; verdict SIGNOFF OPEN, 1537 s on 8 cores). The circuits are unchanged since. The osc bench has since taken its run settings as parameters with the same defaults, and the block benches have joined the configuration with rows of their own, and no whole run has been made on that revision yet. The same run on the next revision gave the same verdict in 1576 s. The CI log of each landing prints the current verdict. The runs that the design review asked for outside CI are recorded, failures too, in doc/review_runs.md.
+The table is from one whole `signoff run signoff/bianco_sine.toml` through .ci/run on a clean clone of revision f5737ea (schematic view; verdict SIGNOFF OPEN, 1537 s on 8 cores). The transconductor, the bias and the comparator have changed since (doc/failures.md). The osc bench has since taken its run settings as parameters with the same defaults, and the block benches have joined the configuration with rows of their own, and no whole run has been made on that revision yet. The same run on the next revision gave the same verdict in 1576 s. The CI log of each landing prints the current verdict. The runs that the design review asked for outside CI are recorded, failures too, in doc/review_runs.md.
 
-One osc run at tt has been made on the extracted core (`signoff sim signoff/bianco_sine.toml osc --corner tt --samples 0`). It stopped with timestep too small at 0.438 ms, at a flip of the comparator (doc/failures.md), so it gave no row a figure. The slow and fast corners, the mismatch samples and the trim bench have not been run on the extracted core. Up to the stop it compares with a schematic run of the same deck to 0.44 ms as follows:
+One osc run at tt has been made on the extracted core (`signoff sim signoff/bianco_sine.toml osc --corner tt --samples 0`), side by side with the same deck on the schematic view, from a copy of the configuration that lists the core's blocks in place of the core. Both ran on the same revision under the same machine load. The slow and fast corners, the mismatch samples, the trim bench and a whole sign-off run have not been run on the extracted core.
 
 | Figure at tt | Schematic | Extracted core |
 |---|---|---|
-| frequency at code 22, 0.2 to 0.44 ms | 92.40 kHz | 90.52 kHz |
-| amplitude of the cycle before 0.44 ms, still settling | 421.7 mV | 442.8 mV |
-| mean vdd current, 0.2 to 0.44 ms | 135.3 uA | 135.0 uA |
-| vdd current before en | 0.007 uA | 311 uA |
-| wall time to 0.44 ms | 64 s | 238 s |
+| frequency at code 22 | 92.52 kHz | 90.34 kHz |
+| amplitude | 405.5 mV | 404.4 mV |
+| THD | 0.509% | 0.379% |
+| envelope ripple | 0.0100% | 0.0150% |
+| settling to within 5% | 0.76 ms | 0.80 ms |
+| mean vdd current, settled | 130.3 uA | 130.3 uA |
+| vdd current before en | 78.3 uA | 78.3 uA |
+| out before en | 1.801 V | 1.801 V |
+| wall time, one ngspice thread | 345 s | 565 s |
+
+The frequency is 2.4% lower on the extracted core, where z and n carry several times their estimated wire load (doc/core_layout.md, section Parasitics). The trim search has not been run on it yet. The vdd current before en is the buffer's, which stays biased while en is low so that out waits at its DC level. The osc bench takes 1.64 times as long on the extracted core, so the whole sign-off run may no longer fit in CI's 30 minutes. The stability bench still runs the buffer and the trim bank from their schematics, because the extracted core has no place to break the buffer's loop.
 
 ## Use
 
@@ -74,9 +80,9 @@ Run the oscillator at tt and write a plot of its start-up and spectrum to doc/os
 
     make osc-tt
 
-Build the drawn core into build/gds/core.gds and the schematics that its LVS reads into build/schematic/, measure LU.b and the wide-line spacing rules on the core, and run its sign-off (doc/core_layout.md):
+Build the drawn core into build/gds/core.gds, the schematics that its LVS reads into build/schematic/ and its merged extraction into build/merged/, measure LU.b and the wide-line spacing rules on the core, and run its sign-off (doc/core_layout.md):
 
-    make gds schematic rules
+    make gds schematic merged rules
     signoff run signoff/core.toml
 
 Run the tests, which is the project's test command (pytest, the drawn core and its rule measures, then `signoff run` on every configuration in signoff/):

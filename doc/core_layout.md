@@ -92,4 +92,6 @@ Magic extracts every finger as a transistor of its own, so its netlist of the co
 
 The merged netlist holds 92 transistors: the 90 of the schematic and two groups of dummy fingers with every terminal on vss. Its 2824 wiring capacitors and 213 resistors are those of Magic's netlist. signoff/core.toml names it as the core's extraction (`extracted`), so the sign-off matches it against the schematic, checks that it holds at least half of Magic's capacitance, and simulates it in the core's own bench. tests/test_merge_fingers.py checks the script on tests/cases/fingers.spice.
 
+signoff/bianco_sine.toml simulates the core from the same netlist. The osc bench at tt took 565 s on it against 345 s on the schematic, run side by side on one ngspice thread each. The merge removes the extra transistors, but the 2824 wiring capacitors remain, 1735 of them under 0.1 fF.
+
 Note that the merged netlist is rebuilt only by `make merged` (and by `make test` and `make signoff`, which call it). Run it after every change to the layout, or the sign-off will judge an extraction of the previous layout.

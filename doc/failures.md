@@ -50,9 +50,11 @@ out sat at 0 V while en was low, because every bias current stopped, so the core
 The first LVS of the drawn core failed before any comparison, because the schematics of the core, the transconductor, the buffer and the trim bank hold their estimated wire loads as plain capacitors, which LVS refuses as ideal elements. The oscillator's schematic view still needs those estimates. `make schematic` therefore writes copies of the four files without their plain capacitors into build/schematic/, and signoff/core.toml compares the layout against those copies. The extracted netlist takes the place of the estimates wherever the core is simulated from its layout.
 
 ## Comparator flip stopped the osc run on the extracted core
-With the core simulated from its extracted layout, the osc bench at tt stopped with "timestep too small" at 0.438 ms, naming xdut.xcmp.right. A copy of the deck that saved the comparator's nodes stopped at the same time. out was rising through vmid, and right fell from 3.10 V to 2.58 V within 60 ns while left rose, which is the regenerative flip of the cross-coupled loads XMcross_l and XMcross_r. This is the failure described under "Comparator flip collapsed the timestep" above. The extracted core moves every crossing a little, and this one falls where the simulator cannot follow the flip. The comparator is unchanged, so the osc rows have no figure on the extracted core yet.
+With the core simulated from its extracted layout, the osc bench at tt stopped with "timestep too small" at 0.438 ms, naming xdut.xcmp.right. A copy of the deck that saved the comparator's nodes stopped at the same time. out was rising through vmid, and right fell from 3.10 V to 2.58 V within 60 ns while left rose, which is the regenerative flip of the cross-coupled loads XMcross_l and XMcross_r. This is the failure described under "Comparator flip collapsed the timestep" above. The extracted core moves every crossing a little, and this one falls where the simulator cannot follow the flip. The comparator was unchanged at the time.
 
 Up to the stop the core oscillated at 90.52 kHz, against 92.40 kHz for the schematic over the same 0.2 to 0.44 ms. The extracted capacitance at z and n accounts for this 2.0% (doc/core_layout.md). The run reached 0.44 ms in 238 s, against 64 s for the schematic.
 
+The decision pair's tail was later cut to 1 uA and trtol set to 1 ("Runs stopped at the comparator's flip" above). With those changes and the transconductor's power-down clamp, the osc bench at tt ran to its end on the extracted core with merged fingers.
+
 ## Transconductor control nodes float while en is low
-Before en rose, the extracted core drew 311 uA from vdd in the same run, against 7 nA for the schematic. With ib at zero nothing drives ctl_p and ctl_n, so their level is set by leakage. In the schematic they float to 2.88 V. In the extracted core, whose junctions differ, they settle at 1.45 V, so M3P and M3N conduct into the fold nodes, the steering devices pass that current to vss and z, and z rises to 2.38 V. The start-up after en is the same as on the schematic. A switch that holds ctl_p and ctl_n at vdd while ib is zero, like XMPSW in the steering branch, would fix it. The transconductor is unchanged here, and the case stays in signoff/pending.
+Before en rose, the extracted core drew 311 uA from vdd in the same run, against 7 nA for the schematic. With ib at zero nothing drives ctl_p and ctl_n, so their level is set by leakage. In the schematic they float to 2.88 V. In the extracted core, whose junctions differ, they settle at 1.45 V, so M3P and M3N conduct into the fold nodes, the steering devices pass that current to vss and z, and z rises to 2.38 V. The start-up after en is the same as on the schematic. The power-down clamp ("Operating point reached only through the transient fallback" above) now drives ctl_p and ctl_n to vdd and ties the degeneration centre to vss while ib is zero. The clamp is drawn in the core, and the osc bench at tt on the extracted core draws 78.3 uA before en, the same as the schematic. That current flows in the buffer and its bias reference, which en does not switch.
