@@ -35,7 +35,7 @@ schematic:
 # Core netlist with Magic's fingers merged into one transistor each, as in the schematic.
 # The sign-off simulates this netlist because the finger-by-finger one runs 3.7 times slower.
 merged: gds schematic
-	$(SIGNOFF) extract signoff/core.toml core
+	$(SIGNOFF) extract signoff/core.toml -D extraction= core
 	mkdir -p build/merged
 	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/merged/core.spice
 

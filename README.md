@@ -74,6 +74,24 @@ One osc run at tt has been made on the extracted core (`signoff sim signoff/bian
 
 The frequency is 2.4% lower on the extracted core, where z and n carry several times their estimated wire load (doc/core_layout.md, section Parasitics). The trim search has not been run on it yet. The vdd current before en is the buffer's, which stays biased while en is low so that out waits at its DC level. The osc bench takes 1.64 times as long on the extracted core, so the whole sign-off run may no longer fit in CI's 30 minutes. The stability bench still runs the buffer and the trim bank from their schematics, because the extracted core has no place to break the buffer's loop.
 
+### Loop stability and gm phase
+
+The buffer's output stage and the transconductor's input loops have changed since that run. Their rows come from `signoff sim signoff/bianco_sine.toml stability transconductor_gm transconductor_thd buffer_ac buffer_thd --corner tt,slow,fast --samples 0` on the schematic of this revision, and no whole run has been made with them yet.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| buffer_stability | at least 45 deg | 64.5 deg | 79.6 deg | 49.3 deg | met |
+| transconductor_dm_stability, differential | at least 45 deg | 70.1 deg | 66.6 deg | 74.1 deg | met |
+| transconductor_cm_stability, common mode | at least 45 deg | 56.9 deg | 54.5 deg | 49.1 deg | met |
+| transconductor_ref_stability, vmid buffer | at least 45 deg | 74.9 deg | 68.7 deg | 87.0 deg | met |
+| transconductor_gm_phase, at 100 kHz | at least -1 deg | -0.91 deg | -0.81 deg | -1.18 deg | not met at fast |
+| buffer_bandwidth | at least 7 MHz (10 MHz at tt) | 19.5 MHz | 7.15 MHz | 16.5 MHz | met |
+| transconductor_thd | at most 0.5% | 0.68% | 0.96% | 0.56% | not met, as before |
+| transconductor_thd_nominal | at most 0.5% | 0.15% | 0.20% | 0.23% | met |
+| transconductor_rout | at least 10 MOhm | 15.1 MOhm | 11.8 MOhm | 16.8 MOhm | met |
+
+The stability bench breaks each loop at its feedback gate, which transconductor_core and buffer_core bring out as sense pins, and combines a voltage and a current injection there. The transconductor's two input loops are probed together, once for a differential and once for a common-mode signal. Before the change the common-mode margin was 25.5, 33.1 and 18.4 deg and the gm phase -1.64, -1.43 and -2.15 deg (the same benches on the previous sizes). With the smaller lag the osc bench at tt runs at 93.65 kHz at code 22 instead of 92.54 kHz, with 405.3 mV, 0.50% THD and 155.5 uA of supply current. The other corners of the osc bench have not been run with these circuits.
+
 ## Use
 
 Run the oscillator at tt and write a plot of its start-up and spectrum to doc/osc_tt.png:
