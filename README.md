@@ -56,23 +56,7 @@ The table's figures come from `signoff run signoff/bianco_sine.toml` on the sche
 
 The plot shows the osc bench at tt on the schematic, from the same sign-off run. The start-up figure is small because the bias's turn-on kicks the sine to about 600 mV within 10 us of en, which is above 90% of the final amplitude. The sine then settles to within 5% of its final amplitude in 0.72 ms at tt, 0.44 ms at slow and 0.98 ms at fast (settling_ms of the osc bench). The untrimmed frequency at code 22 is 92.5 kHz at tt, 78.1 kHz at slow and 109.7 kHz at fast, so the trim covers the process spread with codes 2 (slow) to 36 (fast). The buffer's closed-loop bandwidth fb is 15.0, 15.8 and 13.0 MHz at tt, slow and fast (stability bench).
 
-The table is from one whole `signoff run signoff/bianco_sine.toml` through .ci/run on a clean clone of revision f5737ea (schematic view; verdict SIGNOFF OPEN, 1537 s on 8 cores). The transconductor, the bias and the comparator have changed since (doc/failures.md). The osc bench has since taken its run settings as parameters with the same defaults, and the block benches have joined the configuration with rows of their own, and no whole run has been made on that revision yet. The same run on the next revision gave the same verdict in 1576 s. The CI log of each landing prints the current verdict. The runs that the design review asked for outside CI are recorded, failures too, in doc/review_runs.md.
-
-One osc run at tt has been made on the extracted core (`signoff sim signoff/bianco_sine.toml osc --corner tt --samples 0`), side by side with the same deck on the schematic view, from a copy of the configuration that lists the core's blocks in place of the core. Both ran on the same revision under the same machine load. The slow and fast corners, the mismatch samples, the trim bench and a whole sign-off run have not been run on the extracted core.
-
-| Figure at tt | Schematic | Extracted core |
-|---|---|---|
-| frequency at code 22 | 92.52 kHz | 90.34 kHz |
-| amplitude | 405.5 mV | 404.4 mV |
-| THD | 0.509% | 0.379% |
-| envelope ripple | 0.0100% | 0.0150% |
-| settling to within 5% | 0.76 ms | 0.80 ms |
-| mean vdd current, settled | 130.3 uA | 130.3 uA |
-| vdd current before en | 78.3 uA | 78.3 uA |
-| out before en | 1.801 V | 1.801 V |
-| wall time, one ngspice thread | 345 s | 565 s |
-
-The frequency is 2.4% lower on the extracted core, where z and n carry several times their estimated wire load (doc/core_layout.md, section Parasitics). The trim search has not been run on it yet. The vdd current before en is the buffer's, which stays biased while en is low so that out waits at its DC level. The osc bench takes 1.64 times as long on the extracted core, so the whole sign-off run may no longer fit in CI's 30 minutes. The stability bench still runs the buffer and the trim bank from their schematics, because the extracted core has no place to break the buffer's loop.
+The table is from one whole `signoff run signoff/bianco_sine.toml` through .ci/run on a clean clone of revision f5737ea (schematic view; verdict SIGNOFF OPEN, 1537 s on 8 cores). The transconductor, the buffer, the bias and the comparator have changed since (doc/failures.md). The osc bench has since taken its run settings as parameters with the same defaults, and the block benches have joined the configuration with rows of their own, and no whole run has been made on that revision yet. The same run on the next revision gave the same verdict in 1576 s. The CI log of each landing prints the current verdict. The runs that the design review asked for outside CI are recorded, failures too, in doc/review_runs.md.
 
 ### Loop stability and gm phase
 
@@ -91,6 +75,26 @@ The buffer's output stage and the transconductor's input loops have changed sinc
 | transconductor_rout | at least 10 MOhm | 15.1 MOhm | 11.8 MOhm | 16.8 MOhm | met |
 
 The stability bench breaks each loop at its feedback gate, which transconductor_core and buffer_core bring out as sense pins, and combines a voltage and a current injection there. The transconductor's two input loops are probed together, once for a differential and once for a common-mode signal. Before the change the common-mode margin was 25.5, 33.1 and 18.4 deg and the gm phase -1.64, -1.43 and -2.15 deg (the same benches on the previous sizes). With the smaller lag the osc bench at tt runs at 93.65 kHz at code 22 instead of 92.54 kHz, with 405.3 mV, 0.50% THD and 155.5 uA of supply current. The other corners of the osc bench have not been run with these circuits.
+
+### Extracted core
+
+One osc run at tt has been made with the core simulated from its extracted layout, on revision ae2d5a4 (`signoff sim signoff/bianco_sine.toml osc --corner tt --samples 0`). The same deck ran beside it on the schematic view, from a copy of the configuration that lists the core's blocks in place of the core, so both ran under the same machine load. The schematic run stopped with timestep too small at 2.350 ms at node t0 (doc/failures.md), so its figures below are measured on its record up to the stop and count for no row. The slow and fast corners, the mismatch samples, the trim bench and a whole sign-off run have not been run on the extracted core.
+
+| Figure at tt | Schematic, stopped at 2.350 ms | Extracted core |
+|---|---|---|
+| frequency at code 22 | 93.64 kHz | 91.72 kHz |
+| amplitude | 405.4 mV | 404.3 mV |
+| THD | 0.494% | 0.344% |
+| envelope ripple | 0.0107% | 0.0086% |
+| settling to within 5% | 0.77 ms | 0.83 ms |
+| mean vdd current, settled | 151.8 uA | 151.8 uA |
+| vdd current before en | 98.3 uA | 98.3 uA |
+| out before en | 1.801 V | 1.801 V |
+| wall time, one ngspice thread | 342 s to the stop | 534 s |
+
+The frequency is 2.1% lower on the extracted core, where z and n carry several times their estimated wire load (doc/core_layout.md, section Parasitics). The trim search has not been run on it yet. The vdd current before en flows in the buffer and its bias reference, which en does not switch, so that out waits at its DC level. It rose from 78 uA to 98 uA when the buffer's output sink went from 20 uA to 40 uA. The osc bench takes about 1.5 times as long on the extracted core, so the whole sign-off run may no longer fit in CI's 30 minutes. On the previous sizes (revision 13131a1) the same pair of runs gave 92.52 against 90.34 kHz, both ran to the end, and they took 345 s against 565 s.
+
+The stability bench runs the transconductor, the buffer and the trim bank from their schematics, because the extracted core has no place to break their loops. At tt its operating point fails on revision ae2d5a4, on the schematic view as well, while the option set holds rshunt (doc/failures.md).
 
 ## Use
 
