@@ -107,7 +107,7 @@ Build the drawn core into build/gds/core.gds, the schematics that its LVS reads 
     make gds schematic merged rules
     signoff run signoff/core.toml
 
-Run the tests, which is the project's test command (pytest, the drawn core and its rule measures, then `signoff run` on every configuration in signoff/):
+Run the tests, which is the project's test command (pytest, the drawn core, its merged extraction and its rule measures, then `signoff run` on every configuration in signoff/):
 
     make test
 
@@ -156,9 +156,9 @@ The production tester reads the frequency at the middle code 32, computes the co
 | circuits/ | one SPICE subcircuit per block, and the core and top levels |
 | benches/ | the benches (osc, stability, block benches in benches/blocks/) and the crossing configuration |
 | measure/ | waveform measurements, the trim search, plots, and the scripts behind the records |
-| layout/ | the klayout.db script of the drawn core, its picture, and the measures of two layout rules |
+| layout/ | the klayout.db script of the drawn core, its picture, the measures of two layout rules, and the finger merge of its extraction |
 | signoff/ | the sign-off configurations of the oscillator and the drawn core, the locked limits and the list of open items |
-| tests/ | pytest tests of the measurements and the rule measures, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | pytest tests of the measurements, the rule measures and the finger merge, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | design review, failures met on the way, the drawn core, and the records of the review, crossing and robustness runs |
 
 The Python scripts use numpy, pytest, matplotlib and the klayout module (requirements.txt). The specification also names scipy, which no script needs yet, so it is not installed.
