@@ -94,7 +94,9 @@ One osc run at tt has been made with the core simulated from its extracted layou
 
 The frequency is 2.1% lower on the extracted core, where z and n carry several times their estimated wire load (doc/core_layout.md, section Parasitics). The trim search has not been run on it yet. The vdd current before en flows in the buffer and its bias reference, which en does not switch, so that out waits at its DC level. It rose from 78 uA to 98 uA when the buffer's output sink went from 20 uA to 40 uA. The osc bench takes about 1.5 times as long on the extracted core, so the whole sign-off run may no longer fit in CI's 30 minutes. On the previous sizes (revision 13131a1) the same pair of runs gave 92.52 against 90.34 kHz, both ran to the end, and they took 345 s against 565 s.
 
-The stability bench runs the transconductor, the buffer and the trim bank from their schematics, because the extracted core has no place to break their loops. At tt its operating point fails on revision ae2d5a4, on the schematic view as well, while the option set holds rshunt (doc/failures.md).
+On revision b99e064, whose comparator holds MIM capacitors on its decision pair, the same pair of runs came out the other way round. The schematic run completed (93.64 kHz, 405.4 mV, THD 0.493%, 151.7 uA, 363 s), and the run on the extracted core stopped with timestep too small at 0.195 ms, at the edge from the comparator's stage into its first inverter (doc/failures.md). So no run on the extracted core of the latest revision has reached the end yet.
+
+The stability bench runs the transconductor, the buffer and the trim bank from their schematics, because the extracted core has no place to break their loops. On revision b99e064 it gives 64.5, 70.1, 56.9 and 74.9 deg at tt for the buffer and the transconductor's differential, common-mode and vmid loops (`signoff sim signoff/bianco_sine.toml stability --corner tt --samples 0`).
 
 ## Use
 

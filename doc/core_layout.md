@@ -92,6 +92,6 @@ Magic extracts every finger as a transistor of its own, so its netlist of the co
 
 The merged netlist holds 92 transistors: the 90 of the schematic and two groups of dummy fingers with every terminal on vss. Its 2848 wiring capacitors and 215 resistors are those of Magic's netlist. signoff/core.toml names it as the core's extraction (`extracted`), so the sign-off matches it against the schematic, checks that it holds at least half of Magic's capacitance, and simulates it in the core's own bench. tests/test_merge_fingers.py checks the script on tests/cases/fingers.spice.
 
-signoff/bianco_sine.toml simulates the core from the same netlist. The osc bench at tt took 534 s on it against 342 s on the schematic up to its stop at 2.35 of 2.4 ms (revision ae2d5a4), run side by side on one ngspice thread each. The merge removes the extra transistors, but every wiring capacitor remains (2848 now, 1758 of them under 0.1 fF).
+signoff/bianco_sine.toml simulates the core from the same netlist. The osc bench at tt took 534 s on it against 342 s on the schematic up to its stop at 2.35 of 2.4 ms (revision ae2d5a4), run side by side on one ngspice thread each. The merge removes the extra transistors, but every wiring capacitor remains (2848 now, 1758 of them under 0.1 fF). These capacitors take nearly all of the extra time. In ngspice runs of the osc deck to 0.6 ms at tt outside signoff (revision ae2d5a4), the schematic took 105 s, the merged extraction 149 s, and the merged extraction without its wiring capacitors 109 s.
 
 Note that `signoff extract` judges the netlist named by `extracted` when one is set, and refuses it once the layout has changed, so `make merged` clears the variable extraction to have Magic's own netlist written. Note also that the merged netlist is rebuilt only by `make merged` (and by `make test` and `make signoff`, which call it). Run it after every change to the layout, or the sign-off will judge an extraction of the previous layout.

@@ -83,8 +83,10 @@ The new sizes also move the random output offset. Twenty fixed-seed mismatch dra
 The first run of the stability bench with the transconductor probes stopped with "unknown subckt" for transconductor_core. signoff supplies the schematic of a cell only when the deck instantiates that cell by its own name, and the probe instantiates the inner subcircuit. The bench now also holds a closed copy of the transconductor cell, biased from the second bias block, which brings in the file that defines both. Once the oscillator simulated the core from its extracted layout, the transconductor was no longer a cell of its own and the same error returned, so the bench now includes circuits/transconductor.spice itself, as it does the buffer's and the trim bank's schematics.
 
 ## Schematic osc run stopped at the comparator's output inverters
-On revision ae2d5a4 (the transconductor and buffer of revision 0050157), the osc bench at tt on the schematic view stopped with "timestep too small" at 2.3504 ms, naming t0. A copy of the deck that saved the comparator's nodes and the trim pins stopped at the same time. t0 stayed at 0 V. The decision pair had flipped about 100 ns before (right from 3.27 to 2.57 V within 60 ns), stage then rose slowly through buf1's threshold (0 to 1.47 V over 120 ns), and at the stop buf1 was falling through mid-rail while buf2 began to rise. The vdd current grew from 155 to 267 uA over the last 60 ns, which is the crossing current of buf1. The last steps were about 15 ns long. This is the logic-edge failure of "Runs stopped at the comparator's flip" above, at tt and with trtol=1. The osc run on the extracted core of the same revision passed the same edges and completed. The comparator is unchanged, and the case stays in signoff/pending.
+On revision ae2d5a4 (the transconductor and buffer of revision 0050157), the osc bench at tt on the schematic view stopped with "timestep too small" at 2.3504 ms, naming t0. A copy of the deck that saved the comparator's nodes and the trim pins stopped at the same time. t0 stayed at 0 V. The decision pair had flipped about 100 ns before (right from 3.27 to 2.57 V within 60 ns), stage then rose slowly through buf1's threshold (0 to 1.47 V over 120 ns), and at the stop buf1 was falling through mid-rail while buf2 began to rise. The vdd current grew from 155 to 267 uA over the last 60 ns, which is the crossing current of buf1. The last steps were about 15 ns long. This is the logic-edge failure of "Runs stopped at the comparator's flip" above, at tt and with trtol=1. The osc run on the extracted core of the same revision passed the same edges and completed.
+
+Revision 4bebc5f then put MIM capacitors on left and right. On revision b99e064, which holds them, the schematic run completes and the run on the extracted core stops instead, at 0.1949 ms with "timestep too small" at node xdut.xcmp.mirror. Its saved nodes show the next stage again. left - right now passes through zero over about 200 ns, but stage rises from 0.1 to 1.12 V within 90 ns, through buf1's threshold, while the steps are 28 to 34 ns long, and the vdd current jumps from 159 to 210 uA in the last step as buf1 starts to switch. The edge from stage into buf1 is still where the simulator fails, in one view or the other. The comparator is not changed here, and the case stays in signoff/pending.
 
 ## Stability bench operating point with the 1 TOhm shunt
-On revision ae2d5a4 the stability bench at tt failed its operating point, on the schematic view too. Gmin and source stepping failed, and the transient fallback stopped at node ibias1. The same deck converged in a copy of the configuration without rshunt in the option set, and gave the margins recorded in the README (64.5, 70.1, 56.9 and 74.9 deg at tt). The shunt joined the option set and the loop probes joined the bench apart from each other, and the two first met in revision 0050157. The cause inside the operating point has not been found yet, so the rows of the stability bench have no figure in a whole run until it is fixed.
+On revision ae2d5a4 the stability bench at tt failed its operating point, on the schematic view too. Gmin and source stepping failed, and the transient fallback stopped at node ibias1. The same deck converged in a copy of the configuration without rshunt in the option set, and gave the margins recorded in the README (64.5, 70.1, 56.9 and 74.9 deg at tt). The shunt joined the option set and the loop probes joined the bench apart from each other, and the two first met in revision 0050157. The bench then set gmin=1e-12 of its own for the integrator's 1 GOhm DC path. Revision 4bebc5f dropped that option and closes the integrator's loop through 100 MOhm instead. On revision b99e064, which holds that change, the bench converges at tt with rshunt in the option set and gives 64.5, 70.1, 56.9 and 74.9 deg.
 
