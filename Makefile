@@ -11,7 +11,7 @@ KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -
 
 all: test
 
-# README test command: unit tests, the drawn core and its own rule measures, then every sign-off configuration whole
+# README test command: unit tests, the drawn core, its merged extraction and its own rule measures, then every sign-off configuration whole
 test: pytest gds schematic merged rules signoff
 
 pytest:
