@@ -1,4 +1,9 @@
 bianco-sine feedback amplifier stability
+* The transconductor, buffer and trim bank are drawn inside the core, whose extracted
+* netlist has no place to break their loops, so this bench runs their schematics.
+.include ../circuits/transconductor.spice
+.include ../circuits/buffer.spice
+.include ../circuits/trim_bank.spice
 
 .param vdd=3.3
 
@@ -49,8 +54,7 @@ Igm_probe_p 0 gm_sense_p dc 0 ac 0
 Igm_probe_n 0 gm_sense_n dc 0 ac 0
 Vgm_probe_buf gm_sense_buf gm_buf dc 0 ac 0
 Igm_probe_buf 0 gm_sense_buf dc 0 ac 0
-* The closed copy is the transconductor cell itself, so the deck instantiates it and
-* signoff supplies the schematic that holds transconductor_core.
+* closed copy on the same inputs
 Xgmcl vdd 0 gm_out gm_n gm_zcl gm_ctl gm_vmidcl ib_gm2 transconductor
 Vgm_zcl gm_zcl 0 1.8
 Rgm_midcl vmid_host gm_vmidcl 160k

@@ -12,30 +12,30 @@ TRANSCONDUCTOR = {
     "MPRP": ("p", 2, 4, 1, "pbias", "pbias", "vdd"),
     "MTP": ("n", 15, 4, 4, "src_p", "ib", "vss"),
     "MTN": ("n", 15, 4, 4, "src_n", "ib", "vss"),
-    "MOTP": ("n", 4, 2, 2, "ota_p", "ib", "vss"),
-    "MOTN": ("n", 4, 2, 2, "ota_n", "ib", "vss"),
+    "MOTP": ("n", 5, 2, 5, "ota_p", "ib", "vss"),
+    "MOTN": ("n", 5, 2, 5, "ota_n", "ib", "vss"),
     "M1AP": ("n", 8, 4, 2, "ctl_p", "inp", "ota_p"),
     "M1BP": ("n", 8, 4, 2, "od_p", "src_p", "ota_p"),
     "M1AN": ("n", 8, 4, 2, "ctl_n", "inn", "ota_n"),
     "M1BN": ("n", 8, 4, 2, "od_n", "src_n", "ota_n"),
-    "MLDP": ("p", 2, 4, 1, "od_p", "od_p", "vdd"),
-    "MLMP": ("p", 2, 4, 1, "ctl_p", "od_p", "vdd"),
-    "MLDN": ("p", 2, 4, 1, "od_n", "od_n", "vdd"),
-    "MLMN": ("p", 2, 4, 1, "ctl_n", "od_n", "vdd"),
-    "M2P": ("p", 8, 2, 2, "casc_p", "ctl_p", "vdd"),
-    "M2N": ("p", 8, 2, 2, "casc_n", "ctl_n", "vdd"),
+    "MLDP": ("p", 1.5, 1.5, 1, "od_p", "od_p", "vdd"),
+    "MLMP": ("p", 1.5, 1.5, 1, "ctl_p", "od_p", "vdd"),
+    "MLDN": ("p", 1.5, 1.5, 1, "od_n", "od_n", "vdd"),
+    "MLMN": ("p", 1.5, 1.5, 1, "ctl_n", "od_n", "vdd"),
+    "M2P": ("p", 16, 1, 2, "casc_p", "ctl_p", "vdd"),
+    "M2N": ("p", 16, 1, 2, "casc_n", "ctl_n", "vdd"),
     "MC2P": ("p", 40, 1, 4, "src_p", "com", "casc_p"),
     "MC2N": ("p", 40, 1, 4, "src_n", "com", "casc_n"),
-    "M3P": ("p", 16, 2, 4, "fold_p", "ctl_p", "vdd"),
-    "M3N": ("p", 16, 2, 4, "fold_n", "ctl_n", "vdd"),
+    "M3P": ("p", 32, 1, 4, "fold_p", "ctl_p", "vdd"),
+    "M3N": ("p", 32, 1, 4, "fold_n", "ctl_n", "vdd"),
     "MSOP": ("p", 120, 1, 12, "z", "out", "fold_p"),
     "MSDP": ("p", 120, 1, 12, "vss", "dump", "fold_p"),
     "MSON": ("p", 120, 1, 12, "mir_in", "out", "fold_n"),
     "MSDN": ("p", 120, 1, 12, "vss", "dump", "fold_n"),
-    "MNCI": ("n", 16, 4, 2, "mir_in", "mir_in", "mir_mid"),
-    "MNBI": ("n", 16, 4, 2, "mir_mid", "mir_mid", "vss"),
-    "MNCO": ("n", 16, 4, 2, "z", "mir_in", "mir_out"),
-    "MNBO": ("n", 16, 4, 2, "mir_out", "mir_mid", "vss"),
+    "MNCI": ("n", 14.4, 3.6, 2, "mir_in", "mir_in", "mir_mid"),
+    "MNBI": ("n", 14.4, 3.6, 2, "mir_mid", "mir_mid", "vss"),
+    "MNCO": ("n", 14.4, 3.6, 2, "z", "mir_in", "mir_out"),
+    "MNBO": ("n", 14.4, 3.6, 2, "mir_out", "mir_mid", "vss"),
     "MPSW": ("p", 8, 0.4, 1, "sw_top", "pbias", "vdd"),
     "MPREP": ("p", 30, 1, 3, "rep_top", "com", "com"),
     "MNREP": ("n", 2, 2, 1, "com", "ib", "vss"),
@@ -45,6 +45,13 @@ TRANSCONDUCTOR = {
     "MB3": ("p", 4, 4, 1, "bdiode", "bdiode", "vdd"),
     "MB4": ("p", 4, 4, 1, "buf", "bdiode", "vdd"),
     "MNTSW": ("n", 10, 0.45, 1, "tap_low", "ib", "vss"),
+    "MIDP": ("p", 0.5, 40, 1, "idle", "vss", "vdd"),
+    "MIDN": ("n", 2, 1, 1, "idle", "ib", "vss"),
+    "MRNP": ("p", 2, 0.4, 1, "run", "idle", "vdd"),
+    "MRNN": ("n", 1, 0.45, 1, "run", "idle", "vss"),
+    "MOFP": ("p", 1, 0.4, 1, "ctl_p", "run", "vdd"),
+    "MOFN": ("p", 1, 0.4, 1, "ctl_n", "run", "vdd"),
+    "MIDC": ("n", 1, 0.45, 1, "deg_mid", "idle", "vss"),
 }
 
 # Buffer devices (buffer_core with sense on out)
@@ -64,8 +71,8 @@ BUFFER = {
     "M8": ("p", 24, 1, 4, "drive", "cascode_bias", "drive_source"),
     "MCN": ("n", 8, 8, 1, "cascode_bias", "ib", "vss"),
     "MCP": ("p", 2, 5, 1, "cascode_bias", "cascode_bias", "vdd"),
-    "MO": ("p", 12, 0.4, 2, "out", "drive", "vdd"),
-    "MS": ("n", 64, 8, 8, "out", "ib", "vss"),
+    "MO": ("p", 18, 0.4, 3, "out", "drive", "vdd"),
+    "MS": ("n", 128, 8, 16, "out", "ib", "vss"),
     "MG1": ("n", 16, 8, 2, "hold", "ib", "vss"),
     "MG2": ("p", 1, 1, 1, "release", "hold", "vdd"),
     "MG3": ("n", 1, 1, 1, "release", "hold", "vss"),
@@ -82,6 +89,8 @@ SWITCH = {
 
 # Resistors: model, w, l, first node, second node, series pieces of at most 96 um
 TRANSCONDUCTOR_RES = {
+    "RZP": ("rppd", 0.5, 44.2, "ctl_p", "cz_p", 1),
+    "RZN": ("rppd", 0.5, 44.2, "ctl_n", "cz_n", 1),
     "RSP": ("rppd", 0.5, 56.3, "src_p", "deg_mid", 1),
     "RSN": ("rppd", 0.5, 56.3, "deg_mid", "src_n", 1),
     "RGC": ("rppd", 0.5, 700, "sw_top", "rep_top", 8),
@@ -95,12 +104,12 @@ TRANSCONDUCTOR_RES = {
 BUFFER_RES = {
     "RA": ("rppd", 0.5, 236, "src_z", "src_v", 3),
     "RB": ("rppd", 0.5, 236, "src_ref", "src_out", 3),
-    "RC": ("rppd", 0.5, 79, "compensation", "drive_source", 1),
+    "RC": ("rppd", 0.5, 65, "compensation", "drive_source", 1),
     "RG": ("rhigh", 0.5, 930, "vdd", "hold", 10),
 }
 
 # Capacitors: name, side (um), top plate, bottom plate
-TRANSCONDUCTOR_CAP = {"CCP": (11.5, "ctl_p", "deg_mid"), "CCN": (11.5, "ctl_n", "deg_mid")}
+TRANSCONDUCTOR_CAP = {"CCP": (11.5, "cz_p", "deg_mid"), "CCN": (11.5, "cz_n", "deg_mid")}
 BUFFER_CAP = {"CC": (13, "out", "compensation")}
 
 # Core passives

@@ -34,7 +34,7 @@ The transconductor drives z from the difference of out and n. The buffer is a di
 
 ## Results
 
-Figures come from `signoff run signoff/bianco_sine.toml` on the schematic view (transistors of the kit with estimated wire loads), at the specification's corners: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The core is drawn and passes DRC and LVS in its own configuration, signoff/core.toml (doc/core_layout.md), but signoff/bianco_sine.toml still simulates the core's schematic, so no figure here comes from an extracted layout. The model does not exist yet. Rows that are not met, or not built, are listed in signoff/pending.
+The table's figures come from `signoff run signoff/bianco_sine.toml` on the schematic view (transistors of the kit with estimated wire loads), at the specification's corners: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The core is drawn and passes DRC, LVS and extraction in its own configuration, signoff/core.toml (doc/core_layout.md). signoff/bianco_sine.toml now simulates the core from its extracted layout, with Magic's fingers merged, and every other block from its schematic. The table was made before that change, so every figure in it comes from the schematic. The model does not exist yet. Rows that are not met, or not built, are listed in signoff/pending.
 
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ Figures come from `signoff run signoff/bianco_sine.toml` on the schematic view (
 
 The plot shows the osc bench at tt on the schematic, from the same sign-off run. The start-up figure is small because the bias's turn-on kicks the sine to about 600 mV within 10 us of en, which is above 90% of the final amplitude. The sine then settles to within 5% of its final amplitude in 0.72 ms at tt, 0.44 ms at slow and 0.98 ms at fast (settling_ms of the osc bench). The untrimmed frequency at code 22 is 92.5 kHz at tt, 78.1 kHz at slow and 109.7 kHz at fast, so the trim covers the process spread with codes 2 (slow) to 36 (fast). The buffer's closed-loop bandwidth fb is 15.0, 15.8 and 13.0 MHz at tt, slow and fast (stability bench).
 
-The table is from one whole `signoff run signoff/bianco_sine.toml` through .ci/run on a clean clone of revision f5737ea (schematic view; verdict SIGNOFF OPEN, 1537 s on 8 cores). The circuits are unchanged since. The osc bench has since taken its run settings as parameters with the same defaults, and the block benches have joined the configuration with rows of their own, and no whole run has been made on that revision yet. The same run on the next revision gave the same verdict in 1576 s. The CI log of each landing prints the current verdict. The runs that the design review asked for outside CI are recorded, failures too, in doc/review_runs.md.
+The table is from one whole `signoff run signoff/bianco_sine.toml` through .ci/run on a clean clone of revision f5737ea (schematic view; verdict SIGNOFF OPEN, 1537 s on 8 cores). The transconductor, the buffer, the bias and the comparator have changed since (doc/failures.md). The osc bench has since taken its run settings as parameters with the same defaults, and the block benches have joined the configuration with rows of their own, and no whole run has been made on that revision yet. The same run on the next revision gave the same verdict in 1576 s. The CI log of each landing prints the current verdict. The runs that the design review asked for outside CI are recorded, failures too, in doc/review_runs.md.
 
 ### Loop stability and gm phase
 
@@ -76,18 +76,40 @@ The buffer's output stage and the transconductor's input loops have changed sinc
 
 The stability bench breaks each loop at its feedback gate, which transconductor_core and buffer_core bring out as sense pins, and combines a voltage and a current injection there. The transconductor's two input loops are probed together, once for a differential and once for a common-mode signal. Before the change the common-mode margin was 25.5, 33.1 and 18.4 deg and the gm phase -1.64, -1.43 and -2.15 deg (the same benches on the previous sizes). With the smaller lag the osc bench at tt runs at 93.65 kHz at code 22 instead of 92.54 kHz, with 405.3 mV, 0.50% THD and 155.5 uA of supply current. The other corners of the osc bench have not been run with these circuits.
 
+### Extracted core
+
+One osc run at tt has been made with the core simulated from its extracted layout, on revision ae2d5a4 (`signoff sim signoff/bianco_sine.toml osc --corner tt --samples 0`). The same deck ran beside it on the schematic view, from a copy of the configuration that lists the core's blocks in place of the core, so both ran under the same machine load. The schematic run stopped with timestep too small at 2.350 ms at node t0 (doc/failures.md), so its figures below are measured on its record up to the stop and count for no row. The slow and fast corners, the mismatch samples, the trim bench and a whole sign-off run have not been run on the extracted core.
+
+| Figure at tt | Schematic, stopped at 2.350 ms | Extracted core |
+|---|---|---|
+| frequency at code 22 | 93.64 kHz | 91.72 kHz |
+| amplitude | 405.4 mV | 404.3 mV |
+| THD | 0.494% | 0.344% |
+| envelope ripple | 0.0107% | 0.0086% |
+| settling to within 5% | 0.77 ms | 0.83 ms |
+| mean vdd current, settled | 151.8 uA | 151.8 uA |
+| vdd current before en | 98.3 uA | 98.3 uA |
+| out before en | 1.801 V | 1.801 V |
+| wall time, one ngspice thread | 342 s to the stop | 534 s |
+
+The frequency is 2.1% lower on the extracted core, where z and n carry several times their estimated wire load (doc/core_layout.md, section Parasitics). The trim search has not been run on it yet. The vdd current before en flows in the buffer and its bias reference, which en does not switch, so that out waits at its DC level. It rose from 78 uA to 98 uA when the buffer's output sink went from 20 uA to 40 uA. The osc bench takes about 1.5 times as long on the extracted core, so the whole sign-off run may no longer fit in CI's 30 minutes. On the previous sizes (revision 13131a1) the same pair of runs gave 92.52 against 90.34 kHz, both ran to the end, and they took 345 s against 565 s.
+
+On revision b99e064, whose comparator holds MIM capacitors on its decision pair, the same pair of runs came out the other way round. The schematic run completed (93.64 kHz, 405.4 mV, THD 0.493%, 151.7 uA, 363 s), and the run on the extracted core stopped with timestep too small at 0.195 ms, at the edge from the comparator's stage into its first inverter (doc/failures.md). So no run on the extracted core of the latest revision has reached the end yet.
+
+The stability bench runs the transconductor, the buffer and the trim bank from their schematics, because the extracted core has no place to break their loops. On revision b99e064 it gives 64.5, 70.1, 56.9 and 74.9 deg at tt for the buffer and the transconductor's differential, common-mode and vmid loops (`signoff sim signoff/bianco_sine.toml stability --corner tt --samples 0`).
+
 ## Use
 
 Run the oscillator at tt and write a plot of its start-up and spectrum to doc/osc_tt.png:
 
     make osc-tt
 
-Build the drawn core into build/gds/core.gds and the schematics that its LVS reads into build/schematic/, measure LU.b and the wide-line spacing rules on the core, and run its sign-off (doc/core_layout.md):
+Build the drawn core into build/gds/core.gds, the schematics that its LVS reads into build/schematic/ and its merged extraction into build/merged/, measure LU.b and the wide-line spacing rules on the core, and run its sign-off (doc/core_layout.md):
 
-    make gds schematic rules
+    make gds schematic merged rules
     signoff run signoff/core.toml
 
-Run the tests, which is the project's test command (pytest, the drawn core and its rule measures, then `signoff run` on every configuration in signoff/):
+Run the tests, which is the project's test command (pytest, the drawn core, its merged extraction and its rule measures, then `signoff run` on every configuration in signoff/):
 
     make test
 
@@ -136,9 +158,9 @@ The production tester reads the frequency at the middle code 32, computes the co
 | circuits/ | one SPICE subcircuit per block, and the core and top levels |
 | benches/ | the benches (osc, stability, block benches in benches/blocks/) and the crossing configuration |
 | measure/ | waveform measurements, the trim search, plots, and the scripts behind the records |
-| layout/ | the klayout.db script of the drawn core, its picture, and the measures of two layout rules |
+| layout/ | the klayout.db script of the drawn core, its picture, the measures of two layout rules, and the finger merge of its extraction |
 | signoff/ | the sign-off configurations of the oscillator and the drawn core, the locked limits and the list of open items |
-| tests/ | pytest tests of the measurements and the rule measures, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | pytest tests of the measurements, the rule measures and the finger merge, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | design review, failures met on the way, the drawn core, and the records of the review, crossing and robustness runs |
 
 The Python scripts use numpy, pytest, matplotlib and the klayout module (requirements.txt). The specification also names scipy, which no script needs yet, so it is not installed.

@@ -8,7 +8,7 @@ The picture is written by `make layout-png` from the GDS that `make gds` builds.
 
 ## Floorplan
 
-The core is 364.7 um wide and 457.4 um high (166,814 um2). It is built from ten rows, from bottom to top:
+The core is 373.8 um wide and 464.6 um high (171,355 um2). It is built from ten rows, from bottom to top:
 
 | Row | Content |
 |---|---|
@@ -43,9 +43,9 @@ The device tables at the top of layout/core.py repeat the sizes of circuits/tran
 
 ## Verification
 
-Build the GDS and the schematics that LVS compares it with, measure the two rules below and run the core's sign-off:
+Build the GDS, the schematics that LVS compares it with and the merged extraction, measure the two rules below and run the core's sign-off:
 
-    make gds schematic rules
+    make gds schematic merged rules
     signoff run signoff/core.toml
 
 signoff/core.toml checks DRC with the kit's deck, LVS against the schematic, extraction, and one row on the core alone. Its bench (benches/core_dc.sp) feeds the core's bias currents from the testbench, holds gm at its lowest setting and measures the DC level of out against 0.818 vref. The planted fault in tests/faults/missing_pair_via.patch leaves out one Via1 of the transconductor input pair's drain wiring, and LVS must fail on it.
@@ -53,12 +53,12 @@ signoff/core.toml checks DRC with the kit's deck, LVS against the schematic, ext
 | Check | Result |
 |---|---|
 | DRC | no violation |
-| LVS | 232 devices and 14 ports match |
-| Extraction | 4921 fF of wiring capacitance |
-| out_dc_error, extracted core | 2.56 mV at tt, 2.91 mV at slow, 2.40 mV at fast (limit 10 mV) |
+| LVS | 241 devices and 14 ports match |
+| Extraction | 5208 fF of wiring capacitance |
+| out_dc_error, extracted core | 2.55 mV at tt, 2.89 mV at slow, 2.37 mV at fast (limit 10 mV) |
 | Fault missing_pair_via | caught by LVS |
 
-These results come from one `signoff run signoff/core.toml` on the revision that added this record (SIGNOFF PASS in 14 s).
+These results come from one `signoff run signoff/core.toml` on the revision that added this record (SIGNOFF PASS in 13 s).
 
 layout/rules.py measures two of the kit's rules on the GDS as a figure of the project's own, apart from the kit's DRC:
 
@@ -85,3 +85,13 @@ The extracted netlist replaces the wire-load estimates of the schematic. On the 
 | vmid | 30 fF | 137 fF |
 
 Note that Magic counts the area and edge of a MIM top plate against the substrate, on the top-plate net, although the bottom plate lies between them. About 118 fF of the capacitance from z to vss comes from C1's four top plates in this way, so the extracted netlist overstates the load at z. At about -0.5% of f0 for each 0.1 pF at z, this pulls the simulated frequency down by about 0.6%.
+
+## Merged extraction
+
+Magic extracts every finger as a transistor of its own, so its netlist of the core holds 352 transistors against 90 in the schematic, and a simulation of the whole oscillator on it ran 3.7 times slower than on the schematic. `make merged` therefore runs `signoff extract signoff/core.toml -D extraction= core` and passes Magic's netlist through layout/merge_fingers.py, which writes build/merged/core.spice. The script joins fingers that share their terminals (drain and source in either order), model, l and finger width into one transistor with the summed w, as, ad, ps and pd and with ng set to the number of fingers. It also adds up capacitors between the same two nets, and keeps every resistor and every MIM as Magic wrote it. It stops with an error on any line it cannot read.
+
+The merged netlist holds 92 transistors: the 90 of the schematic and two groups of dummy fingers with every terminal on vss. Its 2848 wiring capacitors and 215 resistors are those of Magic's netlist. signoff/core.toml names it as the core's extraction (`extracted`), so the sign-off matches it against the schematic, checks that it holds at least half of Magic's capacitance, and simulates it in the core's own bench. tests/test_merge_fingers.py checks the script on tests/cases/fingers.spice.
+
+signoff/bianco_sine.toml simulates the core from the same netlist. The osc bench at tt took 534 s on it against 342 s on the schematic up to its stop at 2.35 of 2.4 ms (revision ae2d5a4), run side by side on one ngspice thread each. The merge removes the extra transistors, but every wiring capacitor remains (2848 now, 1758 of them under 0.1 fF). These capacitors take nearly all of the extra time. In ngspice runs of the osc deck to 0.6 ms at tt outside signoff (revision ae2d5a4), the schematic took 105 s, the merged extraction 149 s, and the merged extraction without its wiring capacitors 109 s.
+
+Note that `signoff extract` judges the netlist named by `extracted` when one is set, and refuses it once the layout has changed, so `make merged` clears the variable extraction to have Magic's own netlist written. Note also that the merged netlist is rebuilt only by `make merged` (and by `make test` and `make signoff`, which call it). Run it after every change to the layout, or the sign-off will judge an extraction of the previous layout.

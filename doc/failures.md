@@ -57,6 +57,16 @@ out sat at 0 V while en was low, because every bias current stopped, so the core
 ## Wire-load estimates in the drawn core's LVS
 The first LVS of the drawn core failed before any comparison, because the schematics of the core, the transconductor, the buffer and the trim bank hold their estimated wire loads as plain capacitors, which LVS refuses as ideal elements. The oscillator's schematic view still needs those estimates. `make schematic` therefore writes copies of the four files without their plain capacitors into build/schematic/, and signoff/core.toml compares the layout against those copies. The extracted netlist takes the place of the estimates wherever the core is simulated from its layout.
 
+## Comparator flip stopped the osc run on the extracted core
+With the core simulated from its extracted layout, the osc bench at tt stopped with "timestep too small" at 0.438 ms, naming xdut.xcmp.right. A copy of the deck that saved the comparator's nodes stopped at the same time. out was rising through vmid, and right fell from 3.10 V to 2.58 V within 60 ns while left rose, which is the regenerative flip of the cross-coupled loads XMcross_l and XMcross_r. This is the failure described under "Comparator flip collapsed the timestep" above. The extracted core moves every crossing a little, and this one falls where the simulator cannot follow the flip. The comparator was unchanged at the time.
+
+Up to the stop the core oscillated at 90.52 kHz, against 92.40 kHz for the schematic over the same 0.2 to 0.44 ms. The extracted capacitance at z and n accounts for this 2.0% (doc/core_layout.md). The run reached 0.44 ms in 238 s, against 64 s for the schematic.
+
+The decision pair's tail was later cut to 1 uA and trtol set to 1 ("Runs stopped at the comparator's flip" above). With those changes and the transconductor's power-down clamp, the osc bench at tt ran to its end on the extracted core with merged fingers.
+
+## Transconductor control nodes float while en is low
+Before en rose, the extracted core drew 311 uA from vdd in the same run, against 7 nA for the schematic. With ib at zero nothing drives ctl_p and ctl_n, so their level is set by leakage. In the schematic they float to 2.88 V. In the extracted core, whose junctions differ, they settle at 1.45 V, so M3P and M3N conduct into the fold nodes, the steering devices pass that current to vss and z, and z rises to 2.38 V. The start-up after en is the same as on the schematic. The power-down clamp ("Operating point reached only through the transient fallback" above) now drives ctl_p and ctl_n to vdd and ties the degeneration centre to vss while ib is zero. The clamp is drawn in the core, and the osc bench at tt on the extracted core draws 78.3 uA before en, the same as the schematic. That current flows in the buffer and its bias reference, which en does not switch.
+
 ## Transconductor common-mode loop at 18 degrees
 The stability bench now breaks the transconductor's two input loops at their feedback gates and probes them for a differential and a common-mode signal. With the first sizing the common-mode margin was 25.5 degrees at tt, 33.1 at slow and 18.4 at fast, and the differential margin 67 to 74 degrees. For a common-mode signal the degeneration carries no current, so src is a high-impedance node and each loop is a two-stage amplifier whose compensation capacitors act as Miller capacitors through deg_mid. By hand estimate its second pole, gm of XM2 over the capacitance at ctl and src, sat near 10 MHz, close to the 8 to 10 MHz crossover, and the 2u/4u load diodes of the error amplifiers added a mirror pole near 14 MHz. XM2 and XM3 are now 1 um long at the same area, which raises gm of XM2 against its gate capacitance, the loads are 1.5u/1.5u, and a 23 kOhm rppd sits in series with each compensation capacitor. The error amplifiers run 2.5 uA instead of 2 uA. The margins are now 56.9, 54.5 and 49.1 degrees common mode at tt, slow and fast, and 70.1, 66.6 and 74.1 degrees differential (`signoff sim ... stability`), with src carrying 30 fF of wire load, 20 fF more than its first estimate, for extraction. In ngspice runs outside signoff, each further 10 fF at src cost about 1.5 degrees of common-mode margin at fast.
 
@@ -72,4 +82,13 @@ A wide-swing cascode for the output mirror met the row as well and was taken out
 The new sizes also move the random output offset. Twenty fixed-seed mismatch draws of the gm bench at tt and ctl 1.0 V give 101 nA rms at z, against 89 nA with the first sizing, about 8 mV rms at out through R1. With 3u/1u error-amplifier loads the same draws gave 110 nA, most of it from the shorter loads, which is why the loads are now 1.5u/1.5u.
 
 ## Stability bench could not find transconductor_core
-The first run of the stability bench with the transconductor probes stopped with "unknown subckt" for transconductor_core. signoff supplies the schematic of a cell only when the deck instantiates that cell by its own name, and the probe instantiates the inner subcircuit. The bench now also holds a closed copy of the transconductor cell, biased from the second bias block, which brings in the file that defines both.
+The first run of the stability bench with the transconductor probes stopped with "unknown subckt" for transconductor_core. signoff supplies the schematic of a cell only when the deck instantiates that cell by its own name, and the probe instantiates the inner subcircuit. The bench now also holds a closed copy of the transconductor cell, biased from the second bias block, which brings in the file that defines both. Once the oscillator simulated the core from its extracted layout, the transconductor was no longer a cell of its own and the same error returned, so the bench now includes circuits/transconductor.spice itself, as it does the buffer's and the trim bank's schematics.
+
+## Schematic osc run stopped at the comparator's output inverters
+On revision ae2d5a4 (the transconductor and buffer of revision 0050157), the osc bench at tt on the schematic view stopped with "timestep too small" at 2.3504 ms, naming t0. A copy of the deck that saved the comparator's nodes and the trim pins stopped at the same time. t0 stayed at 0 V. The decision pair had flipped about 100 ns before (right from 3.27 to 2.57 V within 60 ns), stage then rose slowly through buf1's threshold (0 to 1.47 V over 120 ns), and at the stop buf1 was falling through mid-rail while buf2 began to rise. The vdd current grew from 155 to 267 uA over the last 60 ns, which is the crossing current of buf1. The last steps were about 15 ns long. This is the logic-edge failure of "Runs stopped at the comparator's flip" above, at tt and with trtol=1. The osc run on the extracted core of the same revision passed the same edges and completed.
+
+Revision 4bebc5f then put MIM capacitors on left and right. On revision b99e064, which holds them, the schematic run completes and the run on the extracted core stops instead, at 0.1949 ms with "timestep too small" at node xdut.xcmp.mirror. Its saved nodes show the next stage again. left - right now passes through zero over about 200 ns, but stage rises from 0.1 to 1.12 V within 90 ns, through buf1's threshold, while the steps are 28 to 34 ns long, and the vdd current jumps from 159 to 210 uA in the last step as buf1 starts to switch. The edge from stage into buf1 is still where the simulator fails, in one view or the other. The comparator is not changed here, and the case stays in signoff/pending.
+
+## Stability bench operating point with the 1 TOhm shunt
+On revision ae2d5a4 the stability bench at tt failed its operating point, on the schematic view too. Gmin and source stepping failed, and the transient fallback stopped at node ibias1. The same deck converged in a copy of the configuration without rshunt in the option set, and gave the margins recorded in the README (64.5, 70.1, 56.9 and 74.9 deg at tt). The shunt joined the option set and the loop probes joined the bench apart from each other, and the two first met in revision 0050157. The bench then set gmin=1e-12 of its own for the integrator's 1 GOhm DC path. Revision 4bebc5f dropped that option and closes the integrator's loop through 100 MOhm instead. On revision b99e064, which holds that change, the bench converges at tt with rshunt in the option set and gives 64.5, 70.1, 56.9 and 74.9 deg.
+
