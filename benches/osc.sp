@@ -54,13 +54,13 @@ Xgate sq_b sq vddd 0 sg13g2_inv_1
 .ic v(xdut.vctl)={ctl_start} v(xdut.xint.xfeedback.zero)={ctl_start}
 .endif
 
-.save v(out) v(en) i(vdd)
+.save v(out) v(en) i(vdd) v(xdut.vctl)
 .tran 20n {tstop} 0 20n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata osc.dat v(out) v(en) i(vdd)
+wrdata osc.dat v(out) v(en) i(vdd) v(xdut.vctl)
 .endc
 .end

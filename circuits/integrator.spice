@@ -9,14 +9,20 @@ Xfeedback ctl vg vss integrator_feedback
 * testbench can break the loop between the OTA output and this network.
 .subckt integrator_feedback ctl vg vss
 
-* Integrate on 32 pF
-XCint1 vg zero cap_cmim w=73u l=73u   ; 8 pF, just under the 5625 um2 device limit
-XCint2 vg zero cap_cmim w=73u l=73u   ; 8 pF
-XCint3 vg zero cap_cmim w=73u l=73u   ; 8 pF
-XCint4 vg zero cap_cmim w=73u l=73u   ; 8 pF
+* Integrate on 64 pF. The top plates sit on zero, which the OTA drives
+* through Rz. In mismatch runs each top plate drew about 0.12 nA through the
+* simulator's gmin, and on vg that current moved the loop's balance.
+XCint1 zero vg cap_cmim w=73u l=73u   ; 8 pF, just under the 5625 um2 device limit
+XCint2 zero vg cap_cmim w=73u l=73u   ; 8 pF
+XCint3 zero vg cap_cmim w=73u l=73u   ; 8 pF
+XCint4 zero vg cap_cmim w=73u l=73u   ; 8 pF
+XCint5 zero vg cap_cmim w=73u l=73u   ; 8 pF
+XCint6 zero vg cap_cmim w=73u l=73u   ; 8 pF
+XCint7 zero vg cap_cmim w=73u l=73u   ; 8 pF
+XCint8 zero vg cap_cmim w=73u l=73u   ; 8 pF
 
-* Place the zero near 1.4 kHz
-XRz1 ctl z1 vss rppd w=0.5u l=200u ; 102k segment, 40 in series give 4.07M for kp
+* Place the zero near 1.2 kHz
+XRz1 ctl z1 vss rppd w=0.5u l=200u ; 102k segment, 20 in series give 2.04M for kp
 XRz2 z1 z2 vss rppd w=0.5u l=200u ; same segment
 XRz3 z2 z3 vss rppd w=0.5u l=200u ; same segment
 XRz4 z3 z4 vss rppd w=0.5u l=200u ; same segment
@@ -35,31 +41,11 @@ XRz16 z15 z16 vss rppd w=0.5u l=200u ; same segment
 XRz17 z16 z17 vss rppd w=0.5u l=200u ; same segment
 XRz18 z17 z18 vss rppd w=0.5u l=200u ; same segment
 XRz19 z18 z19 vss rppd w=0.5u l=200u ; same segment
-XRz20 z19 z20 vss rppd w=0.5u l=200u ; same segment
-XRz21 z20 z21 vss rppd w=0.5u l=200u ; same segment
-XRz22 z21 z22 vss rppd w=0.5u l=200u ; same segment
-XRz23 z22 z23 vss rppd w=0.5u l=200u ; same segment
-XRz24 z23 z24 vss rppd w=0.5u l=200u ; same segment
-XRz25 z24 z25 vss rppd w=0.5u l=200u ; same segment
-XRz26 z25 z26 vss rppd w=0.5u l=200u ; same segment
-XRz27 z26 z27 vss rppd w=0.5u l=200u ; same segment
-XRz28 z27 z28 vss rppd w=0.5u l=200u ; same segment
-XRz29 z28 z29 vss rppd w=0.5u l=200u ; same segment
-XRz30 z29 z30 vss rppd w=0.5u l=200u ; same segment
-XRz31 z30 z31 vss rppd w=0.5u l=200u ; same segment
-XRz32 z31 z32 vss rppd w=0.5u l=200u ; same segment
-XRz33 z32 z33 vss rppd w=0.5u l=200u ; same segment
-XRz34 z33 z34 vss rppd w=0.5u l=200u ; same segment
-XRz35 z34 z35 vss rppd w=0.5u l=200u ; same segment
-XRz36 z35 z36 vss rppd w=0.5u l=200u ; same segment
-XRz37 z36 z37 vss rppd w=0.5u l=200u ; same segment
-XRz38 z37 z38 vss rppd w=0.5u l=200u ; same segment
-XRz39 z38 z39 vss rppd w=0.5u l=200u ; same segment
-XRz40 z39 zero vss rppd w=0.5u l=200u ; same segment
+XRz20 z19 zero vss rppd w=0.5u l=200u ; same segment
 
 * Bypass the zero resistor at high frequency, so that the capacitance at vg
 * adds no pole inside the OTA loop
-XCz ctl zero cap_cmim w=26u l=26u     ; about 1 pF, pole near 40 kHz, far above the 2 kHz crossover
+XCz ctl zero cap_cmim w=26u l=26u     ; about 1 pF, pole near 80 kHz, far above the 2 kHz crossover
 
 * Wire-load estimate
 Cw_zero zero vss 20f
@@ -77,15 +63,34 @@ XMfeed pbias ib vss vss sg13_hv_nmos w=1u l=8u ng=1       ; half a unit, 50 nA i
 
 * Mirror 50 nA into the PMOS references
 XMpdiode pbias pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=8   ; W/L 4, reference for the ratios below
-XMgm_tail gm_tail pbias vdd vdd sg13_hv_pmos w=1u l=8u     ; W/L 1/8, 1.6 nA for about 20 nS
+XMgm_tail gm_tail pbias vdd vdd sg13_hv_pmos w=2u l=2u     ; W/L 1, 12.5 nA, the PI slew of 0.2 V/ms into 64 pF
 XMpullup vlow pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=8    ; 50 nA, weak against the vref detector
-XMattack_src attack_src pbias vdd vdd sg13_hv_pmos w=1u l=2u ; W/L 1/2, 6 nA gives about 10 times the PI slope
+XMattack_src attack_src pbias vdd vdd sg13_hv_pmos w=16u l=2u ng=16 ; W/L 8, 100 nA, eight times the PI slew
 
-* Convert the error to current, about 20 nS
-XMgm_pk gm_mirror pk gm_tail vdd sg13_hv_pmos w=20u l=5u ng=4  ; large area for offset, deep weak inversion
-XMgm_rep vg rep gm_tail vdd sg13_hv_pmos w=20u l=5u ng=4       ; matched to XMgm_pk
-XMgm_load gm_mirror gm_mirror vss vss sg13_hv_nmos w=4u l=10u  ; long for matching and output resistance
-XMgm_out vg gm_mirror vss vss sg13_hv_nmos w=4u l=10u          ; matched to XMgm_load
+* Convert the error to current, 47 nS. 16 MOhm of degeneration on each side
+* sets the gain at 12.5 nA, eight times the current of an undegenerated pair,
+* so that a few tenths of a nA of stray current at vg or gm_mirror moves the
+* balance by a few mV only.
+XMgm_pk gm_mirror pk src_pk vdd sg13_hv_pmos w=20u l=5u ng=4     ; large area for offset, deep weak inversion
+XMgm_rep vg rep src_rep vdd sg13_hv_pmos w=20u l=5u ng=4         ; matched to XMgm_pk
+XMgm_load gm_mirror gm_mirror vss vss sg13_hv_nmos w=10u l=30u   ; 300 um2 for a 2% mirror at 6 nA
+XMgm_out vg gm_mirror vss vss sg13_hv_nmos w=10u l=30u           ; matched to XMgm_load
+XRdp1 gm_tail dp1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, eight give 16 MOhm
+XRdp2 dp1 dp2 vss rhigh w=0.5u l=676u ; same segment
+XRdp3 dp2 dp3 vss rhigh w=0.5u l=676u ; same segment
+XRdp4 dp3 dp4 vss rhigh w=0.5u l=676u ; same segment
+XRdp5 dp4 dp5 vss rhigh w=0.5u l=676u ; same segment
+XRdp6 dp5 dp6 vss rhigh w=0.5u l=676u ; same segment
+XRdp7 dp6 dp7 vss rhigh w=0.5u l=676u ; same segment
+XRdp8 dp7 src_pk vss rhigh w=0.5u l=676u ; same segment
+XRdr1 gm_tail dr1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, eight give 16 MOhm
+XRdr2 dr1 dr2 vss rhigh w=0.5u l=676u ; same segment
+XRdr3 dr2 dr3 vss rhigh w=0.5u l=676u ; same segment
+XRdr4 dr3 dr4 vss rhigh w=0.5u l=676u ; same segment
+XRdr5 dr4 dr5 vss rhigh w=0.5u l=676u ; same segment
+XRdr6 dr5 dr6 vss rhigh w=0.5u l=676u ; same segment
+XRdr7 dr6 dr7 vss rhigh w=0.5u l=676u ; same segment
+XRdr8 dr7 src_rep vss rhigh w=0.5u l=676u ; same segment
 
 * Divide vref by 12/22 for the 1.2 V reference
 XRcm1 vref cm1 vss rhigh w=1u l=70u ; 104k unit, 2.3M in all keeps vref's load near 1 uA
@@ -176,12 +181,12 @@ XMps_foot preset_foot preset vss vss sg13_hv_nmos w=10u l=0.45u ; about 200 Ohm,
 * powered, and the divider holds ctl while it is not.
 XMpctl_n drive preset preset_tap vss sg13_hv_nmos w=4u l=0.45u  ; about 2k with the PMOS, 5 mV under the load
 XMpctl_p drive released preset_tap vdd sg13_hv_pmos w=8u l=0.4u ; twice the NMOS for a flat on-resistance
-XMpvg_n vg preset drive vss sg13_hv_nmos w=0.5u l=0.45u         ; small, because its leakage lands on vg
-XMpvg_p vg released drive vdd sg13_hv_pmos w=0.5u l=0.4u        ; small, because its leakage lands on vg
+XMpvg vg preset drive vss sg13_hv_nmos w=0.5u l=0.45u           ; small, because its leakage lands on vg; passes 1.2 V alone
 
-* Compare pk with rep + n Ut ln 4, about 48 mV
+* Compare pk with rep + n Ut ln 16, about 100 mV. The trip sits well above a
+* normal start-up overshoot, so that fast attack acts only on a clipping sine.
 XMcmp_pk cmp_out pk cmp_tail vss sg13_hv_nmos w=2u l=2u ng=1    ; one unit
-XMcmp_rep cmp_mirror rep cmp_tail vss sg13_hv_nmos w=8u l=2u ng=4 ; four units set the trip offset
+XMcmp_rep cmp_mirror rep cmp_tail vss sg13_hv_nmos w=32u l=2u ng=16 ; sixteen units set the trip offset
 XMcmp_load_a cmp_mirror cmp_mirror vdd vdd sg13_hv_pmos w=2u l=2u ; mirror load
 XMcmp_load_b cmp_out cmp_mirror vdd vdd sg13_hv_pmos w=2u l=2u  ; mirror load, matched
 XMcmp_gain attack cmp_out vdd vdd sg13_hv_pmos w=4u l=2u        ; twice the load against 100 nA, trips near balance
@@ -197,6 +202,11 @@ XMfast_p fast fast_b vdd vdd sg13_hv_pmos w=4u l=0.4u           ; drives the wir
 * Discharge into the virtual ground during fast attack
 XMattack_sw vg fast_b attack_src vdd sg13_hv_pmos w=0.5u l=4u   ; long, because its off leakage at 125 C lands on vg
 
+* Clamp ctl a threshold above cm1 (2.1 V), 2.55 to 2.85 V over the corners,
+* by feeding current into vg, so that the integrator holds ctl just above the
+* top of the gm range and does not wind up
+XMclamp vg cm1 drive drive sg13_hv_pmos w=1u l=2u               ; well on ctl, weak inversion, off by 1 V at lock
+
 * Wire-load estimates
 Cw_vg vg vss 10f
 Cw_vcm vcm vss 10f
@@ -205,6 +215,8 @@ Cw_tail tail vss 5f
 Cw_ib ib vss 10f
 Cw_pbias pbias vss 5f
 Cw_gm_tail gm_tail vss 5f
+Cw_src_pk src_pk vss 5f
+Cw_src_rep src_rep vss 5f
 Cw_gm_mirror gm_mirror vss 5f
 Cw_cmp_out cmp_out vss 5f
 Cw_attack attack vss 5f

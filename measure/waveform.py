@@ -123,6 +123,34 @@ def settling_time(crossings, amplitudes, final, since, band=0.05):
     return end - since
 
 
+def control_trend(time, control, crossings):
+    """Mean level and slope in V/s of a control voltage over the cycles between crossings.
+
+    The slope is a least-squares line through the cycle means, so that a ripple at the
+    oscillation frequency does not tilt it."""
+    if len(time) != len(control):
+        raise MeasurementError("the control record and its time differ in length")
+    if len(crossings) < 3:
+        raise MeasurementError("a control trend needs at least two cycles")
+    if crossings[0] < time[0] or crossings[-1] > time[-1]:
+        raise MeasurementError(f"the cycles {crossings[0]:g} to {crossings[-1]:g} s lie outside the record {time[0]:g} to {time[-1]:g} s")
+    means = []
+    for start, stop in zip(crossings[:-1], crossings[1:]):
+        window_time, window_value = _window(time, control, start, stop)
+        means.append(np.trapezoid(window_value, window_time) / (stop - start))
+    middles = (crossings[:-1] + crossings[1:]) / 2
+    slope, _ = np.polyfit(middles - middles.mean(), means, 1)
+    window_time, window_value = _window(time, control, crossings[0], crossings[-1])
+    return np.trapezoid(window_value, window_time) / (crossings[-1] - crossings[0]), slope
+
+
+def overshoot(amplitudes, final):
+    """Largest cycle amplitude over the final one, minus one."""
+    if len(amplitudes) == 0 or final <= 0:
+        raise MeasurementError("no cycle amplitudes or no final amplitude")
+    return amplitudes.max() / final - 1
+
+
 def half_point(time, signal):
     """Time at which a rising step first passes halfway between its first and last values."""
     level = (signal[0] + signal[-1]) / 2
@@ -131,9 +159,9 @@ def half_point(time, signal):
     return rising_crossings(time, signal, level)[0]
 
 
-def settled_figures(table, output="v(out)", enable="v(en)", supply="i(vdd)", cycles=CYCLES):
-    """Amplitude, envelope ripple, THD, start-up, supply current and frequency of an oscillator record."""
-    for name in (output, enable, supply):
+def settled_figures(table, output="v(out)", enable="v(en)", supply="i(vdd)", control="v(xdut.vctl)", cycles=CYCLES):
+    """Amplitude, envelope ripple, THD, start-up, overshoot, supply current, frequency and gm control of an oscillator record."""
+    for name in (output, enable, supply, control):
         if name not in table:
             raise MeasurementError(f"the record has no column {name}")
     time = table["time"] if "time" in table else next(iter(table.values()))
@@ -146,13 +174,18 @@ def settled_figures(table, output="v(out)", enable="v(en)", supply="i(vdd)", cyc
     amplitude = (window_value.max() - window_value.min()) / 2
     current_time, current = _window(time, table[supply], start, stop)
     enabled = half_point(time, table[enable])
+    after = crossings[:-1] >= enabled
+    ctl_level, ctl_slope = control_trend(time, table[control], crossings[-cycles - 1:])
     return {
         "amplitude_mv": 1e3 * amplitude,
         "envelope_ripple_pct": 100 * (last.max() - last.min()) / last.mean(),
         "thd_pct": thd(time, signal, start, stop, cycles),
         "startup_ms": 1e3 * startup_time(crossings, amplitudes, amplitude, enabled),
         "settling_ms": 1e3 * settling_time(crossings, amplitudes, amplitude, enabled),
+        "startup_overshoot_pct": 100 * overshoot(amplitudes[after], amplitude),
         "supply_ua": -1e6 * np.trapezoid(current, current_time) / (stop - start),
         "freq_khz": 1e-3 * frequency(crossings, cycles),
         "dc_level_v": level,
+        "ctl_v": ctl_level,
+        "ctl_slope_v_per_ms": 1e-3 * ctl_slope,
     }

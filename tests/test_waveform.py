@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from measure.waveform import (MeasurementError, cycle_amplitudes, frequency, load_table, rising_crossings,
-                              settled_crossings, settled_figures, settling_time, startup_time, thd)
+from measure.waveform import (MeasurementError, control_trend, cycle_amplitudes, frequency, load_table, overshoot,
+                              rising_crossings, settled_crossings, settled_figures, settling_time, startup_time, thd)
 from measure import osc
 
 CASES = "tests/cases"
@@ -19,9 +19,10 @@ def sine(amplitude=0.4, frequency_hz=F0, periods=30, harmonics=(), dc=1.8, point
     return time, wave
 
 
-def record(time, out, current=-150e-6, enable_at=10e-6):
+def record(time, out, current=-150e-6, enable_at=10e-6, control=None):
     enable = np.where(time < enable_at, 0.0, 3.3)
-    return {"time": time, "v(out)": out, "v(en)": enable, "i(vdd)": np.full_like(time, current)}
+    control = np.full_like(time, 1.1) if control is None else control
+    return {"time": time, "v(out)": out, "v(en)": enable, "i(vdd)": np.full_like(time, current), "v(xdut.vctl)": control}
 
 
 # frequency and crossings
@@ -121,6 +122,75 @@ def test_cycle_amplitudes_follow_the_signal():
     assert np.allclose(cycle_amplitudes(time, wave, crossings), 0.3, atol=1e-4)
 
 
+# overshoot after enable
+def test_overshoot_of_a_first_burst():
+    time, wave = sine(periods=60, points=100)
+    for extra in (0.25, 0.5):
+        burst = np.where((time > 20e-6) & (time < 60e-6), 1 + extra, 1.0)
+        figures = settled_figures(record(time, 1.8 + (wave - 1.8) * burst))
+        assert figures["startup_overshoot_pct"] == pytest.approx(100 * extra, rel=0.01)
+
+
+def test_overshoot_is_zero_for_a_rising_envelope():
+    time, wave = sine(periods=200, points=100)
+    grow = np.clip((time - 20e-6) / 500e-6, 0, 1)
+    figures = settled_figures(record(time, 1.8 + (wave - 1.8) * grow))
+    assert abs(figures["startup_overshoot_pct"]) < 0.1
+
+
+def test_overshoot_ignores_cycles_before_enable():
+    time, wave = sine(periods=60, points=100)
+    burst = np.where(time < 100e-6, 2.0, 1.0)
+    early = settled_figures(record(time, 1.8 + (wave - 1.8) * burst, enable_at=150e-6))
+    late = settled_figures(record(time, 1.8 + (wave - 1.8) * burst, enable_at=5e-6))
+    assert abs(early["startup_overshoot_pct"]) < 0.1
+    assert late["startup_overshoot_pct"] == pytest.approx(100, rel=0.01)
+
+
+def test_overshoot_takes_the_largest_cycle_in_either_order():
+    assert overshoot(np.array([1.3, 1.1, 1.0]), 1.0) == pytest.approx(0.3)
+    assert overshoot(np.array([1.0, 1.1, 1.3]), 1.0) == pytest.approx(0.3)
+    with pytest.raises(MeasurementError):
+        overshoot(np.array([]), 1.0)
+
+
+# gm control level and slope
+def test_control_level_and_slope_of_a_known_ramp():
+    time, wave = sine(periods=40, points=100)
+    for slope in (0.05e3, -0.05e3, 0.1e3):
+        ripple = 0.01 * np.sin(2 * np.pi * F0 * time + 1.0)
+        control = 1.2 + slope * (time - time[-1]) + ripple
+        figures = settled_figures(record(time, wave, control=control))
+        middle = time[-1] - 10 / F0
+        assert figures["ctl_slope_v_per_ms"] == pytest.approx(slope * 1e-3, rel=0.02)
+        assert figures["ctl_v"] == pytest.approx(1.2 + slope * (middle - time[-1]), abs=2e-4)
+
+
+def test_control_trend_of_a_flat_level():
+    time = np.linspace(0, 1e-3, 5001)
+    level, slope = control_trend(time, np.full_like(time, 2.5), np.linspace(0.2e-3, 0.8e-3, 21))
+    assert level == pytest.approx(2.5)
+    assert abs(slope) < 1e-9
+
+
+def test_control_cycles_outside_the_record_fail():
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(MeasurementError):
+        control_trend(time, np.ones_like(time), np.linspace(0.5e-3, 1.5e-3, 11))
+    with pytest.raises(MeasurementError):
+        control_trend(time, np.ones(50), np.linspace(0.1e-3, 0.5e-3, 11))
+    with pytest.raises(MeasurementError):
+        control_trend(time, np.ones_like(time), np.array([0.1e-3, 0.2e-3]))
+
+
+def test_missing_control_column_fails():
+    time, wave = sine()
+    table = record(time, wave)
+    del table["v(xdut.vctl)"]
+    with pytest.raises(MeasurementError, match="no column v\\(xdut.vctl\\)"):
+        settled_figures(table)
+
+
 # broken inputs
 @pytest.mark.parametrize("name", ["garbled.dat", "ragged.dat", "header_only.dat", "absent.dat", "backwards.dat"])
 def test_broken_files_fail(name):
@@ -156,6 +226,9 @@ def test_post_script_reports_and_fails(tmp_path, capsys):
     path = tmp_path / "osc.dat"
     np.savetxt(path, np.column_stack(list(table.values())), header=" ".join(table), comments="")
     assert osc.main([str(path)]) == 0
-    assert "amplitude_mv = 400" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "amplitude_mv = 400" in printed
+    assert "ctl_v = 1.1" in printed
+    assert "startup_overshoot_pct = " in printed
     assert osc.main([f"{CASES}/garbled.dat"]) == 1
     assert capsys.readouterr().out.startswith("error:")
