@@ -48,10 +48,11 @@ Cload out 0 10p
 Rload out 0 100k
 Xgate sq_b sq vddd 0 sg13g2_inv_1
 
-* Start the integrator from ctl_start. Its capacitor's inner node takes the same
-* level, so that the preset does not pull ctl back through the zero resistor.
+* Start the integrator from ctl_start with its preset already released, as
+* after an overload with en high. Its capacitors hold ctl_start - vcm, so that
+* ctl stays there until the loop moves it. Run with en_at=1n for that case.
 .if (ctl_start > 0)
-.ic v(xdut.vctl)={ctl_start} v(xdut.xint.xfeedback.zero)={ctl_start}
+.ic v(xdut.vctl)={ctl_start} v(xdut.xint.xfeedback.zero)={ctl_start} v(xdut.xint.vg)=1.2 v(xdut.xint.xcore.preset)=0
 .endif
 
 .save v(out) v(en) i(vdd) v(xdut.vctl)

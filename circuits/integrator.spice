@@ -67,30 +67,22 @@ XMgm_tail gm_tail pbias vdd vdd sg13_hv_pmos w=2u l=2u     ; W/L 1, 12.5 nA, the
 XMpullup vlow pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=8    ; 50 nA, weak against the vref detector
 XMattack_src attack_src pbias vdd vdd sg13_hv_pmos w=16u l=2u ng=16 ; W/L 8, 100 nA, eight times the PI slew
 
-* Convert the error to current, 47 nS. 16 MOhm of degeneration on each side
+* Convert the error to current, 75 nS. 8 MOhm of degeneration on each side
 * sets the gain at 12.5 nA, eight times the current of an undegenerated pair,
-* so that a few tenths of a nA of stray current at vg or gm_mirror moves the
-* balance by a few mV only.
+* so that a tenth of a nA of stray current at vg or gm_mirror moves the
+* balance by 1 to 2 mV only.
 XMgm_pk gm_mirror pk src_pk vdd sg13_hv_pmos w=20u l=5u ng=4     ; large area for offset, deep weak inversion
 XMgm_rep vg rep src_rep vdd sg13_hv_pmos w=20u l=5u ng=4         ; matched to XMgm_pk
 XMgm_load gm_mirror gm_mirror vss vss sg13_hv_nmos w=10u l=30u   ; 300 um2 for a 2% mirror at 6 nA
 XMgm_out vg gm_mirror vss vss sg13_hv_nmos w=10u l=30u           ; matched to XMgm_load
-XRdp1 gm_tail dp1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, eight give 16 MOhm
+XRdp1 gm_tail dp1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, four give 8 MOhm
 XRdp2 dp1 dp2 vss rhigh w=0.5u l=676u ; same segment
 XRdp3 dp2 dp3 vss rhigh w=0.5u l=676u ; same segment
-XRdp4 dp3 dp4 vss rhigh w=0.5u l=676u ; same segment
-XRdp5 dp4 dp5 vss rhigh w=0.5u l=676u ; same segment
-XRdp6 dp5 dp6 vss rhigh w=0.5u l=676u ; same segment
-XRdp7 dp6 dp7 vss rhigh w=0.5u l=676u ; same segment
-XRdp8 dp7 src_pk vss rhigh w=0.5u l=676u ; same segment
-XRdr1 gm_tail dr1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, eight give 16 MOhm
+XRdp4 dp3 src_pk vss rhigh w=0.5u l=676u ; same segment
+XRdr1 gm_tail dr1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, four give 8 MOhm
 XRdr2 dr1 dr2 vss rhigh w=0.5u l=676u ; same segment
 XRdr3 dr2 dr3 vss rhigh w=0.5u l=676u ; same segment
-XRdr4 dr3 dr4 vss rhigh w=0.5u l=676u ; same segment
-XRdr5 dr4 dr5 vss rhigh w=0.5u l=676u ; same segment
-XRdr6 dr5 dr6 vss rhigh w=0.5u l=676u ; same segment
-XRdr7 dr6 dr7 vss rhigh w=0.5u l=676u ; same segment
-XRdr8 dr7 src_rep vss rhigh w=0.5u l=676u ; same segment
+XRdr4 dr3 src_rep vss rhigh w=0.5u l=676u ; same segment
 
 * Divide vref by 12/22 for the 1.2 V reference
 XRcm1 vref cm1 vss rhigh w=1u l=70u ; 104k unit, 2.3M in all keeps vref's load near 1 uA
