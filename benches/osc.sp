@@ -8,7 +8,7 @@ bianco-sine oscillator from enable to settled output
 * code: trim code on t5..t0, 22 is the design code at tt
 * en_at: rising edge of en
 * vref_delay: vref rises this long after en, 0 holds it from the start
-* ctl_start: gm control level at the start, 0 leaves the integrator's own preset
+* ctl_start: gm control level at the start with the preset released, 0 leaves the integrator's own preset
 * tstop: end of the transient
 .param code=22 en_at=10u vref_delay=0 ctl_start=0 tstop=2.4m
 

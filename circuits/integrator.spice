@@ -194,10 +194,11 @@ XMfast_p fast fast_b vdd vdd sg13_hv_pmos w=4u l=0.4u           ; drives the wir
 * Discharge into the virtual ground during fast attack
 XMattack_sw vg fast_b attack_src vdd sg13_hv_pmos w=0.5u l=4u   ; long, because its off leakage at 125 C lands on vg
 
-* Clamp ctl a threshold above cm1 (2.1 V), 2.55 to 2.85 V over the corners,
+* Clamp ctl a threshold above cm2 (2.0 V), 2.55 V at fast and 2.75 V at tt,
 * by feeding current into vg, so that the integrator holds ctl just above the
-* top of the gm range and does not wind up
-XMclamp vg cm1 drive drive sg13_hv_pmos w=1u l=2u               ; well on ctl, weak inversion, off by 1 V at lock
+* top of the gm range and does not wind up. The well sits on vdd, because on
+* ctl the drain junction would open once vg stands above ctl.
+XMclamp vg cm2 drive vdd sg13_hv_pmos w=1u l=2u                ; weak inversion, off by 1.2 V at lock
 
 * Wire-load estimates
 Cw_vg vg vss 10f

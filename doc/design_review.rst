@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second reading of the plan later added the cases C1 to C3. The table keeps each finding, what was done about it, and the run that covers it. Results of the runs outside CI are in the review runs record (doc/review_runs.md), which its generator rewrites.
+The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second reading of the plan later added the cases C1 to C3, and a review of the first transistor release added findings from R10 on. The table keeps each finding, what was done about it, and the run that covers it. Results of the runs outside CI are in the review runs record (doc/review_runs.md), which its generator rewrites.
 
 .. list-table::
    :header-rows: 1
@@ -65,10 +65,30 @@ The plan was reviewed before design work by readers who had only the requirement
    * - C2
      - Fast attack keeps cutting gm while the hold capacitor bleeds slowly, so the oscillation collapses and regrows.
      - serious
-     - The hold capacitor bleeds three times faster while fast is high, with the replica raised alike so that the detector stays calibrated. Fast attack discharges at about 8 times the PI rate at 50 mV, so its momentum is small. The run that starts at the highest gm does not lock, because the integrator stays latched at its top rail; that case is open in signoff/pending.
-     - startup and function rows; lock from the highest gm at each corner (review runs)
+     - The hold capacitor bleeds three times faster while fast is high, with the replica raised alike so that the detector stays calibrated. Fast attack trips about 100 mV above the balance, so a normal start-up overshoot does not fire it, and discharges at eight times the PI slew. A clamp holds ctl just above the top of the gm range.
+     - startup and function rows; lock_from_top and lock_from_top_slope rows at every corner
    * - C3
      - Rows of the extracted layout have no extracted run, and nothing gates DRC or LVS.
      - serious
      - Not built yet: the drawn core, its configuration of kind analog, and the thd and drift rows on its extracted netlist are listed in signoff/pending.
      - signoff/pending
+   * - R10
+     - Under mismatch the loop's balance moves by 35 to 40 mV, so the amplitude reaches 438 to 460 mV and fast attack fires in a sawtooth.
+     - serious
+     - The stray current at vg came from gmin (1e-10) on the integrator capacitors' top plates, the OTA's gate and the preset PMOS in these runs (doc/failures.md). The top plates now sit on zero, the preset PMOS is gone, and the comparison runs at 12.5 nA with 8 MOhm of degeneration a side (75 nS) into 64 pF.
+     - integrator_balance, integrator_offset_mismatch and attack_margin rows on the integrator's own bench; amplitude_mismatch and lock_control_slope_mismatch rows
+   * - R11
+     - The amplitude follows out's DC level, whose random spread is near the whole random budget.
+     - serious
+     - Each term is measured on its own bench under mismatch (doc/amplitude_loop.md). Peak-to-peak regulation is not built, so the DC-level terms still pass into the amplitude.
+     - buffer_offset_mismatch, gm_offset_mismatch, peak_residual_mismatch and integrator_offset_mismatch rows
+   * - R12
+     - The lock rows cannot see an oscillator that is not locked.
+     - serious
+     - The osc bench prints the gm control's mean level and slope over the last 20 cycles.
+     - lock_control_level, lock_control_slope and lock_control_slope_mismatch rows
+   * - R13
+     - Started at the highest gm, the integrator needs about 9 ms to walk gm back.
+     - serious
+     - Clamp on ctl through vg, fast attack at 100 nA into 64 pF (1.56 V/ms) and a PI slew of 0.2 V/ms.
+     - lock_from_top and lock_from_top_slope rows at every corner

@@ -21,7 +21,7 @@ Rrep rep_source rep 180k
 Crep rep 0 1p
 
 * Step the held peak around rep through the hold capacitor
-Vpk pk_source 0 pwl(0 1.40 20u 1.40 20.1u 1.38 1m 1.38 1.0001m 1.42 2m 1.42 2.0001m 1.50 2.4m 1.50 2.4001m 1.42)
+Vpk pk_source 0 pwl(0 1.40 20u 1.40 20.1u 1.38 1m 1.38 1.0001m 1.42 2m 1.42 2.0001m 1.60 2.4m 1.60 2.4001m 1.42)
 Rpk pk_source pk 1meg
 Cpk pk 0 12.5p
 
@@ -52,7 +52,7 @@ Xlate vdd_late 0 pk_late rep_late en vref_late ctl_late fast_late ib_late integr
 Vvdd_sweep vdd_sweep 0 {vdd}
 Ibias_sweep 0 ib_sweep 1u
 Rbias_sweep ib_sweep 0 10meg
-Vpk_sweep pk_sweep_source 0 pwl(0 1.40 0.1m 1.40 1.35m 1.50 2.6m 1.40)
+Vpk_sweep pk_sweep_source 0 pwl(0 1.40 0.1m 1.40 1.35m 1.60 2.6m 1.40)
 Rpk_sweep pk_sweep_source pk_sweep 1meg
 Cpk_sweep pk_sweep 0 12.5p
 Rload_sweep ctl_sweep 0 500k

@@ -83,7 +83,7 @@ The osc bench takes its run settings as parameters, which `--at` sets:
 | code | 22 | trim code, bit 0 on t0 |
 | en_at | 10u | time of the rising edge of en |
 | vref_delay | 0 | vref rises this long after en; 0 holds it at 2.2 V from the start |
-| ctl_start | 0 | gm control level at the start, set by an initial condition; 0 leaves the integrator's own preset |
+| ctl_start | 0 | gm control level at the start, set by an initial condition with the preset already released (use it with en_at=1n); 0 leaves the integrator's own preset |
 | tstop | 2.4m | end of the transient |
 
 For example, the oscillator at the middle code at the slow corner:

@@ -30,7 +30,7 @@ Ten fixed-seed mismatch samples at tt gave 403.8 to 459.5 mV in the nine runs th
 ## Loop balance moved by gmin in mismatch runs
 Mismatch samples 4, 5 and 10 of the osc bench at tt settled with pk 35 to 40 mV above rep, so the amplitude sat at 438 to 460 mV, and in samples 4 and 10 fast attack fired every 0.33 ms. A rerun of sample 5 with a 0-V source in series with every branch at vg showed the comparison stage driving 0.74 nA into vg at the loop's balance, and the same current leaving through the top plates of the four integrator capacitors (0.125 nA each), the OTA's input gate (0.12 nA) and the off preset PMOS (0.12 nA). None of these can carry a DC current, and an operating point of the same sample at the same node voltages shows none. With gmin at 1e-12 in place of the project's 1e-10, sample 5 settled at +2 mV, so the currents are gmin's 0.1 nS to ground on those nodes, about 0.12 nA at 1.2 V. The comparison stage ran at 1.6 nA without degeneration, so 0.74 nA moved its balance by 38 mV.
 
-The integrator now places the capacitors' top plates on zero, where the OTA supplies any such current through Rz, and drops the PMOS half of the vg preset switch. Its comparison runs at 12.5 nA with 16 MOhm of degeneration on each side and integrates on 64 pF, so the gain and the loop's dynamics are kept while a tenth of a nA moves the balance by about 2 mV. The option set belongs to the whole project and was left as it is.
+The integrator now places the capacitors' top plates on zero, where the OTA supplies any such current through Rz, and drops the PMOS half of the vg preset switch. Its comparison runs at 12.5 nA with 8 MOhm of degeneration on each side (75 nS) and integrates on 64 pF, so a tenth of a nA moves the balance by about 1.3 mV. The first try, 16 MOhm a side (47 nS), left the loop too slow at the slow corner, where rhigh is 25% higher: the amplitude was still falling through 1% of ripple at 2.4 ms. The option set belongs to the whole project and was left as it is.
 
 ## Timestep failures that remain
 With the options above, one of the ten mismatch samples (sample 7, at 1.89 ms) and one trim hold run (fast process at -40 C and 3.0 V, at 0.19 ms) still stop with "timestep too small". The rows that these runs feed are listed in signoff/pending as not measured.
