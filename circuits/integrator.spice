@@ -68,9 +68,9 @@ XMpullup vlow pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=8    ; 50 nA, weak against
 XMattack_src attack_src pbias vdd vdd sg13_hv_pmos w=16u l=2u ng=16 ; W/L 8, 100 nA, eight times the PI slew
 
 * Convert the error to current, 75 nS. 8 MOhm of degeneration on each side
-* sets the gain at 12.5 nA, eight times the current of an undegenerated pair,
-* so that a tenth of a nA of stray current at vg or gm_mirror moves the
-* balance by 1 to 2 mV only.
+* lets the stage run at 12.5 nA, so that a tenth of a nA of stray current at
+* vg or gm_mirror moves the balance by about 1.3 mV, and the PI path slews
+* at 0.2 V/ms.
 XMgm_pk gm_mirror pk src_pk vdd sg13_hv_pmos w=20u l=5u ng=4     ; large area for offset, deep weak inversion
 XMgm_rep vg rep src_rep vdd sg13_hv_pmos w=20u l=5u ng=4         ; matched to XMgm_pk
 XMgm_load gm_mirror gm_mirror vss vss sg13_hv_nmos w=10u l=30u   ; 300 um2 for a 2% mirror at 6 nA

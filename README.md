@@ -115,6 +115,6 @@ The production tester reads the frequency at the middle code 32, computes the co
 | measure/ | waveform measurements, the trim search, plots, and the scripts behind the records |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | pytest tests of the measurements, with their inputs in tests/cases/ |
-| doc/ | design review, failures met on the way, and the records of the review, crossing and robustness runs |
+| doc/ | design review, the amplitude loop and its offset terms, failures met on the way, and the records of the review, crossing and robustness runs |
 
 The Python scripts use numpy, pytest and matplotlib (requirements.txt). The specification also names scipy, which no script needs yet, so it is not installed.

@@ -31,20 +31,59 @@ Each term is measured on its own block bench under the ten fixed mismatch seeds 
 | Integrator's comparison (pk - rep at zero current into vg) | integrator_offset.integrator_offset_mv | 0.5 mV | 1.1 mV | 6 mV | integrator_offset_mismatch, met |
 | Root-sum-square of the random terms | | | 10.4 mV | 15 mV | |
 
-The fast-attack threshold on the same bench is 93.7 mV with a sigma of 3.4 mV (89 to 99 mV), 88 mV or more above the balance in every sample. The balance's sigma is 1.1 mV, so the threshold sits more than 80 sigma away.
+The fast-attack threshold on the same bench is 93.7 mV with a sigma of 3.4 mV (89 to 99 mV), 88 mV or more above the balance in every sample, so it sits more than 80 sigma of the balance away.
 
 The random spread is 31 mV at 3 sigma against 15 mV in the amplitude budget, and the two terms that move out's DC level make 98% of its variance. The loop still regulates the positive peak alone, so these terms pass into the amplitude. Regulating peak to peak, with a negative-peak follower, its own replica and a second input pair in the comparison, would cancel them and halve the detector's own terms. It is not built.
 
 ## Balance and fast-attack threshold over the corners
 
-The integrator_offset bench holds vg at 1.2 V and ctl at 1.1 V, ramps pk through rep, and reads the current into vg, leakage at 125 C included. The runs are `signoff sim signoff/bianco_sine.toml integrator_offset --corner tt,slow,fast --samples 0` on the same revision.
+The integrator_offset bench holds vg at 1.2 V and ctl at 1.1 V, ramps pk through rep, and reads the current into vg, leakage at 125 C included. The runs are `signoff sim signoff/bianco_sine.toml integrator_offset --corner tt,slow,fast --samples 10` on revision 69038d6 (schematic). The sigmas come from ten seeds at each corner, which CI draws at tt only.
 
-| Corner | Balance (pk - rep) | Fast-attack threshold | Margin |
-|---|---|---|---|
-| tt | 0.69 mV | 94.8 mV | 94.1 mV |
-| slow | 0.37 mV | 75.5 mV | 75.1 mV |
-| fast | 1.40 mV | 124.2 mV | 122.8 mV |
+| Corner | Balance (pk - rep) | Balance sigma | Fast-attack threshold | Threshold sigma | Least margin over the seeds |
+|---|---|---|---|---|---|
+| tt | 0.69 mV | 1.1 mV | 94.8 mV | 3.4 mV | 88.9 mV |
+| slow | 0.64 mV | 1.5 mV | 75.5 mV | 3.4 mV | 69.6 mV |
+| fast | 1.15 mV | 0.8 mV | 124.2 mV | 3.3 mV | 117.8 mV |
 
 ## Lock
 
 The osc bench prints the gm control's mean level (ctl_v) and its slope (ctl_slope_v_per_ms) over the last 20 cycles. The slope is a least-squares line through the cycle means, so the ripple at f0 does not tilt it. A slope of 0.01 V/ms is what the integrator makes of about 8 mV of error, and rows lock_control_level and lock_control_slope hold a locked loop inside 0.5 to 2.5 V and within 0.01 V/ms.
+
+| Run | Corner | Amplitude | Envelope ripple | Settling to 5% | ctl_v | ctl slope |
+|---|---|---|---|---|---|---|
+| osc, final | tt | 405.1 mV | 0.003% | 0.97 ms | 1.117 V | 0.000002 V/ms |
+| osc, final | slow | stopped at 2.366 ms, timestep too small (node t0) | | | | |
+| osc, c3cc71774e3e | slow | 408.9 mV | 0.064% | 1.36 ms | 1.179 V | -0.000008 V/ms |
+| osc, final | fast | 399.1 mV | 0.004% | 0.62 ms | 1.017 V | 0.000011 V/ms |
+| osc lock case, final | slow | 414.8 mV | 1.24% | 1.67 ms | 1.179 V | -0.00031 V/ms |
+| osc lock case, final | fast | 399.1 mV | 0.007% | 1.17 ms | 1.017 V | -0.00002 V/ms |
+| osc lock case, final | tt | stopped at 0.553 ms, timestep too small (node xdut.xcmp.stage) | | | | |
+
+The final runs are `signoff sim signoff/bianco_sine.toml osc --corner tt --samples 10` and `osc --corner slow,fast --samples 0` on revision 69038d6, schematic view. The row marked c3cc71774e3e is the same bench on that earlier revision, whose clamp took its gate from cm1 and its well from ctl. The clamp is off at lock, so the figures compare. In the lock case at slow the last 20 cycles still carry 1.2% of envelope ripple, as the amplitude settles from above, but every cycle after 1.67 ms is within 5% of the final amplitude and ctl has stopped.
+
+The lock case starts with ctl and the integrator's capacitors at 2.5 V, the top of the gm range, with the preset released and en high from 1 ns (`--at ctl_start=2.5 --at en_at=1n --at tstop=2.2m`), and rows lock_from_top and lock_from_top_slope hold it to 2 ms. Fast attack brings ctl down at about 1.6 V/ms until the clipping sine falls below the trip. ctl undershoots while pk follows the falling sine, and the PI path then walks it back at up to 0.2 V/ms.
+
+## Mismatch
+
+Every mismatch sample that ran to the end is locked, with its amplitude inside 360 to 440 mV and its ctl slope under 0.00002 V/ms. The peak of out (amplitude plus DC level) lies within 2.204 to 2.209 V in every sample, so the amplitude's spread is out's DC spread. The final run is `signoff sim signoff/bianco_sine.toml osc --corner tt --samples 10` on revision 69038d6. The same seeds on revision c3cc71774e3e, with the earlier clamp, stopped in other samples, so both runs are listed.
+
+| Sample | Amplitude, final | DC level, final | ctl_v, final | Amplitude, c3cc71774e3e |
+|---|---|---|---|---|
+| 1 | 403.2 mV | 1.8006 V | 1.117 V | 403.2 mV |
+| 2 | stopped at 1.532 ms (vref) | | | 404.6 mV |
+| 3 | 422.9 mV | 1.7810 V | 1.103 V | 422.9 mV |
+| 4 | 399.3 mV | 1.8115 V | 1.123 V | stopped at 1.247 ms (t0) |
+| 5 | 394.4 mV | 1.8144 V | 1.133 V | 394.4 mV |
+| 6 | stopped at 1.593 ms (xdut.ib_cmp) | | | stopped at 1.550 ms (vref) |
+| 7 | stopped at 1.980 ms (vref) | | | 398.1 mV |
+| 8 | 414.8 mV | 1.7937 V | 1.128 V | stopped at 1.102 ms (vref) |
+| 9 | 403.8 mV | 1.8019 V | 1.102 V | 403.8 mV |
+| 10 | 404.8 mV | 1.8046 V | 1.139 V | stopped at 1.336 ms (vref) |
+
+Nine of the ten seeds have a locked figure in one run or the other, from 394.4 to 422.9 mV. Sample 6 stopped in both, so amplitude_mismatch and lock_control_slope_mismatch are not measured in full and stay in signoff/pending. Before this change samples 4, 5 and 10 settled at 438 to 460 mV.
+
+## Open items
+
+- Peak-to-peak regulation is not built, so the buffer's offset and the transconductor's output offset current still pass into the amplitude (buffer_offset_mismatch and gm_offset_mismatch rows, signoff/pending).
+- Runs stop with "timestep too small" as out rises through vmid, where the comparator flips. The node that ngspice names varies (t0, vref, ibias). These stops void the lock case at tt and some mismatch samples, whose rows stay in signoff/pending.
+- The first cycle after en reaches about 790 mV at tt because out starts from 0 V, which fires fast attack once. Holding out at its DC level before en (design review, R14) would leave fast attack off at start-up.
