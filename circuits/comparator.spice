@@ -4,19 +4,23 @@
 
 * Mirror ib, 1 uA per unit of 2u/2u
 XMbias ib ib vss vss sg13_hv_nmos w=4u l=2u ng=2            ; two units take the 2 uA of ib
-XMtail tail ib vss vss sg13_hv_nmos w=16u l=2u ng=8         ; eight units, 8 uA tail for speed
+XMtail tail ib vss vss sg13_hv_nmos w=2u l=2u ng=1          ; one unit, 1 uA
 
 * Steer the tail with the inputs
 XMin_p left inp tail vss sg13_hv_nmos w=4u l=1u ng=1        ; small gate, because its charge kicks back into vmid
 XMin_n right inn tail vss sg13_hv_nmos w=4u l=1u ng=1       ; matched to XMin_p
 
 * Decide with hysteresis, cross-coupled loads at 4/3 of the diodes.
-* Lengths of 1 um and the wire loads below slow the regenerative flip. With 0.5 um
-* the flip was so fast that ngspice's timestep collapsed in the whole-chip run.
+* The 1 uA tail and the MIM capacitors on left and right stretch the regenerative
+* flip (left - right through +-50 mV) to 34 to 42 ns over the corners. A flip inside
+* one simulator step collapsed ngspice's timestep right after it. At 100 kHz the
+* slower decision costs only a fixed delay of about 0.6 us.
 XMdiode_l left left vdd vdd sg13_hv_pmos w=3u l=1u ng=3      ; three units of 1u/1u
 XMdiode_r right right vdd vdd sg13_hv_pmos w=3u l=1u ng=3    ; three units
 XMcross_l left right vdd vdd sg13_hv_pmos w=4u l=1u ng=4     ; four units
 XMcross_r right left vdd vdd sg13_hv_pmos w=4u l=1u ng=4     ; four units
+XCleft left vss cap_cmim w=14u l=14u                          ; 0.29 pF, slows the flip
+XCright right vss cap_cmim w=14u l=14u                        ; matches XCleft
 
 * Convert to single-ended at a third of the decision current
 XMout_l mirror left vdd vdd sg13_hv_pmos w=1u l=1u ng=1      ; one unit, copies a third of the left diode

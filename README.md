@@ -34,7 +34,7 @@ The transconductor drives z from the difference of out and n. The buffer is a di
 
 ## Results
 
-Figures come from `signoff run signoff/bianco_sine.toml` on the schematic view (transistors of the kit with estimated wire loads), at the specification's corners: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). No layout exists yet, so no figure comes from an extracted layout, and the model does not exist yet. Rows that are not met, or not built, are listed in signoff/pending.
+Figures come from `signoff run signoff/bianco_sine.toml` on the schematic view (transistors of the kit with estimated wire loads), at the specification's corners: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The core is drawn and passes DRC and LVS in its own configuration, signoff/core.toml (doc/core_layout.md), but signoff/bianco_sine.toml still simulates the core's schematic, so no figure here comes from an extracted layout. The model does not exist yet. Rows that are not met, or not built, are listed in signoff/pending.
 
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
@@ -58,13 +58,36 @@ The plot shows the osc bench at tt on the schematic, from the same sign-off run.
 
 The table is from one whole `signoff run signoff/bianco_sine.toml` through .ci/run on a clean clone of revision f5737ea (schematic view; verdict SIGNOFF OPEN, 1537 s on 8 cores). The circuits are unchanged since. The osc bench has since taken its run settings as parameters with the same defaults, and the block benches have joined the configuration with rows of their own, and no whole run has been made on that revision yet. The same run on the next revision gave the same verdict in 1576 s. The CI log of each landing prints the current verdict. The runs that the design review asked for outside CI are recorded, failures too, in doc/review_runs.md.
 
+### Loop stability and gm phase
+
+The buffer's output stage and the transconductor's input loops have changed since that run. Their rows come from `signoff sim signoff/bianco_sine.toml stability transconductor_gm transconductor_thd buffer_ac buffer_thd --corner tt,slow,fast --samples 0` on the schematic of this revision, and no whole run has been made with them yet.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| buffer_stability | at least 45 deg | 64.5 deg | 79.6 deg | 49.3 deg | met |
+| transconductor_dm_stability, differential | at least 45 deg | 70.1 deg | 66.6 deg | 74.1 deg | met |
+| transconductor_cm_stability, common mode | at least 45 deg | 56.9 deg | 54.5 deg | 49.1 deg | met |
+| transconductor_ref_stability, vmid buffer | at least 45 deg | 74.9 deg | 68.7 deg | 87.0 deg | met |
+| transconductor_gm_phase, at 100 kHz | at least -1 deg | -0.91 deg | -0.81 deg | -1.18 deg | not met at fast |
+| buffer_bandwidth | at least 7 MHz (10 MHz at tt) | 19.5 MHz | 7.15 MHz | 16.5 MHz | met |
+| transconductor_thd | at most 0.5% | 0.68% | 0.96% | 0.56% | not met, as before |
+| transconductor_thd_nominal | at most 0.5% | 0.15% | 0.20% | 0.23% | met |
+| transconductor_rout | at least 10 MOhm | 15.1 MOhm | 11.8 MOhm | 16.8 MOhm | met |
+
+The stability bench breaks each loop at its feedback gate, which transconductor_core and buffer_core bring out as sense pins, and combines a voltage and a current injection there. The transconductor's two input loops are probed together, once for a differential and once for a common-mode signal. Before the change the common-mode margin was 25.5, 33.1 and 18.4 deg and the gm phase -1.64, -1.43 and -2.15 deg (the same benches on the previous sizes). With the smaller lag the osc bench at tt runs at 93.65 kHz at code 22 instead of 92.54 kHz, with 405.3 mV, 0.50% THD and 155.5 uA of supply current. The other corners of the osc bench have not been run with these circuits.
+
 ## Use
 
 Run the oscillator at tt and write a plot of its start-up and spectrum to doc/osc_tt.png:
 
     make osc-tt
 
-Run the tests, which is the project's test command (pytest, then `signoff run` on every configuration in signoff/):
+Build the drawn core into build/gds/core.gds and the schematics that its LVS reads into build/schematic/, measure LU.b and the wide-line spacing rules on the core, and run its sign-off (doc/core_layout.md):
+
+    make gds schematic rules
+    signoff run signoff/core.toml
+
+Run the tests, which is the project's test command (pytest, the drawn core and its rule measures, then `signoff run` on every configuration in signoff/):
 
     make test
 
@@ -113,8 +136,9 @@ The production tester reads the frequency at the middle code 32, computes the co
 | circuits/ | one SPICE subcircuit per block, and the core and top levels |
 | benches/ | the benches (osc, stability, block benches in benches/blocks/) and the crossing configuration |
 | measure/ | waveform measurements, the trim search, plots, and the scripts behind the records |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| tests/ | pytest tests of the measurements, with their inputs in tests/cases/ |
-| doc/ | design review, the amplitude loop and its offset terms, failures met on the way, and the records of the review, crossing and robustness runs |
+| layout/ | the klayout.db script of the drawn core, its picture, and the measures of two layout rules |
+| signoff/ | the sign-off configurations of the oscillator and the drawn core, the locked limits and the list of open items |
+| tests/ | pytest tests of the measurements and the rule measures, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design review, the amplitude loop and its offset terms, failures met on the way, the drawn core, and the records of the review, crossing and robustness runs |
 
-The Python scripts use numpy, pytest and matplotlib (requirements.txt). The specification also names scipy, which no script needs yet, so it is not installed.
+The Python scripts use numpy, pytest, matplotlib and the klayout module (requirements.txt). The specification also names scipy, which no script needs yet, so it is not installed.

@@ -19,10 +19,14 @@ With the integrator preset at 1.5 V the transconductor gave 34.8 uS at tt, 1.4 t
 While fast was high, the peak detector bled its hold capacitor 13 times faster, but the replica kept its current. The follower's conduction pulse then grew, pk read about 180 mV low, and fast toggled on and off every cycle. The loop settled at 590 mV peak with 17% envelope ripple. The bleed with fast high is now three times the droop current, and the replica's current is raised by the same factor, so pk minus rep still measures the amplitude while fast attack runs.
 
 ## Transconductor THD at the lowest gm setting
-The transconductor's own bench gives 0.71% current THD at tt, 0.96% at slow and 0.66% at fast with ctl at 0.5 V, against its 0.5% block budget. The nominal and highest settings give 0.13 to 0.37%. At the low end the steering pairs pass under 40% of each side's current and leave weak inversion, so the split depends on the current. Wider steering devices helped, but the capacitance limit at z stops them there. In the oscillator the amplitude loop holds ctl between 1.0 and 1.2 V, where the block bench gives 0.49 to 0.68% at 1.0 V and 0.22 to 0.37% at 1.5 V. The oscillator's THD is 0.42 to 0.66% at the three corners, so the block figure stays open in signoff/pending.
+The transconductor's own bench gives 0.71% current THD at tt, 0.96% at slow and 0.66% at fast with ctl at 0.5 V, against its 0.5% block budget. The nominal and highest settings give 0.13 to 0.37%. At the low end the steering pairs pass under 40% of each side's current and leave weak inversion, so the split depends on the current. Wider steering devices helped, but the capacitance limit at z stops them there. In the oscillator the amplitude loop holds ctl between 1.0 and 1.2 V, where the block bench gives 0.49 to 0.68% at 1.0 V and 0.22 to 0.37% at 1.5 V. The oscillator's THD is 0.42 to 0.66% at the three corners, so the block figure stays open in signoff/pending. With the input-loop sizes of the entries below, the bench gives 0.68, 0.96 and 0.56% at ctl 0.5 V and 0.15 to 0.23% at 1.5 V.
 
 ## Buffer phase margin at fast with the real trim bank
-The buffer's own bench, with a plain 44 kOhm for R2, gave 54 to 79 degrees of phase margin. In the stability bench the buffer drives the real trim bank at code 0, whose closed transmission gates put about 2.6 pF on out, and is biased by the real bias block. The margin there is 48.6 degrees at tt, 54.4 at slow and 40.3 at fast, against the 45 degree row. A larger compensation capacitor (384 fF instead of 250 fF) gave 64.6 degrees at fast but 41.5 at slow, with the closed-loop bandwidth falling to 4 MHz. As a second attempt the output stage's sink current was doubled to 40 uA and its PMOS widened by half, which raises the output pole. The stability bench then gave 52.7 degrees at tt, 52.4 at slow and 45.8 at fast, with fb of 17.8, 18.8 and 15.4 MHz. In the whole sign-off run with that buffer, however, the osc run at tt, the trim runs at tt and fast, and three mismatch samples stopped with timestep too small, so function_typical had no figure. The buffer was put back to its first sizing, and the row stays open in signoff/pending with its first figure. The compensation network still wants a second look, and the simulator's fragility has to be solved first.
+The buffer's own bench, with a plain 44 kOhm for R2, gave 54 to 79 degrees of phase margin. In the stability bench the buffer drives the real trim bank at code 0, whose closed transmission gates put about 2.6 pF on out, and is biased by the real bias block. The margin there was 48.6 degrees at tt, 54.4 at slow and 40.3 at fast, against the 45 degree row. A larger compensation capacitor (384 fF instead of 250 fF) gave 64.6 degrees at fast but 41.5 at slow, with the closed-loop bandwidth falling to 4 MHz. As a second attempt the output stage's sink current was doubled to 40 uA and its PMOS widened by half, which raises the output pole. The stability bench then gave 52.7 degrees at tt, 52.4 at slow and 45.8 at fast, but in the whole sign-off run with that buffer the osc run at tt, the trim runs at tt and fast, and three mismatch samples stopped with timestep too small, and the buffer was put back.
+
+The cause is the spread of the loop's crossover against its second pole. The crossover is set by passives (the 120 kOhm degeneration and the 250 fF capacitor), which are lowest at the fast corner's bcs values, while the second pole, about gm of XMO times Cc over the load and drive-node capacitances, is slowest at 125 C. In ngspice runs of the stability bench's buffer part outside signoff, a 100 fF test load on drive took the fast margin from 40.3 to 27.9 degrees, and on the node between XRC and XCC to 29.0, while the mirror and cascode nodes moved it by a degree or less. A longer XRC (62 kOhm) lowered the margin to 19 to 28 degrees.
+
+The third attempt keeps the 40 uA sink and an 18u output device, and shortens XRC to 65u (34 kOhm). `signoff sim ... stability --corner tt,slow,fast` gives 64.5, 79.6 and 49.3 degrees, with fb of 17.1, 18.2 and 14.7 MHz. The buffer's own bench (buffer_ac) gives fb of 19.5, 7.15 and 16.5 MHz. The slow figure is low because the closed-loop response at the wcs passive corner dips to -3.5 dB near 8 MHz before it peaks at about 18 MHz, and the row reads the first -3 dB crossing. The first sizing already dipped to -2.7 dB there. In the same runs outside signoff, 15 fF more on each source node of the buffer's pairs brought the first sizing to 7.7 MHz and the present one to 6.5 MHz, so the drawn buffer's extraction must be checked against buffer_bandwidth. The osc run at tt with this buffer finished without a timestep failure.
 
 ## Amplitude spread under mismatch
 Ten fixed-seed mismatch samples at tt gave 403.8 to 459.5 mV in the nine runs that finished, against 360 to 440 mV, and the spread is one-sided. The buffer's offset (5.5 mV sigma on its own bench) and the transconductor's output offset current (about 130 nA rms, 10 mV rms on out through R1) move out's DC level one for one, and the integrator's input pair and the detector's two followers add to it. The row stays open in signoff/pending until each term is measured on its own bench under mismatch.
@@ -39,3 +43,40 @@ With the options above, one of the ten mismatch samples (sample 7, at 1.89 ms) a
 The review run that starts the chip with ctl set to 2.5 V did not lock within its 2.4 ms. ctl went to vdd and stayed there, although pk stood 0.7 V above rep and fast attack was asserted, so the sine ran rail to rail (1.24 V peak at tt, 1.08 V at slow). It was a slow recovery, not a latch: 1.6 nA of PI current and 6 nA of fast attack into 32 pF move ctl down by only 0.24 V/ms, so the loop needed about 9 ms. The integrator now clamps ctl just above the gm range, discharges 100 nA into 64 pF during fast attack (1.56 V/ms) and slews at 0.2 V/ms in its PI path. Started at 2.5 V with the preset released, it settles within 5% in 1.62 ms at slow and 1.17 ms at fast. At tt the same run stops with timestep too small at 0.553 ms at a comparator flip, so the lock_from_top rows stay in signoff/pending for tt.
 
 Fast attack at eight times the old slew also cut gm far below the condition of oscillation after the first cycle of a start from 0 V (788 mV at tt), because pk bleeds only 60 mV per cycle while fast is high. The sine collapsed to a few mV and regrew over 0.5 ms. The trip was moved from about 50 mV to about 100 mV above the balance (n Ut ln 16), so that a normal start-up overshoot leaves fast attack off.
+
+## Runs stopped at the comparator's flip
+Mismatch sample 7 at tt stopped at 1.517 ms with "timestep too small" at node xdut.xcmp.stage, and the nominal tt run of the same circuit with chgtol=1e-16 added stopped at 0.920 ms at node vref. A copy of each deck that saved the comparator's nodes showed the same event. The last accepted step, 16 to 17 ns long, held the whole regenerative flip of the decision pair (left from 2.41 to 2.59 V and right from 2.84 to 2.44 V in sample 7), and Newton then failed at every smaller step, so ngspice named whichever node had the largest error. With method=gear the same sample stopped at 1.050 ms at node t0. chgtol=1e-16 made no difference at the flip, because ngspice scales the charge tolerance by the node's whole charge to ground. The comparator block bench stopped the same way at fast (at node ib) with 1 ns steps.
+
+The decision pair's tail went from 8 uA to 1 uA. Its flip (left - right through +-0.2 V) now takes 42 ns at tt against 15 ns, the delay from a crossing to sq grows from 0.17 to 0.29 us, the hysteresis falls from 41 to 25 mV and the kickback on vmid from 14.5 to 5.2 mV. The comparator block bench then passed at tt, slow and fast, and sample 7 and the nominal run at tt completed.
+
+Two crossing runs still stopped, ss with bcs passives at 0.566 ms (node ibias) and ff with wcs passives at 0.961 ms (node xdut.xcmp.buf1). Their saved nodes showed the next stage: stage slewed through buf1's threshold over 80 ns, and buf1, buf2, cmp and sq then switched inside one 20 ns step. A chain of four sg13_hv inverters on its own shows why. Its output went from 0 to 3.3 V inside one 17 ns step, because with trtol at its default of 7 the truncation error test never shortens the step across a logic edge, and 10 fF on each node changed nothing. With trtol=1 the step falls to 0.7 ns at the edge. Both crossing runs complete with trtol=1, and the tt figures stay within 0.01% of their values (405.34 against 405.34 mV, THD 0.508%). trtol=1 cost 38% more CPU at tt with the 20 ns step limit. The option set now has trtol=1, and the osc bench limits its step to 40 ns, which leaves the edges to the truncation error test and takes 336 s at tt against 310 s before (amplitude 405.49 mV, THD 0.509%, 92.523 kHz).
+
+The trim bench's hold run at ff, -40 C and 3.0 V (code 33) still stopped, at 0.254 ms at node vref, with the 40 ns step. Its saved nodes showed the comparator's decision pair in the middle of its flip across one 40 ns step: left - right passes through +-50 mV in about 10 ns at every corner with the 1 uA tail. Two MIM capacitors of 0.29 pF on left and right now stretch that core of the flip to 34 to 42 ns at tt, slow, fast and ff at -40 C (comparator block bench with 0.1 ns steps), so it spans several steps. The delay from a crossing of vmid to sq grows to 0.51 to 0.62 us and the hysteresis is 31 to 41 mV. The same hold run then completes its 1.2 ms (104.16 kHz, 410 mV, THD 0.75%).
+
+With trtol=1 two runs still stopped at the comparator's first inverter: mismatch sample 20003 at tt at 1.620 ms (node xdut.xcmp.buf1, `make robustness`) and the osc bench on the drawn core at tt at 0.195 ms (node xdut.xcmp.mirror). Saved nodes showed stage slewing at about 14 mV/ns through buf1's threshold while the steps stayed near 30 ns, so buf1, buf2, cmp and sq switched inside one step. trtol=0.3 shortens the steps there, and both runs then complete. The osc bench at tt takes 409 s against 336 s with trtol=1 and 310 s with the default, with the same figures (405.47 mV, THD 0.509%, 92.523 kHz).
+
+## Operating point reached only through the transient fallback
+With en low, the osc bench's operating point failed gmin and source stepping and converged through ngspice's transient fallback in 6 of 37 decks (tt, slow and fast with ten samples each, and the four crossings). The printed solutions put the transconductor's degeneration centre, its sources and the cascode nodes at up to 3.37 V with vdd at 3.3 V. Without ib these nodes form an island that only junction leakage sets. The transconductor now has a power-down clamp: a sense of ib like the comparator's drives ctl_p and ctl_n to vdd, which turns the feedback devices off, and ties the degeneration centre to vss. The same 37 decks then converge with no fallback. The 1 TOhm shunt on every node moved from the osc deck into the option set that every bench uses.
+
+## Start-up from 0 V overshot
+out sat at 0 V while en was low, because every bias current stopped, so the core had to charge C1 and C2 to 1.8 V at enable. The step excited the first cycle to 790 mV of amplitude at tt, and the amplitude stayed near 600 mV for 0.25 ms. The buffer's bias now comes from a reference of its own that en does not switch, so the buffer holds out at z's DC level (1.80 V at tt) while en is low and draws 78 uA then. The sine now grows from 64 mV in the first 20 us, but the preset gm still lets it reach 608 mV at 60 to 100 us before the loop pulls it back (osc bench at tt, schematic). The overshoot is open in signoff/pending.
+
+## Wire-load estimates in the drawn core's LVS
+The first LVS of the drawn core failed before any comparison, because the schematics of the core, the transconductor, the buffer and the trim bank hold their estimated wire loads as plain capacitors, which LVS refuses as ideal elements. The oscillator's schematic view still needs those estimates. `make schematic` therefore writes copies of the four files without their plain capacitors into build/schematic/, and signoff/core.toml compares the layout against those copies. The extracted netlist takes the place of the estimates wherever the core is simulated from its layout.
+
+## Transconductor common-mode loop at 18 degrees
+The stability bench now breaks the transconductor's two input loops at their feedback gates and probes them for a differential and a common-mode signal. With the first sizing the common-mode margin was 25.5 degrees at tt, 33.1 at slow and 18.4 at fast, and the differential margin 67 to 74 degrees. For a common-mode signal the degeneration carries no current, so src is a high-impedance node and each loop is a two-stage amplifier whose compensation capacitors act as Miller capacitors through deg_mid. By hand estimate its second pole, gm of XM2 over the capacitance at ctl and src, sat near 10 MHz, close to the 8 to 10 MHz crossover, and the 2u/4u load diodes of the error amplifiers added a mirror pole near 14 MHz. XM2 and XM3 are now 1 um long at the same area, which raises gm of XM2 against its gate capacitance, the loads are 1.5u/1.5u, and a 23 kOhm rppd sits in series with each compensation capacitor. The error amplifiers run 2.5 uA instead of 2 uA. The margins are now 56.9, 54.5 and 49.1 degrees common mode at tt, slow and fast, and 70.1, 66.6 and 74.1 degrees differential (`signoff sim ... stability`), with src carrying 30 fF of wire load, 20 fF more than its first estimate, for extraction. In ngspice runs outside signoff, each further 10 fF at src cost about 1.5 degrees of common-mode margin at fast.
+
+## gm phase lag at f0
+The oscillator ran 7% below the passives' frequency at tt, and the gm phase explained most of it. The gm bench now prints the phase of gm at 100 kHz over the lock range of ctl (1.0 to 1.5 V), which was -1.64 degrees at tt, -1.43 at slow and -2.15 at fast. An ngspice run outside signoff, with ammeters at the fold, steering and mirror devices, put 1.15 degrees at 100 kHz, ctl 1.5 V and tt in the input loops, whose differential crossover (4.8 MHz at tt, 3.5 MHz at fast) sets the lag as about f over the crossover, and 0.7 degrees on the half of the signal that passes the output mirror at mir_in. The fold nodes and steering pairs add little. At fast and ctl 1.0 V the mirror still adds 0.9 degrees on its half, so it weighs more at low gm, where it carries less current.
+
+The sizes for the common-mode margin above raise the differential crossover to 10.9, 14.2 and 7.5 MHz. With the stacked-diode output mirror at 14.4u/3.6u that gave -0.91 degrees at tt, -0.81 at slow and -1.18 at fast (transconductor_gm, `signoff sim` at the three corners).
+
+Three other ways met 1 degree at fast and were not kept. The first two raised the current THD. With the error amplifiers at 4 uA, 0.4 pF capacitors and an 8u/2u mirror, the transconductor_gm and transconductor_thd benches gave -0.58, -0.49 and -0.79 degrees, but the THD at the lowest gm rose from 0.96 to 1.33% at slow. In ngspice runs of variant netlists outside signoff (the gm bench's drive with the bias block's current), the 0.2 pF capacitors with an 8u/2u stacked mirror gave -0.83 degrees at fast, and with a 12u/3u one -0.99 degrees, but the THD at slow rose to 1.01 and 0.98% at the lowest gm and to 0.260 and 0.226% at the nominal gm, against 0.957 and 0.221% before.
+
+A wide-swing cascode for the output mirror met the row as well and was taken out again. Its bases take their gates from mir_in and its cascodes from a 1 uA diode, so the signal sees one pole at mir_in instead of two, and a PMOS cascode on the same bias held the n-side steering drain near z. The gm bench gave -0.68, -0.57 and -0.94 degrees, and the THD bench with z held at 1.80 V gave lower figures than before at every setting. The output resistance at z fell from 11.77 to 11.46 MOhm at slow, and the osc bench at tt gave 0.61% THD against 0.50% with the stacked mirror, at 93.97 kHz and 403.0 mV. A variant of the THD bench with z swinging like out, run outside signoff at tt, shows the same rise, from 0.57 to 0.67% at ctl 1.0 V, and it goes with the PMOS cascode, which holds the n-side steering drain still while the z-side drain swings. Without that cascode (again outside signoff) the n-side drain sits at one Vgs, about 0.6 V, and the unequal drain voltages of the two steering devices leave a systematic output offset of about 55 nA. The row transconductor_gm_phase therefore stays open at fast with the stacked mirror, as its third attempt.
+
+The new sizes also move the random output offset. Twenty fixed-seed mismatch draws of the gm bench at tt and ctl 1.0 V give 101 nA rms at z, against 89 nA with the first sizing, about 8 mV rms at out through R1. With 3u/1u error-amplifier loads the same draws gave 110 nA, most of it from the shorter loads, which is why the loads are now 1.5u/1.5u.
+
+## Stability bench could not find transconductor_core
+The first run of the stability bench with the transconductor probes stopped with "unknown subckt" for transconductor_core. signoff supplies the schematic of a cell only when the deck instantiates that cell by its own name, and the probe instantiates the inner subcircuit. The bench now also holds a closed copy of the transconductor cell, biased from the second bias block, which brings in the file that defines both.
