@@ -51,23 +51,27 @@ The osc bench prints the gm control's mean level (ctl_v) and its slope (ctl_slop
 
 | Run | Corner | Amplitude | Envelope ripple | Settling to 5% | ctl_v | ctl slope |
 |---|---|---|---|---|---|---|
-| osc, final | tt | 405.1 mV | 0.003% | 0.97 ms | 1.117 V | 0.000002 V/ms |
-| osc, final | slow | stopped at 2.366 ms, timestep too small (node t0) | | | | |
+| osc, 69038d6 | tt | 405.1 mV | 0.003% | 0.97 ms | 1.117 V | 0.000002 V/ms |
+| osc, 69038d6 | slow | stopped at 2.366 ms, timestep too small (node t0) | | | | |
 | osc, c3cc71774e3e | slow | 408.9 mV | 0.064% | 1.36 ms | 1.179 V | -0.000008 V/ms |
-| osc, final | fast | 399.1 mV | 0.004% | 0.62 ms | 1.017 V | 0.000011 V/ms |
-| osc lock case, final | slow | 414.8 mV | 1.24% | 1.67 ms | 1.179 V | -0.00031 V/ms |
-| osc lock case, final | fast | 399.1 mV | 0.007% | 1.17 ms | 1.017 V | -0.00002 V/ms |
-| osc lock case, final | tt | stopped at 0.553 ms, timestep too small (node xdut.xcmp.stage) | | | | |
+| osc, 69038d6 | fast | 399.1 mV | 0.004% | 0.62 ms | 1.017 V | 0.000011 V/ms |
+| osc lock case, 69038d6 | slow | 414.8 mV | 1.24% | 1.67 ms | 1.179 V | -0.00031 V/ms |
+| osc lock case, 69038d6 | fast | 399.1 mV | 0.007% | 1.17 ms | 1.017 V | -0.00002 V/ms |
+| osc lock case, 69038d6 | tt | stopped at 0.553 ms, timestep too small (node xdut.xcmp.stage) | | | | |
+| osc, merged | tt | 405.1 mV | 0.004% | 0.69 ms | 1.116 V | 0.000001 V/ms |
+| osc lock case, merged | tt | 405.4 mV | 0.056% | 1.38 ms | 1.116 V | -0.00001 V/ms |
+| osc lock case, merged | slow | 412.9 mV | 0.77% | 1.61 ms | 1.179 V | -0.00019 V/ms |
+| osc lock case, merged | fast | 399.2 mV | 0.018% | 1.22 ms | 1.017 V | -0.000006 V/ms |
 
-The final runs are `signoff sim signoff/bianco_sine.toml osc --corner tt --samples 10` and `osc --corner slow,fast --samples 0` on revision 69038d6, schematic view. The row marked c3cc71774e3e is the same bench on that earlier revision, whose clamp took its gate from cm1 and its well from ctl. The clamp is off at lock, so the figures compare. In the lock case at slow the last 20 cycles still carry 1.2% of envelope ripple, as the amplitude settles from above, but every cycle after 1.67 ms is within 5% of the final amplitude and ctl has stopped.
+The runs marked 69038d6 are `signoff sim signoff/bianco_sine.toml osc --corner tt --samples 10` and `osc --corner slow,fast --samples 0` on revision 69038d6, schematic view. The rows marked merged are the same bench on revision 7b8a764, which takes in the comparator's slower flip, the option trtol=0.3, the start from out's DC level and the transconductor's new sizes, and on which the lock case at tt runs to the end. The row marked c3cc71774e3e is the same bench on that earlier revision, whose clamp took its gate from cm1 and its well from ctl. The clamp is off at lock, so the figures compare. In the lock case at slow the last 20 cycles still carry 1.2% of envelope ripple, as the amplitude settles from above, but every cycle after 1.67 ms is within 5% of the final amplitude and ctl has stopped.
 
 The lock case starts with ctl and the integrator's capacitors at 2.5 V, the top of the gm range, with the preset released and en high from 1 ns (`--at ctl_start=2.5 --at en_at=1n --at tstop=2.2m`), and rows lock_from_top and lock_from_top_slope hold it to 2 ms. Fast attack brings ctl down at about 1.6 V/ms until the clipping sine falls below the trip. ctl undershoots while pk follows the falling sine, and the PI path then walks it back at up to 0.2 V/ms.
 
 ## Mismatch
 
-Every mismatch sample that ran to the end is locked, with its amplitude inside 360 to 440 mV and its ctl slope under 0.00002 V/ms. The peak of out (amplitude plus DC level) lies within 2.204 to 2.209 V in every sample, so the amplitude's spread is out's DC spread. The final run is `signoff sim signoff/bianco_sine.toml osc --corner tt --samples 10` on revision 69038d6. The same seeds on revision c3cc71774e3e, with the earlier clamp, stopped in other samples, so both runs are listed.
+Every mismatch sample that ran to the end is locked, with its amplitude inside 360 to 440 mV and its ctl slope under 0.00002 V/ms. The peak of out (amplitude plus DC level) lies within 2.204 to 2.209 V in every sample, so the amplitude's spread is out's DC spread. The run is `signoff sim signoff/bianco_sine.toml osc --corner tt --samples 10` on revision 69038d6, before main was merged. The same seeds on revision c3cc71774e3e, with the earlier clamp, stopped in other samples, so both runs are listed.
 
-| Sample | Amplitude, final | DC level, final | ctl_v, final | Amplitude, c3cc71774e3e |
+| Sample | Amplitude, 69038d6 | DC level, 69038d6 | ctl_v, 69038d6 | Amplitude, c3cc71774e3e |
 |---|---|---|---|---|
 | 1 | 403.2 mV | 1.8006 V | 1.117 V | 403.2 mV |
 | 2 | stopped at 1.532 ms (vref) | | | 404.6 mV |
@@ -85,5 +89,5 @@ Nine of the ten seeds have a locked figure in one run or the other, from 394.4 t
 ## Open items
 
 - Peak-to-peak regulation is not built, so the buffer's offset and the transconductor's output offset current still pass into the amplitude (buffer_offset_mismatch and gm_offset_mismatch rows, signoff/pending).
-- Runs stop with "timestep too small" as out rises through vmid, where the comparator flips. The node that ngspice names varies (t0, vref, ibias). These stops void the lock case at tt and some mismatch samples, whose rows stay in signoff/pending.
-- The first cycle after en reaches about 790 mV at tt because out starts from 0 V, which fires fast attack once. Holding out at its DC level before en (design review, R14) would leave fast attack off at start-up.
+- On revision 7b8a764 the stability bench's operating point at tt comes only through the transient fallback, and its integrator copy gives no crossover there (134 and 86 degrees at slow and fast). The integrator_stability row stays in signoff/pending for tt.
+- Before revision 7b8a764, runs stopped with "timestep too small" as out rose through vmid, where the comparator flips, at nodes t0, vref, ibias, xdut.ib_cmp and xdut.xcmp.stage. These stops voided three mismatch samples, whose rows stay in signoff/pending until the mismatch run is made again on the merged revision.

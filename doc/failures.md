@@ -40,7 +40,7 @@ The integrator now places the capacitors' top plates on zero, where the OTA supp
 With the options above, one of the ten mismatch samples (sample 7, at 1.89 ms) and one trim hold run (fast process at -40 C and 3.0 V, at 0.19 ms) still stop with "timestep too small". The rows that these runs feed are listed in signoff/pending as not measured.
 
 ## Integrator latched at its top rail when started at the highest gm
-The review run that starts the chip with ctl set to 2.5 V did not lock within its 2.4 ms. ctl went to vdd and stayed there, although pk stood 0.7 V above rep and fast attack was asserted, so the sine ran rail to rail (1.24 V peak at tt, 1.08 V at slow). It was a slow recovery, not a latch: 1.6 nA of PI current and 6 nA of fast attack into 32 pF move ctl down by only 0.24 V/ms, so the loop needed about 9 ms. The integrator now clamps ctl just above the gm range, discharges 100 nA into 64 pF during fast attack (1.56 V/ms) and slews at 0.2 V/ms in its PI path. Started at 2.5 V with the preset released, it settles within 5% in 1.62 ms at slow and 1.17 ms at fast. At tt the same run stops with timestep too small at 0.553 ms at a comparator flip, so the lock_from_top rows stay in signoff/pending for tt.
+The review run that starts the chip with ctl set to 2.5 V did not lock within its 2.4 ms. ctl went to vdd and stayed there, although pk stood 0.7 V above rep and fast attack was asserted, so the sine ran rail to rail (1.24 V peak at tt, 1.08 V at slow). It was a slow recovery, not a latch: 1.6 nA of PI current and 6 nA of fast attack into 32 pF move ctl down by only 0.24 V/ms, so the loop needed about 9 ms. The integrator now clamps ctl just above the gm range, discharges 100 nA into 64 pF during fast attack (1.56 V/ms) and slews at 0.2 V/ms in its PI path. Started at 2.5 V with the preset released, it settles within 5% in 1.62 ms at slow and 1.17 ms at fast. At tt the same run stopped with timestep too small at 0.553 ms at a comparator flip. With the comparator's slower flip and trtol=0.3 (revision 7b8a764) it runs to the end and settles in 1.38 ms.
 
 Fast attack at eight times the old slew also cut gm far below the condition of oscillation after the first cycle of a start from 0 V (788 mV at tt), because pk bleeds only 60 mV per cycle while fast is high. The sine collapsed to a few mV and regrew over 0.5 ms. The trip was moved from about 50 mV to about 100 mV above the balance (n Ut ln 16), so that a normal start-up overshoot leaves fast attack off.
 
