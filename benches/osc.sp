@@ -7,7 +7,7 @@ bianco-sine oscillator from enable to settled output
 * code: trim code on t5..t0, 22 is the design code at tt
 * en_at: rising edge of en
 * vref_delay: vref rises this long after en, 0 holds it from the start
-* ctl_start: gm control level at the start, 0 leaves the integrator's own preset
+* ctl_start: gm control level at the start with the preset released, 0 leaves the integrator's own preset
 * tstop: end of the transient
 .param code=22 en_at=10u vref_delay=0 ctl_start=0 tstop=2.4m
 
@@ -43,13 +43,14 @@ Cload out 0 10p
 Rload out 0 100k
 Xgate sq_b sq vddd 0 sg13g2_inv_1
 
-* Start the integrator from ctl_start. Its capacitor's inner node takes the same
-* level, so that the preset does not pull ctl back through the zero resistor.
+* Start the integrator from ctl_start with its preset already released, as
+* after an overload with en high. Its capacitors hold ctl_start - vcm, so that
+* ctl stays there until the loop moves it. Run with en_at=1n for that case.
 .if (ctl_start > 0)
-.ic v(xdut.vctl)={ctl_start} v(xdut.xint.xfeedback.zero)={ctl_start}
+.ic v(xdut.vctl)={ctl_start} v(xdut.xint.xfeedback.zero)={ctl_start} v(xdut.xint.vg)=1.2 v(xdut.xint.xcore.preset)=0
 .endif
 
-.save v(out) v(en) i(vdd)
+.save v(out) v(en) i(vdd) v(xdut.vctl)
 * The truncation error test sets the step at the edges, so 40 ns bounds it only on the sine.
 .tran 20n {tstop} 0 40n
 
@@ -57,6 +58,6 @@ Xgate sq_b sq vddd 0 sg13g2_inv_1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata osc.dat v(out) v(en) i(vdd)
+wrdata osc.dat v(out) v(en) i(vdd) v(xdut.vctl)
 .endc
 .end

@@ -128,7 +128,7 @@ The osc bench takes its run settings as parameters, which `--at` sets:
 | code | 22 | trim code, bit 0 on t0 |
 | en_at | 10u | time of the rising edge of en |
 | vref_delay | 0 | vref rises this long after en; 0 holds it at 2.2 V from the start |
-| ctl_start | 0 | gm control level at the start, set by an initial condition; 0 leaves the integrator's own preset |
+| ctl_start | 0 | gm control level at the start, set by an initial condition with the preset already released (use it with en_at=1n); 0 leaves the integrator's own preset |
 | tstop | 2.4m | end of the transient |
 
 For example, the oscillator at the middle code at the slow corner:
@@ -161,6 +161,6 @@ The production tester reads the frequency at the middle code 32, computes the co
 | layout/ | the klayout.db script of the drawn core, its picture, the measures of two layout rules, and the finger merge of its extraction |
 | signoff/ | the sign-off configurations of the oscillator and the drawn core, the locked limits and the list of open items |
 | tests/ | pytest tests of the measurements, the rule measures and the finger merge, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review, failures met on the way, the drawn core, and the records of the review, crossing and robustness runs |
+| doc/ | design review, the amplitude loop and its offset terms, failures met on the way, the drawn core, and the records of the review, crossing and robustness runs |
 
 The Python scripts use numpy, pytest, matplotlib and the klayout module (requirements.txt). The specification also names scipy, which no script needs yet, so it is not installed.

@@ -31,11 +31,18 @@ The third attempt keeps the 40 uA sink and an 18u output device, and shortens XR
 ## Amplitude spread under mismatch
 Ten fixed-seed mismatch samples at tt gave 403.8 to 459.5 mV in the nine runs that finished, against 360 to 440 mV, and the spread is one-sided. The buffer's offset (5.5 mV sigma on its own bench) and the transconductor's output offset current (about 130 nA rms, 10 mV rms on out through R1) move out's DC level one for one, and the integrator's input pair and the detector's two followers add to it. The row stays open in signoff/pending until each term is measured on its own bench under mismatch.
 
+## Loop balance moved by gmin in mismatch runs
+Mismatch samples 4, 5 and 10 of the osc bench at tt settled with pk 35 to 40 mV above rep, so the amplitude sat at 438 to 460 mV, and in samples 4 and 10 fast attack fired every 0.33 ms. A rerun of sample 5 with a 0-V source in series with every branch at vg showed the comparison stage driving 0.74 nA into vg at the loop's balance, and the same current leaving through the top plates of the four integrator capacitors (0.125 nA each), the OTA's input gate (0.12 nA) and the off preset PMOS (0.12 nA). None of these can carry a DC current, and an operating point of the same sample at the same node voltages shows none. With gmin at 1e-12 in place of the project's 1e-10, sample 5 settled at +2 mV, so the currents are gmin's 0.1 nS to ground on those nodes, about 0.12 nA at 1.2 V. The comparison stage ran at 1.6 nA without degeneration, so 0.74 nA moved its balance by 38 mV.
+
+The integrator now places the capacitors' top plates on zero, where the OTA supplies any such current through Rz, and drops the PMOS half of the vg preset switch. Its comparison runs at 12.5 nA with 8 MOhm of degeneration on each side (75 nS) and integrates on 64 pF, so a tenth of a nA moves the balance by about 1.3 mV. The first try, 16 MOhm a side (47 nS), left the loop too slow at the slow corner, where rhigh is 25% higher: the amplitude was still falling through 1% of ripple at 2.4 ms. The option set belongs to the whole project and was left as it is.
+
 ## Timestep failures that remain
 With the options above, one of the ten mismatch samples (sample 7, at 1.89 ms) and one trim hold run (fast process at -40 C and 3.0 V, at 0.19 ms) still stop with "timestep too small". The rows that these runs feed are listed in signoff/pending as not measured.
 
 ## Integrator latched at its top rail when started at the highest gm
-The review run that starts the chip with en high and ctl set to 2.5 V by an initial condition (doc/review_runs.md, C2) did not lock. ctl went to vdd at once and stayed there for the whole 2.4 ms at tt, although pk stood 0.7 V above rep and fast attack was asserted, so the sine ran rail to rail (1.24 V peak at tt, 1.08 V at slow). At fast the operating point converged only through ngspice's transient fallback, which the review runner refuses. The fast-attack current of 6 nA into the virtual ground cannot pull the OTA out of that state. The cause inside the integrator has not been found yet. The normal start from the preset locks at every corner, but the case stays open in signoff/pending, because a host that holds en high while vref or ibias fails could reach it.
+The review run that starts the chip with ctl set to 2.5 V did not lock within its 2.4 ms. ctl went to vdd and stayed there, although pk stood 0.7 V above rep and fast attack was asserted, so the sine ran rail to rail (1.24 V peak at tt, 1.08 V at slow). It was a slow recovery, not a latch: 1.6 nA of PI current and 6 nA of fast attack into 32 pF move ctl down by only 0.24 V/ms, so the loop needed about 9 ms. The integrator now clamps ctl just above the gm range, discharges 100 nA into 64 pF during fast attack (1.56 V/ms) and slews at 0.2 V/ms in its PI path. Started at 2.5 V with the preset released, it settles within 5% in 1.62 ms at slow and 1.17 ms at fast. At tt the same run stopped with timestep too small at 0.553 ms at a comparator flip. With the comparator's slower flip and trtol=0.3 (revision 7b8a764) it runs to the end and settles in 1.38 ms.
+
+Fast attack at eight times the old slew also cut gm far below the condition of oscillation after the first cycle of a start from 0 V (788 mV at tt), because pk bleeds only 60 mV per cycle while fast is high. The sine collapsed to a few mV and regrew over 0.5 ms. The trip was moved from about 50 mV to about 100 mV above the balance (n Ut ln 16), so that a normal start-up overshoot leaves fast attack off.
 
 ## Runs stopped at the comparator's flip
 Mismatch sample 7 at tt stopped at 1.517 ms with "timestep too small" at node xdut.xcmp.stage, and the nominal tt run of the same circuit with chgtol=1e-16 added stopped at 0.920 ms at node vref. A copy of each deck that saved the comparator's nodes showed the same event. The last accepted step, 16 to 17 ns long, held the whole regenerative flip of the decision pair (left from 2.41 to 2.59 V and right from 2.84 to 2.44 V in sample 7), and Newton then failed at every smaller step, so ngspice named whichever node had the largest error. With method=gear the same sample stopped at 1.050 ms at node t0. chgtol=1e-16 made no difference at the flip, because ngspice scales the charge tolerance by the node's whole charge to ground. The comparator block bench stopped the same way at fast (at node ib) with 1 ns steps.

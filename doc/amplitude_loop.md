@@ -1,0 +1,93 @@
+# Amplitude loop
+
+The loop holds the positive peak of out at vref. A source follower on out charges the hold capacitor (pk), a replica follower on vref at eight times the follower's sink current gives rep, and the integrator turns pk - rep into the gm control (ctl). The amplitude is the peak minus out's DC level, so every mV of DC error at out is a mV of amplitude.
+
+## Integrator
+
+The comparison stage is a PMOS pair with source degeneration and a mirror load, whose output current is integrated on 64 pF by a Miller OTA with a series resistor for the zero. Fast attack is a comparator with a built-in offset that switches a fixed current into the OTA's virtual ground (vg). A clamp feeds current into vg once ctl rises a PMOS threshold above cm1 (2.1 V), so that the integrator itself stops ctl just above the gm range and no state winds up behind it.
+
+| Parameter | Value at tt | Note |
+|---|---|---|
+| Comparison tail current | 12.5 nA | PI slew 0.2 V/ms into 64 pF |
+| Degeneration | 8 MOhm a side, rhigh | about 25% higher at the slow corner |
+| Transconductance | 75 nS | a stray of 0.1 nA at vg moves the balance by 1.3 mV |
+| Integrator capacitor | 64 pF, top plates on zero | |
+| Zero resistor | 2.04 MOhm, rppd | zero near 1.2 kHz |
+| Fast-attack current | 100 nA | 1.56 V/ms |
+| Fast-attack threshold | pk - rep of n Ut ln 16 | 75, 95 and 124 mV at slow, tt and fast |
+| Clamp | ctl at cm1 plus a PMOS threshold | 2.55 to 2.85 V over the corners |
+
+The capacitors' top plates sit on zero, which the OTA drives through the zero resistor. In mismatch runs with the project's gmin, ngspice put about 0.12 nA to ground on each top plate, on the OTA's input gate and on an off PMOS at vg, which moved the balance of the earlier 1.6 nA stage by 38 mV (doc/failures.md). On zero that current only shifts ctl by a few mV.
+
+## Offset terms under mismatch
+
+Each term is measured on its own block bench under the ten fixed mismatch seeds that signoff draws at tt. The runs are `signoff sim signoff/bianco_sine.toml buffer_offset gm_offset peak_detector integrator_offset --corner tt --samples 10` on revision c3cc71774e3e, schematic view with the kit's transistors. A term that moves out's DC level moves the amplitude by the same amount with the opposite sign, because the loop holds the peak.
+
+| Term | Bench and figure | Mean | Sigma | 3 sigma budget | Row |
+|---|---|---|---|---|---|
+| Buffer input offset (out - z) | buffer_offset.buffer_offset_mv | 5.1 mV | 5.5 mV | 8 mV | buffer_offset_mismatch, missed |
+| Transconductor output offset current times R1 | gm_offset.gm_offset_mv | 1.6 mV | 8.8 mV | 10 mV | gm_offset_mismatch, missed |
+| Follower against replica (pk - rep on a 400 mV sine) | peak_detector.residual_mv | -3.3 mV | 0.7 mV | 6 mV | peak_residual_mismatch, met |
+| Integrator's comparison (pk - rep at zero current into vg) | integrator_offset.integrator_offset_mv | 0.5 mV | 1.1 mV | 6 mV | integrator_offset_mismatch, met |
+| Root-sum-square of the random terms | | | 10.4 mV | 15 mV | |
+
+The fast-attack threshold on the same bench is 93.7 mV with a sigma of 3.4 mV (89 to 99 mV), 88 mV or more above the balance in every sample, so it sits more than 80 sigma of the balance away.
+
+The random spread is 31 mV at 3 sigma against 15 mV in the amplitude budget, and the two terms that move out's DC level make 98% of its variance. The loop still regulates the positive peak alone, so these terms pass into the amplitude. Regulating peak to peak, with a negative-peak follower, its own replica and a second input pair in the comparison, would cancel them and halve the detector's own terms. It is not built.
+
+## Balance and fast-attack threshold over the corners
+
+The integrator_offset bench holds vg at 1.2 V and ctl at 1.1 V, ramps pk through rep, and reads the current into vg, leakage at 125 C included. The runs are `signoff sim signoff/bianco_sine.toml integrator_offset --corner tt,slow,fast --samples 10` on revision 69038d6 (schematic). The sigmas come from ten seeds at each corner, which CI draws at tt only.
+
+| Corner | Balance (pk - rep) | Balance sigma | Fast-attack threshold | Threshold sigma | Least margin over the seeds |
+|---|---|---|---|---|---|
+| tt | 0.69 mV | 1.1 mV | 94.8 mV | 3.4 mV | 88.9 mV |
+| slow | 0.64 mV | 1.5 mV | 75.5 mV | 3.4 mV | 69.6 mV |
+| fast | 1.15 mV | 0.8 mV | 124.2 mV | 3.3 mV | 117.8 mV |
+
+## Lock
+
+The osc bench prints the gm control's mean level (ctl_v) and its slope (ctl_slope_v_per_ms) over the last 20 cycles. The slope is a least-squares line through the cycle means, so the ripple at f0 does not tilt it. A slope of 0.01 V/ms is what the integrator makes of about 8 mV of error, and rows lock_control_level and lock_control_slope hold a locked loop inside 0.5 to 2.5 V and within 0.01 V/ms.
+
+| Run | Corner | Amplitude | Envelope ripple | Settling to 5% | ctl_v | ctl slope |
+|---|---|---|---|---|---|---|
+| osc, 69038d6 | tt | 405.1 mV | 0.003% | 0.97 ms | 1.117 V | 0.000002 V/ms |
+| osc, 69038d6 | slow | stopped at 2.366 ms, timestep too small (node t0) | | | | |
+| osc, c3cc71774e3e | slow | 408.9 mV | 0.064% | 1.36 ms | 1.179 V | -0.000008 V/ms |
+| osc, 69038d6 | fast | 399.1 mV | 0.004% | 0.62 ms | 1.017 V | 0.000011 V/ms |
+| osc lock case, 69038d6 | slow | 414.8 mV | 1.24% | 1.67 ms | 1.179 V | -0.00031 V/ms |
+| osc lock case, 69038d6 | fast | 399.1 mV | 0.007% | 1.17 ms | 1.017 V | -0.00002 V/ms |
+| osc lock case, 69038d6 | tt | stopped at 0.553 ms, timestep too small (node xdut.xcmp.stage) | | | | |
+| osc, merged | tt | 405.1 mV | 0.004% | 0.69 ms | 1.116 V | 0.000001 V/ms |
+| osc lock case, merged | tt | 405.4 mV | 0.056% | 1.38 ms | 1.116 V | -0.00001 V/ms |
+| osc lock case, merged | slow | 412.9 mV | 0.77% | 1.61 ms | 1.179 V | -0.00019 V/ms |
+| osc lock case, merged | fast | 399.2 mV | 0.018% | 1.22 ms | 1.017 V | -0.000006 V/ms |
+
+The runs marked 69038d6 are `signoff sim signoff/bianco_sine.toml osc --corner tt --samples 10` and `osc --corner slow,fast --samples 0` on revision 69038d6, schematic view. The rows marked merged are the same bench on revision 7b8a764, which takes in the comparator's slower flip, the option trtol=0.3, the start from out's DC level and the transconductor's new sizes, and on which the lock case at tt runs to the end. The row marked c3cc71774e3e is the same bench on that earlier revision, whose clamp took its gate from cm1 and its well from ctl. The clamp is off at lock, so the figures compare. In the lock case at slow the last 20 cycles still carry 1.2% of envelope ripple, as the amplitude settles from above, but every cycle after 1.67 ms is within 5% of the final amplitude and ctl has stopped.
+
+The lock case starts with ctl and the integrator's capacitors at 2.5 V, the top of the gm range, with the preset released and en high from 1 ns (`--at ctl_start=2.5 --at en_at=1n --at tstop=2.2m`), and rows lock_from_top and lock_from_top_slope hold it to 2 ms. Fast attack brings ctl down at about 1.6 V/ms until the clipping sine falls below the trip. ctl undershoots while pk follows the falling sine, and the PI path then walks it back at up to 0.2 V/ms.
+
+## Mismatch
+
+Every mismatch sample that ran to the end is locked, with its amplitude inside 360 to 440 mV and its ctl slope under 0.00002 V/ms. The peak of out (amplitude plus DC level) lies within 2.204 to 2.209 V in every sample, so the amplitude's spread is out's DC spread. The run is `signoff sim signoff/bianco_sine.toml osc --corner tt --samples 10` on revision 69038d6, before main was merged. The same seeds on revision c3cc71774e3e, with the earlier clamp, stopped in other samples, so both runs are listed.
+
+| Sample | Amplitude, 69038d6 | DC level, 69038d6 | ctl_v, 69038d6 | Amplitude, c3cc71774e3e |
+|---|---|---|---|---|
+| 1 | 403.2 mV | 1.8006 V | 1.117 V | 403.2 mV |
+| 2 | stopped at 1.532 ms (vref) | | | 404.6 mV |
+| 3 | 422.9 mV | 1.7810 V | 1.103 V | 422.9 mV |
+| 4 | 399.3 mV | 1.8115 V | 1.123 V | stopped at 1.247 ms (t0) |
+| 5 | 394.4 mV | 1.8144 V | 1.133 V | 394.4 mV |
+| 6 | stopped at 1.593 ms (xdut.ib_cmp) | | | stopped at 1.550 ms (vref) |
+| 7 | stopped at 1.980 ms (vref) | | | 398.1 mV |
+| 8 | 414.8 mV | 1.7937 V | 1.128 V | stopped at 1.102 ms (vref) |
+| 9 | 403.8 mV | 1.8019 V | 1.102 V | 403.8 mV |
+| 10 | 404.8 mV | 1.8046 V | 1.139 V | stopped at 1.336 ms (vref) |
+
+Nine of the ten seeds have a locked figure in one run or the other, from 394.4 to 422.9 mV. Sample 6 stopped in both, so amplitude_mismatch and lock_control_slope_mismatch are not measured in full and stay in signoff/pending. Before this change samples 4, 5 and 10 settled at 438 to 460 mV.
+
+## Open items
+
+- Peak-to-peak regulation is not built, so the buffer's offset and the transconductor's output offset current still pass into the amplitude (buffer_offset_mismatch and gm_offset_mismatch rows, signoff/pending).
+- On revision 7b8a764 the stability bench's operating point at tt comes only through the transient fallback, and its integrator copy gives no crossover there (134 and 86 degrees at slow and fast). The integrator_stability row stays in signoff/pending for tt.
+- Before revision 7b8a764, runs stopped with "timestep too small" as out rose through vmid, where the comparator flips, at nodes t0, vref, ibias, xdut.ib_cmp and xdut.xcmp.stage. These stops voided three mismatch samples, whose rows stay in signoff/pending until the mismatch run is made again on the merged revision.
