@@ -4,6 +4,8 @@ bianco-sine feedback amplifier stability
 .include ../circuits/transconductor.spice
 .include ../circuits/buffer.spice
 .include ../circuits/trim_bank.spice
+* The integrator's loop is broken inside it, at integrator_core.
+.include ../circuits/integrator.spice
 
 .param vdd=3.3
 
@@ -24,6 +26,11 @@ Vsink_pk1 ib_pk1 sink 0
 Vsink_cmp1 ib_cmp1 sink 0
 Vsink_pk2 ib_pk2 sink 0
 Vsink_cmp2 ib_cmp2 sink 0
+
+* The buffer and transconductor loops and the integrator loop have operating
+* points of their own, each found in a smaller circuit than the two together.
+.param part = 1
+.if (part == 1)
 
 * buffer loop broken at its feedback gate, real trim bank at code 0
 Xbuf vdd 0 zdc vmid vmid out sense ib_buf1 buffer_core
@@ -70,6 +77,8 @@ Cgatescl outcl 0 0.3p
 Xtrimcl vdd 0 ncl outcl 0 0 0 0 0 0 trim_bank
 Vncl ncl 0 1.8
 
+.else
+
 * integrator loop broken between the OTA output and its feedback network
 Vrep rep_host 0 1.40
 Rrep rep_host rep 180k
@@ -78,17 +87,15 @@ Vpk pk_host 0 1.40
 Rpk pk_host pk 1Meg
 Cpk pk 0 12.5p
 Xint vdd 0 pk rep en vref drive vg fast ib_int2 integrator_core
-* The DC path stays ten times below the 0.1 nS of gmin on the devices at vg, and
-* its pole with the integrating capacitor lies near 50 Hz, far below the crossover.
-Rdc vg ctl 100Meg
+* 1 GOhm across the feedback network closes the loop at DC, far below the crossover.
+Rdc vg ctl 1g
 Vbreak ctl drive dc 0 ac 0
 Xfb ctl vg 0 integrator_feedback
 Rctl drive 0 500k
 Cctl drive 0 1p
-* closed copy of the same integrator, for its operating point
-Xintcl vdd 0 pk rep en vref ctlcl fastcl ib_int1 integrator
-Rctlcl ctlcl 0 500k
 .nodeset v(drive)=1.5 v(ctl)=1.5 v(vg)=1.5
+
+.endif
 
 .control
 op
@@ -115,21 +122,8 @@ let buffer_pm_deg = 180 + buffer_phase
 let buffer_ugf_mhz = buffer_ugf/1e6
 print buffer_pm_deg buffer_ugf_mhz
 
-* integrator OTA loop
-alter Iprobe acmag=0
-alter Vbreak acmag=1
-ac dec 40 1 100meg
-let int_loop = -v(drive)/v(ctl)
-let int_db = db(int_loop)
-let int_deg = 180/pi*cph(int_loop)
-meas ac integrator_ugf when int_db=0 fall=1
-meas ac integrator_phase find int_deg at=integrator_ugf
-let integrator_pm_deg = 180 + integrator_phase
-let integrator_ugf_khz = integrator_ugf/1e3
-print integrator_pm_deg integrator_ugf_khz
-
 * closed-loop buffer bandwidth
-alter Vbreak acmag=0
+alter Iprobe acmag=0
 alter Vzac acmag=1
 ac dec 40 1k 1G
 let closed_db = db((v(outcl)-v(vmidcl))/(v(zac)-v(vmidcl)))
@@ -159,10 +153,10 @@ alter Vgm_probe_n acmag=1
 ac dec 40 1k 1G
 
 * differential: half the difference of the two sides
-let vb1 = (ac5.v(gm_sense_p) - ac5.v(gm_sense_n))/2
-let ib1 = -(ac5.i(Vgm_probe_p) - ac5.i(Vgm_probe_n))/2
-let vb2 = (ac6.v(gm_sense_p) - ac6.v(gm_sense_n))/2
-let ia2 = -(ac6.i(Vgm_probe_p) - ac6.i(Vgm_probe_n))/2
+let vb1 = (ac4.v(gm_sense_p) - ac4.v(gm_sense_n))/2
+let ib1 = -(ac4.i(Vgm_probe_p) - ac4.i(Vgm_probe_n))/2
+let vb2 = (ac5.v(gm_sense_p) - ac5.v(gm_sense_n))/2
+let ia2 = -(ac5.i(Vgm_probe_p) - ac5.i(Vgm_probe_n))/2
 let det = vb1*ia2 - vb2*ib1
 let gain_fwd = ((1 - vb1)*ia2 + vb2*ib1)/det
 let zout_open = -vb2/det
@@ -176,10 +170,10 @@ let gm_dm_ugf_mhz = gm_dm_ugf/1e6
 print gm_dm_pm_deg gm_dm_ugf_mhz
 
 * common mode: the mean of the two sides
-let vb1 = (ac8.v(gm_sense_p) + ac8.v(gm_sense_n))/2
-let ib1 = -(ac8.i(Vgm_probe_p) + ac8.i(Vgm_probe_n))/2
-let vb2 = (ac7.v(gm_sense_p) + ac7.v(gm_sense_n))/2
-let ia2 = -(ac7.i(Vgm_probe_p) + ac7.i(Vgm_probe_n))/2
+let vb1 = (ac7.v(gm_sense_p) + ac7.v(gm_sense_n))/2
+let ib1 = -(ac7.i(Vgm_probe_p) + ac7.i(Vgm_probe_n))/2
+let vb2 = (ac6.v(gm_sense_p) + ac6.v(gm_sense_n))/2
+let ia2 = -(ac6.i(Vgm_probe_p) + ac6.i(Vgm_probe_n))/2
 let det = vb1*ia2 - vb2*ib1
 let gain_fwd = ((1 - vb1)*ia2 + vb2*ib1)/det
 let zout_open = -vb2/det
@@ -200,10 +194,10 @@ ac dec 40 1k 1G
 alter Vgm_probe_buf acmag=0
 alter Igm_probe_buf acmag=1
 ac dec 40 1k 1G
-let vb1 = ac9.v(gm_sense_buf)
-let ib1 = -ac9.i(Vgm_probe_buf)
-let vb2 = ac10.v(gm_sense_buf)
-let ia2 = -ac10.i(Vgm_probe_buf)
+let vb1 = ac8.v(gm_sense_buf)
+let ib1 = -ac8.i(Vgm_probe_buf)
+let vb2 = ac9.v(gm_sense_buf)
+let ia2 = -ac9.i(Vgm_probe_buf)
 let det = vb1*ia2 - vb2*ib1
 let gain_fwd = ((1 - vb1)*ia2 + vb2*ib1)/det
 let zout_open = -vb2/det
@@ -215,5 +209,19 @@ meas ac gm_ref_phase find loop_deg at=gm_ref_ugf
 let gm_ref_pm_deg = 180 + gm_ref_phase
 let gm_ref_ugf_mhz = gm_ref_ugf/1e6
 print gm_ref_pm_deg gm_ref_ugf_mhz
+
+* integrator OTA loop
+alterparam part = 2
+reset
+alter Vbreak acmag=1
+ac dec 40 1 100meg
+let int_loop = -v(drive)/v(ctl)
+let int_db = db(int_loop)
+let int_deg = 180/pi*cph(int_loop)
+meas ac integrator_ugf when int_db=0 fall=1
+meas ac integrator_phase find int_deg at=integrator_ugf
+let integrator_pm_deg = 180 + integrator_phase
+let integrator_ugf_khz = integrator_ugf/1e3
+print integrator_pm_deg integrator_ugf_khz
 .endc
 .end

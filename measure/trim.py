@@ -12,7 +12,7 @@ from measure.waveform import MeasurementError, load_table, settled_crossings, fr
 TARGET_HZ = 100e3
 MIDDLE_CODE = 32
 CODES = 64
-SETTLE = "1.2m"
+SETTLE = "0.8m"
 EXTREMES = [(-40, 3.0), (-40, 3.6), (125, 3.0), (125, 3.6)]
 DECK = "benches/osc.sp"
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"

@@ -129,7 +129,7 @@ The osc bench takes its run settings as parameters, which `--at` sets:
 | en_at | 10u | time of the rising edge of en |
 | vref_delay | 0 | vref rises this long after en; 0 holds it at 2.2 V from the start |
 | ctl_start | 0 | gm control level at the start, set by an initial condition with the preset already released (use it with en_at=1n); 0 leaves the integrator's own preset |
-| tstop | 2.4m | end of the transient |
+| tstop | 1.6m | end of the transient |
 
 For example, the oscillator at the middle code at the slow corner:
 

@@ -99,3 +99,12 @@ Revision 4bebc5f then put MIM capacitors on left and right. On revision b99e064,
 ## Stability bench operating point with the 1 TOhm shunt
 On revision ae2d5a4 the stability bench at tt failed its operating point, on the schematic view too. Gmin and source stepping failed, and the transient fallback stopped at node ibias1. The same deck converged in a copy of the configuration without rshunt in the option set, and gave the margins recorded in the README (64.5, 70.1, 56.9 and 74.9 deg at tt). The shunt joined the option set and the loop probes joined the bench apart from each other, and the two first met in revision 0050157. The bench then set gmin=1e-12 of its own for the integrator's 1 GOhm DC path. Revision 4bebc5f dropped that option and closes the integrator's loop through 100 MOhm instead. On revision b99e064, which holds that change, the bench converges at tt with rshunt in the option set and gives 64.5, 70.1, 56.9 and 74.9 deg.
 
+## Stability bench without an operating point
+With the amplitude loop's new integrator, the stability bench reached its operating point at tt and slow only through the transient fallback, and the AC sweep then found no crossover of the integrator's loop. A copy of the deck without the closed copy of the integrator converged at tt by source stepping and gave 90.7 deg. The bench now holds the buffer and transconductor loops and the integrator's open loop in two branches of one deck, selected by a parameter and rebuilt between the analyses, and it reads the integrator's schematic itself instead of placing a closed copy. Its own gmin of 1e-12 is gone, and the integrator's loop is closed at DC through 1 GOhm again. At tt, slow and fast every margin is measured with no fallback (stability bench, schematic): buffer 64.5, 79.6 and 49.3 deg, integrator 90.7, 94.6 and 86.5 deg.
+
+## gmin in the shared option set
+gmin of 0.1 nS moved the amplitude loop's balance under mismatch (see above). With the comparator's flip slowed and trtol=0.3, the option set's gmin went back to ngspice's default of 1e-12. The osc bench on the drawn core then ran at tt, slow and fast to the end: 403.9, 406.8 and 398.6 mV, THD 0.35, 0.39 and 0.35% (schematic blocks with the merged extraction of the core).
+
+## CI time with the drawn core
+The osc bench on the merged extraction of the core took about 10 minutes a run at each corner with trtol=0.3, against about 7 on the schematic, which would have put CI well past 30 minutes. The same runs, cut at earlier times, show the loop locked by 1.4 ms (envelope ripple 0.15, 0.62 and 0.03% at tt, slow and fast) and the frequency within 0.03% of its final value by 0.8 ms. The osc bench now stops at 1.6 ms, and the trim runs at 0.8 ms.
+
