@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second reading of the plan later added the cases C1 to C3, and the review of the first transistor release added R10 to R18, of which R10 to R13, R15 and R16 are kept here. The table keeps each finding, what was done about it, and the run that covers it. Results of the runs outside CI are in the review runs record (doc/review_runs.md), which its generator rewrites.
+The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second reading of the plan later added the cases C1 to C3, and the review of the first transistor release added R10 to R18, all kept here. The table keeps each finding, what was done about it, and the run that covers it. Results of the runs outside CI are in the review runs record (doc/review_runs.md), which its generator rewrites.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +75,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R10
      - Under mismatch the loop's balance moves by 35 to 40 mV, so the amplitude reaches 438 to 460 mV and fast attack fires in a sawtooth.
      - serious
-     - The stray current at vg came from gmin (1e-10) on the integrator capacitors' top plates, the OTA's gate and the preset PMOS in these runs (doc/failures.md). The top plates now sit on zero, the preset PMOS is gone, and the comparison runs at 12.5 nA with 8 MOhm of degeneration a side (75 nS) into 64 pF.
+     - The stray current at vg came from gmin (1e-10) on the integrator capacitors' top plates, the OTA's gate and the preset PMOS in these runs (doc/failures.md). The top plates now sit on zero, the preset PMOS is gone, and the comparison runs at 12.5 nA with 8 MOhm of degeneration a side (75 nS) into 64 pF. The option set's gmin is back at ngspice's default of 1e-12.
      - integrator_balance, integrator_offset_mismatch and attack_margin rows on the integrator's own bench; amplitude_mismatch and lock_control_slope_mismatch rows
    * - R11
      - The amplitude follows out's DC level, whose random spread is near the whole random budget.
@@ -92,6 +92,11 @@ The plan was reviewed before design work by readers who had only the requirement
      - serious
      - Clamp on ctl through vg, fast attack at 100 nA into 64 pF (1.56 V/ms) and a PI slew of 0.2 V/ms.
      - lock_from_top and lock_from_top_slope rows at every corner
+   * - R14
+     - out starts from 0 V at enable, and the first cycle reaches 790 mV of amplitude at tt.
+     - serious
+     - The buffer's bias has a reference of its own that en does not switch, so out waits at its DC level while en is low. The first cycles still overshoot by 22 to 49% over the corners, because the preset gm grows the sine faster than the loop acts; open in signoff/pending.
+     - osc bench prints startup_overshoot_pct; no row yet
    * - R15
      - The transconductor's input loops and its vmid buffer had no probe, and the compensation was sized for 26 degrees of common-mode margin at fast. Probed, the common-mode margin was 25.5, 33.1 and 18.4 degrees at tt, slow and fast.
      - serious
@@ -102,3 +107,13 @@ The plan was reviewed before design work by readers who had only the requirement
      - serious
      - Input-loop crossover raised to 7.5 to 14 MHz and the output mirror shortened to 14.4u/3.6u. The lag is 0.81 to 0.91 degrees at tt and slow and 1.18 at fast, which stays open because the sizings that meet it raise the THD.
      - transconductor_gm_phase row (gm bench); freq_trimmed at slow
+   * - R17
+     - Runs stop with "timestep too small", and the osc bench's operating point converges only through ngspice's transient fallback.
+     - serious
+     - Every stop seen came at the comparator's flip or at its inverters right after it. The decision pair runs at 1 uA with 0.29 pF on each side, so its flip spans several steps, and the option set has trtol=0.3, so the step follows the inverters' edges. The transconductor is clamped while ib is zero, which ends the floating island that defeated the operating point (doc/failures.md).
+     - every run of CI; `make robustness` and `make crossings` are not recorded yet (signoff/pending)
+   * - R18
+     - CI takes about 26 minutes on 8 cores before the drawn core, the model and the counter add runs.
+     - minor
+     - The osc bench stops at 1.6 ms and the trim runs at 0.8 ms, where the loop is locked, and the drawn core is simulated from its extraction with fingers merged into one transistor each.
+     - run table (doc/run_table.md) and the wall time that .ci/run prints
