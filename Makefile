@@ -68,7 +68,7 @@ robustness:
 
 # run count and CPU minutes of every bench in the last sign-off runs, recorded in doc/run_table.md
 run-table:
-	$(PYTHON) -m measure.runtable doc/run_table.md $(wildcard build/signoff/*)
+	$(PYTHON) -m measure.runtable doc/run_table.md $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -1,6 +1,8 @@
 bianco-sine buffer offset
 * The buffer's input-referred offset moves out's DC level one for one,
 * and the amplitude loop holds out's positive peak at vref.
+* The buffer is drawn inside the core, so this bench reads its schematic.
+.include ../../circuits/buffer.spice
 
 Vdd vdd 0 {vdd}
 Ib 0 ib 5u

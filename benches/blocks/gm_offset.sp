@@ -1,6 +1,8 @@
 bianco-sine transconductor offset
 * At DC n equals out, so the transconductor's output offset current flows
 * into R1 (80 kOhm) and moves z and out by that much.
+* The transconductor is drawn inside the core, so this bench reads its schematic.
+.include ../../circuits/transconductor.spice
 
 Vdd vdd 0 {vdd}
 Ib 0 ib 5u
