@@ -34,69 +34,44 @@ The transconductor drives z from the difference of out and n. The buffer is a di
 
 ## Results
 
-The table's figures come from `signoff run signoff/bianco_sine.toml` on the schematic view (transistors of the kit with estimated wire loads), at the specification's corners: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The core is drawn and passes DRC, LVS and extraction in its own configuration, signoff/core.toml (doc/core_layout.md). signoff/bianco_sine.toml now simulates the core from its extracted layout, with Magic's fingers merged, and every other block from its schematic. The table was made before that change, so every figure in it comes from the schematic. The model does not exist yet. Rows that are not met, or not built, are listed in signoff/pending.
+The figures come from one whole run of .ci/run on a clean clone of revision 2b1a52b, which ran `signoff run` on signoff/bianco_sine.toml and signoff/core.toml. The corners are the specification's: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The oscillator's benches simulate the core (transconductor, buffer, trim bank, C1, C2, R1 and the vmid divider) from its drawn layout, extracted by Magic with its fingers merged into one transistor each, and every other block from its schematic with estimated wire loads. This is the view called "extracted core" below. signoff prints "on the schematic" for these rows, because the project writes the core's netlist from Magic's. The block rows of the second table come from the block benches on the schematics. The verdict was SIGNOFF OPEN for the oscillator, with every failing item in signoff/pending, and SIGNOFF PASS for the drawn core (DRC, LVS, extraction, its DC row and its planted layout fault). The model does not exist yet.
 
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
-| function_typical, envelope ripple | at most 1% | 0.0040% | | | schematic | met |
-| function, envelope ripple | at most 1% | 0.0040% | 0.0035% | 0.0016% | schematic | met |
-| amplitude | 360 to 440 mV | 405.4 mV | 408.6 mV | 401.4 mV | schematic | met |
-| amplitude_mismatch, 10 samples at tt | 360 to 440 mV | 403.8 to 459.5 mV (9 runs) | | | schematic | not met; one sample stopped |
-| thd | at most 2% | 0.51% | 0.66% | 0.42% | schematic (the row asks for the extracted core) | met on the schematic |
-| startup | at most 2 ms | 0.001 ms | 0.096 ms | 0.001 ms | schematic | met |
-| supply_current | at most 200 uA | 134.1 uA | | | schematic | met |
-| freq_trimmed | at most 1.5% | 0.39% (code 15) | 0.44% (code 2) | 0.08% (code 36), void | schematic | open: a fast hold run stopped, so the fast figures do not count |
-| drift | at most 6% | 2.75% | 2.66% | not measured | schematic (the row asks for the extracted core) | open |
-| buffer_stability | at least 45 deg | 48.6 deg | 54.4 deg | 40.3 deg | schematic | not met at fast |
-| integrator_stability | at least 45 deg | 96.6 deg | 100.5 deg | 91.9 deg | schematic | met |
+| function_typical, envelope ripple | at most 1% | 0.039% | | | extracted core | met |
+| function, envelope ripple | at most 1% | 0.039% | 0.22% | 0.008% | extracted core | met |
+| amplitude | 360 to 440 mV | 404.1 mV | 408.0 mV | 398.6 mV | extracted core | met |
+| amplitude_mismatch, 10 samples at tt | 360 to 440 mV | 389.9 to 421.7 mV | | | extracted core | met |
+| thd | at most 2% | 0.35% | 0.39% | 0.35% | extracted core | met |
+| startup | at most 2 ms | 0.50 ms | 0.60 ms | 0.36 ms | extracted core | met |
+| supply_current | at most 200 uA | 151.6 uA | | | extracted core | met |
+| freq_trimmed | at most 1.5% | 0.12% (code 14) | 0.25% (code 2) | 0.02% (code 32) | extracted core | met |
+| drift | at most 6% | 2.48% | 3.56% | 4.00% | extracted core | met (stretch 3% missed at slow and fast) |
+| buffer_stability | at least 45 deg | 64.5 deg | 79.6 deg | 49.3 deg | schematic | met |
+| integrator_stability | at least 45 deg | 90.7 deg | 94.6 deg | 86.5 deg | schematic | met |
+| lock_from_top, settling | at most 2 ms | 1.35 ms | 1.56 ms | 1.19 ms | extracted core | met |
+| lock_control_level, gm control | 0.5 to 2.5 V | 1.114 V | 1.177 V | 1.014 V | extracted core | met |
 | model_agreement, model_trim_step | | | | | model | not built |
 | counter_accuracy, logic_bench, logic_reset, flow rows | | | | | | not built |
 
+| Block row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| transconductor_dm_stability | at least 45 deg | 70.1 deg | 66.6 deg | 74.2 deg | met |
+| transconductor_cm_stability | at least 45 deg | 56.9 deg | 54.4 deg | 49.0 deg | met |
+| transconductor_gm_phase, at 100 kHz | at least -1 deg | -0.91 deg | -0.81 deg | -1.18 deg | not met at fast |
+| transconductor_thd, worst gm setting | at most 0.5% | 0.68% | 0.96% | 0.56% | not met |
+| transconductor_gm_high | at least 62.5 uS | 58.1 uS | 56.3 uS | 59.2 uS | not met |
+| buffer_bandwidth | at least 7 MHz (10 MHz at tt) | 19.5 MHz | 7.15 MHz | 16.5 MHz | met |
+| buffer_offset_mismatch, mean + 3 sigma | within 8 mV | 21.6 mV (see below) | | | not met |
+| gm_offset_mismatch, mean + 3 sigma | within 10 mV | 28.0 mV (see below) | | | not met |
+
+In the clean-clone run the two offset benches stopped, because they did not yet read the buffer's and the transconductor's schematics, which the drawn core no longer supplies. Their figures come from `signoff sim signoff/bianco_sine.toml buffer_offset gm_offset --corner tt --samples 10` on revision 1b2e0b5, which mends that.
+
+The sine starts from out's DC level, because the buffer stays biased while en is low (98 uA then), and it overshoots its settled amplitude by 22 to 49% in the first cycles before the loop pulls it back (startup_overshoot_pct of the osc bench, open in signoff/pending). The untrimmed frequency at code 22 is 91.7 kHz at tt, 77.4 kHz at slow and 109.0 kHz at fast, so the slow corner trims at code 2. The osc bench stops at 1.6 ms and the trim runs at 0.8 ms. The whole CI run took 2770 s, over the 30 minutes that CI aims at (doc/run_table.md, signoff/pending). The plot below is from an earlier sign-off run at tt on the schematic and shows the start-up of that revision, which began from 0 V.
+
 ![Start-up and settled spectrum at tt](doc/osc_tt.png)
 
-The plot shows the osc bench at tt on the schematic, from the same sign-off run. The start-up figure is small because the bias's turn-on kicks the sine to about 600 mV within 10 us of en, which is above 90% of the final amplitude. The sine then settles to within 5% of its final amplitude in 0.72 ms at tt, 0.44 ms at slow and 0.98 ms at fast (settling_ms of the osc bench). The untrimmed frequency at code 22 is 92.5 kHz at tt, 78.1 kHz at slow and 109.7 kHz at fast, so the trim covers the process spread with codes 2 (slow) to 36 (fast). The buffer's closed-loop bandwidth fb is 15.0, 15.8 and 13.0 MHz at tt, slow and fast (stability bench).
-
-The table is from one whole `signoff run signoff/bianco_sine.toml` through .ci/run on a clean clone of revision f5737ea (schematic view; verdict SIGNOFF OPEN, 1537 s on 8 cores). The transconductor, the buffer, the bias and the comparator have changed since (doc/failures.md). The osc bench has since taken its run settings as parameters with the same defaults, and the block benches have joined the configuration with rows of their own, and no whole run has been made on that revision yet. The same run on the next revision gave the same verdict in 1576 s. The CI log of each landing prints the current verdict. The runs that the design review asked for outside CI are recorded, failures too, in doc/review_runs.md.
-
-### Loop stability and gm phase
-
-The buffer's output stage and the transconductor's input loops have changed since that run. Their rows come from `signoff sim signoff/bianco_sine.toml stability transconductor_gm transconductor_thd buffer_ac buffer_thd --corner tt,slow,fast --samples 0` on the schematic of this revision, and no whole run has been made with them yet.
-
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| buffer_stability | at least 45 deg | 64.5 deg | 79.6 deg | 49.3 deg | met |
-| transconductor_dm_stability, differential | at least 45 deg | 70.1 deg | 66.6 deg | 74.1 deg | met |
-| transconductor_cm_stability, common mode | at least 45 deg | 56.9 deg | 54.5 deg | 49.1 deg | met |
-| transconductor_ref_stability, vmid buffer | at least 45 deg | 74.9 deg | 68.7 deg | 87.0 deg | met |
-| transconductor_gm_phase, at 100 kHz | at least -1 deg | -0.91 deg | -0.81 deg | -1.18 deg | not met at fast |
-| buffer_bandwidth | at least 7 MHz (10 MHz at tt) | 19.5 MHz | 7.15 MHz | 16.5 MHz | met |
-| transconductor_thd | at most 0.5% | 0.68% | 0.96% | 0.56% | not met, as before |
-| transconductor_thd_nominal | at most 0.5% | 0.15% | 0.20% | 0.23% | met |
-| transconductor_rout | at least 10 MOhm | 15.1 MOhm | 11.8 MOhm | 16.8 MOhm | met |
-
-The stability bench breaks each loop at its feedback gate, which transconductor_core and buffer_core bring out as sense pins, and combines a voltage and a current injection there. The transconductor's two input loops are probed together, once for a differential and once for a common-mode signal. Before the change the common-mode margin was 25.5, 33.1 and 18.4 deg and the gm phase -1.64, -1.43 and -2.15 deg (the same benches on the previous sizes). With the smaller lag the osc bench at tt runs at 93.65 kHz at code 22 instead of 92.54 kHz, with 405.3 mV, 0.50% THD and 155.5 uA of supply current. The other corners of the osc bench have not been run with these circuits.
-
-### Extracted core
-
-One osc run at tt has been made with the core simulated from its extracted layout, on revision ae2d5a4 (`signoff sim signoff/bianco_sine.toml osc --corner tt --samples 0`). The same deck ran beside it on the schematic view, from a copy of the configuration that lists the core's blocks in place of the core, so both ran under the same machine load. The schematic run stopped with timestep too small at 2.350 ms at node t0 (doc/failures.md), so its figures below are measured on its record up to the stop and count for no row. The slow and fast corners, the mismatch samples, the trim bench and a whole sign-off run have not been run on the extracted core.
-
-| Figure at tt | Schematic, stopped at 2.350 ms | Extracted core |
-|---|---|---|
-| frequency at code 22 | 93.64 kHz | 91.72 kHz |
-| amplitude | 405.4 mV | 404.3 mV |
-| THD | 0.494% | 0.344% |
-| envelope ripple | 0.0107% | 0.0086% |
-| settling to within 5% | 0.77 ms | 0.83 ms |
-| mean vdd current, settled | 151.8 uA | 151.8 uA |
-| vdd current before en | 98.3 uA | 98.3 uA |
-| out before en | 1.801 V | 1.801 V |
-| wall time, one ngspice thread | 342 s to the stop | 534 s |
-
-The frequency is 2.1% lower on the extracted core, where z and n carry several times their estimated wire load (doc/core_layout.md, section Parasitics). The trim search has not been run on it yet. The vdd current before en flows in the buffer and its bias reference, which en does not switch, so that out waits at its DC level. It rose from 78 uA to 98 uA when the buffer's output sink went from 20 uA to 40 uA. The osc bench takes about 1.5 times as long on the extracted core, so the whole sign-off run may no longer fit in CI's 30 minutes. On the previous sizes (revision 13131a1) the same pair of runs gave 92.52 against 90.34 kHz, both ran to the end, and they took 345 s against 565 s.
-
-On revision b99e064, whose comparator holds MIM capacitors on its decision pair, the same pair of runs came out the other way round. The schematic run completed (93.64 kHz, 405.4 mV, THD 0.493%, 151.7 uA, 363 s), and the run on the extracted core stopped with timestep too small at 0.195 ms, at the edge from the comparator's stage into its first inverter (doc/failures.md). So no run on the extracted core of the latest revision has reached the end yet.
-
-The stability bench runs the transconductor, the buffer and the trim bank from their schematics, because the extracted core has no place to break their loops. On revision b99e064 it gives 64.5, 70.1, 56.9 and 74.9 deg at tt for the buffer and the transconductor's differential, common-mode and vmid loops (`signoff sim signoff/bianco_sine.toml stability --corner tt --samples 0`).
+The amplitude loop's offset terms and lock figures are described in doc/amplitude_loop.md, the drawn core in doc/core_layout.md, and the failures met on the way in doc/failures.md.
 
 ## Use
 
