@@ -108,3 +108,6 @@ gmin of 0.1 nS moved the amplitude loop's balance under mismatch (see above). Wi
 ## CI time with the drawn core
 The osc bench on the merged extraction of the core took about 10 minutes a run at each corner with trtol=0.3, against about 7 on the schematic, which would have put CI well past 30 minutes. The same runs, cut at earlier times, show the loop locked by 1.4 ms (envelope ripple 0.15, 0.62 and 0.03% at tt, slow and fast) and the frequency within 0.03% of its final value by 0.8 ms. The osc bench now stops at 1.6 ms, and the trim runs at 0.8 ms.
 
+
+## Two option sets
+signoff/core.toml kept an option set of its own (gear, reltol 1e-4, gmin 1e-10) for its DC bench after the oscillator's set changed. It now uses the oscillator's set. `signoff run signoff/core.toml` passes with it, with out_dc_error at 2.56, 2.89 and 2.37 mV at tt, slow and fast, and no operating point needed the transient fallback.
