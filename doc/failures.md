@@ -110,4 +110,4 @@ The osc bench on the merged extraction of the core took about 10 minutes a run a
 
 
 ## Two option sets
-signoff/core.toml kept an option set of its own (gear, reltol 1e-4, gmin 1e-10) for its DC bench after the oscillator's set changed. It now uses the oscillator's set. `signoff run signoff/core.toml` passes with it, with out_dc_error at 2.56, 2.89 and 2.37 mV at tt, slow and fast, and no operating point needed the transient fallback.
+signoff/core.toml kept an option set of its own (gear, reltol 1e-4, gmin 1e-10) for its DC bench after the oscillator's set changed. It now uses the oscillator's set. `signoff run signoff/core.toml` passes with it, with out_dc_error at 2.55, 2.89 and 2.37 mV at tt, slow and fast, and no operating point needed the transient fallback.
