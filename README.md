@@ -118,9 +118,11 @@ Three records are made outside CI, each by a make target that runs `signoff sim`
 |---|---|---|
 | `make review-runs` | the runs that the design review asked for | doc/review_runs.md |
 | `make crossings` | each block's shortest bench, the stability bench and the osc bench at the crossings of benches/crossings.toml | doc/crossings.md |
-| `make robustness` | the osc bench at tt under 20 mismatch draws of seed 2, which CI does not make (`SAMPLES=4` for fewer) | doc/robustness.md |
+| `make robustness` | the osc bench at tt under 20 mismatch draws of seed 2, which CI does not make (`SAMPLES=4` for fewer, `JOBS=4` for four runs at a time) | doc/robustness.md |
 
-Each target exits non-zero when a run stops or a row is missed, after it has written its record.
+Each target exits non-zero when a run stops or a row is missed, after it has written its record. None of the three has been recorded on the current circuits yet (signoff/pending).
+
+After a sign-off run, `make run-table` writes each bench's run count and CPU minutes to doc/run_table.md; .ci/run prints the same table.
 
 ## Trim
 
