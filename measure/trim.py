@@ -13,6 +13,9 @@ TARGET_HZ = 100e3
 MIDDLE_CODE = 32
 CODES = 64
 SETTLE = "0.8m"
+TRIM_TEMP = 27
+TRIM_VDD = 3.3
+TRIM_VDDD = 1.2
 EXTREMES = [(-40, 3.0), (-40, 3.6), (125, 3.0), (125, 3.6)]
 DECK = "benches/osc.sp"
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -122,21 +125,24 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    def run(name, code, temp=None, vdd=None):
-        settings = {"code": code, "tstop": SETTLE} | ({"vdd": vdd} if vdd is not None else {})
-        print(f"running {name}: code {code}, {temp if temp is not None else os.environ['SIGNOFF_TEMP']} C, "
-              f"{vdd if vdd is not None else os.environ['SIGNOFF_VDD']} V", file=sys.stderr, flush=True)
+    def run(name, code, temp, vdd, extra=None):
+        settings = {"code": code, "tstop": SETTLE, "vdd": vdd} | (extra or {})
+        print(f"running {name}: code {code}, {temp} C, {vdd} V", file=sys.stderr, flush=True)
         return simulate(folder, name, bench_text(DECK, settings, header, netlist, temp))
 
+    # Trim at 27 C and the nominal supply of the process corner, as the tester does
+    def trim_run(name, code):
+        return run(name, code, TRIM_TEMP, TRIM_VDD, {"vddd": TRIM_VDDD})
+
     # Measure the middle code and compute the trim
-    middle = run("code32", MIDDLE_CODE)
+    middle = trim_run("code32", MIDDLE_CODE)
     code = code_for(middle)
     print(f"middle_code_khz = {middle / 1e3:.6g}")
     print(f"computed_code = {code}")
 
     # Confirm against the neighbours
     with concurrent.futures.ThreadPoolExecutor(min(JOBS, 3)) as pool:
-        found = dict(zip(neighbours(code), pool.map(lambda c: run(f"code{c}", c), neighbours(code))))
+        found = dict(zip(neighbours(code), pool.map(lambda c: trim_run(f"code{c}", c), neighbours(code))))
     chosen = closest(found)
     print(f"trimmed_code = {chosen}")
     print(f"trimmed_khz = {found[chosen] / 1e3:.6g}")
