@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-.PHONY: all test pytest signoff gds schematic merged rules layout-png osc-tt review-runs crossings robustness run-table lock clean
+.PHONY: all test pytest signoff gds schematic merged rules layout-png osc-tt logic flow review-runs crossings robustness run-table lock clean
 
 all: test
 
@@ -50,6 +50,13 @@ layout-png: gds
 osc-tt:
 	$(SIGNOFF) sim signoff/bianco_sine.toml osc --corner tt --out build/osc_tt
 	$(PYTHON) -m measure.plot build/osc_tt doc/osc_tt.png
+
+# counter's Icarus benches in build/icarus, and its stock OpenROAD flow in build/orfs
+logic:
+	$(PYTHON) -m measure.logic
+
+flow:
+	$(PYTHON) -m measure.flow
 
 # design review runs outside CI, recorded in doc/review_runs.md
 review-runs:

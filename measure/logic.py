@@ -62,7 +62,7 @@ def run_bench(top, path, folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/logic"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/icarus"))
     folder.mkdir(parents=True, exist_ok=True)
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
     if missing:
