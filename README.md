@@ -32,6 +32,8 @@ The transconductor drives z from the difference of out and n. The buffer is a di
 | out | output | 1.80 V +- 0.40 V | sine into 10 pF and 100 kOhm, both to vss |
 | sq | output | vddd logic | squared sine, high while out is above its mid level |
 
+The test mode's reciprocal counter adds tclk, rst_n, start, done and count[15:0], all on vddd (doc/counter.md).
+
 ## Results
 
 The figures come from one whole run of .ci/run on a clean clone of revision 2b1a52b, which ran `signoff run` on signoff/bianco_sine.toml and signoff/core.toml. The corners are the specification's: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The oscillator's benches simulate the core (transconductor, buffer, trim bank, C1, C2, R1 and the vmid divider) from its drawn layout, extracted by Magic with its fingers merged into one transistor each, and every other block from its schematic with estimated wire loads. This is the view called "extracted core" below. signoff prints "on the schematic" for these rows, because the project writes the core's netlist from Magic's. The block rows of the second table come from the block benches on the schematics. The verdict was SIGNOFF OPEN for the oscillator, with every failing item in signoff/pending, and SIGNOFF PASS for the drawn core (DRC, LVS, extraction, its DC row and its planted layout fault). The model does not exist yet.
@@ -52,7 +54,12 @@ The figures come from one whole run of .ci/run on a clean clone of revision 2b1a
 | lock_from_top, settling | at most 2 ms | 1.35 ms | 1.56 ms | 1.19 ms | extracted core | met |
 | lock_control_level, gm control | 0.5 to 2.5 V | 1.114 V | 1.177 V | 1.014 V | extracted core | met |
 | model_agreement, model_trim_step | | | | | model | not built |
-| counter_accuracy, logic_bench, logic_reset, flow rows | | | | | | not built |
+| logic_bench, failed checks | 0 | 0 | | | RTL in Icarus | met |
+| logic_reset, unknown outputs | 0 | 0 | | | RTL in Icarus | met |
+| flow_setup_slack, worst of the slow and fast Liberty corners | at least 0 ns | 78.742 ns | | | routed counter | met |
+| flow_hold_slack, worst of the slow and fast Liberty corners | at least 0 ns | 0.098 ns | | | routed counter | met |
+| flow_violations, DRC markers and antenna nets | 0 | 0 | | | routed counter | met |
+| counter_accuracy | | | | | | not built |
 
 | Block row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -64,6 +71,8 @@ The figures come from one whole run of .ci/run on a clean clone of revision 2b1a
 | buffer_bandwidth | at least 7 MHz (10 MHz at tt) | 19.5 MHz | 7.15 MHz | 16.5 MHz | met |
 | buffer_offset_mismatch, mean + 3 sigma | within 8 mV | 21.6 mV (see below) | | | not met |
 | gm_offset_mismatch, mean + 3 sigma | within 10 mV | 28.0 mV (see below) | | | not met |
+
+The counter's rows are judged at tt alone, because they do not depend on an analog corner. Their figures come from `signoff sim signoff/bianco_sine.toml logic flow --corner tt` on revision 33a6e38, not from the clean-clone run, and doc/counter.md describes the counter, its testbenches and its flow.
 
 In the clean-clone run the two offset benches stopped, because they did not yet read the buffer's and the transconductor's schematics, which the drawn core no longer supplies. Their figures come from `signoff sim signoff/bianco_sine.toml buffer_offset gm_offset --corner tt --samples 10` on revision 1b2e0b5, which mends that.
 
@@ -87,6 +96,11 @@ Build the drawn core into build/gds/core.gds, the schematics that its LVS reads 
 Run the tests, which is the project's test command (pytest, the drawn core, its merged extraction and its rule measures, then `signoff run` on every configuration in signoff/):
 
     make test
+
+Run the counter's two Icarus testbenches into build/icarus, or its stock OpenROAD flow into build/orfs (doc/counter.md):
+
+    make logic
+    make flow
 
 The sign-off command `signoff` is a tool that this project needs; it is installed on the design machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending.
 
@@ -133,11 +147,13 @@ The production tester reads the frequency at the middle code 32, computes the co
 | Folder | Content |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the core and top levels |
-| benches/ | the benches (osc, stability, block benches in benches/blocks/) and the crossing configuration |
-| measure/ | waveform measurements, the trim search, plots, and the scripts behind the records |
+| benches/ | the benches (osc, stability, block benches in benches/blocks/, the counter's Icarus testbenches in benches/logic/) and the crossing configuration |
+| measure/ | waveform measurements, the trim search, plots, the scripts behind the records, and the scripts that run the counter's testbenches and flow |
+| rtl/ | the test mode's reciprocal counter in SystemVerilog |
+| flow/ | the stock OpenROAD flow's configuration, constraints, tracks and timing report for the counter |
 | layout/ | the klayout.db script of the drawn core, its picture, the measures of two layout rules, and the finger merge of its extraction |
 | signoff/ | the sign-off configurations of the oscillator and the drawn core, the locked limits and the list of open items |
 | tests/ | pytest tests of the measurements, the rule measures and the finger merge, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review, the amplitude loop and its offset terms, failures met on the way, the drawn core, and the records of the review, crossing and robustness runs |
+| doc/ | design review, the amplitude loop and its offset terms, failures met on the way, the drawn core, the counter, and the records of the review, crossing and robustness runs |
 
 The Python scripts use numpy, pytest, matplotlib and the klayout module (requirements.txt). The specification also names scipy, which no script needs yet, so it is not installed.

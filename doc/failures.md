@@ -111,3 +111,10 @@ The osc bench on the merged extraction of the core took about 10 minutes a run a
 
 ## Two option sets
 signoff/core.toml kept an option set of its own (gear, reltol 1e-4, gmin 1e-10) for its DC bench after the oscillator's set changed. It now uses the oscillator's set. `signoff run signoff/core.toml` passes with it, with out_dc_error at 2.55, 2.89 and 2.37 mV at tt, slow and fast, and no operating point needed the transient fallback.
+
+## Counter testbench and sign-off runs
+No check of the counter's RTL has failed. The first compile of the functional testbench stopped in Icarus, which accepts only input arguments on a function, so the helper that draws a random phase could not pass the seed as inout. The helper now draws from the testbench's own seed variable, which keeps every draw fixed.
+
+The first `signoff sim ... logic --out build/logic` stopped with "build/logic holds files that signoff did not write", because the script had run by hand into the same folder. Runs by hand now write build/icarus and build/orfs, and signoff keeps build/logic and build/flow.
+
+`signoff run signoff/bianco_sine.toml --only faults` first runs every row of the configuration on a clean copy, as the baseline of the fault. In this working tree the oscillator's rows stopped at once, because build/schematic had not been made, and the block benches took about a minute. With the drawn core built, the same command would also run the osc and trim benches at every corner. To check the logic fault alone, run it before `make gds schematic merged`, or inside a whole sign-off run.
