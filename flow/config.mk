@@ -25,7 +25,7 @@ export TNS_END_PERCENT = 100
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Decap cells as fill break the routed DRC
+# Fill without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # Tracks on the cells' own grid

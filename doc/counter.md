@@ -59,7 +59,7 @@ The reset test starts with rst_n low, sq unknown and tclk stopped, and checks th
 
 These come from `signoff sim signoff/bianco_sine.toml logic --corner tt` on revision 33a6e38 (RTL in Icarus 13.0).
 
-The planted fault tests/faults/counter_63_periods.patch advances the period count on the edge that opens the window, so the counter measures 63 periods. `signoff run signoff/bianco_sine.toml --only faults` applies it to a copy, where the functional bench reports 43 failed checks, so the fault is caught by the logic_bench row.
+The planted fault tests/faults/counter_63_periods.patch advances the period count on the edge that opens the window, so the counter measures 63 periods. `signoff run signoff/bianco_sine.toml --only faults` on revision 213cae7 applied it to a copy, where the functional bench reported 43 failed checks, so the logic_bench row catches it.
 
 ## Physical design
 
