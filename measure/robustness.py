@@ -46,7 +46,9 @@ def main():
     minutes = (time.monotonic() - clock) / 60
 
     # Measure every run, nominal first
-    folders = run_folders(OUT, "osc")
+    # signoff sim also runs the rows' variants, such as the lock from the top, which are no draws
+    folders = {name: folder for name, folder in run_folders(OUT, "osc").items()
+               if name == "tt" or name.startswith("tt_sample_")}
     if not folders:
         raise RunError(f"signoff sim left no osc runs under {OUT} (exit {code})")
     ordered = sorted(folders.items(), key=lambda item: (item[0] != "tt", len(item[0]), item[0]))
