@@ -1,0 +1,64 @@
+# bianco-sine datasheet
+
+bianco-sine is a 100 kHz sine excitation source for impedance and capacitive sensor chips on IHP SG13G2. Its output holds a regulated 400 mV peak around 1.80 V into 10 pF and 100 kOhm, from 3.0 to 3.6 V and from -40 to 125 C. The oscillator is a single-resistance-controlled oscillator built around one VD-DIBA, so the gm of the transconductor sets the condition of oscillation and R2 alone sets the frequency. An amplitude loop holds the positive peak of out at vref, and a 6-bit code on R2 trims the frequency. A reciprocal counter in the test mode lets a production tester read the frequency against a 10 MHz clock and find the code.
+
+## Pins
+
+| Pin | Direction | Level | Use |
+|---|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
+| vddd | supply | 1.2 V, 1.08 to 1.32 V | level-down inverter and the counter |
+| ibias | input | 10 uA into the pin | bias current |
+| vref | input | 2.20 V | amplitude reference, the peak level of out |
+| en | input | vdd logic | enable, start-up is timed from its rising edge |
+| t0 to t5 | input | vdd logic | trim code, t0 is the least significant bit |
+| out | output | 1.80 V +- 0.40 V | sine output |
+| sq | output | vddd logic | squared sine, high while out is above its mid level |
+| tclk | input | vddd logic | counter clock, 10 MHz |
+| rst_n | input | vddd logic | counter reset, active low |
+| start | input | vddd logic | a rising edge starts a count, synchronous to tclk |
+| done | output | vddd logic | high when the count is ready |
+| count[15:0] | output | vddd logic | tclk cycles over 64 periods of sq |
+
+## Conditions of use
+
+| Condition | Value |
+|---|---|
+| Supply vdd | 3.0 to 3.6 V |
+| Logic supply vddd | 1.08 to 1.32 V |
+| Junction temperature | -40 to 125 C |
+| vref source | 2.20 V from at most 100 Ohm, settled before en rises |
+| ibias source | 10 uA from a source of at least 10 MOhm |
+| Load on out | 10 pF and 100 kOhm to vss, at most |
+| Load on sq | one sg13g2_stdcell input |
+| tclk | 10 MHz with real edges, on vddd |
+
+The amplitude is 0.182 times vref, so an error of vref passes into the amplitude in proportion. The frequency does not depend on vref or ibias to first order, but ibias sets the buffer's bandwidth, whose pole pulls the frequency down by a few percent (see the frequency shift below).
+
+## Electrical characteristics
+
+Min and max are taken over the three corners of the sign-off: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). Typ is the tt figure. The view says what was simulated: "extracted core" means that the core (transconductor, buffer, trim bank, C1, C2, R1 and the vmid divider) runs from its extracted layout and every other block from its schematic with estimated wire loads.
+
+<!-- characteristics: written by measure/datasheet.py -->
+<!-- end of characteristics -->
+
+## Operation
+
+en low holds the oscillator off and presets the amplitude loop. The buffer stays biased, so out waits at its DC level of 0.818 vref. When en rises, the sine grows from out's DC level, and the loop brings its positive peak to vref. The first cycles overshoot the settled amplitude before the loop pulls it back (see Limitations).
+
+The trim code may change at any time. The frequency follows the new code within a cycle, and the amplitude loop is not disturbed because R2 does not enter the condition of oscillation.
+
+## Trim procedure
+
+The frequency is set by f = 1/(2 pi sqrt(R1 R2 C1 C2)), and R2 = 44 kOhm + code x 1.587 kOhm. The production tester trims each part at 27 C and 3.3 V as follows.
+
+1. Set the code to 32, assert en, and wait 1 ms for the oscillation to settle.
+2. Give a rising edge on start, wait for done, and read count. The frequency at code 32 is f32 = 64 x 10 MHz / count.
+3. Compute c = round(59.72 (f32 / 100 kHz)^2 - 27.72), limited to 0 to 63.
+4. Measure the frequency at codes c - 1, c and c + 1 in the same way, and keep the code whose frequency lies closest to 100 kHz.
+
+The formula of step 3 follows from f being proportional to 1/sqrt(R2). The confirmation in step 4 takes up the parasitic shift, which the formula does not know about.
+
+## Curves
+
+## Limitations
