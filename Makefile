@@ -7,17 +7,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-.PHONY: all test pytest signoff gds schematic merged rules layout-png osc-tt review-runs crossings robustness run-table lock clean
+.PHONY: all test pytest signoff gds schematic merged rules model layout-png osc-tt review-runs crossings robustness model-records run-table lock clean
 
 all: test
 
-# README test command: unit tests, the drawn core, its merged extraction and its own rule measures, then every sign-off configuration whole
-test: pytest gds schematic merged rules signoff
+# README test command: unit tests, the drawn core, its merged extraction and its own rule measures,
+# the compiled Verilog-A model, then every sign-off configuration whole
+test: pytest gds schematic merged rules model signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds schematic merged
+signoff: gds schematic merged model
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # drawn core, rebuilt on every call because it takes seconds
@@ -38,6 +39,13 @@ merged: gds schematic
 	$(SIGNOFF) extract signoff/core.toml -D extraction= core
 	mkdir -p build/merged
 	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/merged/core.spice
+
+# Verilog-A model for ngspice, loaded through spice.osdi of signoff/bianco_sine.toml
+model: build/model/bianco_sine.osdi
+
+build/model/bianco_sine.osdi: model/bianco_sine.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # own measurement of LU.b and the wide-line spacing rules on the drawn core
 rules: gds
@@ -65,6 +73,15 @@ SEED ?= 2
 JOBS ?= 2
 robustness:
 	$(PYTHON) -m measure.robustness doc/robustness.md --samples $(SAMPLES) --seed $(SEED) --jobs $(JOBS)
+
+# the model's trim codes over temperature and supply, and its frequency and amplitude over
+# temperature, recorded in doc/model_records.md with a plot of frequency against code
+RECORDS_RUN := build/model_records/spec/model_records/tt
+model-records: model
+	$(SIGNOFF) sim signoff/bianco_sine.toml model_records --corner tt --samples 0 --out build/model_records; \
+	status=$$?; \
+	cp $(RECORDS_RUN)/model_records.md doc/model_records.md && cp $(RECORDS_RUN)/model_codes.png doc/model_codes.png || exit 1; \
+	exit $$status
 
 # run count and CPU minutes of every bench in the last sign-off runs, recorded in doc/run_table.md
 run-table:
