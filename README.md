@@ -34,7 +34,7 @@ The transconductor drives z from the difference of out and n. The buffer is a di
 
 ## Results
 
-The figures come from one whole run of .ci/run on a clean clone of revision 2b1a52b, which ran `signoff run` on signoff/bianco_sine.toml and signoff/core.toml. The corners are the specification's: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The oscillator's benches simulate the core (transconductor, buffer, trim bank, C1, C2, R1 and the vmid divider) from its drawn layout, extracted by Magic with its fingers merged into one transistor each, and every other block from its schematic with estimated wire loads. This is the view called "extracted core" below. signoff prints "on the schematic" for these rows, because the project writes the core's netlist from Magic's. The block rows of the second table come from the block benches on the schematics. The verdict was SIGNOFF OPEN for the oscillator, with every failing item in signoff/pending, and SIGNOFF PASS for the drawn core (DRC, LVS, extraction, its DC row and its planted layout fault). The model does not exist yet.
+The figures come from one whole run of .ci/run on a clean clone of revision 2b1a52b, which ran `signoff run` on signoff/bianco_sine.toml and signoff/core.toml. The corners are the specification's: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The oscillator's benches simulate the core (transconductor, buffer, trim bank, C1, C2, R1 and the vmid divider) from its drawn layout, extracted by Magic with its fingers merged into one transistor each, and every other block from its schematic with estimated wire loads. This is the view called "extracted core" below. signoff prints "on the schematic" for these rows, because the project writes the core's netlist from Magic's. The block rows of the second table come from the block benches on the schematics. The verdict was SIGNOFF OPEN for the oscillator, with every failing item in signoff/pending, and SIGNOFF PASS for the drawn core (DRC, LVS, extraction, its DC row and its planted layout fault). The two model rows were not in that run. Their figures come from `signoff sim signoff/bianco_sine.toml model --corner tt,slow,fast --samples 0`, one corner at a time, on revision ad8ea1f, and are described in doc/model.md.
 
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
@@ -51,7 +51,8 @@ The figures come from one whole run of .ci/run on a clean clone of revision 2b1a
 | integrator_stability | at least 45 deg | 90.7 deg | 94.6 deg | 86.5 deg | schematic | met |
 | lock_from_top, settling | at most 2 ms | 1.35 ms | 1.56 ms | 1.19 ms | extracted core | met |
 | lock_control_level, gm control | 0.5 to 2.5 V | 1.114 V | 1.177 V | 1.014 V | extracted core | met |
-| model_agreement, model_trim_step | | | | | model | not built |
+| model_agreement, model frequency against transistors at code 22 | at most 2% | 1.37% | 1.25% | 2.15% | model and extracted core | not met at fast (doc/model.md) |
+| model_trim_step, largest step between codes | 0 to 2% | 1.68% | 1.67% | 1.67% | model | met |
 | counter_accuracy, logic_bench, logic_reset, flow rows | | | | | | not built |
 
 | Block row | Limit | tt | slow | fast | Status |
@@ -84,7 +85,11 @@ Build the drawn core into build/gds/core.gds, the schematics that its LVS reads 
     make gds schematic merged rules
     signoff run signoff/core.toml
 
-Run the tests, which is the project's test command (pytest, the drawn core, its merged extraction and its rule measures, then `signoff run` on every configuration in signoff/):
+Compile the Verilog-A model (model/bianco_sine.va) into build/model/bianco_sine.osdi, which every ngspice run of the sign-off loads:
+
+    make model
+
+Run the tests, which is the project's test command (pytest, the drawn core, its merged extraction and its rule measures, the model, then `signoff run` on every configuration in signoff/):
 
     make test
 
@@ -112,15 +117,16 @@ For example, the oscillator at the middle code at the slow corner:
 
 The trim bench runs the same deck through signoff's header and cells with these parameters set. TRIM_JOBS caps its parallel ngspice runs (4 by default).
 
-Three records are made outside CI, each by a make target that runs `signoff sim` two runs at a time and writes its record with the git revision that it ran on. Rerun them after a change to the circuits, and commit the new record:
+Four records are made outside CI, each by a make target that runs `signoff sim` and writes its record with the git revision that it ran on. Rerun them after a change to the circuits, and commit the new record:
 
 | Target | Runs | Record |
 |---|---|---|
 | `make review-runs` | the runs that the design review asked for | doc/review_runs.md |
 | `make crossings` | each block's shortest bench, the stability bench and the osc bench at the crossings of benches/crossings.toml | doc/crossings.md |
 | `make robustness` | the osc bench at tt under 20 mismatch draws of seed 2, which CI does not make (`SAMPLES=4` for fewer, `JOBS=4` for four runs at a time) | doc/robustness.md |
+| `make model-records` | the Verilog-A model at tt with its block runs at three temperatures and three supplies, all 64 codes, and its frequency and amplitude at eight temperatures | doc/model_records.md, doc/model_codes.png |
 
-Each target exits non-zero when a run stops or a row is missed, after it has written its record. None of the three has been recorded on the current circuits yet (signoff/pending).
+Each target exits non-zero when a run stops or a row is missed, after it has written its record. Of these, only the model records have been made on the current circuits (signoff/pending).
 
 After a sign-off run, `make run-table` writes each bench's run count and CPU minutes to doc/run_table.md; .ci/run prints the same table.
 
@@ -133,11 +139,12 @@ The production tester reads the frequency at the middle code 32, computes the co
 | Folder | Content |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the core and top levels |
-| benches/ | the benches (osc, stability, block benches in benches/blocks/) and the crossing configuration |
-| measure/ | waveform measurements, the trim search, plots, and the scripts behind the records |
+| benches/ | the benches (osc, stability, block benches in benches/blocks/, the model's block decks and Verilog-A oscillator in benches/model/) and the crossing configuration |
+| model/ | the Verilog-A model of the oscillator for OpenVAF |
+| measure/ | waveform measurements, the trim search, the model bench, plots, and the scripts behind the records |
 | layout/ | the klayout.db script of the drawn core, its picture, the measures of two layout rules, and the finger merge of its extraction |
 | signoff/ | the sign-off configurations of the oscillator and the drawn core, the locked limits and the list of open items |
 | tests/ | pytest tests of the measurements, the rule measures and the finger merge, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review, the amplitude loop and its offset terms, failures met on the way, the drawn core, and the records of the review, crossing and robustness runs |
+| doc/ | design review, the amplitude loop and its offset terms, the model, failures met on the way, the drawn core, and the records of the review, crossing, robustness and model runs |
 
 The Python scripts use numpy, pytest, matplotlib and the klayout module (requirements.txt). The specification also names scipy, which no script needs yet, so it is not installed.

@@ -111,3 +111,13 @@ The osc bench on the merged extraction of the core took about 10 minutes a run a
 
 ## Two option sets
 signoff/core.toml kept an option set of its own (gear, reltol 1e-4, gmin 1e-10) for its DC bench after the oscillator's set changed. It now uses the oscillator's set. `signoff run signoff/core.toml` passes with it, with out_dc_error at 2.55, 2.89 and 2.37 mV at tt, slow and fast, and no operating point needed the transient fallback.
+
+## Model oscillation died at code 0
+The first model bench run at tt stopped because the record of code 0 at -40 C held 16 cycles instead of 20. Each model run started its gm control where gm met (1 + C1/C2)/R1, but the lags of the VD-DIBA grow with frequency and raise the gm that oscillation needs, most at code 0 (124 kHz at tt). The sine decayed for 0.4 ms until the integrator had raised gm. Every model run now starts its gm control 15% above the condition, and the transconductor's limit holds the sine near 400 mV until the loop takes over.
+
+## Model frequency above the transistors at fast
+The model of revision ad8ea1f gives 111.10 kHz at code 22 at fast against 108.76 kHz on the transistors, 2.15% against the 2% row model_agreement (1.37% at tt and 1.25% at slow). Its buffer phase first came from the buffer's schematic, -0.78 deg at tt, and the extracted core gives -0.85 deg, so the bench now reads it from the drawn core. The remaining gap grows with the gm phase, which is -1.15 deg at fast against -0.85 at tt, and the transconductor's gm still comes from its schematic because its output current cannot be measured on the extracted core. The row stays open as its first attempt.
+
+## Frequency shift over its budget
+The model splits the shift of code 22 from its passives into its terms (doc/model.md). At slow the model gives 6.27% and the transistors 7.43%, over the 6% that the frequency budget allows there. The buffer's lag is the largest term, 3.5% at every corner, because at 100 kHz the buffer lags by 0.7 to 1.04 deg, more than one pole at its closed-loop bandwidth would give. The slow corner still trims at code 2, and no change was made to the buffer here.
+

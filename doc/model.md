@@ -34,7 +34,7 @@ The buffer's phase comes from the drawn core, because its extraction adds lag th
 
 ## Model bench
 
-At each corner the bench runs the transistor oscillator (benches/osc.sp at code 22, stopped at 0.5 ms) beside the block decks, then one ngspice process of benches/model/oscillator.sp for every model run. The transistor frequency has settled to within 0.05% by 0.3 ms at tt, and the last 20 cycles are measured. The model runs are:
+At each corner the bench runs the transistor oscillator (benches/osc.sp at code 22, stopped at 0.5 ms) beside the block decks, then one ngspice process of benches/model/oscillator.sp for every model run. In a 0.8 ms run of the same deck at tt the frequency had settled to within 0.05% by 0.3 ms, so the last 20 cycles before 0.5 ms are measured. The model runs are:
 
 - the whole model at code 22 for 3 ms, long enough for the amplitude loop to settle;
 - the passives alone, with every lag and parasitic switched off, and then each term of the frequency shift alone on top of the passives;
@@ -49,13 +49,56 @@ Run it at one corner while you work on the model:
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff sim signoff/bianco_sine.toml model --corner tt`, `--corner slow` and `--corner fast`, each with `--samples 0`, on revision ad8ea1f. The transistor oscillator is the schematic blocks with the merged extraction of the core, and the model takes its parameters from the block runs of the same corner.
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Transistor oscillator at code 22 | | 91.71 kHz | 77.15 kHz | 108.76 kHz |
+| Model at code 22 | | 92.97 kHz | 78.12 kHz | 111.10 kHz |
+| freq_error_pct (row model_agreement) | at most 2% | 1.37% | 1.25% | 2.15%, missed |
+| trim_step_pct (row model_trim_step) | 0 to 2% | 1.68% | 1.67% | 1.67% |
+| Model at code 0, 27 C | | 123.49 kHz | 102.70 kHz | 150.42 kHz |
+| Model at code 63, 27 C | | 68.98 kHz | 57.47 kHz | 84.09 kHz |
+| Model amplitude at code 22 | | 402.9 mV | 405.8 mV | 397.4 mV |
+| Model gm control at code 22 | | 1.191 V | 1.225 V | 1.135 V |
+
+The main parameters at the same runs, with gm and its phase taken at the model's settled gm control:
+
+| Parameter | tt | slow | fast |
+|---|---|---|---|
+| R1 | 79.99 kOhm | 87.14 kOhm | 73.47 kOhm |
+| C1, C2 | 20.01 pF | 22.01 pF | 18.02 pF |
+| Switch resistance | 58.5 Ohm | 84.5 Ohm | 55.1 Ohm |
+| gm | 27.0 uS | 24.3 uS | 30.0 uS |
+| gm phase at 100 kHz | -0.85 deg | -0.71 deg | -1.15 deg |
+| Output resistance at z | 19.9 MOhm | 18.6 MOhm | 20.6 MOhm |
+| Buffer gain at 100 kHz (drawn core) | 1.0009 | 1.0039 | 0.9986 |
+| Buffer phase at 100 kHz (drawn core) | -0.85 deg | -1.04 deg | -0.70 deg |
+| Buffer bandwidth (schematic) | 18.6 MHz | 7.5 MHz | 15.8 MHz |
+| Capacitance at z, n and out | 328, 353 and 256 fF | 329, 353 and 256 fF | 328, 354 and 257 fF |
+| z to n coupling | 35.9 fF | 35.9 fF | 35.9 fF |
+| vlim | 0.34 V | 0.37 V | 0.30 V |
+
+The model runs high at every corner, by 1.2 to 2.1%, and misses the 2% row at fast. The part of the shift that it does not explain grows with the gm phase, which is largest at fast, so the likeliest missing term is lag that extraction adds inside the transconductor. Its gm and phase come from the schematic, because its output current cannot be measured on the extracted core as signoff supplies it.
 
 ## Frequency shift at code 22
 
 The shift terms below explain the frequency of the drawn design against its passives. Each is the model's frequency with that term alone added to the passives, against the passives alone, so the terms add up to the total only approximately. The figures come from the model, with parameters from the block runs on the extracted core and the schematic blocks named above.
 
-SHIFT_TABLE
+| Term | tt | slow | fast |
+|---|---|---|---|
+| Passives alone | 99.75 kHz | 83.34 kHz | 120.51 kHz |
+| Buffer lag (shift_buffer_lag_pct) | -3.49% | -3.56% | -3.48% |
+| gm phase (shift_gm_phase_pct) | -1.44% | -1.01% | -2.32% |
+| Capacitance at z (shift_cz_pct) | -1.58% | -1.45% | -1.74% |
+| Output resistance at z (shift_rz_pct) | +0.21% | +0.24% | +0.19% |
+| Capacitance at n and out, z to n coupling (shift_cn_pct) | -0.98% | -0.88% | -1.09% |
+| Buffer gain (shift_buffer_gain_pct) | -0.00% | -0.01% | +0.01% |
+| Whole model (shift_total_pct) | -6.80% | -6.27% | -7.81% |
+| Transistor oscillator against the passives | -8.06% | -7.43% | -9.75% |
+| Left unexplained (transistors against the model) | -1.35% | -1.24% | -2.11% |
+
+The architecture asks the total shift to stay under 6% at the slow corner. The model puts it at 6.27% there and the transistors at 7.43%, and the slow corner still trims, at code 2.
 
 The buffer's lag is the largest term. At 100 kHz the buffer lags by 0.85 deg at tt, far more than a single pole at its 18.6 MHz bandwidth would give (0.31 deg), so the architecture's -2.5 f0/fb underestimates it. The gm phase term follows the architecture's -1.75% per degree at the ctl where the loop settles.
 
@@ -69,3 +112,5 @@ The buffer's lag is the largest term. At 100 kHz the buffer lags by 0.85 deg at 
 ## Records
 
 `make model-records` runs the model at the tt corner with its block decks at -40, 27 and 125 C and 3.0, 3.3 and 3.6 V, and at eight temperatures from -40 to 125 C at 3.3 V, and writes doc/model_records.md and doc/model_codes.png. The target exits non-zero when a case fails, after it has written its record.
+
+![Model frequency against trim code at tt](model_codes.png)
