@@ -7,17 +7,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-.PHONY: all test pytest signoff gds schematic merged rules layout-png osc-tt review-runs crossings robustness run-table lock clean
+.PHONY: all test pytest signoff gds schematic merged rules cosim layout-png osc-tt review-runs crossings robustness run-table lock clean
 
 all: test
 
-# README test command: unit tests, the drawn core, its merged extraction and its own rule measures, then every sign-off configuration whole
-test: pytest gds schematic merged rules signoff
+# README test command: unit tests, the drawn core, its merged extraction, its own rule measures and
+# the counter's Icarus image for d_cosim, then every sign-off configuration whole
+test: pytest gds schematic merged rules cosim signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds schematic merged
+signoff: gds schematic merged cosim
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # drawn core, rebuilt on every call because it takes seconds
@@ -42,6 +43,12 @@ merged: gds schematic
 # own measurement of LU.b and the wide-line spacing rules on the drawn core
 rules: gds
 	$(PYTHON) layout/rules.py build/gds/core.gds
+
+# counter under d_cosim in the counter bench, compiled for Icarus
+IVERILOG ?= iverilog
+cosim:
+	mkdir -p build/counter
+	$(IVERILOG) -g2012 -o build/counter/counter_cosim.vvp rtl/sine_counter.sv benches/counter_cosim.sv
 
 layout-png: gds
 	$(KLAYOUT_RUN) layout/picture.py
