@@ -52,7 +52,8 @@ The figures come from one whole run of .ci/run on a clean clone of revision 2b1a
 | lock_from_top, settling | at most 2 ms | 1.35 ms | 1.56 ms | 1.19 ms | extracted core | met |
 | lock_control_level, gm control | 0.5 to 2.5 V | 1.114 V | 1.177 V | 1.014 V | extracted core | met |
 | model_agreement, model_trim_step | | | | | model | not built |
-| counter_accuracy, logic_bench, logic_reset, flow rows | | | | | | not built |
+| counter_accuracy, counter error at code 32 | at most 0.5% | 0.0017% | 0.029% | 0.016% | extracted core, counter RTL in Icarus | met (signoff sim on e00a48d, see below) |
+| logic_bench, logic_reset, flow rows | | | | | | not built |
 
 | Block row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -71,6 +72,8 @@ The sine starts from out's DC level, because the buffer stays biased while en is
 
 ![Start-up and settled spectrum at tt](doc/osc_tt.png)
 
+The counter_accuracy figures come from one `signoff sim` run of the counter bench at each corner on revision e00a48d, not from the clean-clone run. The bench runs the counter's RTL in Icarus under ngspice's d_cosim on the oscillator's sq and reads 7607, 9018 and 6408 counts at code 32 (84.133, 70.969 and 99.875 kHz at tt, slow and fast). The document Counter bench describes it, with a worked example of the trim procedure.
+
 The amplitude loop's offset terms and lock figures are described in doc/amplitude_loop.md, the drawn core in doc/core_layout.md, and the failures met on the way in doc/failures.md.
 
 ## Use
@@ -84,7 +87,11 @@ Build the drawn core into build/gds/core.gds, the schematics that its LVS reads 
     make gds schematic merged rules
     signoff run signoff/core.toml
 
-Run the tests, which is the project's test command (pytest, the drawn core, its merged extraction and its rule measures, then `signoff run` on every configuration in signoff/):
+Compile the counter and its d_cosim wrapper for the counter bench into build/counter/ (Icarus Verilog, `iverilog` on the path):
+
+    make cosim
+
+Run the tests, which is the project's test command (pytest, the drawn core, its merged extraction, its rule measures and the counter's Icarus image, then `signoff run` on every configuration in signoff/):
 
     make test
 
@@ -133,11 +140,11 @@ The production tester reads the frequency at the middle code 32, computes the co
 | Folder | Content |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the core and top levels |
-| benches/ | the benches (osc, stability, block benches in benches/blocks/) and the crossing configuration |
-| measure/ | waveform measurements, the trim search, plots, and the scripts behind the records |
+| benches/ | the benches (osc, counter with its d_cosim wrapper, stability, block benches in benches/blocks/) and the crossing configuration |
+| measure/ | waveform measurements, the counter bench's figures, the trim search, plots, and the scripts behind the records |
 | layout/ | the klayout.db script of the drawn core, its picture, the measures of two layout rules, and the finger merge of its extraction |
 | signoff/ | the sign-off configurations of the oscillator and the drawn core, the locked limits and the list of open items |
 | tests/ | pytest tests of the measurements, the rule measures and the finger merge, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review, the amplitude loop and its offset terms, failures met on the way, the drawn core, and the records of the review, crossing and robustness runs |
+| doc/ | design review, the amplitude loop and its offset terms, the counter bench and the worked trim example, failures met on the way, the drawn core, and the records of the review, crossing and robustness runs |
 
 The Python scripts use numpy, pytest, matplotlib and the klayout module (requirements.txt). The specification also names scipy, which no script needs yet, so it is not installed.

@@ -111,3 +111,6 @@ The osc bench on the merged extraction of the core took about 10 minutes a run a
 
 ## Two option sets
 signoff/core.toml kept an option set of its own (gear, reltol 1e-4, gmin 1e-10) for its DC bench after the oscillator's set changed. It now uses the oscillator's set. `signoff run signoff/core.toml` passes with it, with out_dc_error at 2.55, 2.89 and 2.37 mV at tt, slow and fast, and no operating point needed the transient fallback.
+
+## Counter bench stop on an unsaved node
+A first counter deck ended the run with `stop when v(done_v) > 0.5` while its `.save` line listed only out. ngspice then printed `Error: v(done_v): no such node` at every time point and ran to tstop, and signoff voids a run on any such error. The stop condition reads a saved vector, so the deck now saves done_v beside out.
