@@ -127,7 +127,8 @@ def count_frequency(count, clock_hz=CLOCK_HZ, periods=PERIODS):
 
 
 def crossing_frequency(time, output, edges):
-    """Frequency of the output over the periods that the edges bound, from its rising crossings of its mean level.
+    """Frequency of the output over the periods that the edges bound, and over their first and second halves,
+    from its rising crossings of its mean level.
 
     Each edge is matched to the last crossing before it, which is the one that the comparator squared."""
     first, last = edges[0], edges[-1]

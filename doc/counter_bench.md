@@ -69,7 +69,15 @@ This example uses the tt run above, where you read the count at the middle code 
 1. Read the count once done is asserted: 7607.
 2. Compute the frequency at code 32: f32 = 64 x 10 MHz / 7607 = 84.133 kHz.
 3. Compute the code: c = round(59.72 (f32 / 100 kHz)^2 - 27.72) = round(59.72 x 0.70784 - 27.72) = round(14.55) = 15.
-4. Measure codes 14, 15 and 16 in the same way and keep the one whose frequency lies closest to 100 kHz.
+4. Measure codes 14, 15 and 16 in the same way and keep the one whose frequency lies closest to 100 kHz. Here that is code 14.
+
+| Code | count | 64 x 10 MHz / count | Off 100 kHz | out_khz | error_pct |
+|---|---|---|---|---|---|
+| 14 | 6407 | 99.891 kHz | -0.11% | 99.906 | 0.015% |
+| 15 | 6482 | 98.735 kHz | -1.27% | 98.750 | 0.015% |
+| 16 | 6539 | 97.874 kHz | -2.13% | 97.835 | 0.040% |
+
+These three runs are `signoff sim signoff/bianco_sine.toml counter --corner tt --samples 0 --at code=N` on revision e3a52b1, with the same circuit and bench as the table above, and took 307, 316 and 312 s.
 
 The counts of the slow and fast runs give codes 2 (f32 = 70.969 kHz) and 32 (f32 = 99.875 kHz). The formula follows from R2 = 44 kOhm + code x 1.587 kOhm with the frequency proportional to 1/sqrt(R2), so the confirmation in step 4 takes up what the parasitic shift of the oscillator adds. In the clean-clone sign-off run of revision 2b1a52b the trim bench, which runs these steps on out's crossings, kept code 14 at tt, 2 at slow and 32 at fast.
 
