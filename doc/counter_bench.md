@@ -48,7 +48,7 @@ The counted edges are the last 65 rising edges of sq before done rises, so no as
 
 ## Results
 
-Each corner was run once with `signoff sim signoff/bianco_sine.toml counter --corner CORNER --samples 0` on revision e00a48d3b32c. The oscillator is the extracted core with the other blocks as schematics, and the counter is its RTL in Icarus Verilog. The limit is the specification's 0.5%.
+Each corner was run once with `signoff sim signoff/bianco_sine.toml counter --corner CORNER --samples 0` on revision e00a48d3b32c. The oscillator is the extracted core with the other blocks as schematics, and the counter is its RTL in Icarus Verilog. signoff prints the row as met "on the schematic", because the project hands it the core's netlist written from Magic's extraction. The limit is the specification's 0.5%.
 
 | Corner | count | count_khz | out_khz | error_pct | window_drift_pct | Stop time | ngspice run time |
 |---|---|---|---|---|---|---|---|
