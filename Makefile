@@ -7,18 +7,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-.PHONY: all test pytest signoff gds schematic merged rules model layout-png osc-tt logic flow review-runs crossings robustness model-records run-table lock clean
+.PHONY: all test pytest signoff gds schematic merged rules model cosim layout-png osc-tt logic flow review-runs crossings robustness model-records run-table lock clean
 
 all: test
 
 # README test command: unit tests, the drawn core, its merged extraction and its own rule measures,
-# the compiled Verilog-A model, then every sign-off configuration whole
-test: pytest gds schematic merged rules model signoff
+# the compiled Verilog-A model and the counter's Icarus image for d_cosim, then every sign-off configuration whole
+test: pytest gds schematic merged rules model cosim signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds schematic merged model
+signoff: gds schematic merged model cosim
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # drawn core, rebuilt on every call because it takes seconds
@@ -50,6 +50,12 @@ build/model/bianco_sine.osdi: model/bianco_sine.va
 # own measurement of LU.b and the wide-line spacing rules on the drawn core
 rules: gds
 	$(PYTHON) layout/rules.py build/gds/core.gds
+
+# counter under d_cosim in the counter bench, compiled for Icarus
+IVERILOG ?= iverilog
+cosim:
+	mkdir -p build/counter
+	$(IVERILOG) -g2012 -o build/counter/counter_cosim.vvp rtl/sine_counter.sv benches/counter_cosim.sv
 
 layout-png: gds
 	$(KLAYOUT_RUN) layout/picture.py

@@ -60,7 +60,7 @@ The figures come from one whole run of .ci/run on a clean clone of revision 2b1a
 | flow_setup_slack, worst of the slow and fast Liberty corners | at least 0 ns | 78.742 ns | | | routed counter | met |
 | flow_hold_slack, worst of the slow and fast Liberty corners | at least 0 ns | 0.098 ns | | | routed counter | met |
 | flow_violations, DRC markers and antenna nets | 0 | 0 | | | routed counter | met |
-| counter_accuracy | | | | | | not built |
+| counter_accuracy, counter error at code 32 | at most 0.5% | 0.0017% | 0.029% | 0.016% | extracted core, counter RTL in Icarus | met (signoff sim on e00a48d, see below) |
 
 | Block row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -81,6 +81,8 @@ The sine starts from out's DC level, because the buffer stays biased while en is
 
 ![Start-up and settled spectrum at tt](doc/osc_tt.png)
 
+The counter_accuracy figures come from one `signoff sim` run of the counter bench at each corner on revision e00a48d, not from the clean-clone run. The bench runs the counter's RTL in Icarus under ngspice's d_cosim on the oscillator's sq and reads 7607, 9018 and 6408 counts at code 32 (84.133, 70.969 and 99.875 kHz at tt, slow and fast). The document Counter bench describes it, with a worked example of the trim procedure.
+
 The amplitude loop's offset terms and lock figures are described in doc/amplitude_loop.md, the drawn core in doc/core_layout.md, and the failures met on the way in doc/failures.md.
 
 ## Use
@@ -98,7 +100,11 @@ Compile the Verilog-A model (model/bianco_sine.va) into build/model/bianco_sine.
 
     make model
 
-Run the tests, which is the project's test command (pytest, the drawn core, its merged extraction and its rule measures, the model, then `signoff run` on every configuration in signoff/):
+Compile the counter and its d_cosim wrapper for the counter bench into build/counter/ (Icarus Verilog, `iverilog` on the path):
+
+    make cosim
+
+Run the tests, which is the project's test command (pytest, the drawn core, its merged extraction and its rule measures, the model, the counter's Icarus image, then `signoff run` on every configuration in signoff/):
 
     make test
 
@@ -153,14 +159,14 @@ The production tester reads the frequency at the middle code 32, computes the co
 | Folder | Content |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the core and top levels |
-| benches/ | the benches (osc, stability, block benches in benches/blocks/, the model's block decks and Verilog-A oscillator in benches/model/, the counter's Icarus testbenches in benches/logic/) and the crossing configuration |
+| benches/ | the benches (osc, counter with its d_cosim wrapper, stability, block benches in benches/blocks/, the model's block decks and Verilog-A oscillator in benches/model/, the counter's Icarus testbenches in benches/logic/) and the crossing configuration |
 | model/ | the Verilog-A model of the oscillator for OpenVAF |
-| measure/ | waveform measurements, the trim search, the model bench, plots, the scripts behind the records, and the scripts that run the counter's testbenches and flow |
+| measure/ | waveform measurements, the trim search, the model bench, the counter bench's figures, plots, the scripts behind the records, and the scripts that run the counter's testbenches and flow |
 | rtl/ | the test mode's reciprocal counter in SystemVerilog |
 | flow/ | the stock OpenROAD flow's configuration, constraints, tracks and timing report for the counter |
 | layout/ | the klayout.db script of the drawn core, its picture, the measures of two layout rules, and the finger merge of its extraction |
 | signoff/ | the sign-off configurations of the oscillator and the drawn core, the locked limits and the list of open items |
 | tests/ | pytest tests of the measurements, the rule measures and the finger merge, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the datasheet, design review, the amplitude loop and its offset terms, the model, failures met on the way, the drawn core, the counter, and the records of the review, crossing, robustness and model runs |
+| doc/ | the datasheet, design review, the amplitude loop and its offset terms, the model, failures met on the way, the drawn core, the counter, the counter bench and the worked trim example, and the records of the review, crossing, robustness and model runs |
 
 The Python scripts use numpy, pytest, matplotlib and the klayout module (requirements.txt). The specification also names scipy, which no script needs yet, so it is not installed.

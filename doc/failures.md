@@ -113,7 +113,7 @@ The osc bench on the merged extraction of the core took about 10 minutes a run a
 signoff/core.toml kept an option set of its own (gear, reltol 1e-4, gmin 1e-10) for its DC bench after the oscillator's set changed. It now uses the oscillator's set. `signoff run signoff/core.toml` passes with it, with out_dc_error at 2.55, 2.89 and 2.37 mV at tt, slow and fast, and no operating point needed the transient fallback.
 
 ## Counter testbench and sign-off runs
-No check of the counter's RTL has failed. The first compile of the functional testbench stopped in Icarus, which accepts only input arguments on a function, so the helper that draws a random phase could not pass the seed as inout. The helper now draws from the testbench's own seed variable, which keeps every draw fixed.
+No check of the counter's RTL has failed. The first compile of the functional testbench stopped in Icarus, which accepts only input arguments on a function, so the function that draws a random phase could not pass the seed as inout. The function now draws from the testbench's own seed variable, which keeps every draw fixed.
 
 The first `signoff sim ... logic --out build/logic` stopped with "build/logic holds files that signoff did not write", because the script had run by hand into the same folder. Runs by hand now write build/icarus and build/orfs, and signoff keeps build/logic and build/flow.
 
@@ -128,3 +128,6 @@ The model of revision ad8ea1f gives 111.10 kHz at code 22 at fast against 108.76
 ## Frequency shift over its budget
 The model splits the shift of code 22 from its passives into its terms (doc/model.md). At slow the model gives 6.27% and the transistors 7.43%, over the 6% that the frequency budget allows there. The buffer's lag is the largest term, 3.5% at every corner, because at 100 kHz the buffer lags by 0.7 to 1.04 deg, more than one pole at its closed-loop bandwidth would give. The slow corner still trims at code 2, and no change was made to the buffer here.
 
+
+## Counter bench stop on an unsaved node
+A first counter deck ended the run with `stop when v(done_v) > 0.5` while its `.save` line listed only out. ngspice then printed `Error: v(done_v): no such node` at every time point and ran to tstop, and signoff voids a run on any such error. The stop condition reads a saved vector, so the deck now saves done_v beside out.
