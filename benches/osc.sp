@@ -51,9 +51,9 @@ Xgate sq_b sq vddd 0 sg13g2_inv_1
 .endif
 
 .save v(out) v(en) i(vdd) v(xdut.vctl)
-* The truncation error test sets the step on the sine and at the edges. The 100 ns bound
-* moved amplitude, frequency and THD at tt by under 0.3% against 40 ns, and runs 22% faster.
-.tran 20n {tstop} 0 100n
+* The truncation error test sets the step at the edges, so 40 ns bounds it only on the sine.
+* A 100 ns bound ran 22% faster but stopped at a comparator flip at slow (doc/failures.md).
+.tran 20n {tstop} 0 40n
 
 .control
 set wr_singlescale
