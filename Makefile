@@ -61,7 +61,7 @@ layout-png: gds
 	$(KLAYOUT_RUN) layout/picture.py
 
 # oscillator at tt with a plot of its start-up and spectrum
-osc-tt:
+osc-tt: model
 	$(SIGNOFF) sim signoff/bianco_sine.toml osc --corner tt --out build/osc_tt
 	$(PYTHON) -m measure.plot build/osc_tt doc/osc_tt.png
 
@@ -73,18 +73,18 @@ flow:
 	$(PYTHON) -m measure.flow
 
 # design review runs outside CI, recorded in doc/review_runs.md
-review-runs:
+review-runs: model
 	$(PYTHON) -m measure.review doc/review_runs.md
 
 # each block's shortest bench and the oscillator at the crossings, recorded in doc/crossings.md
-crossings:
+crossings: model
 	$(PYTHON) -m measure.crossings doc/crossings.md
 
 # oscillator at tt under 20 more mismatch draws, recorded in doc/robustness.md
 SAMPLES ?= 20
 SEED ?= 2
 JOBS ?= 2
-robustness:
+robustness: model
 	$(PYTHON) -m measure.robustness doc/robustness.md --samples $(SAMPLES) --seed $(SEED) --jobs $(JOBS)
 
 # the model's trim codes over temperature and supply, and its frequency and amplitude over
