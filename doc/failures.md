@@ -133,4 +133,4 @@ The model splits the shift of code 22 from its passives into its terms (doc/mode
 A first counter deck ended the run with `stop when v(done_v) > 0.5` while its `.save` line listed only out. ngspice then printed `Error: v(done_v): no such node` at every time point and ran to tstop, and signoff voids a run on any such error. The stop condition reads a saved vector, so the deck now saves done_v beside out.
 
 ## A 100 ns step bound stopped the lock run at slow
-The osc bench's step bound was raised from 40 to 100 ns, which ran the bench at tt 22% faster with amplitude, frequency and THD within 0.3%. The crossing run slow_cold, which is the slow corner, then stopped in its lock_from_top variant (ctl started at 2.5 V) at 0.566 ms with "timestep too small", naming ibias. A copy of the deck that saved the comparator's nodes showed the comparator at rest (left 3.0 V, right 2.13 V, sq low), out at 2.51 V just after its positive peak with fast attack asserted, and ibias steady at 1.245 V. A second copy that saved every node, cut at 0.57 ms, stopped at the same time. Over its last 300 ns the fastest node was the transconductor's n-side loop output ctl_n (the gate of its input device pair on n), which fell from 2.76 to 2.42 V at a growing rate, while n rose through 2.29 V. The sine was still at about 0.72 V peak from the top of the gm range, so n had left the range where that loop is linear, and its output slewed faster than a 100 ns step could follow. The same run at the slow corner had completed with the 40 ns bound in every earlier sign-off run, so the bound went back to 40 ns, and the records outside CI were restarted with it.
+The osc bench's step bound was raised from 40 to 100 ns, which ran the bench at tt 22% faster with amplitude, frequency and THD within 0.3%. The crossing run slow_cold, which is the slow corner, then stopped in its lock_from_top variant (ctl started at 2.5 V) at 0.566 ms with "timestep too small", naming ibias. A copy of the deck that saved the comparator's nodes showed the comparator at rest (left 3.0 V, right 2.13 V, sq low), out at 2.51 V just after its positive peak with fast attack asserted, and ibias steady at 1.245 V. A second copy that saved every node, cut at 0.57 ms, stopped at the same time. Over its last 300 ns the fastest node was the output of the transconductor's n-side input loop, ctl_n (the gate of XM2N and XM3N, which copy the current forced into the degeneration), which fell from 2.76 to 2.42 V at a growing rate, while n rose through 2.29 V. The sine was still at about 0.72 V peak from the top of the gm range, so n had left the range where that loop is linear, and its output slewed faster than a 100 ns step could follow. The same run at the slow corner had completed with the 40 ns bound in every earlier sign-off run, so the bound went back to 40 ns, and the records outside CI were restarted with it.
