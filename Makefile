@@ -88,12 +88,13 @@ robustness:
 	$(PYTHON) -m measure.robustness doc/robustness.md --samples $(SAMPLES) --seed $(SEED) --jobs $(JOBS)
 
 # the model's trim codes over temperature and supply, and its frequency and amplitude over
-# temperature, recorded in doc/model_records.md with a plot of frequency against code
+# temperature, recorded in doc/model_records.md with plots of frequency against code and temperature
 RECORDS_RUN := build/model_records/spec/model_records/tt
 model-records: model
 	$(SIGNOFF) sim signoff/bianco_sine.toml model_records --corner tt --samples 0 --out build/model_records; \
 	status=$$?; \
-	cp $(RECORDS_RUN)/model_records.md doc/model_records.md && cp $(RECORDS_RUN)/model_codes.png doc/model_codes.png || exit 1; \
+	cp $(RECORDS_RUN)/model_records.md doc/model_records.md && cp $(RECORDS_RUN)/model_codes.png doc/model_codes.png && \
+	cp $(RECORDS_RUN)/model_temperature.png doc/model_temperature.png || exit 1; \
 	exit $$status
 
 # run count and CPU minutes of every bench in the last sign-off runs, recorded in doc/run_table.md

@@ -18,13 +18,15 @@ BLOCKS = Path("benches/model")
 TRANSISTOR_DECK = "benches/osc.sp"
 CODE = 22
 CODES = 64
-SETTLE = "0.5m"
+SETTLE = "0.6m"
 LEVELS = (0.50, 0.75, 1.00, 1.25, 1.50, 1.75, 2.00, 2.25, 2.50)
 SWEEP_TEMPERATURES = (-40, 27, 125)
-TERMS = ("buffer_lag", "gm_phase", "cz", "rz", "cn", "buffer_gain")
+TERMS = ("buffer_lag", "gm_phase", "cz", "rz", "cn", "trim_cap", "buffer_gain")
 R1A_UNITS, R1B_UNITS, CAP_UNITS = 2, 9, 4
 VREF = 2.2
 LIMIT_SWING = 0.3
+OPEN_LOOP_HZ = 100e3
+GM_AGREEMENT = 0.2
 START_MARGIN = 1.15
 LINEAR_SWING = 10.0
 FAILED = re.compile(r"(?im)^(error|fatal).*|timestep too small.*|simulation\(s\) aborted")
@@ -76,9 +78,9 @@ def level_tag(level):
 def block_names(block):
     """Figures that each block deck prints."""
     if block == "passives":
-        return ["r_unit", "c_unit"]
+        return ["r_unit", "c_unit", "c_r1", "r_trim_unit", "c_trim_unit"]
     if block == "trim_bank":
-        return [f"r_bit{bit}" for bit in range(7)] + ["ron"]
+        return [f"r_bit{bit}" for bit in range(7)] + ["ron", "con", "coff"]
     if block == "transconductor":
         per_level = ["gm", "phase", "gz", "cz", "cn", "cp"]
         return [f"{name}_{level_tag(level)}" for level in LEVELS for name in per_level] + \
@@ -86,7 +88,8 @@ def block_names(block):
     if block == "buffer":
         return ["fb", "gain", "phase", "cz", "rout"]
     if block == "core":
-        return ["gain", "phase"]
+        return ["gain", "phase"] + [f"{node}_{part}_{level_tag(level)}" for level in LEVELS
+                                    for node in ("z", "n") for part in ("real", "imag")]
     raise MeasurementError(f"no block {block}")
 
 
@@ -169,14 +172,24 @@ def limiting_swing(gm, current, swing):
     return math.sqrt(low * high)
 
 
+def drawn_gm(z, n, r1, c1, cz, gz):
+    """Transconductor current per volt of out - n in the drawn core, from the node equation at z.
+
+    With out forced at 1 V and vref and vss held, the current into z is the one that R1,
+    the output conductance, the capacitance at z and C1 carry away."""
+    omega = 2 * math.pi * OPEN_LOOP_HZ
+    current = z * (1 / r1 + gz + 1j * omega * cz) + 1j * omega * c1 * (z - n)
+    if abs(1 - n) < 1e-3:
+        raise MeasurementError("n follows out, so the open loop holds no transconductor signal")
+    return current / (1 - n)
+
+
 def model_parameters(blocks, wires, temp):
     """Parameters of the Verilog-A model from the block figures and the extracted wiring."""
     passives, trim, gm, buffer, core = (blocks[name] for name in ("passives", "trim_bank", "transconductor", "buffer", "core"))
     ron = trim["ron"]
     code0 = trim["r_bit6"]
     segments = {f"r2seg{bit}": trim[f"r_bit{bit}"] - code0 + ron for bit in range(6)}
-    gm_values = [gm[f"gm_{level_tag(level)}"] for level in LEVELS]
-    phases = [gm[f"phase_{level_tag(level)}"] for level in LEVELS]
     conductances = [gm[f"gz_{level_tag(level)}"] for level in LEVELS]
     middle = len(LEVELS) // 2
     current = (gm["iz_high"] - gm["iz_low"]) / 2
@@ -188,16 +201,33 @@ def model_parameters(blocks, wires, temp):
         "c1": CAP_UNITS * passives["c_unit"],
         "czn": wires["zn"],
         "c2": CAP_UNITS * passives["c_unit"],
-        "cz": wires["z"] + gm[f"cz_{level_tag(LEVELS[middle])}"] + buffer["cz"],
+        "cz": wires["z"] + gm[f"cz_{level_tag(LEVELS[middle])}"] + buffer["cz"] + passives["c_r1"],
         "cn": wires["n"] + gm[f"cn_{level_tag(LEVELS[middle])}"],
         "cout": wires["out"] + gm[f"cp_{level_tag(LEVELS[middle])}"],
         "r2fixed": code0 - 6 * ron,
         "ron": ron,
+        "con": trim["con"],
+        "coff": trim["coff"],
+        "cohm": passives["c_trim_unit"] / passives["r_trim_unit"],
         "vlim": limiting_swing(gm["gm_zero"], current, LIMIT_SWING),
         "bgain": core["gain"],
         "bphase": core["phase"],
         "rout": buffer["rout"],
     } | segments
+
+    # Take gm and its phase from the drawn core's open loop, which holds the lag that extraction adds
+    r1 = parameters["r1a"] * parameters["r1b"] / (parameters["r1a"] + parameters["r1b"])
+    drawn = [drawn_gm(complex(core[f"z_real_{level_tag(level)}"], core[f"z_imag_{level_tag(level)}"]),
+                      complex(core[f"n_real_{level_tag(level)}"], core[f"n_imag_{level_tag(level)}"]),
+                      r1, parameters["c1"] + parameters["czn"], parameters["cz"], conductance)
+             for level, conductance in zip(LEVELS, conductances)]
+    gm_values = [abs(value) for value in drawn]
+    phases = [math.degrees(math.atan2(value.imag, value.real)) for value in drawn]
+    for level, value in zip(LEVELS, gm_values):
+        schematic = gm[f"gm_{level_tag(level)}"]
+        if abs(value / schematic - 1) > GM_AGREEMENT:
+            raise MeasurementError(f"gm of the drawn core at ctl {level:.2f} V is {value * 1e6:.3g} uS, "
+                                   f"against {schematic * 1e6:.3g} uS on the schematic")
     for name, values in (("gm", gm_values), ("phase", phases), ("gout", conductances)):
         parameters |= {f"{name}{order}": value for order, value in enumerate(cubic(LEVELS, values))}
     if code0 <= 6 * ron or any(value <= 0 for value in segments.values()):
@@ -233,17 +263,17 @@ def record_frequency(path):
     return frequency(crossings)
 
 
-def settled_state(path):
-    """Frequency, amplitude and mean gm control over the last cycles of a model record."""
+def settled_state(path, control="v(ctl)"):
+    """Frequency, amplitude and mean gm control over the last cycles of a model or transistor record."""
     table = load_table(path)
-    for name in ("v(out)", "v(ctl)"):
+    for name in ("v(out)", control):
         if name not in table:
             raise MeasurementError(f"{path} has no column {name}")
     time, out = table["time"], table["v(out)"]
     _, crossings = settled_crossings(time, out)
     inside = (time >= crossings[-CYCLES - 1]) & (time <= crossings[-1])
     return {"freq_hz": frequency(crossings), "amplitude_v": (out[inside].max() - out[inside].min()) / 2,
-            "ctl_v": float(np.mean(table["v(ctl)"][inside]))}
+            "ctl_v": float(np.mean(table[control][inside]))}
 
 
 def error_pct(model_hz, transistor_hz):
@@ -312,7 +342,14 @@ def main():
     print_figure("model_khz", found["model"] / 1e3)
     print_figure("model_amplitude_mv", found["amplitude_v"] * 1e3)
     print_figure("model_ctl_v", found["ctl_v"])
+    schematic = cubic(LEVELS, [blocks["transconductor"][f"phase_{level_tag(level)}"] for level in LEVELS])
+    offset = found["ctl_v"] - 1.5
+    print_figure("gm_phase_deg", sum(parameters[f"phase{order}"] * offset ** order for order in range(4)))
+    print_figure("gm_phase_schematic_deg", sum(schematic[order] * offset ** order for order in range(4)))
     print_figure("transistor_khz", transistor_hz / 1e3)
+    settled = settled_state(folder / "transistors" / "osc.dat", "v(xdut.vctl)")
+    print_figure("transistor_amplitude_mv", settled["amplitude_v"] * 1e3)
+    print_figure("transistor_ctl_v", settled["ctl_v"])
     print_figure("freq_error_pct", error_pct(found["model"], transistor_hz))
     print_figure("passive_khz", found["passive"] / 1e3)
     for term in TERMS:

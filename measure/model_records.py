@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from measure.model import CODE, run_blocks, run_model, model_parameters, trim_step_pct, wiring
+from measure.model import run_blocks, run_model, model_parameters, trim_step_pct, wiring
 from measure.simrun import revision_text
 from measure.waveform import MeasurementError
 
@@ -13,6 +13,7 @@ GRID_SUPPLIES = (3.0, 3.3, 3.6)
 CURVE_TEMPERATURES = (-40, -15, 10, 27, 50, 75, 100, 125)
 CURVE_SUPPLY = 3.3
 TARGET_HZ = 100e3
+TRIM_CODE = 14
 
 
 def case_name(temp, vdd):
@@ -29,7 +30,7 @@ def run_case(folder, header, netlist, temp, vdd):
     place = Path(folder, case_name(temp, vdd))
     print(f"running the model at {temp} C and {vdd} V", file=sys.stderr, flush=True)
     blocks = run_blocks(place / "blocks", header, netlist, temp, vdd)
-    parameters = model_parameters(blocks, wiring(netlist), temp)
+    parameters = model_parameters(blocks, wiring(netlist), temp) | {"code": TRIM_CODE}
     return run_model(place / "oscillator", header, netlist, parameters)
 
 
@@ -51,7 +52,7 @@ def grid_table(results):
 
 
 def curve_table(results):
-    lines = [f"| Temperature | Frequency at code {CODE} | Amplitude | gm control |", "|---|---|---|---|"]
+    lines = [f"| Temperature | Frequency at code {TRIM_CODE} | Amplitude | gm control |", "|---|---|---|---|"]
     for temp in CURVE_TEMPERATURES:
         found = results[(temp, CURVE_SUPPLY)]
         if isinstance(found, str):
@@ -94,6 +95,23 @@ def plot(results, path):
     figure.savefig(path)
 
 
+def plot_temperature(results, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    points = [(temp, results[(temp, CURVE_SUPPLY)]) for temp in CURVE_TEMPERATURES]
+    points = [(temp, found["model"] / 1e3) for temp, found in points if not isinstance(found, str)]
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.plot([temp for temp, _ in points], [value for _, value in points], marker="o")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("frequency (kHz)")
+    axes.set_title(f"Verilog-A model at tt, code {TRIM_CODE}, {CURVE_SUPPLY} V")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -130,6 +148,10 @@ def main():
         "",
         *curve_table(results),
         "",
+        f"The plot shows the same frequencies. Code {TRIM_CODE} is the code that the trim bench keeps at tt.",
+        "",
+        f"![Model frequency at code {TRIM_CODE} against temperature](model_temperature.png)",
+        "",
         f"## Every code at {CURVE_SUPPLY} V",
         "",
         *code_table(results),
@@ -137,6 +159,7 @@ def main():
     ]
     (folder / "model_records.md").write_text("\n".join(text))
     plot(results, folder / "model_codes.png")
+    plot_temperature(results, folder / "model_temperature.png")
     print(f"record_failures = {failures}")
     return 1 if failures else 0
 

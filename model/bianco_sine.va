@@ -7,6 +7,7 @@ module bianco_sine_model(vref, out, z, n, ctl, pk, vss);
     inout vref, out, z, n, ctl, pk, vss;
     electrical vref, out, z, n, ctl, pk, vss;
     electrical lag, pole;
+    electrical tap5, tap4, tap3, tap2, tap1, tap0;
 
     // R1 as a Thevenin pair from vref, rppd values at tmeas
     parameter real r1a = 97.8e3 from (0:inf);
@@ -22,6 +23,12 @@ module bianco_sine_model(vref, out, z, n, ctl, pk, vss);
     parameter real r2seg5 = 50.784e3 from [0:inf);
     parameter real ron = 60 from [0:inf);
     parameter real code = 22 from [0:63];
+
+    // trim bank capacitance: one closed switch, one terminal of an open switch,
+    // and the rppd of the segments per ohm, half of each segment at either end
+    parameter real con = 0 from [0:inf);
+    parameter real coff = 0 from [0:inf);
+    parameter real cohm = 0 from [0:inf);
 
     // rppd temperature coefficients, about 27 C
     parameter real tc1 = 170e-6;
@@ -68,8 +75,9 @@ module bianco_sine_model(vref, out, z, n, ctl, pk, vss);
     parameter real ctlmin = 0.5;
     parameter real ctlmax = 2.5;
 
-    real scale, ratio, vmid, r2, nvt, error, level, x, gm, phase, gout, taugm, taubuf;
+    real scale, ratio, vmid, nvt, error, level, x, gm, phase, gout, taugm, taubuf;
     real bit0, bit1, bit2, bit3, bit4, bit5;
+    real rs0, rs1, rs2, rs3, rs4, rs5, cs0, cs1, cs2, cs3, cs4, cs5;
 
     analog begin
         // rppd at the model's temperature
@@ -85,15 +93,43 @@ module bianco_sine_model(vref, out, z, n, ctl, pk, vss);
         bit3 = floor(code/8) - 2*floor(code/16);
         bit4 = floor(code/16) - 2*floor(code/32);
         bit5 = floor(code/32) - 2*floor(code/64);
-        r2 = (r2fixed + bit0*r2seg0 + bit1*r2seg1 + bit2*r2seg2 + bit3*r2seg3 + bit4*r2seg4 + bit5*r2seg5)*scale
-           + (6 - bit0 - bit1 - bit2 - bit3 - bit4 - bit5)*ron;
+        rs0 = bit0 > 0.5 ? r2seg0*scale : ron;
+        rs1 = bit1 > 0.5 ? r2seg1*scale : ron;
+        rs2 = bit2 > 0.5 ? r2seg2*scale : ron;
+        rs3 = bit3 > 0.5 ? r2seg3*scale : ron;
+        rs4 = bit4 > 0.5 ? r2seg4*scale : ron;
+        rs5 = bit5 > 0.5 ? r2seg5*scale : ron;
+
+        // switch capacitance on each of its two taps
+        cs0 = bit0 > 0.5 ? coff : con/2;
+        cs1 = bit1 > 0.5 ? coff : con/2;
+        cs2 = bit2 > 0.5 ? coff : con/2;
+        cs3 = bit3 > 0.5 ? coff : con/2;
+        cs4 = bit4 > 0.5 ? coff : con/2;
+        cs5 = bit5 > 0.5 ? coff : con/2;
 
         // passive network
         I(vref, z) <+ V(vref, z)/(r1a*scale);
         I(z, vss) <+ V(z, vss)/(r1b*scale);
         I(z, n) <+ ddt(c1*V(z, n));
         I(n, vss) <+ ddt(c2*V(n, vss));
-        I(n, out) <+ V(n, out)/r2;
+
+        // trim bank as its fixed part and six segments from n to out, largest at n
+        I(n, tap5) <+ V(n, tap5)/(r2fixed*scale);
+        I(tap5, tap4) <+ V(tap5, tap4)/rs5;
+        I(tap4, tap3) <+ V(tap4, tap3)/rs4;
+        I(tap3, tap2) <+ V(tap3, tap2)/rs3;
+        I(tap2, tap1) <+ V(tap2, tap1)/rs2;
+        I(tap1, tap0) <+ V(tap1, tap0)/rs1;
+        I(tap0, out) <+ V(tap0, out)/rs0;
+        I(n, vss) <+ ddt(cohm*r2fixed/2*V(n, vss));
+        I(tap5, vss) <+ ddt((cohm*(r2fixed + r2seg5)/2 + cs5)*V(tap5, vss));
+        I(tap4, vss) <+ ddt((cohm*(r2seg5 + r2seg4)/2 + cs5 + cs4)*V(tap4, vss));
+        I(tap3, vss) <+ ddt((cohm*(r2seg4 + r2seg3)/2 + cs4 + cs3)*V(tap3, vss));
+        I(tap2, vss) <+ ddt((cohm*(r2seg3 + r2seg2)/2 + cs3 + cs2)*V(tap2, vss));
+        I(tap1, vss) <+ ddt((cohm*(r2seg2 + r2seg1)/2 + cs2 + cs1)*V(tap1, vss));
+        I(tap0, vss) <+ ddt((cohm*(r2seg1 + r2seg0)/2 + cs1 + cs0)*V(tap0, vss));
+        I(out, vss) <+ ddt((cohm*r2seg0/2 + cs0)*V(out, vss));
         I(z, vss) <+ ddt(cz*V(z, vss));
         I(n, vss) <+ ddt(cn*V(n, vss));
         I(out, vss) <+ ddt(cout*V(out, vss));

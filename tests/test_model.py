@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from measure.model import (LEVELS, LINEAR_SWING, block_names, cubic, error_pct, limiting_swing, level_tag,
+from measure.model import (LEVELS, LINEAR_SWING, OPEN_LOOP_HZ, block_names, cubic, drawn_gm, error_pct,
+                           limiting_swing, level_tag,
                            model_parameters, read_figures, record_frequency, shift_pct, spice_number,
                            start_state, trim_step_pct, wiring)
 from measure.waveform import MeasurementError
@@ -113,17 +114,45 @@ def test_error_and_shift_signs():
 def block_figures():
     unit, ron = 48.88e3, 58.5
     figures = {
-        "passives": {"r_unit": unit, "c_unit": 5.0e-12},
-        "trim_bank": {"r_bit6": 44.34e3, "ron": ron} | {f"r_bit{bit}": 44.34e3 + 1.587e3 * 2 ** bit - ron for bit in range(6)},
+        "passives": {"r_unit": unit, "c_unit": 5.0e-12, "c_r1": 101e-15, "r_trim_unit": 1.587e3, "c_trim_unit": 1.1e-15},
+        "trim_bank": {"r_bit6": 44.34e3, "ron": ron, "con": 450e-15, "coff": 52e-15} |
+                     {f"r_bit{bit}": 44.34e3 + 1.587e3 * 2 ** bit - ron for bit in range(6)},
         "buffer": {"fb": 18.6e6, "gain": 0.9997, "phase": -0.78, "cz": 45e-15, "rout": 24.0},
         "core": {"gain": 1.0009, "phase": -0.85},
         "transconductor": {"iz_low": -10e-6, "iz_high": 10e-6, "iz_zero": 0.0, "gm_zero": 35e-6},
     }
+    r1 = 2 * 9 / 11 * unit
+    cz = 225e-15 + 58e-15 + 45e-15 + 101e-15
     for level in LEVELS:
         tag = level_tag(level)
         figures["transconductor"] |= {f"gm_{tag}": 35e-6 + 25e-6 * (level - 1.5), f"phase_{tag}": -0.8,
                                       f"gz_{tag}": 5e-8, f"cz_{tag}": 58e-15, f"cn_{tag}": 32e-15, f"cp_{tag}": 32e-15}
+        gm = (36e-6 + 25e-6 * (level - 1.5)) * complex(math.cos(math.radians(-1.2)), math.sin(math.radians(-1.2)))
+        z, n = open_loop(gm, 0.64 - 0.2j, r1, 20e-12 + 36e-15, cz, 5e-8)
+        figures["core"] |= {f"z_real_{tag}": z.real, f"z_imag_{tag}": z.imag,
+                            f"n_real_{tag}": n.real, f"n_imag_{tag}": n.imag}
     return figures
+
+
+def open_loop(gm, n, r1, c1, cz, gz):
+    """z per volt of out that a transconductor gm gives at the node equation of z."""
+    omega = 2 * math.pi * OPEN_LOOP_HZ
+    return (gm * (1 - n) + 1j * omega * c1 * n) / (1 / r1 + gz + 1j * omega * (cz + c1)), n
+
+
+def test_drawn_gm_of_a_known_transconductor():
+    gm = 27e-6 * complex(math.cos(math.radians(-1.45)), math.sin(math.radians(-1.45)))
+    z, n = open_loop(gm, 0.61 - 0.21j, 73.5e3, 18.06e-12, 429e-15, 5e-8)
+    found = drawn_gm(z, n, 73.5e3, 18.06e-12, 429e-15, 5e-8)
+    assert abs(found) == pytest.approx(27e-6, rel=1e-9)
+    assert math.degrees(math.atan2(found.imag, found.real)) == pytest.approx(-1.45, abs=1e-6)
+
+    # a lag in the transconductor must show as a lag, not a lead
+    late = drawn_gm(*open_loop(gm * complex(math.cos(0.01), -math.sin(0.01)), n, 73.5e3, 18.06e-12, 429e-15, 5e-8),
+                    73.5e3, 18.06e-12, 429e-15, 5e-8)
+    assert math.atan2(late.imag, late.real) < math.atan2(found.imag, found.real)
+    with pytest.raises(MeasurementError):
+        drawn_gm(1.0, 1.0, 73.5e3, 18.06e-12, 429e-15, 5e-8)
 
 
 def test_block_names_cover_the_figures_used():
@@ -141,19 +170,30 @@ def test_model_parameters_from_blocks():
     assert parameters["r1b"] == pytest.approx(9 * 48.88e3)
     assert parameters["c1"] == pytest.approx(20e-12)
     assert parameters["czn"] == pytest.approx(36e-15)
-    assert parameters["cz"] == pytest.approx(225e-15 + 58e-15 + 45e-15)
+    assert parameters["cz"] == pytest.approx(225e-15 + 58e-15 + 45e-15 + 101e-15)
+    assert parameters["con"] == pytest.approx(450e-15)
+    assert parameters["coff"] == pytest.approx(52e-15)
+    assert parameters["cohm"] == pytest.approx(1.1e-15 / 1.587e3)
     assert parameters["cn"] == pytest.approx(321e-15 + 32e-15)
     assert parameters["r2seg3"] == pytest.approx(8 * 1.587e3)
     assert parameters["r2fixed"] + 6 * parameters["ron"] == pytest.approx(44.34e3)
     assert parameters["bphase"] == -0.85
-    assert parameters["gm0"] == pytest.approx(35e-6)
+    assert parameters["gm0"] == pytest.approx(36e-6)
     assert parameters["gm1"] == pytest.approx(25e-6)
+    assert parameters["phase0"] == pytest.approx(-1.2)
 
     # ctl starts where gm first meets 1.15 (1 + C1/C2)/R1
     state = start_state(parameters)
     r1 = 2 * 9 / 11 * 48.88e3
     needed = 1.15 * (1 + (20e-12 + 36e-15) / (20e-12 + 353e-15)) / r1
-    assert 35e-6 + 25e-6 * (state["ctlstart"] - 1.5) == pytest.approx(needed, rel=0.01)
+    assert 36e-6 + 25e-6 * (state["ctlstart"] - 1.5) == pytest.approx(needed, rel=0.01)
+
+
+def test_drawn_gm_far_from_the_schematic_fails():
+    figures = block_figures()
+    figures["transconductor"]["gm_ctl1.00"] *= 2
+    with pytest.raises(MeasurementError):
+        model_parameters(figures, {"z": 225e-15, "n": 321e-15, "out": 224e-15, "zn": 36e-15}, 27.0)
 
 
 def test_trim_bank_that_does_not_add_up_fails():

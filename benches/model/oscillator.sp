@@ -4,12 +4,13 @@ bianco-sine Verilog-A oscillator
 .param code=22 celsius=27 tmeas=27
 .param r1a=97.8k r1b=440k c1=20p c2=20p czn=0 cz=0 cn=0 cout=0
 .param r2fixed=44.0k r2seg0=1.587k r2seg1=3.174k r2seg2=6.348k r2seg3=12.696k r2seg4=25.392k r2seg5=50.784k ron=60
+.param con=0 coff=0 cohm=0
 .param gm0=35u gm1=25u gm2=0 gm3=0 phase0=0 phase1=0 phase2=0 phase3=0
 .param gout0=0 gout1=0 gout2=0 gout3=0 vlim=0.3
 .param bgain=1 bphase=0 rout=25
 
 * Terms of the frequency shift, each switched off at 0
-.param use_buffer_lag=1 use_gm_phase=1 use_cz=1 use_rz=1 use_cn=1 use_buffer_gain=1
+.param use_buffer_lag=1 use_gm_phase=1 use_cz=1 use_rz=1 use_cn=1 use_trim_cap=1 use_buffer_gain=1
 
 * Start state: out and z at their positive peak, gm control at the condition of oscillation
 .param zstart=2.2 nstart=1.8 ctlstart=1.2 pkstart=2.2
@@ -20,6 +21,7 @@ Nosc vref out z n ctl pk 0 oscillator
 .model oscillator bianco_sine_model code={code} celsius={celsius} tmeas={tmeas}
 + r1a={r1a} r1b={r1b} c1={c1 + use_cn*czn} c2={c2} cz={use_cz*cz} cn={use_cn*cn} cout={use_cn*cout}
 + r2fixed={r2fixed} r2seg0={r2seg0} r2seg1={r2seg1} r2seg2={r2seg2} r2seg3={r2seg3} r2seg4={r2seg4} r2seg5={r2seg5} ron={ron}
++ con={use_trim_cap*con} coff={use_trim_cap*coff} cohm={use_trim_cap*cohm}
 + gm0={gm0} gm1={gm1} gm2={gm2} gm3={gm3}
 + phase0={use_gm_phase*phase0} phase1={use_gm_phase*phase1} phase2={use_gm_phase*phase2} phase3={use_gm_phase*phase3}
 + gout0={use_rz*gout0} gout1={use_rz*gout1} gout2={use_rz*gout2} gout3={use_rz*gout3} vlim={vlim}
@@ -49,11 +51,12 @@ alterparam use_gm_phase=0
 alterparam use_cz=0
 alterparam use_rz=0
 alterparam use_cn=0
+alterparam use_trim_cap=0
 alterparam use_buffer_gain=0
 reset
 tran 50n 0.6m 0.2m 50n uic
 wrdata term_passive.dat v(out)
-foreach term buffer_lag gm_phase cz rz cn buffer_gain
+foreach term buffer_lag gm_phase cz rz cn trim_cap buffer_gain
   alterparam use_{$term}=1
   reset
   tran 50n 0.6m 0.2m 50n uic
@@ -66,6 +69,7 @@ alterparam use_gm_phase=1
 alterparam use_cz=1
 alterparam use_rz=1
 alterparam use_cn=1
+alterparam use_trim_cap=1
 alterparam use_buffer_gain=1
 
 * every code at -40, 27 and 125 C

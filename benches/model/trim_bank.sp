@@ -25,14 +25,19 @@ Vb b 0 1.80
 X1 vdd 0 a b t0 t1 t2 t3 t4 t5 trim_bank
 
 * one closed switch cell with its terminals 10 mV apart
-Vcm p 0 1.8
+Vcm p 0 dc 1.8 ac 0
 Vdiff m p 0.01
 Vgate g 0 0
 X2 p m g vdd 0 trim_bank_switch
 
+* one open switch cell, driven on one terminal
+Vopen q 0 dc 1.8 ac 0
+Vfar r 0 1.8
+X3 q r vdd vdd 0 trim_bank_switch
+
 .control
 set noaskquit
-save vdd i(Va) i(Vdiff)
+save vdd i(Va) i(Vdiff) i(Vcm) i(Vopen)
 op
 let supply = v(vdd)
 set logic = $&supply
@@ -59,6 +64,17 @@ end
 op
 let ron = 0.01/abs(i(Vdiff))
 echo "ron = $&ron"
+
+* capacitance of the closed switch with both terminals driven, then of one open terminal
+alter Vcm acmag=1
+ac lin 1 100k 100k
+let con = imag(-i(Vcm))/(2*pi*frequency)
+echo "con = $&con"
+alter Vcm acmag=0
+alter Vopen acmag=1
+ac lin 1 100k 100k
+let coff = imag(-i(Vopen))/(2*pi*frequency)
+echo "coff = $&coff"
 quit
 .endc
 .end
