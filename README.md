@@ -36,7 +36,7 @@ The test mode's reciprocal counter adds tclk, rst_n, start, done and count[15:0]
 
 ## Results
 
-The figures come from one whole run of .ci/run on a clean clone of revision 2b1a52b, which ran `signoff run` on signoff/bianco_sine.toml and signoff/core.toml. The corners are the specification's: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The oscillator's benches simulate the core (transconductor, buffer, trim bank, C1, C2, R1 and the vmid divider) from its drawn layout, extracted by Magic with its fingers merged into one transistor each, and every other block from its schematic with estimated wire loads. This is the view called "extracted core" below. signoff prints "on the schematic" for these rows, because the project writes the core's netlist from Magic's. The block rows of the second table come from the block benches on the schematics. The verdict was SIGNOFF OPEN for the oscillator, with every failing item in signoff/pending, and SIGNOFF PASS for the drawn core (DRC, LVS, extraction, its DC row and its planted layout fault). The two model rows were not in that run. Their figures come from `signoff sim signoff/bianco_sine.toml model --corner tt,slow,fast --samples 0`, one corner at a time, on revision ad8ea1f, and are described in doc/model.md.
+The figures come from one whole run of .ci/run on a clean clone of revision 2b1a52b, which ran `signoff run` on signoff/bianco_sine.toml and signoff/core.toml. The corners are the specification's: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The oscillator's benches simulate the core (transconductor, buffer, trim bank, C1, C2, R1 and the vmid divider) from its drawn layout, extracted by Magic with its fingers merged into one transistor each, and every other block from its schematic with estimated wire loads. This is the view called "extracted core" below. signoff prints "on the schematic" for these rows, because the project writes the core's netlist from Magic's. The block rows of the second table come from the block benches on the schematics. The verdict was SIGNOFF OPEN for the oscillator, with every failing item in signoff/pending, and SIGNOFF PASS for the drawn core (DRC, LVS, extraction, its DC row and its planted layout fault). The two model rows were not in that run. Their figures come from `signoff sim signoff/bianco_sine.toml model --corner tt`, `slow` and `fast` with `--samples 0`, one corner at a time, on revision b26f505, and are described in doc/model.md.
 
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
@@ -53,8 +53,8 @@ The figures come from one whole run of .ci/run on a clean clone of revision 2b1a
 | integrator_stability | at least 45 deg | 90.7 deg | 94.6 deg | 86.5 deg | schematic | met |
 | lock_from_top, settling | at most 2 ms | 1.35 ms | 1.56 ms | 1.19 ms | extracted core | met |
 | lock_control_level, gm control | 0.5 to 2.5 V | 1.114 V | 1.177 V | 1.014 V | extracted core | met |
-| model_agreement, model frequency against transistors at code 22 | at most 2% | 1.37% | 1.25% | 2.15% | model and extracted core | not met at fast (doc/model.md) |
-| model_trim_step, largest step between codes | 0 to 2% | 1.68% | 1.67% | 1.67% | model | met |
+| model_agreement, model frequency against transistors at code 22 | at most 2% | 0.05% | 0.01% | 0.55% | model and extracted core | met (doc/model.md) |
+| model_trim_step, largest step between codes | 0 to 2% | 1.84% | 1.80% | 1.84% | model | met |
 | logic_bench, failed checks | 0 | 0 | | | RTL in Icarus | met |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL in Icarus | met |
 | flow_setup_slack, worst of the slow and fast Liberty corners | at least 0 ns | 78.742 ns | | | routed counter | met |
@@ -144,7 +144,7 @@ Four records are made outside CI, each by a make target that runs `signoff sim` 
 | `make review-runs` | the runs that the design review asked for | doc/review_runs.md |
 | `make crossings` | each block's shortest bench, the stability bench and the osc bench at the crossings of benches/crossings.toml | doc/crossings.md |
 | `make robustness` | the osc bench at tt under 20 mismatch draws of seed 2, which CI does not make (`SAMPLES=4` for fewer, `JOBS=4` for four runs at a time) | doc/robustness.md |
-| `make model-records` | the Verilog-A model at tt with its block runs at three temperatures and three supplies, all 64 codes, and its frequency and amplitude at eight temperatures | doc/model_records.md, doc/model_codes.png |
+| `make model-records` | the Verilog-A model at tt with its block runs at three temperatures and three supplies, all 64 codes, and its frequency and amplitude at code 14 at eight temperatures | doc/model_records.md, doc/model_codes.png, doc/model_temperature.png |
 
 Each target exits non-zero when a run stops or a row is missed, after it has written its record. Of these, only the model records have been made on the current circuits (signoff/pending).
 

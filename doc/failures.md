@@ -125,8 +125,28 @@ The first model bench run at tt stopped because the record of code 0 at -40 C he
 ## Model frequency above the transistors at fast
 The model of revision ad8ea1f gives 111.10 kHz at code 22 at fast against 108.76 kHz on the transistors, 2.15% against the 2% row model_agreement (1.37% at tt and 1.25% at slow). Its buffer phase first came from the buffer's schematic, -0.78 deg at tt, and the extracted core gives -0.85 deg, so the bench now reads it from the drawn core. The remaining gap grows with the gm phase, which is -1.15 deg at fast against -0.85 at tt, and the transconductor's gm still comes from its schematic because its output current cannot be measured on the extracted core. The row stays open as its first attempt.
 
+## Model frequency above the transistors, second attempt
+On revision 1c627f0 the unchanged model still gave 111.10 kHz at fast, while the transistor oscillator now read 108.15 kHz over the 20 cycles before 0.5 ms, so model_agreement stood at 2.73% there. The cause was looked for before any change, in runs outside signoff at fast.
+
+- Small signal. An AC run of the extracted core alone, with ctl held, an AC source on vref and the 10 pF and 100 kOhm load, was fitted with one pole pair between 70 and 150 kHz. The pair crosses into the right half-plane at ctl 1.00 V and 109.34 kHz. The model in the same AC run crossed at about 111.3 kHz, so 1.7% of the gap is in the linear network, not in the amplitude or the loads of the oscillator.
+- Missing capacitance. The rppd model carries its own capacitance to the substrate, which the model's wiring read of the extraction does not see. R1's eleven units hang 101 fF on z (an AC run of R1 alone), and the trim bank's closed switches 441 to 447 fF each, open ones 52 to 54 fF on each terminal. With these added, the model's pair crossed at about 109.9 kHz.
+- gm phase after extraction. With out forced at its operating point, the node equation at z gives the drawn core's transconductor current. At ctl 1.0 V it has -1.45 deg at 100 kHz against -1.18 deg on the schematic, and 27.2 against 27.0 uS. With gm and phase from the drawn core, the model's pair crossed at about 109.4 kHz, within 0.1% of the core.
+- Settling. The transistor run at fast had not settled by 0.5 ms. Over its last 20 cycles the amplitude was still 543 mV and the frequency rose as the amplitude fell. A 1.3 ms run of the same deck gave 108.53 kHz before 0.6 ms and 108.91 kHz once the amplitude had settled at 399 mV.
+- Loads of the oscillator. An AC run of the core with the bias block, peak detector and comparator reached its operating point only through ngspice's transient fallback, with out at 1.34 V, and was not used. The bias block gives 4.97 uA into each of the core's bias inputs at fast, against the 5 uA of the block decks.
+
+The model now builds R2 as the chain of the trim bank with the switch and rppd capacitance at each tap, adds R1's rppd capacitance to z, and takes gm and its phase from the drawn core's open loop (doc/model.md). The transistor run stops at 0.6 ms instead of 0.5 ms. No figure was fitted to the transistor oscillator. The model bench (`signoff sim ... model`, one corner at a time, with `--samples 0`, on the files of revision b26f505) gives:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Transistor oscillator, 20 cycles before 0.6 ms | 91.68 kHz | 77.31 kHz | 108.53 kHz |
+| Model | 91.73 kHz | 77.30 kHz | 109.13 kHz |
+| freq_error_pct | 0.05% | 0.01% | 0.55% |
+| trim_step_pct | 1.84% | 1.80% | 1.84% |
+
+The row is met at all three corners in this second attempt. The old model was not rerun at tt and slow on revision 1c627f0. The planted fault of segment 5's switch, applied to a copy of the same files, still fails model_trim_step at tt with this bench (19.55%, and model_agreement 21.35%).
+
 ## Frequency shift over its budget
-The model splits the shift of code 22 from its passives into its terms (doc/model.md). At slow the model gives 6.27% and the transistors 7.43%, over the 6% that the frequency budget allows there. The buffer's lag is the largest term, 3.5% at every corner, because at 100 kHz the buffer lags by 0.7 to 1.04 deg, more than one pole at its closed-loop bandwidth would give. The slow corner still trims at code 2, and no change was made to the buffer here.
+The model splits the shift of code 22 from its passives into its terms (doc/model.md). At slow the model gives 6.27% and the transistors 7.43%, over the 6% that the frequency budget allows there. The buffer's lag is the largest term, 3.5% at every corner, because at 100 kHz the buffer lags by 0.7 to 1.04 deg, more than one pole at its closed-loop bandwidth would give. The slow corner still trims at code 2, and no change was made to the buffer here. With the model of the second attempt above, the model and the transistors both give 7.24% at slow, of which the rppd and switch capacitance of R1 and the trim bank take about 1.3%.
 
 
 ## Counter bench stop on an unsaved node
