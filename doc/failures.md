@@ -132,7 +132,7 @@ On revision 1c627f0 the unchanged model still gave 111.10 kHz at fast, while the
 - Missing capacitance. The rppd model carries its own capacitance to the substrate, which the model's wiring read of the extraction does not see. R1's eleven units hang 101 fF on z (an AC run of R1 alone), and the trim bank's closed switches 441 to 447 fF each, open ones 52 to 54 fF on each terminal. With these added, the model's pair crossed at about 109.9 kHz.
 - gm phase after extraction. With out forced at its operating point, the node equation at z gives the drawn core's transconductor current. At ctl 1.0 V it has -1.45 deg at 100 kHz against -1.18 deg on the schematic, and 27.2 against 27.0 uS. With gm and phase from the drawn core, the model's pair crossed at about 109.4 kHz, within 0.1% of the core.
 - Settling. The transistor run at fast had not settled by 0.5 ms. Over its last 20 cycles the amplitude was still 543 mV and the frequency rose as the amplitude fell. A 1.3 ms run of the same deck gave 108.53 kHz before 0.6 ms and 108.91 kHz once the amplitude had settled at 399 mV.
-- Loads of the oscillator. An AC run of the core with the bias block, peak detector and comparator reached its operating point only through ngspice's transient fallback, with out at 1.34 V, and was not used. The bias block gives 4.97 uA into each of the core's bias inputs at fast, against the 5 uA of the block decks.
+- Loads of the oscillator. With the peak detector and the comparator on out, biased from ideal sources, the same AC run gave the same pole pair (109.34 kHz at ctl 1.00 V), because the buffer drives out through about 36 Ohm. The follower's charge pulse at each positive peak is a large-signal effect that this run does not show. A run with the bias block in place of the ideal sources reached its operating point only through ngspice's transient fallback, with out at 1.34 V, and was not used. The bias block gives 4.97 uA into each of the core's bias inputs at fast, against the 5 uA of the block decks.
 
 The model now builds R2 as the chain of the trim bank with the switch and rppd capacitance at each tap, adds R1's rppd capacitance to z, and takes gm and its phase from the drawn core's open loop (doc/model.md). The transistor run stops at 0.6 ms instead of 0.5 ms. No figure was fitted to the transistor oscillator. The model bench (`signoff sim ... model`, one corner at a time, with `--samples 0`, on the files of revision b26f505) gives:
 

@@ -122,7 +122,7 @@ The buffer's lag is the largest term. At 100 kHz the buffer lags by 0.85 deg at 
 - The transconductor's response to the common-mode swing of its inputs, since gm is measured with a differential drive.
 - The buffer's input capacitance with the loop opened at out, which can differ from the closed-loop figure that the node equation at z uses.
 - The coupling of z to the transconductor's inner nodes (21.5 fF to ctl_n in the extraction), which counts as capacitance to vss.
-- The loads on out of the peak detector's follower and the comparator's input, which the block decks leave out. The transistor oscillator has them.
+- The loads on out of the peak detector's follower and the comparator's input, which the block decks leave out. The transistor oscillator has them. In an AC run of the extracted core at fast, outside signoff, they did not move the core's pole pair.
 - Any dependence of the block figures on temperature and supply inside one corner's sweep, where only the rppd coefficients move. The records below run the blocks at each temperature and supply.
 
 ## Records
