@@ -146,7 +146,7 @@ The model now builds R2 as the chain of the trim bank with the switch and rppd c
 The row is met at all three corners in this second attempt. The old model was not rerun at tt and slow on revision 1c627f0. The planted fault of segment 5's switch, applied to a copy of the same files, still fails model_trim_step at tt with this bench (19.55%, and model_agreement 21.35%).
 
 ## Frequency shift over its budget
-The model splits the shift of code 22 from its passives into its terms (doc/model.md). At slow the model gives 6.27% and the transistors 7.43%, over the 6% that the frequency budget allows there. The buffer's lag is the largest term, 3.5% at every corner, because at 100 kHz the buffer lags by 0.7 to 1.04 deg, more than one pole at its closed-loop bandwidth would give. The slow corner still trims at code 2, and no change was made to the buffer here. With the model of the second attempt above, the model and the transistors both give 7.24% at slow, of which the rppd and switch capacitance of R1 and the trim bank take about 1.3%.
+The model splits the shift of code 22 from its passives into its terms (doc/model.md). At slow the model gives 6.27% and the transistors 7.43%, over the 6% that the frequency budget allows there. The buffer's lag is the largest term, 3.5% at every corner, because at 100 kHz the buffer lags by 0.7 to 1.04 deg, more than one pole at its closed-loop bandwidth would give. The slow corner still trims at code 2, and no change was made to the buffer here. With the model of the second attempt above, the model and the transistors both give 7.24% at slow, of which the rppd and switch capacitance of R1 and the trim bank take about 1.2%.
 
 
 ## Counter bench stop on an unsaved node

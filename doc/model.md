@@ -114,7 +114,7 @@ The shift terms below explain the frequency of the drawn design against its pass
 
 The architecture asks the total shift to stay under 6% at the slow corner. The model and the transistors both put it at 7.24% there, and the slow corner still trims, at code 2.
 
-The buffer's lag is the largest term. At 100 kHz the buffer lags by 0.85 deg at tt, far more than a single pole at its 18.6 MHz bandwidth would give (0.31 deg), so the architecture's -2.5 f0/fb underestimates it. The gm phase term follows the architecture's -1.75% per degree at the ctl where the loop settles. The capacitances of R1's rppd and of the trim bank's switches had no place in the frequency budget, and together they take about 1.3% at every corner.
+The buffer's lag is the largest term. At 100 kHz the buffer lags by 0.85 deg at tt, far more than a single pole at its 18.6 MHz bandwidth would give (0.31 deg), so the architecture's -2.5 f0/fb underestimates it. The gm phase term follows the architecture's -1.75% per degree at the ctl where the loop settles. The capacitances of R1's rppd and of the trim bank's switches had no place in the frequency budget, and together they take 1.3, 1.2 and 1.5% at tt, slow and fast.
 
 ## What the model leaves out
 
