@@ -127,7 +127,7 @@ The buffer's lag is the largest term. At 100 kHz the buffer lags by 0.85 deg at 
 
 ## Records
 
-`make model-records` runs the model at the tt corner with its block decks at -40, 27 and 125 C and 3.0, 3.3 and 3.6 V, and at eight temperatures from -40 to 125 C at 3.3 V, and writes doc/model_records.md, doc/model_codes.png and doc/model_temperature.png. The temperature curve is at code 14, the code that the trim bench keeps at tt. The target exits non-zero when a case fails, after it has written its record.
+`make model-records` runs the model at the tt corner with its block decks at -40, 27 and 125 C and 3.0, 3.3 and 3.6 V, and at eight temperatures from -40 to 125 C at 3.3 V, and writes doc/model_records.md, doc/model_codes.png and doc/model_temperature.png. The temperature curve is at code 14, the code that the trim bench keeps at tt. In the record made on revision e5d4c94, code 14 is also the model's own code nearest 100 kHz at 27 C and 3.3 V (99.85 kHz), and its frequency falls from 100.78 kHz at -40 C to 97.69 kHz at 125 C. The target exits non-zero when a case fails, after it has written its record.
 
 ![Model frequency against trim code at tt](model_codes.png)
 

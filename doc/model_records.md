@@ -1,6 +1,6 @@
 # Model records
 
-These records come from the Verilog-A model on revision 1c073f2f61ba with uncommitted changes in signoff/, made by `make model-records` at the tt corner. At each temperature and supply the block decks of benches/model/ ran first, on the extracted core and the schematic blocks, and the model took its parameters from them. 0 of 14 cases failed.
+These records come from the Verilog-A model on revision e5d4c9441f72, made by `make model-records` at the tt corner. At each temperature and supply the block decks of benches/model/ ran first, on the extracted core and the schematic blocks, and the model took its parameters from them. 0 of 14 cases failed.
 
 ## Trim codes over temperature and supply
 
@@ -8,94 +8,98 @@ The largest step is the largest frequency change between neighbouring codes.
 
 | Temperature | Supply | Code 0 | Code 22 | Code 32 | Code 63 | Largest step | Code nearest 100 kHz |
 |---|---|---|---|---|---|---|---|
-| -40 C | 3.0 V | 124.48 kHz | 93.71 kHz | 85.53 kHz | 69.55 kHz | 1.67% | 16 (99.75 kHz) |
-| -40 C | 3.3 V | 124.60 kHz | 93.73 kHz | 85.56 kHz | 69.55 kHz | 1.68% | 16 (99.80 kHz) |
-| -40 C | 3.6 V | 124.66 kHz | 93.73 kHz | 85.57 kHz | 69.54 kHz | 1.69% | 16 (99.81 kHz) |
-| 27 C | 3.0 V | 123.39 kHz | 92.91 kHz | 84.80 kHz | 68.99 kHz | 1.67% | 15 (100.17 kHz) |
-| 27 C | 3.3 V | 123.49 kHz | 92.93 kHz | 84.83 kHz | 68.98 kHz | 1.67% | 15 (100.18 kHz) |
-| 27 C | 3.6 V | 123.54 kHz | 92.93 kHz | 84.84 kHz | 68.98 kHz | 1.68% | 15 (100.18 kHz) |
-| 125 C | 3.0 V | 120.73 kHz | 90.97 kHz | 83.03 kHz | 67.58 kHz | 1.67% | 13 (100.35 kHz) |
-| 125 C | 3.3 V | 120.80 kHz | 90.97 kHz | 83.04 kHz | 67.57 kHz | 1.67% | 13 (100.36 kHz) |
-| 125 C | 3.6 V | 120.85 kHz | 90.97 kHz | 83.04 kHz | 67.56 kHz | 1.67% | 13 (100.36 kHz) |
+| -40 C | 3.0 V | 123.64 kHz | 92.45 kHz | 84.88 kHz | 68.88 kHz | 1.82% | 15 (99.54 kHz) |
+| -40 C | 3.3 V | 123.76 kHz | 92.47 kHz | 84.91 kHz | 68.88 kHz | 1.85% | 15 (99.55 kHz) |
+| -40 C | 3.6 V | 123.82 kHz | 92.49 kHz | 84.93 kHz | 68.89 kHz | 1.86% | 15 (99.57 kHz) |
+| 27 C | 3.0 V | 122.51 kHz | 91.65 kHz | 84.14 kHz | 68.32 kHz | 1.81% | 14 (99.83 kHz) |
+| 27 C | 3.3 V | 122.62 kHz | 91.67 kHz | 84.17 kHz | 68.31 kHz | 1.83% | 14 (99.85 kHz) |
+| 27 C | 3.6 V | 122.68 kHz | 91.68 kHz | 84.18 kHz | 68.31 kHz | 1.84% | 14 (99.87 kHz) |
+| 125 C | 3.0 V | 119.74 kHz | 89.64 kHz | 82.29 kHz | 66.85 kHz | 1.80% | 12 (100.04 kHz) |
+| 125 C | 3.3 V | 119.82 kHz | 89.64 kHz | 82.30 kHz | 66.84 kHz | 1.81% | 12 (100.06 kHz) |
+| 125 C | 3.6 V | 119.87 kHz | 89.65 kHz | 82.31 kHz | 66.84 kHz | 1.82% | 12 (100.08 kHz) |
 
 ## Frequency and amplitude over temperature at 3.3 V
 
-| Temperature | Frequency at code 22 | Amplitude | gm control |
+| Temperature | Frequency at code 14 | Amplitude | gm control |
 |---|---|---|---|
-| -40 C | 93.76 kHz | 405.2 mV | 1.264 V |
-| -15 C | 93.52 kHz | 404.5 mV | 1.237 V |
-| 10 C | 93.21 kHz | 403.5 mV | 1.210 V |
-| 27 C | 92.97 kHz | 402.9 mV | 1.191 V |
-| 50 C | 92.59 kHz | 402.0 mV | 1.166 V |
-| 75 C | 92.12 kHz | 400.7 mV | 1.137 V |
-| 100 C | 91.59 kHz | 399.4 mV | 1.108 V |
-| 125 C | 91.01 kHz | 397.9 mV | 1.079 V |
+| -40 C | 100.78 kHz | 405.6 mV | 1.251 V |
+| -15 C | 100.52 kHz | 404.8 mV | 1.224 V |
+| 10 C | 100.18 kHz | 404.0 mV | 1.197 V |
+| 27 C | 99.90 kHz | 403.2 mV | 1.178 V |
+| 50 C | 99.48 kHz | 402.3 mV | 1.151 V |
+| 75 C | 98.95 kHz | 401.0 mV | 1.122 V |
+| 100 C | 98.35 kHz | 399.7 mV | 1.092 V |
+| 125 C | 97.69 kHz | 398.3 mV | 1.062 V |
+
+The plot shows the same frequencies. Code 14 is the code that the trim bench keeps at tt.
+
+![Model frequency at code 14 against temperature](model_temperature.png)
 
 ## Every code at 3.3 V
 
 | Code | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| 0 | 124.60 kHz | 123.49 kHz | 120.80 kHz |
-| 1 | 122.54 kHz | 121.46 kHz | 118.84 kHz |
-| 2 | 120.52 kHz | 119.46 kHz | 116.88 kHz |
-| 3 | 118.66 kHz | 117.62 kHz | 115.10 kHz |
-| 4 | 116.76 kHz | 115.73 kHz | 113.24 kHz |
-| 5 | 115.06 kHz | 114.06 kHz | 111.62 kHz |
-| 6 | 113.39 kHz | 112.40 kHz | 110.00 kHz |
-| 7 | 111.82 kHz | 110.86 kHz | 108.50 kHz |
-| 8 | 110.19 kHz | 109.22 kHz | 106.88 kHz |
-| 9 | 108.76 kHz | 107.81 kHz | 105.51 kHz |
-| 10 | 107.33 kHz | 106.40 kHz | 104.14 kHz |
-| 11 | 106.01 kHz | 105.09 kHz | 102.87 kHz |
-| 12 | 104.65 kHz | 103.74 kHz | 101.53 kHz |
-| 13 | 103.42 kHz | 102.53 kHz | 100.36 kHz |
-| 14 | 102.19 kHz | 101.31 kHz | 99.17 kHz |
-| 15 | 101.04 kHz | 100.18 kHz | 98.07 kHz |
-| 16 | 99.80 kHz | 98.93 kHz | 96.82 kHz |
-| 17 | 98.73 kHz | 97.87 kHz | 95.80 kHz |
-| 18 | 97.66 kHz | 96.81 kHz | 94.76 kHz |
-| 19 | 96.65 kHz | 95.82 kHz | 93.80 kHz |
-| 20 | 95.62 kHz | 94.79 kHz | 92.79 kHz |
-| 21 | 94.67 kHz | 93.86 kHz | 91.89 kHz |
-| 22 | 93.73 kHz | 92.93 kHz | 90.97 kHz |
-| 23 | 92.84 kHz | 92.05 kHz | 90.12 kHz |
-| 24 | 91.89 kHz | 91.10 kHz | 89.18 kHz |
-| 25 | 91.05 kHz | 90.28 kHz | 88.38 kHz |
-| 26 | 90.21 kHz | 89.44 kHz | 87.56 kHz |
-| 27 | 89.42 kHz | 88.66 kHz | 86.81 kHz |
-| 28 | 88.60 kHz | 87.84 kHz | 86.00 kHz |
-| 29 | 87.84 kHz | 87.10 kHz | 85.28 kHz |
-| 30 | 87.08 kHz | 86.35 kHz | 84.54 kHz |
-| 31 | 86.37 kHz | 85.64 kHz | 83.86 kHz |
-| 32 | 85.56 kHz | 84.83 kHz | 83.04 kHz |
-| 33 | 84.88 kHz | 84.16 kHz | 82.39 kHz |
-| 34 | 84.20 kHz | 83.48 kHz | 81.73 kHz |
-| 35 | 83.55 kHz | 82.84 kHz | 81.11 kHz |
-| 36 | 82.87 kHz | 82.17 kHz | 80.45 kHz |
-| 37 | 82.25 kHz | 81.56 kHz | 79.86 kHz |
-| 38 | 81.63 kHz | 80.94 kHz | 79.25 kHz |
-| 39 | 81.04 kHz | 80.36 kHz | 78.69 kHz |
-| 40 | 80.41 kHz | 79.73 kHz | 78.06 kHz |
-| 41 | 79.84 kHz | 79.17 kHz | 77.52 kHz |
-| 42 | 79.27 kHz | 78.60 kHz | 76.97 kHz |
-| 43 | 78.72 kHz | 78.07 kHz | 76.45 kHz |
-| 44 | 78.16 kHz | 77.50 kHz | 75.89 kHz |
-| 45 | 77.64 kHz | 76.99 kHz | 75.40 kHz |
-| 46 | 77.11 kHz | 76.47 kHz | 74.89 kHz |
-| 47 | 76.61 kHz | 75.98 kHz | 74.41 kHz |
-| 48 | 76.06 kHz | 75.42 kHz | 73.85 kHz |
-| 49 | 75.58 kHz | 74.95 kHz | 73.40 kHz |
-| 50 | 75.09 kHz | 74.47 kHz | 72.92 kHz |
-| 51 | 74.63 kHz | 74.01 kHz | 72.48 kHz |
-| 52 | 74.15 kHz | 73.53 kHz | 72.01 kHz |
-| 53 | 73.70 kHz | 73.09 kHz | 71.58 kHz |
-| 54 | 73.25 kHz | 72.65 kHz | 71.15 kHz |
-| 55 | 72.82 kHz | 72.22 kHz | 70.74 kHz |
-| 56 | 72.36 kHz | 71.76 kHz | 70.28 kHz |
-| 57 | 71.94 kHz | 71.35 kHz | 69.88 kHz |
-| 58 | 71.52 kHz | 70.93 kHz | 69.47 kHz |
-| 59 | 71.12 kHz | 70.54 kHz | 69.09 kHz |
-| 60 | 70.70 kHz | 70.12 kHz | 68.68 kHz |
-| 61 | 70.32 kHz | 69.74 kHz | 68.31 kHz |
-| 62 | 69.92 kHz | 69.35 kHz | 67.93 kHz |
-| 63 | 69.55 kHz | 68.98 kHz | 67.57 kHz |
+| 0 | 123.76 kHz | 122.62 kHz | 119.82 kHz |
+| 1 | 121.52 kHz | 120.41 kHz | 117.68 kHz |
+| 2 | 119.40 kHz | 118.32 kHz | 115.64 kHz |
+| 3 | 117.40 kHz | 116.35 kHz | 113.74 kHz |
+| 4 | 115.54 kHz | 114.50 kHz | 111.91 kHz |
+| 5 | 113.73 kHz | 112.71 kHz | 110.18 kHz |
+| 6 | 112.00 kHz | 111.01 kHz | 108.52 kHz |
+| 7 | 110.37 kHz | 109.40 kHz | 106.96 kHz |
+| 8 | 108.93 kHz | 107.95 kHz | 105.53 kHz |
+| 9 | 107.41 kHz | 106.45 kHz | 104.07 kHz |
+| 10 | 105.95 kHz | 105.01 kHz | 102.67 kHz |
+| 11 | 104.56 kHz | 103.64 kHz | 101.34 kHz |
+| 12 | 103.25 kHz | 102.34 kHz | 100.06 kHz |
+| 13 | 101.97 kHz | 101.07 kHz | 98.83 kHz |
+| 14 | 100.73 kHz | 99.85 kHz | 97.64 kHz |
+| 15 | 99.55 kHz | 98.69 kHz | 96.51 kHz |
+| 16 | 98.70 kHz | 97.82 kHz | 95.64 kHz |
+| 17 | 97.56 kHz | 96.70 kHz | 94.55 kHz |
+| 18 | 96.46 kHz | 95.61 kHz | 93.49 kHz |
+| 19 | 95.41 kHz | 94.58 kHz | 92.49 kHz |
+| 20 | 94.41 kHz | 93.58 kHz | 91.51 kHz |
+| 21 | 93.42 kHz | 92.61 kHz | 90.57 kHz |
+| 22 | 92.47 kHz | 91.67 kHz | 89.64 kHz |
+| 23 | 91.55 kHz | 90.76 kHz | 88.77 kHz |
+| 24 | 90.74 kHz | 89.95 kHz | 87.95 kHz |
+| 25 | 89.86 kHz | 89.08 kHz | 87.12 kHz |
+| 26 | 89.01 kHz | 88.24 kHz | 86.30 kHz |
+| 27 | 88.19 kHz | 87.43 kHz | 85.52 kHz |
+| 28 | 87.41 kHz | 86.66 kHz | 84.75 kHz |
+| 29 | 86.63 kHz | 85.89 kHz | 84.01 kHz |
+| 30 | 85.88 kHz | 85.15 kHz | 83.28 kHz |
+| 31 | 85.15 kHz | 84.43 kHz | 82.59 kHz |
+| 32 | 84.91 kHz | 84.17 kHz | 82.30 kHz |
+| 33 | 84.18 kHz | 83.45 kHz | 81.60 kHz |
+| 34 | 83.47 kHz | 82.75 kHz | 80.92 kHz |
+| 35 | 82.78 kHz | 82.07 kHz | 80.26 kHz |
+| 36 | 82.12 kHz | 81.42 kHz | 79.62 kHz |
+| 37 | 81.47 kHz | 80.77 kHz | 79.00 kHz |
+| 38 | 80.83 kHz | 80.14 kHz | 78.38 kHz |
+| 39 | 80.22 kHz | 79.53 kHz | 77.79 kHz |
+| 40 | 79.66 kHz | 78.98 kHz | 77.24 kHz |
+| 41 | 79.07 kHz | 78.39 kHz | 76.67 kHz |
+| 42 | 78.48 kHz | 77.82 kHz | 76.11 kHz |
+| 43 | 77.92 kHz | 77.26 kHz | 75.57 kHz |
+| 44 | 77.38 kHz | 76.72 kHz | 75.04 kHz |
+| 45 | 76.83 kHz | 76.19 kHz | 74.52 kHz |
+| 46 | 76.31 kHz | 75.66 kHz | 74.01 kHz |
+| 47 | 75.79 kHz | 75.16 kHz | 73.52 kHz |
+| 48 | 75.42 kHz | 74.78 kHz | 73.14 kHz |
+| 49 | 74.91 kHz | 74.28 kHz | 72.66 kHz |
+| 50 | 74.42 kHz | 73.79 kHz | 72.18 kHz |
+| 51 | 73.93 kHz | 73.31 kHz | 71.72 kHz |
+| 52 | 73.47 kHz | 72.85 kHz | 71.26 kHz |
+| 53 | 73.00 kHz | 72.39 kHz | 70.82 kHz |
+| 54 | 72.55 kHz | 71.94 kHz | 70.38 kHz |
+| 55 | 72.11 kHz | 71.51 kHz | 69.96 kHz |
+| 56 | 71.71 kHz | 71.11 kHz | 69.56 kHz |
+| 57 | 71.28 kHz | 70.69 kHz | 69.15 kHz |
+| 58 | 70.86 kHz | 70.27 kHz | 68.74 kHz |
+| 59 | 70.44 kHz | 69.86 kHz | 68.35 kHz |
+| 60 | 70.05 kHz | 69.47 kHz | 67.96 kHz |
+| 61 | 69.65 kHz | 69.07 kHz | 67.58 kHz |
+| 62 | 69.26 kHz | 68.69 kHz | 67.20 kHz |
+| 63 | 68.88 kHz | 68.31 kHz | 66.84 kHz |
