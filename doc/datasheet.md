@@ -52,13 +52,50 @@ The trim code may change at any time. The frequency follows the new code within 
 
 The frequency is set by f = 1/(2 pi sqrt(R1 R2 C1 C2)), and R2 = 44 kOhm + code x 1.587 kOhm. The production tester trims each part at 27 C and 3.3 V as follows.
 
-1. Set the code to 32, assert en, and wait 1 ms for the oscillation to settle.
+1. Set the code to 32, raise en, and wait at least 0.4 ms for the frequency to settle.
 2. Give a rising edge on start, wait for done, and read count. The frequency at code 32 is f32 = 64 x 10 MHz / count.
 3. Compute c = round(59.72 (f32 / 100 kHz)^2 - 27.72), limited to 0 to 63.
 4. Measure the frequency at codes c - 1, c and c + 1 in the same way, and keep the code whose frequency lies closest to 100 kHz.
 
-The formula of step 3 follows from f being proportional to 1/sqrt(R2). The confirmation in step 4 takes up the parasitic shift, which the formula does not know about.
+Step 3 follows from f being proportional to 1/sqrt(R2). It knows nothing of the parasitic shift, which pulls every code down by about the same fraction, so step 4 takes up what is left. The largest step between neighbouring codes is about 1.8% at code 0, so the trimmed frequency lies within about 0.9% of 100 kHz when the range holds the target.
+
+### Worked example
+
+This example comes from the counter bench at tt (`signoff sim signoff/bianco_sine.toml counter --corner tt --samples 0`, revisions e00a48d and e3a52b1, extracted core with the counter's RTL in Icarus).
+
+1. The count at code 32 is 7607, so f32 = 64 x 10 MHz / 7607 = 84.133 kHz.
+2. c = round(59.72 x (0.84133)^2 - 27.72) = round(14.55) = 15.
+3. The confirmation reads 6407 at code 14 (99.891 kHz), 6482 at code 15 (98.735 kHz) and 6539 at code 16 (97.874 kHz).
+4. Code 14 is kept, 0.11% below 100 kHz.
+
+The trim bench of the sign-off repeats the same search on out's zero crossings at every process corner (see the characteristics above).
 
 ## Curves
 
+Start-up from en and the settled spectrum at tt, code 22 (osc bench, extracted core):
+
+![Start-up and spectrum](osc_tt.png)
+
+Frequency against code at -40, 27 and 125 C, tt (Verilog-A model with parameters from the tt block runs, `make model-records`, doc/model_records.md):
+
+![Frequency against code](model_codes.png)
+
+Frequency against temperature at the code that trims tt, code 14, at 3.3 V (Verilog-A model, same run):
+
+![Frequency against temperature](model_temperature.png)
+
+The drawn core (klayout.db, about 220 by 250 um, doc/core_layout.md):
+
+![Layout of the core](core_layout.png)
+
 ## Limitations
+
+The first cycles after en overshoot the settled amplitude by 22 to 49% over the corners, before the amplitude loop pulls it back within about 0.6 ms. Budget for about 600 mV peak at out during start-up, or keep the sensor disconnected until start-up is over.
+
+The amplitude loop holds the positive peak of out, so an offset of out's DC level passes into the amplitude. The amplitude stays within 10% of 400 mV at every corner and in every mismatch sample that was run, but the buffer's and the transconductor's offsets exceed their own budgets (doc/amplitude_loop.md).
+
+Parasitic lags pull the frequency 7 to 10% below the value of the passives alone, more than the 6% that was budgeted. At the slow corner the trim therefore lands at code 1, one code from the end of the range, so a part slower than that corner cannot be trimmed to 100 kHz (doc/model.md).
+
+The transconductor's current distortion exceeds 0.5% at the lowest gm settings, which the amplitude loop does not use when it is locked. The output THD stays below 0.4% at every corner.
+
+start is sampled by tclk without a synchronizer, so it must be driven synchronous to tclk.
