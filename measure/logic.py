@@ -50,7 +50,7 @@ def run_bench(top, path, folder):
     """Compile one bench with the counter, run it and read its result."""
     image = folder / f"{top}.vvp"
     print(f"compiling {path}", file=sys.stderr)
-    run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), *SOURCES, path], folder / f"{top}.compile.log")
+    run(["iverilog", "-g2012", "-Wall", "-I", "benches/logic", "-s", top, "-o", str(image), *SOURCES, path], folder / f"{top}.compile.log")
     print(f"running {top}", file=sys.stderr)
     text = run(["vvp", "-n", str(image)], folder / f"{top}.log")
     for line in text.splitlines():

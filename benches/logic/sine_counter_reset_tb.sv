@@ -66,17 +66,7 @@ module sine_counter_reset_tb;
         end
     endtask
 
-    task automatic check(input bit condition, input string what);
-        checks = checks + 1;
-        if (!condition) begin
-            failures = failures + 1;
-            $display("FAIL %s (at %0.1f ns)", what, $realtime);
-        end
-    endtask
-
-    function real uniform();
-        return $dist_uniform(seed, 0, 999999) / 1.0e6;
-    endfunction
+    `include "checks.svh"
 
     task automatic pulse_start();
         @(negedge tclk);
