@@ -105,8 +105,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R16
      - The gm phase lag at f0 (1.4 to 2.2 degrees) pulled the oscillator 2.5 to 3.8% below the passives' frequency.
      - serious
-     - Input-loop crossover raised to 7.5 to 14 MHz and the output mirror shortened to 14.4u/3.6u. The lag is 0.81 to 0.91 degrees at tt and slow and 1.18 at fast, which stays open because the sizings that meet it raise the THD.
-     - transconductor_gm_phase row (gm bench); freq_trimmed at slow
+     - Input-loop crossover raised to 7.5 to 14 MHz and the output mirror shortened to 14.4u/3.6u. The lag is 0.81 to 0.91 degrees at tt and slow and 1.18 at fast on the schematic, which stays open because the sizings that meet it raise the THD. The Verilog-A model carries the gm phase from the drawn core (-1.45 degrees at fast), the buffer's lag, the capacitance at z, n and out, the rppd and switch capacitance of R1 and the trim bank, and Rz, and splits the shift into these terms per corner (doc/model.md). The trim runs at 27 C, where the slow corner keeps code 1.
+     - transconductor_gm_phase row (gm bench); model_agreement and the shift terms of the model bench; freq_trimmed at slow
    * - R17
      - Runs stop with "timestep too small", and the osc bench's operating point converges only through ngspice's transient fallback.
      - serious
@@ -115,5 +115,5 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R18
      - CI takes about 26 minutes on 8 cores before the drawn core, the model and the counter add runs.
      - minor
-     - The osc bench stops at 1.6 ms and the trim runs at 0.8 ms, where the loop is locked, and the drawn core is simulated from its extraction with fingers merged into one transistor each.
+     - The osc bench stops at 1.6 ms and the trim runs at 0.8 ms, where the loop is locked, and the drawn core is simulated from its extraction with fingers merged into one transistor each. The model bench's transistor run stops at 0.6 ms, the counter bench stops when done rises, and the lock runs are listed ahead of the block benches so that they start early.
      - run table (doc/run_table.md) and the wall time that .ci/run prints
