@@ -1,7 +1,6 @@
 """Crossing runs"""
 
 import concurrent.futures
-import csv
 import sys
 import time
 import tomllib
@@ -38,15 +37,6 @@ def crossings():
     return corners
 
 
-def views(out):
-    """The netlist that each row was judged on, from signoff's values.csv."""
-    path = ROOT / out / "spec" / "values.csv"
-    if not path.is_file():
-        return {}
-    with open(path, newline="") as handle:
-        return {line["row"]: line["netlist"] for line in csv.DictReader(handle)}
-
-
 def one(corner):
     """Run every bench at one crossing and gather its rows, oscillator figures and stops."""
     name = corner["name"]
@@ -60,7 +50,6 @@ def one(corner):
     except RunError as error:
         result["rows"] = {}
         result["problems"].append(str(error))
-    result["views"] = views(out)
     for _, bench in BENCHES:
         for folder_name, folder in run_folders(out, bench).items():
             stop = stop_in(folder)
@@ -99,22 +88,22 @@ def write(target, results, revision, started):
     lines += [describe(result["corner"]) for result in results]
     lines += ["", "Note that slow_cold is the sign-off corner slow again, run here so that every crossing is in one record.", "",
               "## Rows", "",
-              "Each cell gives the figure and signoff's verdict on it at that crossing. The view is the netlist that "
-              "signoff simulated for the row. A blank cell means that the row has no figure there, and the run is listed "
-              "under stops and failures.", "",
-              "| Row | Limit | Unit | View | " + " | ".join(names) + " |", "|---|---|---|---|" + "---|" * len(names)]
+              "Each cell gives the figure and signoff's verdict on it at that crossing. Rows of the osc bench simulate "
+              "the core from its extracted layout and every other block from its schematic, and rows of the block "
+              "benches and the stability bench simulate schematics. A blank cell means that the row has no figure there, "
+              "and the run is listed under stops and failures.", "",
+              "| Row | Limit | Unit | " + " | ".join(names) + " |", "|---|---|---|" + "---|" * len(names)]
     order = []
     for result in results:
         order += [row for row in result["rows"] if row not in order]
     for row in order:
         entries = [result["rows"].get(row) for result in results]
         first = next(entry for entry in entries if entry)
-        view = next((result["views"][row] for result in results if row in result["views"]), "")
         values = [f"{entry['Worst']} {entry['Status'].replace(' on the schematic', '')}" if entry else "" for entry in entries]
-        lines.append(f"| {row} | {cell(first['Limit'])} | {cell(first['Unit'])} | {cell(view)} | "
+        lines.append(f"| {row} | {cell(first['Limit'])} | {cell(first['Unit'])} | "
                      + " | ".join(cell(value) for value in values) + " |")
     lines += ["", "## Oscillator", "",
-              "The osc bench's figures, taken by measure/osc.py from the run's waveform, on the schematic view.", "",
+              "The osc bench's figures, taken by measure/osc.py from the run's waveform, with the core from its extracted layout.", "",
               "| Figure | Unit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
     for figure, unit in OSC_FIGURES:
         values = [f"{result['osc'][figure]:.4g}" if result["osc"] else "no figure" for result in results]
