@@ -2,24 +2,49 @@
 
 .subckt integrator vdd vss pk rep en vref ctl fast ib
 Xcore vdd vss pk rep en vref ctl vg fast ib integrator_core
-Xfeedback ctl vg vss integrator_feedback
+Xfeedback ctl vg vss zero integrator_feedback
+
+* Mirror 50 nA from ib for the proportional path
+XMprop_feed prop_bias ib vss vss sg13_hv_nmos w=1u l=8u         ; half a unit of the core's ib mirror
+XMprop_diode prop_bias prop_bias vdd vdd sg13_hv_pmos w=8u l=2u ng=8 ; reference for the tail
+XMprop_tail prop_tail prop_bias vdd vdd sg13_hv_pmos w=8u l=2u ng=8  ; 50 nA, linear over pk - rep of +-0.47 V
+
+* Steer the error into zero. The OTA holds vg, so this current passes through
+* Rz alone and never reaches the capacitors: a proportional term of 0.22 V/V
+* on ctl that sets gm back as the sine grows, well before its first peak
+* reaches vref.
+XMprop_pk prop_mirror pk prop_src_pk vdd sg13_hv_pmos w=20u l=5u ng=4 ; as the comparison pair
+XMprop_rep zero rep prop_src_rep vdd sg13_hv_pmos w=20u l=5u ng=4     ; matched to XMprop_pk
+XMprop_load prop_mirror prop_mirror vss vss sg13_hv_nmos w=10u l=30u  ; as the comparison mirror
+XMprop_out zero prop_mirror vss vss sg13_hv_nmos w=10u l=30u          ; matched to XMprop_load
+XRpp1 prop_tail pp1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, four give 8 MOhm
+XRpp2 pp1 pp2 vss rhigh w=0.5u l=676u ; same segment
+XRpp3 pp2 pp3 vss rhigh w=0.5u l=676u ; same segment
+XRpp4 pp3 prop_src_pk vss rhigh w=0.5u l=676u ; same segment
+XRpr1 prop_tail pr1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, four give 8 MOhm
+XRpr2 pr1 pr2 vss rhigh w=0.5u l=676u ; same segment
+XRpr3 pr2 pr3 vss rhigh w=0.5u l=676u ; same segment
+XRpr4 pr3 prop_src_rep vss rhigh w=0.5u l=676u ; same segment
+
+* Wire-load estimates
+Cw_prop_tail prop_tail vss 5f
+Cw_prop_src_pk prop_src_pk vss 5f
+Cw_prop_src_rep prop_src_rep vss 5f
+Cw_prop_mirror prop_mirror vss 5f
+Cw_prop_bias prop_bias vss 5f
 .ends integrator
 
 * The feedback network is a subcircuit of its own, so that the stability
 * testbench can break the loop between the OTA output and this network.
-.subckt integrator_feedback ctl vg vss
+.subckt integrator_feedback ctl vg vss zero
 
-* Integrate on 64 pF. The top plates sit on zero, which the OTA drives
+* Integrate on 32 pF. The top plates sit on zero, which the OTA drives
 * through Rz. In mismatch runs each top plate drew about 0.12 nA through the
 * simulator's gmin, and on vg that current moved the loop's balance.
 XCint1 zero vg cap_cmim w=73u l=73u   ; 8 pF, just under the 5625 um2 device limit
 XCint2 zero vg cap_cmim w=73u l=73u   ; 8 pF
 XCint3 zero vg cap_cmim w=73u l=73u   ; 8 pF
 XCint4 zero vg cap_cmim w=73u l=73u   ; 8 pF
-XCint5 zero vg cap_cmim w=73u l=73u   ; 8 pF
-XCint6 zero vg cap_cmim w=73u l=73u   ; 8 pF
-XCint7 zero vg cap_cmim w=73u l=73u   ; 8 pF
-XCint8 zero vg cap_cmim w=73u l=73u   ; 8 pF
 
 * Place the zero near 1.2 kHz
 XRz1 ctl z1 vss rppd w=0.5u l=200u ; 102k segment, 20 in series give 2.04M for kp
@@ -63,14 +88,14 @@ XMfeed pbias ib vss vss sg13_hv_nmos w=1u l=8u ng=1       ; half a unit, 50 nA i
 
 * Mirror 50 nA into the PMOS references
 XMpdiode pbias pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=8   ; W/L 4, reference for the ratios below
-XMgm_tail gm_tail pbias vdd vdd sg13_hv_pmos w=2u l=2u     ; W/L 1, 12.5 nA, the PI slew of 0.2 V/ms into 64 pF
+XMgm_tail gm_tail pbias vdd vdd sg13_hv_pmos w=2u l=2u     ; W/L 1, 12.5 nA, the PI slew of 0.4 V/ms into 32 pF
 XMpullup vlow pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=8    ; 50 nA, weak against the vref detector
 XMattack_src attack_src pbias vdd vdd sg13_hv_pmos w=16u l=2u ng=16 ; W/L 8, 100 nA, eight times the PI slew
 
 * Convert the error to current, 75 nS. 8 MOhm of degeneration on each side
 * lets the stage run at 12.5 nA, so that a tenth of a nA of stray current at
 * vg or gm_mirror moves the balance by about 1.3 mV, and the PI path slews
-* at 0.2 V/ms.
+* at 0.4 V/ms.
 XMgm_pk gm_mirror pk src_pk vdd sg13_hv_pmos w=20u l=5u ng=4     ; large area for offset, deep weak inversion
 XMgm_rep vg rep src_rep vdd sg13_hv_pmos w=20u l=5u ng=4         ; matched to XMgm_pk
 XMgm_load gm_mirror gm_mirror vss vss sg13_hv_nmos w=10u l=30u   ; 300 um2 for a 2% mirror at 6 nA
@@ -84,7 +109,7 @@ XRdr2 dr1 dr2 vss rhigh w=0.5u l=676u ; same segment
 XRdr3 dr2 dr3 vss rhigh w=0.5u l=676u ; same segment
 XRdr4 dr3 src_rep vss rhigh w=0.5u l=676u ; same segment
 
-* Divide vref by 12/22 for the 1.2 V reference
+* Divide vref by 11/22 for the 1.1 V reference
 XRcm1 vref cm1 vss rhigh w=1u l=70u ; 104k unit, 2.3M in all keeps vref's load near 1 uA
 XRcm2 cm1 cm2 vss rhigh w=1u l=70u ; ratio unit
 XRcm3 cm2 cm3 vss rhigh w=1u l=70u ; ratio unit
@@ -94,9 +119,9 @@ XRcm6 cm5 cm6 vss rhigh w=1u l=70u ; ratio unit
 XRcm7 cm6 cm7 vss rhigh w=1u l=70u ; ratio unit
 XRcm8 cm7 cm8 vss rhigh w=1u l=70u ; ratio unit
 XRcm9 cm8 cm9 vss rhigh w=1u l=70u ; ratio unit
-XRcm10 cm9 vcm vss rhigh w=1u l=70u ; ratio unit
-XRcm11 vcm cm11 vss rhigh w=1u l=70u ; ratio unit
-XRcm12 cm11 cm12 vss rhigh w=1u l=70u ; ratio unit
+XRcm10 cm9 cm10 vss rhigh w=1u l=70u ; ratio unit
+XRcm11 cm10 vcm vss rhigh w=1u l=70u ; ratio unit
+XRcm12 vcm cm12 vss rhigh w=1u l=70u ; ratio unit
 XRcm13 cm12 cm13 vss rhigh w=1u l=70u ; ratio unit
 XRcm14 cm13 cm14 vss rhigh w=1u l=70u ; ratio unit
 XRcm15 cm14 cm15 vss rhigh w=1u l=70u ; ratio unit
@@ -143,10 +168,11 @@ XCpreset preset vss cap_cmim w=26u l=26u                        ; 1 pF, 0.1 V/us
 XMreleased_n released preset vss vss sg13_hv_nmos w=1u l=0.45u  ; minimum logic
 XMreleased_p released preset vdd vdd sg13_hv_pmos w=2u l=0.4u   ; twice the NMOS for a centred threshold
 
-* Divide vref by 0.55 for the preset, only while preset is asserted. The
-* preset sets gm about 10% above the condition of oscillation at every corner,
-* because the transconductor's gm and R1 both scale with rppd. A higher preset
-* grows the sine into the buffer's clipping before the loop can walk gm back.
+* Divide vref by 0.5 for the preset, only while preset is asserted. At
+* release ctl starts from vcm, and the proportional path then sets it back by
+* about 0.1 V as the sine grows, which leaves the integrator below the locked
+* level at every corner, so that the sine approaches 400 mV from below. A
+* higher preset grows the sine past vref before the loop can walk gm back.
 XRps1 vref ps1 vss rppd w=1u l=21u ; 5.5k unit, 109k in all keeps the tap stiff against 500k
 XRps2 ps1 ps2 vss rppd w=1u l=21u ; ratio unit
 XRps3 ps2 ps3 vss rppd w=1u l=21u ; ratio unit
@@ -155,9 +181,9 @@ XRps5 ps4 ps5 vss rppd w=1u l=21u ; ratio unit
 XRps6 ps5 ps6 vss rppd w=1u l=21u ; ratio unit
 XRps7 ps6 ps7 vss rppd w=1u l=21u ; ratio unit
 XRps8 ps7 ps8 vss rppd w=1u l=21u ; ratio unit
-XRps9 ps8 preset_tap vss rppd w=1u l=21u ; ratio unit
-XRps10 preset_tap ps10 vss rppd w=1u l=21u ; ratio unit
-XRps11 ps10 ps11 vss rppd w=1u l=21u ; ratio unit
+XRps9 ps8 ps9 vss rppd w=1u l=21u ; ratio unit
+XRps10 ps9 preset_tap vss rppd w=1u l=21u ; ratio unit
+XRps11 preset_tap ps11 vss rppd w=1u l=21u ; ratio unit
 XRps12 ps11 ps12 vss rppd w=1u l=21u ; ratio unit
 XRps13 ps12 ps13 vss rppd w=1u l=21u ; ratio unit
 XRps14 ps13 ps14 vss rppd w=1u l=21u ; ratio unit
