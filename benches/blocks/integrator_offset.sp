@@ -20,7 +20,7 @@ Rpk pk_host pk 100k
 
 * Hold the virtual ground at vcm and ctl at its locked level, so that the
 * current into vg is the integrator's whole input, leakage included
-Vvg vg 0 1.1
+Vvg vg 0 1.2
 Vctl drive 0 1.1
 Xint vdd 0 pk rep en vref drive vg fast ib integrator_core
 
