@@ -173,8 +173,8 @@ let ivdd_ua = -1e6*ivdd
 let fa_trip_mv = 1000*(pk_trip - rep_level)
 let fa_release_mv = 1000*(pk_release - rep_level)
 
-* Estimate the input offset from the current through 1G (64 pF integrator)
-let offset_mv = 1000*($ctl_op - $vg_op)/(1e9*ki_per_s*64p)
+* Estimate the input offset from the current through 1G (16 pF integrator)
+let offset_mv = 1000*($ctl_op - $vg_op)/(1e9*ki_per_s*16p)
 
 print preset_v start_jump_mv ki_per_s kp fa_v_per_ms fa_ratio fa_trip_mv fa_release_mv fast_on_us fast_off_us
 print ctl_late_hold ctl_late_min ctl_late_end swing_high_v swing_low_v ivdd_ua offset_mv

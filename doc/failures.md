@@ -59,7 +59,26 @@ With trtol=1 two runs still stopped at the comparator's first inverter: mismatch
 With en low, the osc bench's operating point failed gmin and source stepping and converged through ngspice's transient fallback in 6 of 37 decks (tt, slow and fast with ten samples each, and the four crossings). The printed solutions put the transconductor's degeneration centre, its sources and the cascode nodes at up to 3.37 V with vdd at 3.3 V. Without ib these nodes form an island that only junction leakage sets. The transconductor now has a power-down clamp: a sense of ib like the comparator's drives ctl_p and ctl_n to vdd, which turns the feedback devices off, and ties the degeneration centre to vss. The same 37 decks then converge with no fallback. The 1 TOhm shunt on every node moved from the osc deck into the option set that every bench uses.
 
 ## Start-up from 0 V overshot
-out sat at 0 V while en was low, because every bias current stopped, so the core had to charge C1 and C2 to 1.8 V at enable. The step excited the first cycle to 790 mV of amplitude at tt, and the amplitude stayed near 600 mV for 0.25 ms. The buffer's bias now comes from a reference of its own that en does not switch, so the buffer holds out at z's DC level (1.80 V at tt) while en is low and draws 78 uA then. The sine now grows from 64 mV in the first 20 us, but the preset gm still lets it reach 608 mV at 60 to 100 us before the loop pulls it back (osc bench at tt, schematic). The overshoot is open in signoff/pending.
+out sat at 0 V while en was low, because every bias current stopped, so the core had to charge C1 and C2 to 1.8 V at enable. The step excited the first cycle to 790 mV of amplitude at tt, and the amplitude stayed near 600 mV for 0.25 ms. The buffer's bias now comes from a reference of its own that en does not switch, so the buffer holds out at z's DC level (1.80 V at tt) while en is low and draws 78 uA then. The sine now grows from 64 mV in the first 20 us, but the preset gm still lets it reach 608 mV at 60 to 100 us before the loop pulls it back (osc bench at tt, schematic). The next entry describes how that overshoot was removed.
+
+## Start-up overshoot from out's DC level
+With out held at its DC level, the first cycles still overshot the settled amplitude by 35.2% at tt, 22.1% at slow and 48.8% at fast (osc bench, extracted core, .ci/run on revision 2b1a52b). The envelope grows at A/(2 C1), 10 mV/us for each uS of excess gm, which is a factor of about 1.28 per cycle and uS. The preset put ctl at vcm (1.2 V) while the loop locks at 1.18, 1.11 and 1.02 V at slow, tt and fast, which is about 0.6, 2.2 and 4 uS of excess gm, so the sine grew by 1.2 to 2.7 times a cycle when it reached 400 mV. The detector sees a new peak once a cycle and fast attack trips about 100 mV above the balance, so nothing acted before the first large peak. The first peak stays within 10% only if gm is within about 0.4 uS (15 mV of ctl) of its locked level when the sine reaches 400 mV, and the locked level spreads over 0.16 V of ctl, so no fixed preset can meet the row at all three corners.
+
+Saved nodes showed two more causes. The comparison stage's mirror (10u/30u, about 3 pF of gate) charges at 12.5 nA for about 130 us after en, and the integrator does not integrate before then. pk starts near 1.3 V, because the follower charges it without a sink while en is low, and it droops at 2 mV/us, so for about 100 us it hides how small the sine is.
+
+The first attempt (see above) held out at its DC level while en is low.
+
+The second attempt (revision 49bfc91) added a proportional path, a copy of the comparison pair at 50 nA whose current flows into zero. The OTA holds vg, so that current passes through Rz alone and adds 0.22 V/V on ctl without integrating. vcm and the preset went to 1.1 V and the integrator capacitor to 32 pF. At tt (`signoff sim signoff/bianco_sine.toml osc --corner tt --samples 0`, extracted core) the overshoot fell to 15.6% and every other row of the osc bench held: envelope ripple 0.014%, 404.0 mV, THD 0.34%, start-up 0.23 ms, 151.7 uA, ctl 1.121 V, lock_from_top 0.74 ms. The integrator stood 11 mV above its locked level when the sine arrived, because it had integrated upward during the 0.2 ms growth from a few mV, and pk lagged the growing sine by about 45 mV, which together left 27 mV of ctl in excess. An ngspice run of the same netlist outside signoff at fast (0.6 ms) showed 537 mV in the first cycles, about 35% over the settled amplitude, because pk still sat near rep at the release and the proportional path had almost nothing to act on. Slow was not run.
+
+The third attempt (revision c4478eb) keeps the proportional path with smaller mirrors, so that it is up within a few us of en, and adds three things. While en is low, zero is held at 0.8 V (8/22 of vref) while the core's preset holds ctl and vg at 1.21 V, so the integrator's own level starts 0.2 to 0.4 V below lock. A start boost, a pair that compares pk with a second replica 0.19 V below rep, draws 75 nA out of zero while the sine is under about 250 mV, which holds ctl 0.15 V higher and fades before lock. A weak PMOS pulls pk to about a threshold above vss while en is low. ctl then starts near 1.1 V at every corner. The integrator capacitor is 16 pF, four times faster than before, so that the integrator closes the gap to lock within the start-up. vcm and the preset are as before. The osc bench (`signoff sim ... osc --corner tt --samples 0` and `--corner slow,fast`, extracted core) gives:
+
+| Corner | startup_overshoot_pct | Start-up | Envelope ripple | Amplitude | THD | ctl_v | ctl slope | lock_from_top |
+|---|---|---|---|---|---|---|---|---|
+| tt | -0.004% | 0.45 ms | 0.027% | 403.6 mV | 0.31% | 1.120 V | -0.00003 V/ms | 0.39 ms |
+| slow | 6.3% | 0.74 ms | 0.028% | 406.7 mV | 0.35% | 1.182 V | -0.00003 V/ms | 0.61 ms |
+| fast | 0% | 0.14 ms | 0.11% | 398.3 mV | 0.33% | 1.024 V | 0.00015 V/ms | 0.40 ms |
+
+The sine approaches from below at tt and fast. At slow the first start decays while the integrator raises ctl, and when the sine grows again ctl stands 0.15 V above lock, so it reaches 432 mV before fast attack trips, which sets the 6.3%. The supply current at tt is 152.2 uA.
 
 ## Wire-load estimates in the drawn core's LVS
 The first LVS of the drawn core failed before any comparison, because the schematics of the core, the transconductor, the buffer and the trim bank hold their estimated wire loads as plain capacitors, which LVS refuses as ideal elements. The oscillator's schematic view still needs those estimates. `make schematic` therefore writes copies of the four files without their plain capacitors into build/schematic/, and signoff/core.toml compares the layout against those copies. The extracted netlist takes the place of the estimates wherever the core is simulated from its layout.
