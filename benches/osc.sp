@@ -47,7 +47,7 @@ Xgate sq_b sq vddd 0 sg13g2_inv_1
 * after an overload with en high. Its capacitors hold ctl_start - vcm, so that
 * ctl stays there until the loop moves it. Run with en_at=1n for that case.
 .if (ctl_start > 0)
-.ic v(xdut.vctl)={ctl_start} v(xdut.xint.zero)={ctl_start} v(xdut.xint.vg)=1.2 v(xdut.xint.xcore.preset)=0
+.ic v(xdut.vctl)={ctl_start} v(xdut.xint.xfeedback.zero)={ctl_start} v(xdut.xint.vg)=1.2 v(xdut.xint.xcore.preset)=0
 .endif
 
 .save v(out) v(en) i(vdd) v(xdut.vctl)

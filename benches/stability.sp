@@ -90,7 +90,7 @@ Xint vdd 0 pk rep en vref drive vg fast ib_int2 integrator_core
 * 1 GOhm across the feedback network closes the loop at DC, far below the crossover.
 Rdc vg ctl 1g
 Vbreak ctl drive dc 0 ac 0
-Xfb ctl vg 0 zero integrator_feedback
+Xfb ctl vg 0 integrator_feedback
 Rctl drive 0 500k
 Cctl drive 0 1p
 .nodeset v(drive)=1.5 v(ctl)=1.5 v(vg)=1.5

@@ -90,13 +90,13 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R13
      - Started at the highest gm, the integrator needs about 9 ms to walk gm back.
      - serious
-     - Clamp on ctl through vg, fast attack at 100 nA into 16 pF (6.25 V/ms) and a PI slew of 0.8 V/ms.
+     - Clamp on ctl through vg, fast attack at 100 nA into 64 pF (1.56 V/ms) and a PI slew of 0.2 V/ms.
      - lock_from_top and lock_from_top_slope rows at every corner
    * - R14
      - out starts from 0 V at enable, and the first cycle reaches 790 mV of amplitude at tt.
      - serious
-     - The buffer's bias has a reference of its own that en does not switch, so out waits at its DC level while en is low. The integrator's state is preset below the locked level, and a start boost and a proportional path into its zero node raise gm only while the sine is small, so the sine approaches 400 mV from below at tt and fast and overshoots by 6.3% at slow.
-     - startup_overshoot row at every corner
+     - The buffer's bias has a reference of its own that en does not switch, so out waits at its DC level while en is low. The first cycles still overshoot by 22 to 49% over the corners, because the preset gm grows the sine faster than the loop acts; open in signoff/pending.
+     - startup_overshoot row at every corner, open in signoff/pending
    * - R15
      - The transconductor's input loops and its vmid buffer had no probe, and the compensation was sized for 26 degrees of common-mode margin at fast. Probed, the common-mode margin was 25.5, 33.1 and 18.4 degrees at tt, slow and fast.
      - serious

@@ -98,7 +98,7 @@ Cload_ac drive_ac 0 1p
 Xcore_ac vdd_ac 0 pk_ac rep_ac en_ac vref drive_ac vg_ac fast_ac ib_ac integrator_core
 Rdc_ac vg_ac ctl_ac 1g
 Vbreak ctl_ac drive_ac dc 0 ac 1
-Xfeedback_ac ctl_ac vg_ac 0 zero_ac integrator_feedback
+Xfeedback_ac ctl_ac vg_ac 0 integrator_feedback
 .nodeset v(drive_ac)=1.5 v(ctl_ac)=1.5 v(vg_ac)=1.5
 
 .endif
@@ -173,8 +173,8 @@ let ivdd_ua = -1e6*ivdd
 let fa_trip_mv = 1000*(pk_trip - rep_level)
 let fa_release_mv = 1000*(pk_release - rep_level)
 
-* Estimate the input offset from the current through 1G (16 pF integrator)
-let offset_mv = 1000*($ctl_op - $vg_op)/(1e9*ki_per_s*16p)
+* Estimate the input offset from the current through 1G (64 pF integrator)
+let offset_mv = 1000*($ctl_op - $vg_op)/(1e9*ki_per_s*64p)
 
 print preset_v start_jump_mv ki_per_s kp fa_v_per_ms fa_ratio fa_trip_mv fa_release_mv fast_on_us fast_off_us
 print ctl_late_hold ctl_late_min ctl_late_end swing_high_v swing_low_v ivdd_ua offset_mv

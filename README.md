@@ -76,7 +76,7 @@ The counter's rows are judged at tt alone, because they do not depend on an anal
 
 In the clean-clone run the two offset benches stopped, because they did not yet read the buffer's and the transconductor's schematics, which the drawn core no longer supplies. Their figures come from `signoff sim signoff/bianco_sine.toml buffer_offset gm_offset --corner tt --samples 10` on revision 1b2e0b5, which mends that.
 
-The sine starts from out's DC level, because the buffer stays biased while en is low (98 uA then). In that run the first cycles overshot the settled amplitude by 22 to 49%. The integrator now starts below the locked level and raises gm through a start boost (doc/amplitude_loop.md), and row startup_overshoot holds the overshoot to 10%. `signoff sim` of the osc bench on revision c4478eb gave -0.004% at tt, 6.3% at slow and 0% at fast (extracted core), with every other row of that bench met at the three corners. The untrimmed frequency at code 22 is 91.7 kHz at tt, 77.4 kHz at slow and 109.0 kHz at fast, so the slow corner trims at code 2. The osc bench stops at 1.6 ms and the trim runs at 0.8 ms. The whole CI run took 2770 s, over the 30 minutes that CI aims at (doc/run_table.md, signoff/pending). The plot below is from an earlier sign-off run at tt on the schematic and shows the start-up of that revision, which began from 0 V.
+The sine starts from out's DC level, because the buffer stays biased while en is low (98 uA then), and it overshoots its settled amplitude by 22 to 49% in the first cycles before the loop pulls it back (startup_overshoot_pct of the osc bench, open in signoff/pending). The untrimmed frequency at code 22 is 91.7 kHz at tt, 77.4 kHz at slow and 109.0 kHz at fast, so the slow corner trims at code 2. The osc bench stops at 1.6 ms and the trim runs at 0.8 ms. The whole CI run took 2770 s, over the 30 minutes that CI aims at (doc/run_table.md, signoff/pending). The plot below is from an earlier sign-off run at tt on the schematic and shows the start-up of that revision, which began from 0 V.
 
 ![Start-up and settled spectrum at tt](doc/osc_tt.png)
 

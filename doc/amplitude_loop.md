@@ -4,42 +4,20 @@ The loop holds the positive peak of out at vref. A source follower on out charge
 
 ## Integrator
 
-The comparison stage is a PMOS pair with source degeneration and a mirror load, whose output current is integrated on 16 pF by a Miller OTA with a series resistor for the zero. Fast attack is a comparator with a built-in offset that switches a fixed current into the OTA's virtual ground (vg). A clamp feeds current into vg once ctl rises a PMOS threshold above cm1 (2.1 V), so that the integrator itself stops ctl just above the gm range and no state winds up behind it.
+The comparison stage is a PMOS pair with source degeneration and a mirror load, whose output current is integrated on 64 pF by a Miller OTA with a series resistor for the zero. Fast attack is a comparator with a built-in offset that switches a fixed current into the OTA's virtual ground (vg). A clamp feeds current into vg once ctl rises a PMOS threshold above cm1 (2.1 V), so that the integrator itself stops ctl just above the gm range and no state winds up behind it.
 
 | Parameter | Value at tt | Note |
 |---|---|---|
-| Comparison tail current | 12.5 nA | PI slew 0.8 V/ms into 16 pF |
+| Comparison tail current | 12.5 nA | PI slew 0.2 V/ms into 64 pF |
 | Degeneration | 8 MOhm a side, rhigh | about 25% higher at the slow corner |
 | Transconductance | 75 nS | a stray of 0.1 nA at vg moves the balance by 1.3 mV |
-| Integrator capacitor | 16 pF, top plates on zero | |
-| Zero resistor | 2.04 MOhm, rppd | zero near 4.9 kHz |
-| Fast-attack current | 100 nA | 6.25 V/ms, and a 0.2 V step through the zero resistor |
+| Integrator capacitor | 64 pF, top plates on zero | |
+| Zero resistor | 2.04 MOhm, rppd | zero near 1.2 kHz |
+| Fast-attack current | 100 nA | 1.56 V/ms |
 | Fast-attack threshold | pk - rep of n Ut ln 16 | 75, 95 and 124 mV at slow, tt and fast |
 | Clamp | ctl at cm1 plus a PMOS threshold | 2.55 to 2.85 V over the corners |
-| Proportional path | 50 nA, 8 MOhm a side, into zero | 0.22 V/V on ctl, linear over +-0.47 V of pk - rep |
-| Start boost | 75 nA out of zero | 0.15 V on ctl while pk is more than about 0.19 V below rep |
-| Start level of zero | 0.8 V (8/22 of vref) while en is low | |
 
 The capacitors' top plates sit on zero, which the OTA drives through the zero resistor. In mismatch runs with the project's gmin, ngspice put about 0.12 nA to ground on each top plate, on the OTA's input gate and on an off PMOS at vg, which moved the balance of the earlier 1.6 nA stage by 38 mV (doc/failures.md). On zero that current only shifts ctl by a few mV.
-
-## Start-up
-
-The envelope grows at A/(2 C1), 10 mV/us for each uS of excess gm at 400 mV, which is a factor of about 1.28 per cycle and uS at 100 kHz. The detector sees each new peak once a cycle, so the first peak stays within 10% of the settled amplitude only if gm is within about 0.4 uS (15 mV of ctl) of its locked level when the sine reaches 400 mV. The locked level spreads over 0.16 V of ctl across the corners (1.18, 1.12 and 1.02 V at slow, tt and fast), so a fixed preset of gm cannot do this. The integrator's own level is therefore preset below lock at every corner, and the sine is started by two currents into zero that the OTA passes through the zero resistor alone, so that they move ctl without charging the capacitors.
-
-- While en is low, zero is held at 0.8 V while the core's preset holds ctl and vg at 1.21 V, so the capacitors start charged to -0.41 V.
-- After en, the start boost (75 nA) and the proportional path (up to about 60 nA while pk sits at its floor) draw about that much current through the zero resistor, so ctl starts near 1.1 V at every corner. That is just above the locked level at fast and below it at tt and slow, where the sine first decays and the integrator raises ctl at 0.8 V/ms.
-- As the sine grows past 200 to 300 mV, the boost fades and the proportional path falls with pk - rep, so ctl returns toward the integrator's level, which lies below lock. The sine then settles toward 400 mV from below while the integrator closes the gap.
-- pk is pulled to about a PMOS threshold above vss while en is low. The follower lifts it to its floor within a few us of en, so that both paths see how small the sine is at the release. Without the reset pk starts near 1.3 V and droops for about 100 us.
-
-The comparison stage's mirror holds about 3 pF of gate and charges at 12.5 nA, so the integrator does not integrate for about 130 us after en.
-
-| Corner | startup_overshoot_pct | Start-up | Settling to 5% | Envelope ripple | ctl_v |
-|---|---|---|---|---|---|
-| tt | -0.004% | 0.45 ms | 0.55 ms | 0.027% | 1.120 V |
-| slow | 6.3% | 0.74 ms | 0.74 ms | 0.028% | 1.182 V |
-| fast | 0% | 0.14 ms | 0.26 ms | 0.11% | 1.024 V |
-
-The runs are `signoff sim signoff/bianco_sine.toml osc --corner tt --samples 0` and `osc --corner slow,fast --samples 0` on revision c4478eb, extracted core with schematic blocks. Row startup_overshoot holds the figure to 10% at every corner. At slow the first start decays for about 0.55 ms while the integrator raises ctl, and by the time the sine grows again ctl stands near 1.33 V, 0.15 V above lock. The sine then reaches 432 mV in its fourth large cycle (6.3% over the settled 406.7 mV), fast attack trips and drops it to about 93 mV, and it settles from below by 0.74 ms. The margin at slow therefore rests on the fast-attack trip, which lies about 75 mV above the balance there.
 
 ## Offset terms under mismatch
 
@@ -87,7 +65,7 @@ The osc bench prints the gm control's mean level (ctl_v) and its slope (ctl_slop
 
 The runs marked 69038d6 are `signoff sim signoff/bianco_sine.toml osc --corner tt --samples 10` and `osc --corner slow,fast --samples 0` on revision 69038d6, schematic view. The rows marked merged are the same bench on revision 7b8a764, which takes in the comparator's slower flip, the option trtol=0.3, the start from out's DC level and the transconductor's new sizes, and on which the lock case at tt runs to the end. The row marked c3cc71774e3e is the same bench on that earlier revision, whose clamp took its gate from cm1 and its well from ctl. The clamp is off at lock, so the figures compare. In the lock case at slow the last 20 cycles still carry 1.2% of envelope ripple, as the amplitude settles from above, but every cycle after 1.67 ms is within 5% of the final amplitude and ctl has stopped.
 
-The lock case starts with ctl and the integrator's capacitors at 2.5 V, the top of the gm range, with the preset released and en high from 1 ns (`--at ctl_start=2.5 --at en_at=1n --at tstop=2.2m`), and rows lock_from_top and lock_from_top_slope hold it to 2 ms. Fast attack brings ctl down by a 0.2 V step and then at about 6 V/ms until the clipping sine falls below the trip, and the proportional path takes another 0.1 V off while pk stands far above rep. ctl undershoots while pk follows the falling sine, and the PI path then walks it back at up to 0.8 V/ms.
+The lock case starts with ctl and the integrator's capacitors at 2.5 V, the top of the gm range, with the preset released and en high from 1 ns (`--at ctl_start=2.5 --at en_at=1n --at tstop=2.2m`), and rows lock_from_top and lock_from_top_slope hold it to 2 ms. Fast attack brings ctl down at about 1.6 V/ms until the clipping sine falls below the trip. ctl undershoots while pk follows the falling sine, and the PI path then walks it back at up to 0.2 V/ms.
 
 ## Mismatch
 

@@ -59,7 +59,7 @@ With trtol=1 two runs still stopped at the comparator's first inverter: mismatch
 With en low, the osc bench's operating point failed gmin and source stepping and converged through ngspice's transient fallback in 6 of 37 decks (tt, slow and fast with ten samples each, and the four crossings). The printed solutions put the transconductor's degeneration centre, its sources and the cascode nodes at up to 3.37 V with vdd at 3.3 V. Without ib these nodes form an island that only junction leakage sets. The transconductor now has a power-down clamp: a sense of ib like the comparator's drives ctl_p and ctl_n to vdd, which turns the feedback devices off, and ties the degeneration centre to vss. The same 37 decks then converge with no fallback. The 1 TOhm shunt on every node moved from the osc deck into the option set that every bench uses.
 
 ## Start-up from 0 V overshot
-out sat at 0 V while en was low, because every bias current stopped, so the core had to charge C1 and C2 to 1.8 V at enable. The step excited the first cycle to 790 mV of amplitude at tt, and the amplitude stayed near 600 mV for 0.25 ms. The buffer's bias now comes from a reference of its own that en does not switch, so the buffer holds out at z's DC level (1.80 V at tt) while en is low and draws 78 uA then. The sine now grows from 64 mV in the first 20 us, but the preset gm still lets it reach 608 mV at 60 to 100 us before the loop pulls it back (osc bench at tt, schematic). The next entry describes how that overshoot was removed.
+out sat at 0 V while en was low, because every bias current stopped, so the core had to charge C1 and C2 to 1.8 V at enable. The step excited the first cycle to 790 mV of amplitude at tt, and the amplitude stayed near 600 mV for 0.25 ms. The buffer's bias now comes from a reference of its own that en does not switch, so the buffer holds out at z's DC level (1.80 V at tt) while en is low and draws 78 uA then. The sine now grows from 64 mV in the first 20 us, but the preset gm still lets it reach 608 mV at 60 to 100 us before the loop pulls it back (osc bench at tt, schematic). The next entry describes the attempts on the overshoot that remains.
 
 ## Start-up overshoot from out's DC level
 With out held at its DC level, the first cycles still overshot the settled amplitude by 35.2% at tt, 22.1% at slow and 48.8% at fast (osc bench, extracted core, .ci/run on revision 2b1a52b). The envelope grows at A/(2 C1), 10 mV/us for each uS of excess gm, which is a factor of about 1.28 per cycle and uS. The preset put ctl at vcm (1.2 V) while the loop locks at 1.18, 1.11 and 1.02 V at slow, tt and fast, which is about 0.6, 2.2 and 4 uS of excess gm, so the sine grew by 1.2 to 2.7 times a cycle when it reached 400 mV. The detector sees a new peak once a cycle and fast attack trips about 100 mV above the balance, so nothing acted before the first large peak. The first peak stays within 10% only if gm is within about 0.4 uS (15 mV of ctl) of its locked level when the sine reaches 400 mV, and the locked level spreads over 0.16 V of ctl, so no fixed preset can meet the row at all three corners.
@@ -78,7 +78,11 @@ The third attempt (revision c4478eb) keeps the proportional path with smaller mi
 | slow | 6.3% | 0.74 ms | 0.028% | 406.7 mV | 0.35% | 1.182 V | -0.00003 V/ms | 0.61 ms |
 | fast | 0% | 0.14 ms | 0.11% | 398.3 mV | 0.33% | 1.024 V | 0.00015 V/ms | 0.40 ms |
 
-The sine approaches from below at tt and fast. At slow the first start decays while the integrator raises ctl, and when the sine grows again ctl stands 0.15 V above lock, so it reaches 432 mV before fast attack trips, which sets the 6.3%. The supply current at tt is 152.2 uA.
+The sine approaches from below at tt and fast. At slow the first start decays while the integrator raises ctl, and when the sine grows again ctl stands 0.15 V above lock, so it reaches 432 mV before fast attack trips, which sets the 6.3%. The supply current at tt is 152.2 uA. Two mismatch samples at tt (`--samples 2`) gave 397.9 and 413.1 mV, -0.002 and -0.001% of overshoot and ctl slopes under 0.0002 V/ms. The integrator and integrator_offset benches at the three corners met their rows (swing 2.75 to 2.80 V high and under 2 mV low, balance 0.65 to 1.17 mV, attack margin 74.8 to 123.0 mV), as the integrator's core was unchanged.
+
+The stability bench lost its slow corner, though (`signoff sim ... integrator integrator_offset stability --corner tt,slow,fast --samples 0`, schematic). In the branch that probes the integrator's loop, gmin and source stepping failed at slow and ngspice's transient fallback left the preset asserted (preset at 2.1 V), which ties vg to ctl, so the AC sweep found no crossover and the bench's five rows went unmeasured there. The same bench on the circuits of revision a2d83e8 converges by gmin stepping and gives 94.6 degrees. The feedback network differs only in its four 8 pF capacitors fewer and its zero node brought out as a port, which leaves the DC circuit the same, and a node set on zero did not help. The device at the cause was not found in the time given to this item. tt and fast gave 90.7 and 86.5 degrees.
+
+No attempt met every row at every corner, so the integrator and the benches are back as on main, and the overshoot stays open in signoff/pending with the third attempt's figures as the best. A next try should keep the third attempt's start scheme with the 32 pF of the second, or find why the stability bench's operating point fails at slow with 16 pF before anything else.
 
 ## Wire-load estimates in the drawn core's LVS
 The first LVS of the drawn core failed before any comparison, because the schematics of the core, the transconductor, the buffer and the trim bank hold their estimated wire loads as plain capacitors, which LVS refuses as ideal elements. The oscillator's schematic view still needs those estimates. `make schematic` therefore writes copies of the four files without their plain capacitors into build/schematic/, and signoff/core.toml compares the layout against those copies. The extracted netlist takes the place of the estimates wherever the core is simulated from its layout.
