@@ -96,7 +96,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - out starts from 0 V at enable, and the first cycle reaches 790 mV of amplitude at tt.
      - serious
      - The buffer's bias has a reference of its own that en does not switch, so out waits at its DC level while en is low. The first cycles still overshoot by 22 to 49% over the corners, because the preset gm grows the sine faster than the loop acts; open in signoff/pending.
-     - osc bench prints startup_overshoot_pct; no row yet
+     - startup_overshoot row at every corner, open in signoff/pending
    * - R15
      - The transconductor's input loops and its vmid buffer had no probe, and the compensation was sized for 26 degrees of common-mode margin at fast. Probed, the common-mode margin was 25.5, 33.1 and 18.4 degrees at tt, slow and fast.
      - serious
