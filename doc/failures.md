@@ -177,3 +177,6 @@ A first counter deck ended the run with `stop when v(done_v) > 0.5` while its `.
 
 ## A 100 ns step bound stopped the lock run at slow
 The osc bench's step bound was raised from 40 to 100 ns, which ran the bench at tt 22% faster with amplitude, frequency and THD within 0.3%. The crossing run slow_cold, which is the slow corner, then stopped in its lock_from_top variant (ctl started at 2.5 V) at 0.566 ms with "timestep too small", naming ibias. A copy of the deck that saved the comparator's nodes showed the comparator at rest (left 3.0 V, right 2.13 V, sq low), out at 2.51 V just after its positive peak with fast attack asserted, and ibias steady at 1.245 V. A second copy that saved every node, cut at 0.57 ms, stopped at the same time. Over its last 300 ns the fastest node was the output of the transconductor's n-side input loop, ctl_n (the gate of XM2N and XM3N, which copy the current forced into the degeneration), which fell from 2.76 to 2.42 V at a growing rate, while n rose through 2.29 V. The sine was still at about 0.72 V peak from the top of the gm range, so n had left the range where that loop is linear, and its output slewed faster than a 100 ns step could follow. The same run at the slow corner had completed with the 40 ns bound in every earlier sign-off run, so the bound went back to 40 ns, and the records outside CI were restarted with it.
+
+## Robustness draw 20005 stopped at the fast-attack trip
+`make robustness` on revision df19df6 ran 20 mismatch draws of seed 2 at tt, and draw 20005 stopped at 0.315 ms with "timestep too small", naming vref (doc/robustness.md). The other 20 runs completed. A copy of the draw's deck that saved every node stopped at the same time. Over its last 250 ns the integrator's fast-attack node attack rose from 0.11 to 1.16 V, the gate of the NAND pair XMNAND_N1 and XMNAND_P1, and fast_b began to fall (3.30 to 2.97 V), while out stood at 2.17 V on the first large peak of start-up. The step collapsed at this logic edge inside the integrator, as it did at the comparator's flip before. It is not mended: the edge needs a slower slope at attack, for example a small capacitor or a weaker pull-up on it, and that change to the integrator would have to be run again at every corner and in every sample.
