@@ -53,7 +53,8 @@ def main(arguments):
     record, folders = Path(arguments[0]), [Path(folder) for folder in arguments[1:]]
     text = ["# CPU time of the sign-off benches", "",
             f"Made by `make run-table` from the sign-off runs in {', '.join(str(folder) for folder in folders)} on {revision_text()}.",
-            "Each ngspice run is one thread, so its time from deck to last log line is its CPU time.", ""]
+            "Each ngspice run is one thread, so its time from deck to last log line is its CPU time while it has a core "
+            "to itself. Where signoff and the trim command keep more runs than cores, each run also counts its waiting.", ""]
     for folder in folders:
         spec = folder / "spec"
         print(f"reading {spec}", file=sys.stderr)

@@ -1,16 +1,18 @@
 # CPU time of the sign-off benches
 
-Made by `make run-table` from the sign-off runs in build/signoff/bianco_sine, build/signoff/core of .ci/run on a clean clone of 2b1a52b70aed.
-Each ngspice run is one thread, so its time from deck to last log line is its CPU time. In this run signoff and the trim command together kept up to 17 runs on the 8 cores, so each figure holds the waiting too and overstates the CPU time by up to about 2 times. The whole run took 2770 s.
+Made by `make run-table` from the sign-off runs in build/signoff/bianco_sine, build/signoff/core on revision a9eaa18d7ba8 with uncommitted changes in measure/.
+Each ngspice run is one thread, so its time from deck to last log line is its CPU time while it has a core to itself. Where signoff and the trim command keep more runs than cores, each run also counts its waiting.
 
 ## bianco_sine
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| trim | 23 | 247.2 |
-| osc | 16 | 224.1 |
+| trim | 24 | 219.5 |
+| osc | 16 | 204.8 |
+| counter | 3 | 17.9 |
+| model | 21 | 14.2 |
 | comparator | 3 | 1.9 |
-| peak_detector | 13 | 1.4 |
+| peak_detector | 13 | 1.3 |
 | integrator | 3 | 1.3 |
 | transconductor_thd | 3 | 1.1 |
 | stability | 3 | 0.6 |
@@ -18,11 +20,11 @@ Each ngspice run is one thread, so its time from deck to last log line is its CP
 | transconductor_gm | 3 | 0.1 |
 | bias | 3 | 0.1 |
 | buffer_thd | 3 | 0.1 |
+| gm_offset | 10 | 0.1 |
 | buffer_ac | 3 | 0.0 |
-| gm_offset | 10 | 0.0 |
 | buffer_offset | 10 | 0.0 |
 | trim_bank | 3 | 0.0 |
-| all | 112 | 478.1 |
+| all | 137 | 463.2 |
 
 ## core
 
