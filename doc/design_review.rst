@@ -111,9 +111,9 @@ The plan was reviewed before design work by readers who had only the requirement
      - Runs stop with "timestep too small", and the osc bench's operating point converges only through ngspice's transient fallback.
      - serious
      - Every stop seen came at the comparator's flip or at its inverters right after it. The decision pair runs at 1 uA with 0.29 pF on each side, so its flip spans several steps, and the option set has trtol=0.3, so the step follows the inverters' edges. The transconductor is clamped while ib is zero, which ends the floating island that defeated the operating point (doc/failures.md).
-     - every run of CI; `make robustness` and `make crossings` are not recorded yet (signoff/pending)
+     - every run of CI; `make crossings` on df19df6, where every run completed; `make robustness` on df19df6, where draw 20005 stopped at the integrator's fast-attack edge (open in signoff/pending)
    * - R18
      - CI takes about 26 minutes on 8 cores before the drawn core, the model and the counter add runs.
      - minor
      - The osc bench stops at 1.6 ms and the trim runs at 0.8 ms, where the loop is locked, and the drawn core is simulated from its extraction with fingers merged into one transistor each. The model bench's transistor run stops at 0.6 ms, the counter bench stops when done rises, and the lock runs are listed ahead of the block benches so that they start early.
-     - run table (doc/run_table.md) and the wall time that .ci/run prints
+     - run table (doc/run_table.md) and the wall time that .ci/run prints, 2976 s on a9eaa18, over the 30 minutes (open in signoff/pending)

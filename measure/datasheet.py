@@ -24,8 +24,8 @@ ROWS = [
     ("lock_from_top", "Lock from the highest gm", "gm control started at 2.5 V", EXTRACTED),
     ("lock_control_level", "gm control level when locked", "", EXTRACTED),
     ("buffer_stability", "Output buffer phase margin", "10 pF and 100 kOhm load", SCHEMATIC),
-    ("counter_accuracy", "Counter frequency error", "64 periods at 10 MHz tclk", EXTRACTED),
-    ("model_agreement", "Model against transistors, frequency", "same corner and code", "model"),
+    ("counter_accuracy", "Counter frequency error", "64 periods at 10 MHz tclk", "extracted core, counter RTL"),
+    ("model_agreement", "Model against transistors, frequency", "same corner and code", "model, extracted core"),
     ("model_trim_step", "Largest trim step", "64 codes at -40, 27 and 125 C", "model"),
 ]
 
@@ -64,7 +64,8 @@ def load_values(path):
 def characteristic(entries):
     """Least, typical (tt, or the mean of the tt samples) and greatest of a row's figures."""
     figures = [value for _, value, _ in entries]
-    typical = [value for where, value, _ in entries if where == "tt"]
+    # A run variant such as "tt ctl_start=2.5" is typical too, a mismatch sample is not
+    typical = [value for where, value, _ in entries if where.split()[:1] == ["tt"] and "sample" not in where]
     if not typical:
         samples = [value for where, value, _ in entries if where.startswith("tt sample")]
         typical = [sum(samples) / len(samples)] if samples else []

@@ -11,6 +11,8 @@ amplitude,fast,398.6,mV,schematic
 amplitude_mismatch,tt sample 1,421.7,mV,schematic
 amplitude_mismatch,tt sample 2,389.9,mV,schematic
 supply_current,tt,151.6,uA,schematic
+lock_from_top,tt ctl_start=2.5,1.35,ms,schematic
+lock_from_top,slow ctl_start=2.5,1.56,ms,schematic
 model_agreement,tt,,%,schematic
 """
 
@@ -75,3 +77,7 @@ def test_section_is_replaced_between_markers(tmp_path):
     text = document.read_text()
     assert "old" not in text and "| new |" in text and "From the clean-clone run." in text
     assert text.endswith("After.\n")
+
+
+def test_run_variant_at_tt_is_typical(tmp_path):
+    assert characteristic(load_values(write(tmp_path, VALUES))["lock_from_top"]) == (1.35, 1.35, 1.56)

@@ -36,7 +36,7 @@ The test mode's reciprocal counter adds tclk, rst_n, start, done and count[15:0]
 
 ## Results
 
-The figures come from one whole run of .ci/run on a clean clone of revision 2b1a52b, which ran `signoff run` on signoff/bianco_sine.toml and signoff/core.toml. The corners are the specification's: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The oscillator's benches simulate the core (transconductor, buffer, trim bank, C1, C2, R1 and the vmid divider) from its drawn layout, extracted by Magic with its fingers merged into one transistor each, and every other block from its schematic with estimated wire loads. This is the view called "extracted core" below. signoff prints "on the schematic" for these rows, because the project writes the core's netlist from Magic's. The block rows of the second table come from the block benches on the schematics. The verdict was SIGNOFF OPEN for the oscillator, with every failing item in signoff/pending, and SIGNOFF PASS for the drawn core (DRC, LVS, extraction, its DC row and its planted layout fault). The two model rows were not in that run. Their figures come from `signoff sim signoff/bianco_sine.toml model --corner tt`, `slow` and `fast` with `--samples 0`, one corner at a time, on revision b26f505, and are described in doc/model.md.
+The figures come from one whole run of .ci/run on a clean clone of revision a9eaa18, which ran `signoff run` on signoff/bianco_sine.toml and signoff/core.toml. The corners are the specification's: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The oscillator's benches simulate the core (transconductor, buffer, trim bank, C1, C2, R1 and the vmid divider) from its drawn layout, extracted by Magic with its fingers merged into one transistor each, and every other block from its schematic with estimated wire loads. This is the view called "extracted core" below. signoff prints "on the schematic" for these rows, because the project writes the core's netlist from Magic's. The block rows of the second table come from the block benches on the schematics. The verdict was SIGNOFF OPEN for the oscillator, with every failing item in signoff/pending, and SIGNOFF PASS for the drawn core (DRC, LVS, extraction, its DC row and its planted layout fault). The three planted faults of the oscillator's configuration were caught: the buffer's compensation on the Miller node (buffer_stability), a trim switch across two segments (model_trim_step) and a counter that counts 63 periods (logic_bench).
 
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
@@ -44,23 +44,24 @@ The figures come from one whole run of .ci/run on a clean clone of revision 2b1a
 | function, envelope ripple | at most 1% | 0.039% | 0.22% | 0.008% | extracted core | met |
 | amplitude | 360 to 440 mV | 404.1 mV | 408.0 mV | 398.6 mV | extracted core | met |
 | amplitude_mismatch, 10 samples at tt | 360 to 440 mV | 389.9 to 421.7 mV | | | extracted core | met |
-| thd | at most 2% | 0.35% | 0.39% | 0.35% | extracted core | met |
+| thd | at most 2% | 0.35% | 0.39% | 0.35% | extracted core | met, stretch 1% met |
 | startup | at most 2 ms | 0.50 ms | 0.60 ms | 0.36 ms | extracted core | met |
 | supply_current | at most 200 uA | 151.6 uA | | | extracted core | met |
-| freq_trimmed | at most 1.5% | 0.12% (code 14) | 0.25% (code 2) | 0.02% (code 32) | extracted core | met |
-| drift | at most 6% | 2.48% | 3.56% | 4.00% | extracted core | met (stretch 3% missed at slow and fast) |
+| freq_trimmed, trimmed at 27 C and 3.3 V | at most 1.5% | 0.12% (code 14) | 0.33% (code 1) | 0.14% (code 35) | extracted core | met |
+| drift | at most 6% | 2.48% | 2.43% | 2.83% | extracted core | met, stretch 3% met |
 | buffer_stability | at least 45 deg | 64.5 deg | 79.6 deg | 49.3 deg | schematic | met |
 | integrator_stability | at least 45 deg | 90.7 deg | 94.6 deg | 86.5 deg | schematic | met |
-| lock_from_top, settling | at most 2 ms | 1.35 ms | 1.56 ms | 1.19 ms | extracted core | met |
-| lock_control_level, gm control | 0.5 to 2.5 V | 1.114 V | 1.177 V | 1.014 V | extracted core | met |
-| model_agreement, model frequency against transistors at code 22 | at most 2% | 0.05% | 0.01% | 0.55% | model and extracted core | met (doc/model.md) |
+| model_agreement, model against transistors at code 22 | at most 2% | 0.008% | 0.033% | 0.39% | model, extracted core | met |
 | model_trim_step, largest step between codes | 0 to 2% | 1.84% | 1.80% | 1.84% | model | met |
+| counter_accuracy, counter against out at code 32 | at most 0.5% | 0.0017% | 0.029% | 0.016% | extracted core, counter RTL in Icarus | met |
 | logic_bench, failed checks | 0 | 0 | | | RTL in Icarus | met |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL in Icarus | met |
 | flow_setup_slack, worst of the slow and fast Liberty corners | at least 0 ns | 78.742 ns | | | routed counter | met |
 | flow_hold_slack, worst of the slow and fast Liberty corners | at least 0 ns | 0.098 ns | | | routed counter | met |
 | flow_violations, DRC markers and antenna nets | 0 | 0 | | | routed counter | met |
-| counter_accuracy, counter error at code 32 | at most 0.5% | 0.0017% | 0.029% | 0.016% | extracted core, counter RTL in Icarus | met (signoff sim on e00a48d, see below) |
+| lock_from_top, settling | at most 2 ms | 1.35 ms | 1.57 ms | 1.19 ms | extracted core | met |
+| lock_control_level, gm control | 0.5 to 2.5 V | 1.114 V | 1.177 V | 1.014 V | extracted core | met |
+| startup_overshoot | at most 10% | 35.2% | 22.1% | 48.8% | extracted core | not met |
 
 | Block row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -70,20 +71,18 @@ The figures come from one whole run of .ci/run on a clean clone of revision 2b1a
 | transconductor_thd, worst gm setting | at most 0.5% | 0.68% | 0.96% | 0.56% | not met |
 | transconductor_gm_high | at least 62.5 uS | 58.1 uS | 56.3 uS | 59.2 uS | not met |
 | buffer_bandwidth | at least 7 MHz (10 MHz at tt) | 19.5 MHz | 7.15 MHz | 16.5 MHz | met |
-| buffer_offset_mismatch, mean + 3 sigma | within 8 mV | 21.6 mV (see below) | | | not met |
-| gm_offset_mismatch, mean + 3 sigma | within 10 mV | 28.0 mV (see below) | | | not met |
+| buffer_offset_mismatch, mean + 3 sigma | within 8 mV | 21.6 mV | | | not met |
+| gm_offset_mismatch, mean + 3 sigma | within 10 mV | 28.0 mV | | | not met |
+| integrator_balance | within 5 mV | 0.71 mV | 0.65 mV | 1.17 mV | met |
+| attack_margin | at least 20 mV | 94.2 mV | 74.8 mV | 123 mV | met |
 
-The counter's rows are judged at tt alone, because they do not depend on an analog corner. Their figures come from `signoff sim signoff/bianco_sine.toml logic flow --corner tt` on revision 33a6e38, not from the clean-clone run, and doc/counter.md describes the counter, its testbenches and its flow.
+The counter's rows are judged at tt alone, because they do not depend on an analog corner. The counter bench runs the counter's RTL in Icarus under ngspice's d_cosim on the oscillator's sq, and read 7607, 9018 and 6408 counts at code 32 (84.133, 70.969 and 99.875 kHz at tt, slow and fast). doc/counter.md describes the counter, its testbenches and its flow, and doc/counter_bench.md the counter bench with a worked example of the trim procedure. The model bench runs the transistor oscillator and the Verilog-A model at code 22 (91.73 against 91.73 kHz at tt, 77.28 against 77.30 kHz at slow and 108.70 against 109.13 kHz at fast), and doc/model.md splits the frequency shift from the passives' 99.75 kHz at tt into its terms.
 
-In the clean-clone run the two offset benches stopped, because they did not yet read the buffer's and the transconductor's schematics, which the drawn core no longer supplies. Their figures come from `signoff sim signoff/bianco_sine.toml buffer_offset gm_offset --corner tt --samples 10` on revision 1b2e0b5, which mends that.
-
-The sine starts from out's DC level, because the buffer stays biased while en is low (98 uA then), and it overshoots its settled amplitude by 22 to 49% in the first cycles before the loop pulls it back (startup_overshoot_pct of the osc bench, open in signoff/pending). The untrimmed frequency at code 22 is 91.7 kHz at tt, 77.4 kHz at slow and 109.0 kHz at fast, so the slow corner trims at code 2. The osc bench stops at 1.6 ms and the trim runs at 0.8 ms. The whole CI run took 2770 s, over the 30 minutes that CI aims at (doc/run_table.md, signoff/pending). The plot below is from an earlier sign-off run at tt on the schematic and shows the start-up of that revision, which began from 0 V.
+The sine starts from out's DC level, because the buffer stays biased while en is low (98 uA then), and it overshoots its settled amplitude by 22 to 49% in the first cycles before the loop pulls it back. Three attempts to bring this within 10% are in doc/failures.md, and the row is open in signoff/pending. The plot below is the tt run of the same clean-clone run.
 
 ![Start-up and settled spectrum at tt](doc/osc_tt.png)
 
-The counter_accuracy figures come from one `signoff sim` run of the counter bench at each corner on revision e00a48d, not from the clean-clone run. The bench runs the counter's RTL in Icarus under ngspice's d_cosim on the oscillator's sq and reads 7607, 9018 and 6408 counts at code 32 (84.133, 70.969 and 99.875 kHz at tt, slow and fast). The document Counter bench describes it, with a worked example of the trim procedure.
-
-The amplitude loop's offset terms and lock figures are described in doc/amplitude_loop.md, the drawn core in doc/core_layout.md, and the failures met on the way in doc/failures.md.
+The whole CI run took 2976 s on 8 cores, over the 30 minutes that CI aims at (doc/run_table.md, signoff/pending). The datasheet (doc/datasheet.md) gives the pins, the conditions of use, the electrical characteristics of this run, the trim procedure and the main curves. The amplitude loop's offset terms and lock figures are described in doc/amplitude_loop.md, the drawn core in doc/core_layout.md, and the failures met on the way in doc/failures.md.
 
 ## Use
 
@@ -146,7 +145,7 @@ Four records are made outside CI, each by a make target that runs `signoff sim` 
 | `make robustness` | the osc bench at tt under 20 mismatch draws of seed 2, which CI does not make (`SAMPLES=4` for fewer, `JOBS=4` for four runs at a time) | doc/robustness.md |
 | `make model-records` | the Verilog-A model at tt with its block runs at three temperatures and three supplies, all 64 codes, and its frequency and amplitude at code 14 at eight temperatures | doc/model_records.md, doc/model_codes.png, doc/model_temperature.png |
 
-Each target exits non-zero when a run stops or a row is missed, after it has written its record. Of these, only the model records have been made on the current circuits (signoff/pending).
+Each target exits non-zero when a run stops or a row is missed, after it has written its record. The crossing and robustness records ran on revision df19df6, whose circuits and osc bench are those of a9eaa18, and the model records on e5d4c94. Every crossing run completed, and the transconductor's output resistance at z missed its row at fast_hot_low. One of the 21 robustness runs, draw 20005, stopped at the integrator's fast-attack edge (signoff/pending). The crossing record was rendered again from its kept runs after its generator's view column was mended. The review runs record is from an earlier revision and is stale.
 
 After a sign-off run, `make run-table` writes each bench's run count and CPU minutes to doc/run_table.md; .ci/run prints the same table.
 

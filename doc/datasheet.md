@@ -40,6 +40,26 @@ The amplitude is 0.182 times vref, so an error of vref passes into the amplitude
 Min and max are taken over the three corners of the sign-off: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). Typ is the tt figure. The view says what was simulated: "extracted core" means that the core (transconductor, buffer, trim bank, C1, C2, R1 and the vmid divider) runs from its extracted layout and every other block from its schematic with estimated wire loads.
 
 <!-- characteristics: written by measure/datasheet.py -->
+
+From the clean-clone .ci/run of revision a9eaa18 (signoff run signoff/bianco_sine.toml).
+
+| Parameter | Conditions | Min | Typ | Max | Unit | View |
+|---|---|---|---|---|---|---|
+| Output amplitude, untrimmed | code 22, 10 pF and 100 kOhm load | 398.6 | 404.1 | 408 | mV | extracted core |
+| Output amplitude under mismatch | tt, 10 fixed seeds | 389.9 | 408.1 | 421.7 | mV | extracted core |
+| Envelope ripple, last 20 cycles |  | 0.008209 | 0.03865 | 0.2214 | % | extracted core |
+| THD, harmonics 2 to 10 | 20 settled cycles | 0.3457 | 0.3457 | 0.3926 | % | extracted core |
+| Start-up to 90% of the final amplitude | from en rising | 0.3588 | 0.4996 | 0.6001 | ms | extracted core |
+| Supply current | settled, tt only |  | 151.6 |  | uA | extracted core |
+| Frequency error after trim | trimmed at 27 C and 3.3 V | 0.1195 | 0.1195 | 0.3329 | % | extracted core |
+| Frequency drift, trimmed code held | 3.0 to 3.6 V, -40 to 125 C | 2.432 | 2.476 | 2.825 | % | extracted core |
+| Lock from the highest gm | gm control started at 2.5 V | 1.188 | 1.35 | 1.565 | ms | extracted core |
+| gm control level when locked |  | 1.014 | 1.114 | 1.177 | V | extracted core |
+| Output buffer phase margin | 10 pF and 100 kOhm load | 49.3 | 64.48 | 79.6 | deg | schematic |
+| Counter frequency error | 64 periods at 10 MHz tclk | 0.001742 | 0.001742 | 0.02859 | % | extracted core, counter RTL |
+| Model against transistors, frequency | same corner and code | 0.00761 | 0.00761 | 0.3913 | % | model, extracted core |
+| Largest trim step | 64 codes at -40, 27 and 125 C | 1.796 | 1.837 | 1.844 | % | model |
+
 <!-- end of characteristics -->
 
 ## Operation
