@@ -218,7 +218,6 @@ module sine_counter_tb;
         check(count === 16'd0, $sformatf("missing sq held at %b: count %0d stayed 0", level, count));
     endtask
 
-    // sq stops during a count: the count saturates and stays there
     // Give up if a wait never ends
     initial begin
         #(500.0e6);
@@ -228,6 +227,7 @@ module sine_counter_tb;
         $finish;
     end
 
+    // sq stops during a count: the count saturates and stays there
     task automatic stopped();
         int done_before;
         source.play(100.0e3, uniform(), 0.0, seed);
