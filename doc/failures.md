@@ -180,3 +180,6 @@ The osc bench's step bound was raised from 40 to 100 ns, which ran the bench at 
 
 ## Robustness draw 20005 stopped at the fast-attack trip
 `make robustness` on revision df19df6 ran 20 mismatch draws of seed 2 at tt, and draw 20005 stopped at 0.315 ms with "timestep too small", naming vref (doc/robustness.md). The other 20 runs completed. A copy of the draw's deck that saved every node stopped at the same time. Over its last 250 ns the integrator's fast-attack node attack rose from 0.11 to 1.16 V, the gate of the NAND pair XMNAND_N1 and XMNAND_P1, and fast_b began to fall (3.30 to 2.97 V), while out stood at 2.17 V on the first large peak of start-up. The step collapsed at this logic edge inside the integrator, as it did at the comparator's flip before. It is not mended: the edge needs a slower slope at attack, for example a small capacitor or a weaker pull-up on it, and that change to the integrator would have to be run again at every corner and in every sample.
+
+## The trim ran at the corner's temperature
+The trim command took the temperature and supply of each sign-off corner for its middle-code run and its three confirmation runs, so the slow corner was trimmed at -40 C and 3.0 V and the fast one at 125 C and 3.6 V, and the drift was then taken against those frequencies. The specification trims at 27 C. The trim runs now set 27 C, 3.3 V and vddd 1.2 V at every process corner, and only the four hold runs take the supply and temperature extremes. On the clean-clone run of a9eaa18 the slow corner trims at code 1 (0.33%, against code 2 before) and the fast one at code 35 (0.14%, against 32), and the drift is 2.43 to 2.83% against 2.48 to 4.00% before.
