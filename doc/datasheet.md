@@ -33,11 +33,11 @@ bianco-sine is a 100 kHz sine excitation source for impedance and capacitive sen
 | Load on sq | one sg13g2_stdcell input |
 | tclk | 10 MHz with real edges, on vddd |
 
-The amplitude is 0.182 times vref, so an error of vref passes into the amplitude in proportion. The frequency does not depend on vref or ibias to first order, but ibias sets the buffer's bandwidth, whose pole pulls the frequency down by a few percent (see the frequency shift below).
+The amplitude is 0.182 times vref, so an error of vref passes into the amplitude in proportion. The frequency does not depend on vref or ibias to first order, but ibias sets the buffer's bandwidth, whose lag pulls the frequency down by a few percent (see Limitations).
 
 ## Electrical characteristics
 
-Min and max are taken over the three corners of the sign-off: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). Typ is the tt figure. The view says what was simulated: "extracted core" means that the core (transconductor, buffer, trim bank, C1, C2, R1 and the vmid divider) runs from its extracted layout and every other block from its schematic with estimated wire loads.
+Min and max are taken over the three corners of the sign-off: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). Typ is the tt figure, or the mean of the samples under mismatch. The view says what was simulated: "extracted core" means that the core (transconductor, buffer, trim bank, C1, C2, R1 and the vmid divider) runs from its extracted layout and every other block from its schematic with estimated wire loads.
 
 <!-- characteristics: written by measure/datasheet.py -->
 
