@@ -10,14 +10,16 @@ bianco-sine is a 100 kHz sine excitation source for impedance and capacitive sen
                    │                                  │
    vss ── R1b 440k ┴── z ──┬── buffer ── out ─────────┼── peak detector ──┐
                            │   out = vmid + z - vmid  │                   │
-                C1 20p ────┤                          ├── comparator ── level-down ── sq (vddd)
-                           n ── R2 trim bank ─────────┤
-                C2 20p ────┘                          │
+                C1 20p ────┤                          ├── comparator ── level-down ── sq (vddd) ── sine_counter ── done, count[15:0]
+                           n ── R2 trim bank ─────────┤                                                  │
+                C2 20p ────┘                          │                                       tclk, rst_n, start
                  │         transconductor gm ─────────┘   gm steering <── PI integrator
                 vss        in+ = out, in- = n, into z
 ```
 
-The transconductor drives z from the difference of out and n. The buffer is a differential difference amplifier whose two degenerated input pairs take (z, vmid) and (out, vmid), so out follows z. R1 is a Thevenin pair from vref, which puts z and out at 0.818 vref. The amplitude loop drives the positive peak of out to vref, so the amplitude is 0.182 vref = 400 mV at vref = 2.20 V. A source-follower peak detector with a replica follower on vref feeds a PI integrator, whose output steers the transconductor's gm through weak-inversion current-steering pairs. A comparator squares the sine, and an sg13_hv inverter on the 1.2 V rail hands it to the counter's logic.
+The Verilog-A model (model/bianco_sine.va) holds the same blocks as equations, with the parameters that the model bench takes from block runs of the extracted core and the schematics at each corner (doc/model.md).
+
+The transconductor drives z from the difference of out and n. The buffer is a differential difference amplifier whose two degenerated input pairs take (z, vmid) and (out, vmid), so out follows z. R1 is a Thevenin pair from vref, which puts z and out at 0.818 vref. The amplitude loop drives the positive peak of out to vref, so the amplitude is 0.182 vref = 400 mV at vref = 2.20 V. A source-follower peak detector with a replica follower on vref feeds a PI integrator, whose output steers the transconductor's gm through weak-inversion current-steering pairs. A comparator squares the sine, and an sg13_hv inverter on the 1.2 V rail hands it to the reciprocal counter of the test mode, which counts the 10 MHz tclk over 64 periods of sq on sg13g2_stdcell (doc/counter.md).
 
 ## Ports
 
