@@ -12,7 +12,7 @@ bianco-sine is a 100 kHz sine excitation source for impedance and capacitive sen
                            │   out = vmid + z - vmid  │                   │
                 C1 20p ────┤                          ├── comparator ── level-down ── sq (vddd) ── sine_counter ── done, count[15:0]
                            n ── R2 trim bank ─────────┤                                                  │
-                C2 20p ────┘                          │                                       tclk, rst_n, start
+                C2 20p ────┘                          │                                         tclk, rst_n, start
                  │         transconductor gm ─────────┘   gm steering <── PI integrator
                 vss        in+ = out, in- = n, into z
 ```
