@@ -59,20 +59,22 @@ Rload_sweep ctl_sweep 0 500k
 Cload_sweep ctl_sweep 0 1p
 Xsweep vdd_sweep 0 pk_sweep rep en vref ctl_sweep fast_sweep ib_sweep integrator
 
-* Drive two more copies to the rails by 100 mV of error through 10G
+* Drive two more copies to the rails by 100 mV of error through 10G. The error
+* steps in at 10 us, because an operating point with each copy already on its
+* rail did not converge.
 Vvdd_swing vdd_swing 0 {vdd}
 Ven_swing en_swing_source 0 {vdd}
 Ren_swing en_swing_source en_swing 1k
 Vrep_swing rep_swing 0 1.40
 Ibias_high 0 ib_high 1u
 Rbias_high ib_high 0 10meg
-Vpk_high pk_high 0 1.30
+Vpk_high pk_high 0 pwl(0 1.40 10u 1.40 10.1u 1.30)
 Rload_high drive_high 0 500k
 Xcore_high vdd_swing 0 pk_high rep_swing en_swing vref drive_high vg_high fast_high ib_high integrator_core
 Rdc_high vg_high drive_high 10g
 Ibias_low 0 ib_low 1u
 Rbias_low ib_low 0 10meg
-Vpk_low pk_low 0 1.50
+Vpk_low pk_low 0 pwl(0 1.40 10u 1.40 10.1u 1.50)
 Rload_low drive_low 0 500k
 Xcore_low vdd_swing 0 pk_low rep_swing en_swing vref drive_low vg_low fast_low ib_low integrator_core
 Rdc_low vg_low drive_low 10g

@@ -183,3 +183,6 @@ The osc bench's step bound was raised from 40 to 100 ns, which ran the bench at 
 
 ## The trim ran at the corner's temperature
 The trim command took the temperature and supply of each sign-off corner for its middle-code run and its three confirmation runs, so the slow corner was trimmed at -40 C and 3.0 V and the fast one at 125 C and 3.6 V, and the drift was then taken against those frequencies. The specification trims at 27 C. The trim runs now set 27 C, 3.3 V and vddd 1.2 V at every process corner, and only the four hold runs take the supply and temperature extremes. On the clean-clone run of a9eaa18 the slow corner trims at code 1 (0.33%, against code 2 before) and the fast one at code 35 (0.14%, against 32), and the drift is 2.43 to 2.83% against 2.48 to 4.00% before.
+
+## The integrator bench's operating point fell back to a transient
+The integrator block bench's transient part found its operating point only through ngspice's transient fallback, at every corner. Runs of its tt deck showed that the two open-loop copies, which measure the swing with 100 mV of error and 10 GOhm across the integrator, are the cause: with the swing-high copy left out, source stepping converged, and the failed stepping had pushed that copy's divider and degeneration resistors past the kit model's vmax. A .nodeset of both copies at their rails did not help. Their error now steps in at 10 us from zero, so the operating point has each copy balanced, and source stepping converges at tt, slow and fast (`signoff sim signoff/bianco_sine.toml integrator`, three corners, no fallback). The swing rows read 2.800, 2.802 and 2.755 V and 1.7, 1.9 and 0.11 mV as before, and the preset level moved by 2 mV, from the transient fallback's start state to the circuit's own.
