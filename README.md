@@ -151,6 +151,10 @@ Each target exits non-zero when a run stops or a row is missed, after it has wri
 
 After a sign-off run, `make run-table` writes each bench's run count and CPU minutes to doc/run_table.md; .ci/run prints the same table.
 
+The datasheet's table of electrical characteristics is written from a sign-off run's values, between the two markers in doc/datasheet.md. Name the run in the last argument:
+
+    python3 -m measure.datasheet doc/datasheet.md build/signoff/bianco_sine/spec/values.csv "the sign-off run of revision X"
+
 ## Trim
 
 The production tester reads the frequency at the middle code 32, computes the code c = round(59.72 (f32 / 100 kHz)^2 - 27.72), and then measures codes c - 1, c and c + 1 and keeps the closest. The formula follows from R2 = 44 kOhm + code x 1.587 kOhm with f proportional to 1/sqrt(R2). The trim bench in signoff/bianco_sine.toml does exactly this at 27 C and 3.3 V, and then holds the code at -40 and 125 C and at 3.0 and 3.6 V for the drift.
