@@ -110,7 +110,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R17
      - Runs stop with "timestep too small", and the osc bench's operating point converges only through ngspice's transient fallback.
      - serious
-     - Every stop seen came at the comparator's flip or at its inverters right after it. The decision pair runs at 1 uA with 0.29 pF on each side, so its flip spans several steps, and the option set has trtol=0.3, so the step follows the inverters' edges. The transconductor is clamped while ib is zero, which ends the floating island that defeated the operating point (doc/failures.md).
+     - Every stop seen came at the comparator's flip or at its inverters right after it. The decision pair runs at 1 uA with 0.29 pF on each side, so its flip spans several steps, and the option set has trtol=0.3, so the step follows the inverters' edges. The transconductor is clamped while ib is zero, which ends the floating island that defeated the operating point, and the integrator bench steps its swing error in after the operating point, which then converges without the transient fallback (doc/failures.md).
      - every run of CI; `make crossings` on df19df6, where every run completed; `make robustness` on df19df6, where draw 20005 stopped at the integrator's fast-attack edge (open in signoff/pending)
    * - R18
      - CI takes about 26 minutes on 8 cores before the drawn core, the model and the counter add runs.
