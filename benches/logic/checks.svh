@@ -12,3 +12,11 @@
     function real uniform();
         return $dist_uniform(seed, 0, 999999) / 1.0e6;
     endfunction
+
+    task automatic time_out(input real limit_ns);
+        #(limit_ns);
+        failures = failures + 1;
+        $display("FAIL time-out at %0.1f ns", $realtime);
+        $display("result: checks = %0d failures = %0d unknown_outputs = %0d", checks, failures, unknown_outputs);
+        $finish;
+    endtask

@@ -161,12 +161,6 @@ module sine_counter_reset_tb;
     end
 
     // Give up if a wait never ends
-    initial begin
-        #(20.0e6);
-        failures = failures + 1;
-        $display("FAIL time-out at %0.1f ns", $realtime);
-        $display("result: checks = %0d failures = %0d unknown_outputs = %0d", checks, failures, unknown_outputs);
-        $finish;
-    end
+    initial time_out(20.0e6);
 
 endmodule

@@ -219,13 +219,7 @@ module sine_counter_tb;
     endtask
 
     // Give up if a wait never ends
-    initial begin
-        #(500.0e6);
-        failures = failures + 1;
-        $display("FAIL time-out at %0.1f ns", $realtime);
-        $display("result: checks = %0d failures = %0d unknown_outputs = %0d", checks, failures, unknown_outputs);
-        $finish;
-    end
+    initial time_out(500.0e6);
 
     // sq stops during a count: the count saturates and stays there
     task automatic stopped();
