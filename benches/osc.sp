@@ -52,7 +52,8 @@ Xgate sq_b sq vddd 0 sg13g2_inv_1
 
 .save v(out) v(en) i(vdd) v(xdut.vctl)
 * The truncation error test sets the step at the edges, so 40 ns bounds it only on the sine.
-* A 100 ns bound ran 22% faster but stopped at a comparator flip at slow (doc/failures.md).
+* A 100 ns bound ran 22% faster but stopped the lock run at slow, where the
+* transconductor's n-side input loop slewed (doc/failures.md).
 .tran 20n {tstop} 0 40n
 
 .control

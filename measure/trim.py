@@ -130,7 +130,7 @@ def main():
         print(f"running {name}: code {code}, {temp} C, {vdd} V", file=sys.stderr, flush=True)
         return simulate(folder, name, bench_text(DECK, settings, header, netlist, temp))
 
-    # Trim at 27 C and the nominal supply of the process corner, as the tester does
+    # Trim at 27 C and 3.3 V at every process corner, as the tester does
     def trim_run(name, code):
         return run(name, code, TRIM_TEMP, TRIM_VDD, {"vddd": TRIM_VDDD})
 
