@@ -60,9 +60,13 @@ cosim:
 layout-png: gds
 	$(KLAYOUT_RUN) layout/picture.py
 
-# oscillator at tt with a plot of its start-up and spectrum
-osc-tt: model
-	$(SIGNOFF) sim signoff/bianco_sine.toml osc --corner tt --out build/osc_tt
+# Nominal oscillator run at tt with a plot of its start-up and spectrum. The lock_from_top row
+# runs the osc bench with its own start settings, so set all of them to the deck's defaults,
+# which makes both variants one run, and leave out the mismatch samples.
+OSC_TSTOP := $(shell sed -n 's/^\.param code=.* tstop=\([^ ]*\).*/\1/p' benches/osc.sp)
+OSC_NOMINAL := --at code=22 --at ctl_start=0 --at en_at=10u --at tstop=$(OSC_TSTOP)
+osc-tt: merged model
+	$(SIGNOFF) sim signoff/bianco_sine.toml osc --corner tt --samples 0 $(OSC_NOMINAL) -j 1 --out build/osc_tt
 	$(PYTHON) -m measure.plot build/osc_tt doc/osc_tt.png
 
 # counter's Icarus benches in build/icarus, and its stock OpenROAD flow in build/orfs

@@ -44,7 +44,7 @@ def one(corner):
     started = time.monotonic()
     code, output = sim(CONFIG, [bench for _, bench in BENCHES], out, corner=name, jobs=1)
     result = {"corner": corner, "code": code, "minutes": (time.monotonic() - started) / 60,
-              "tail": [line for line in output.splitlines() if line.strip()][-3:], "stops": {}, "problems": []}
+              "tail": [line for line in output.splitlines() if line.strip()][-3:], "stops": [], "problems": []}
     try:
         result["rows"] = row_table(out)
     except RunError as error:
@@ -54,7 +54,7 @@ def one(corner):
         for folder_name, folder in run_folders(out, bench).items():
             stop = stop_in(folder)
             if stop:
-                result["stops"][bench] = (folder.relative_to(ROOT), *stop)
+                result["stops"].append((bench, folder.relative_to(ROOT), *stop))
     osc = run_folders(out, "osc").get(name)
     try:
         if osc is None:
@@ -74,21 +74,31 @@ def describe(corner):
     return f"| {corner['name']} | {corner['process']} | {passives} | {corner.get('hbt', 'typ')} | {supplies} | {corner['temp']} C |"
 
 
+def verdict(entry):
+    if not entry:
+        return ""
+    status = entry["Status"].replace(" on the schematic", "")
+    return entry["Worst"] if status.startswith("met") else f"{entry['Worst']} {status}"
+
+
 def write(target, results, revision, started):
     names = [result["corner"]["name"] for result in results]
     lines = ["# Crossing runs", "",
              "The sign-off corners pair slow transistors with slow passives, cold and at low supply, and fast with fast, "
-             "hot and at high supply. The crossings below pair them the other way, as the specification's ranges allow. "
-             "At each crossing the shortest bench of every block, the stability bench and the osc bench are run once "
-             "with `signoff sim " + CONFIG + " BENCH --corner NAME --samples 0`, without mismatch.", "",
+             "hot and at high supply. The crossings below take every pairing of ss and ff transistors with wcs and bcs "
+             "passives (resistors, capacitors and bipolars together), at -40 and 125 C and at 3.0 and 3.6 V, with vddd "
+             "at 1.08 and 1.32 V as at the sign-off corners. At each crossing the shortest bench of every block, the "
+             "stability bench and the osc bench with its rows' variants are run once with `signoff sim " + CONFIG
+             + " BENCH --corner NAME --samples 0`, without mismatch.", "",
              f"This record is written by `make crossings` (measure/crossings.py). It ran on {revision}, "
              f"started {started}. Rerun it after a change to the circuits or benches, and commit the new record.", "",
              "## Crossings", "",
              "| Crossing | MOS | Passives | HBT | Supplies | Temperature |", "|---|---|---|---|---|---|"]
     lines += [describe(result["corner"]) for result in results]
-    lines += ["", "Note that slow_cold is the sign-off corner slow again, run here so that every crossing is in one record.", "",
+    lines += ["", "Note that ss_wcs_cold_3v0 is the sign-off corner slow and ff_bcs_hot_3v6 the sign-off corner fast, "
+              "run again so that every crossing is in one record.", "",
               "## Rows", "",
-              "Each cell gives the figure and signoff's verdict on it at that crossing. Rows of the osc bench simulate "
+              "Each cell gives the figure at that crossing, followed by signoff's verdict where the row is not met. Rows of the osc bench simulate "
               "the core from its extracted layout and every other block from its schematic, and rows of the block "
               "benches and the stability bench simulate schematics. A blank cell means that the row has no figure there, "
               "and the run is listed under stops and failures.", "",
@@ -99,7 +109,7 @@ def write(target, results, revision, started):
     for row in order:
         entries = [result["rows"].get(row) for result in results]
         first = next(entry for entry in entries if entry)
-        values = [f"{entry['Worst']} {entry['Status'].replace(' on the schematic', '')}" if entry else "" for entry in entries]
+        values = [verdict(entry) for entry in entries]
         lines.append(f"| {row} | {cell(first['Limit'])} | {cell(first['Unit'])} | "
                      + " | ".join(cell(value) for value in values) + " |")
     lines += ["", "## Oscillator", "",
@@ -112,7 +122,7 @@ def write(target, results, revision, started):
     failures = []
     for result in results:
         corner = result["corner"]["name"]
-        for bench, (folder, when, node) in result["stops"].items():
+        for bench, folder, when, node in result["stops"]:
             failures.append(f"| {corner} | {bench} | timestep too small at {when * 1e3:.4g} ms, trouble with {cell(node)} | {folder} |")
         for problem in result["problems"]:
             failures.append(f"| {corner} | | {cell(problem)} | |")

@@ -1,25 +1,28 @@
 """Trim search and drift of the oscillator"""
 
-import concurrent.futures
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from measure.waveform import MeasurementError, load_table, settled_crossings, frequency
+from measure.waveform import CYCLES, MeasurementError, control_trend, frequency, load_table, settled_crossings
 
 TARGET_HZ = 100e3
 MIDDLE_CODE = 32
 CODES = 64
-SETTLE = "0.8m"
+STARTUP = 0.8e-3
+RESETTLE = 0.1e-3
+WINDOW_CYCLES = 24
+CODE_EDGE = 10e-9
+SUPPLY_RAMP = 10e-6
 TRIM_TEMP = 27
 TRIM_VDD = 3.3
 TRIM_VDDD = 1.2
-EXTREMES = [(-40, 3.0), (-40, 3.6), (125, 3.0), (125, 3.6)]
+HOLD_TEMPS = [-40, 125]
+HOLD_VDDS = [3.0, 3.6]
 DECK = "benches/osc.sp"
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-JOBS = int(os.environ.get("TRIM_JOBS", "4"))
 
 
 def code_for(frequency_hz):
@@ -72,14 +75,19 @@ def defined_cells(netlist):
             if keyword(line) == ".subckt" and len(line.split()) > 1}
 
 
-def bench_text(deck, settings, header, netlist, temp=None):
-    """The deck on signoff's header and cells, with its parameters set after its own and the corner's."""
+def bench_text(deck, settings, header, netlist, temp=None, sources=None):
+    """The deck on signoff's header and cells, with its parameters set after its own and the corner's,
+    and the named sources given new values."""
     lines = Path(deck).read_text().splitlines()
     unknown = sorted(set(settings) - deck_parameters(lines))
     if unknown:
         raise MeasurementError(f"{deck} has no parameter {', '.join(unknown)}")
     if not any(keyword(line) == ".end" for line in lines):
         raise MeasurementError(f"{deck} has no .end line")
+    sources = {name.lower(): value for name, value in (sources or {}).items()}
+    missing = sorted(set(sources) - {keyword(line) for line in lines})
+    if missing:
+        raise MeasurementError(f"{deck} has no source {', '.join(missing)}")
     cells = defined_cells(netlist)
     run = ", ".join(f"{name} {value}" for name, value in settings.items())
     text = [f"{lines[0]}, {run}" + (f", {temp} C" if temp is not None else ""),
@@ -94,6 +102,8 @@ def bench_text(deck, settings, header, netlist, temp=None):
             if path.stem.lower() in cells:
                 continue
             line = f".include {path}"
+        if keyword(line) in sources:
+            line = " ".join(line.split()[:3] + [sources[keyword(line)]])
         text.append(line)
 
     # Set the corner again over the deck's defaults, then this run's settings
@@ -106,8 +116,60 @@ def bench_text(deck, settings, header, netlist, temp=None):
     return "\n".join(text) + "\n"
 
 
-def simulate(folder, name, text):
-    """Run one deck in its own folder and return the frequency of its last 20 cycles."""
+def predicted(middle_hz, code):
+    """Frequency at a code, scaled from the middle code's by 1/sqrt(R2)."""
+    return middle_hz * ((44e3 + MIDDLE_CODE * 1.587e3) / (44e3 + code * 1.587e3)) ** 0.5
+
+
+def schedule(segments):
+    """Sources, measurement windows and stop time of a run that steps through segments of (code, vdd, expected Hz).
+
+    The first segment starts the oscillator and ends at STARTUP, as a separate run would. Each later one
+    waits RESETTLE after its step and then holds WINDOW_CYCLES of its expected frequency."""
+    if not segments:
+        raise MeasurementError("a run needs at least one segment")
+    starts, edges, windows = [0.0], [0.0], []
+    for index, (code, vdd, expected) in enumerate(segments[1:], 1):
+        if not expected > 0:
+            raise MeasurementError(f"no expected frequency for code {code}")
+        edges.append(SUPPLY_RAMP if vdd != segments[index - 1][1] else CODE_EDGE)
+        starts.append(STARTUP if index == 1 else starts[-1] + edges[-2] + RESETTLE + WINDOW_CYCLES / segments[index - 1][2])
+    stop = STARTUP if len(segments) == 1 else starts[-1] + edges[-1] + RESETTLE + WINDOW_CYCLES / segments[-1][2]
+    for index, start in enumerate(starts):
+        begin = 0.0 if index == 0 else start + edges[index] + RESETTLE
+        windows.append((begin, starts[index + 1] if index + 1 < len(starts) else stop))
+
+    def pwl(levels, lead=None):
+        points = lead or [(0.0, levels[0])]
+        for level, start, edge in zip(levels[1:], starts[1:], edges[1:]):
+            points += [(start, points[-1][1]), (start + edge, level)]
+        return "PWL(" + " ".join(f"{when if isinstance(when, str) else f'{when:.9g}'} {level:.6g}" for when, level in points) + ")"
+
+    # Drive the trim pins at the supply of their segment
+    supplies = [vdd for _, vdd, _ in segments]
+    sources = {f"vt{bit}": pwl([vdd * (code >> bit & 1) for code, vdd, _ in segments]) for bit in range(6)}
+
+    # Step the supply, and en with it, only where the segments ask for it
+    if len(set(supplies)) > 1:
+        sources["vdd"] = pwl(supplies)
+        sources["ven"] = pwl(supplies, [(0.0, 0.0), ("{en_at}", 0.0), ("{en_at + 10n}", supplies[0])])
+    return sources, windows, stop
+
+
+def window_figures(table, start, stop, cycles=CYCLES):
+    """Frequency over the last cycles of a window and the gm control's slope over them in V/ms."""
+    for name in ("time", "v(out)", "v(xdut.vctl)"):
+        if name not in table:
+            raise MeasurementError(f"the record has no column {name}")
+    time = table["time"]
+    inside = (time >= start) & (time <= stop)
+    _, crossings = settled_crossings(time[inside], table["v(out)"][inside], cycles)
+    _, slope = control_trend(time, table["v(xdut.vctl)"], crossings[-cycles - 1:])
+    return frequency(crossings, cycles), 1e-3 * slope
+
+
+def record(folder, name, text):
+    """Run one deck in its own folder and return its record."""
     place = Path(folder, name)
     place.mkdir(parents=True, exist_ok=True)
     (place / "run.sp").write_text(text)
@@ -116,43 +178,64 @@ def simulate(folder, name, text):
     failed = re.search(r"(?im)^(error|fatal).*|timestep too small.*|simulation\(s\) aborted", done.stdout + done.stderr)
     if done.returncode or failed:
         raise MeasurementError(f"ngspice failed in {place}: {failed[0] if failed else done.returncode}")
-    table = load_table(place / "osc.dat")
+    return load_table(place / "osc.dat")
+
+
+def simulate(folder, name, text):
+    """Run one deck in its own folder and return the frequency of its last 20 cycles."""
+    table = record(folder, name, text)
     _, crossings = settled_crossings(table["time"], table["v(out)"])
     return frequency(crossings)
+
+
+def label(temp, vdd=None):
+    name = f"{'m' if temp < 0 else ''}{abs(temp)}c"
+    return name if vdd is None else f"{name}_{str(vdd).replace('.', 'v')}"
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    def run(name, code, temp, vdd, extra=None):
-        settings = {"code": code, "tstop": SETTLE, "vdd": vdd} | (extra or {})
-        print(f"running {name}: code {code}, {temp} C, {vdd} V", file=sys.stderr, flush=True)
-        return simulate(folder, name, bench_text(DECK, settings, header, netlist, temp))
+    def run(name, segments, temp, extra=None):
+        sources, windows, stop = schedule(segments)
+        settings = {"code": segments[0][0], "tstop": f"{stop * 1e3:.6g}m", "vdd": segments[0][1]} | (extra or {})
+        steps = ", ".join(f"code {code} at {vdd} V" for code, vdd, _ in segments)
+        print(f"running {name}: {steps}, {temp} C, {stop * 1e3:.3g} ms", file=sys.stderr, flush=True)
+        table = record(folder, name, bench_text(DECK, settings, header, netlist, temp, sources))
+        return [window_figures(table, *window) for window in windows]
 
     # Trim at 27 C and 3.3 V at every process corner, as the tester does
-    def trim_run(name, code):
-        return run(name, code, TRIM_TEMP, TRIM_VDD, {"vddd": TRIM_VDDD})
+    trim_point = {"vddd": TRIM_VDDD}
 
     # Measure the middle code and compute the trim
-    middle = trim_run("code32", MIDDLE_CODE)
+    [(middle, middle_slope)] = run("code32", [(MIDDLE_CODE, TRIM_VDD, TARGET_HZ)], TRIM_TEMP, trim_point)
     code = code_for(middle)
     print(f"middle_code_khz = {middle / 1e3:.6g}")
+    print(f"code32_ctl_slope_v_per_ms = {middle_slope:.4g}")
     print(f"computed_code = {code}")
 
-    # Confirm against the neighbours
-    with concurrent.futures.ThreadPoolExecutor(min(JOBS, 3)) as pool:
-        found = dict(zip(neighbours(code), pool.map(lambda c: trim_run(f"code{c}", c), neighbours(code))))
+    # Confirm against the neighbours in one run whose trim pins step from code to code
+    codes = neighbours(code)
+    confirmed = run("confirm", [(candidate, TRIM_VDD, predicted(middle, candidate)) for candidate in codes],
+                    TRIM_TEMP, trim_point)
+    found = {candidate: value for candidate, (value, _) in zip(codes, confirmed)}
+    for candidate, (value, slope) in zip(codes, confirmed):
+        print(f"code{candidate}_khz = {value / 1e3:.6g}")
+        print(f"code{candidate}_ctl_slope_v_per_ms = {slope:.4g}")
     chosen = closest(found)
     print(f"trimmed_code = {chosen}")
     print(f"trimmed_khz = {found[chosen] / 1e3:.6g}")
     print(f"error_pct = {error_pct(found[chosen]):.6g}")
 
-    # Hold the code over supply and temperature
-    with concurrent.futures.ThreadPoolExecutor(min(JOBS, 4)) as pool:
-        extremes = list(pool.map(lambda point: run(f"hold_{point[0]}C_{point[1]}V", chosen, *point), EXTREMES))
-    for (temp, vdd), value in zip(EXTREMES, extremes):
-        print(f"hold_{'m' if temp < 0 else ''}{abs(temp)}c_{str(vdd).replace('.', 'v')}_khz = {value / 1e3:.6g}")
+    # Hold the code at each temperature in one run whose supply steps from 3.0 to 3.6 V
+    extremes = []
+    for temp in HOLD_TEMPS:
+        held = run(f"hold_{label(temp)}", [(chosen, vdd, found[chosen]) for vdd in HOLD_VDDS], temp)
+        for vdd, (value, slope) in zip(HOLD_VDDS, held):
+            print(f"hold_{label(temp, vdd)}_khz = {value / 1e3:.6g}")
+            print(f"hold_{label(temp, vdd)}_ctl_slope_v_per_ms = {slope:.4g}")
+            extremes.append(value)
     print(f"drift_pct = {drift_pct(found[chosen], extremes):.6g}")
     return 0
 

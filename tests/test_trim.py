@@ -3,9 +3,11 @@
 import math
 import re
 
+import numpy as np
 import pytest
 
-from measure.trim import bench_text, closest, code_for, drift_pct, error_pct, neighbours
+from measure.trim import (RESETTLE, STARTUP, bench_text, closest, code_for, drift_pct, error_pct, neighbours, predicted,
+                          schedule, window_figures)
 from measure.waveform import MeasurementError
 
 
@@ -99,3 +101,74 @@ def test_trim_deck_without_end_fails(tmp_path):
     deck.write_text("title\n.param code=22\n.tran 20n 1m\n")
     with pytest.raises(MeasurementError):
         bench_text(deck, {"code": 1}, header, netlist)
+
+
+def test_trim_deck_replaces_the_named_sources(tmp_path):
+    header, netlist = corner_files(tmp_path)
+    text = bench_text("benches/osc.sp", {"code": 5}, header, netlist, sources={"Vt0": "PWL(0 0 1m 0 1.00001m 3.3)"})
+    assert "Vt0 t0_host 0 PWL(0 0 1m 0 1.00001m 3.3)" in text.splitlines()
+    assert "Vt1 t1_host 0 {vdd*(floor(code/2) - 2*floor(code/4))}" in text.splitlines()
+    with pytest.raises(MeasurementError):
+        bench_text("benches/osc.sp", {"code": 5}, header, netlist, sources={"Vt9": "0"})
+
+
+def test_predicted_frequency_follows_r2():
+    assert predicted(91.4e3, 32) == pytest.approx(91.4e3)
+    assert predicted(91.4e3, 22) == pytest.approx(100e3, rel=0.01)
+    assert predicted(91.4e3, 40) < 91.4e3
+
+
+def level_at(source, when):
+    values = [float(word) for word in source[4:-1].split()]
+    return float(np.interp(when, values[0::2], values[1::2]))
+
+
+def test_code_steps_hold_each_code_over_its_window():
+    segments = [(31, 3.3, 98e3), (32, 3.3, 100e3), (33, 3.3, 102e3)]
+    sources, windows, stop = schedule(segments)
+    assert set(sources) == {f"vt{bit}" for bit in range(6)}
+    assert windows[0] == (0.0, STARTUP)
+    assert windows[-1][1] == stop
+    for (code, vdd, expected), (start, end) in zip(segments, windows):
+        assert end - start > 20 / expected
+        for when in (start + 1e-9, end):
+            levels = [level_at(sources[f"vt{bit}"], when) for bit in range(6)]
+            assert levels == pytest.approx([vdd * (code >> bit & 1) for bit in range(6)], abs=1e-6)
+    for (_, end), (start, _) in zip(windows[:-1], windows[1:]):
+        assert start - end == pytest.approx(RESETTLE, rel=1e-3)
+
+
+def test_supply_steps_move_the_pins_and_en_with_it():
+    sources, windows, _ = schedule([(22, 3.0, 100e3), (22, 3.6, 100e3)])
+    assert level_at(sources["vdd"], windows[0][1]) == 3.0
+    assert level_at(sources["vdd"], windows[1][0]) == 3.6
+    assert level_at(sources["vt1"], windows[1][0]) == 3.6 and level_at(sources["vt0"], windows[1][0]) == 0
+    assert sources["ven"].startswith("PWL(0 0 {en_at} 0 {en_at + 10n} 3 ") and sources["ven"].endswith(" 3.6)")
+    assert "vdd" not in schedule([(22, 3.3, 100e3), (23, 3.3, 100e3)])[0]
+    with pytest.raises(MeasurementError):
+        schedule([])
+
+
+def stepped_record(step=0.8e-3, before=98e3, after=101e3, slope=2.0):
+    time = np.arange(0, 1.2e-3, 25e-9)
+    phase = 2 * np.pi * np.where(time < step, before * time, before * step + after * (time - step))
+    return {"time": time, "v(out)": 1.8 + 0.4 * np.sin(phase), "v(xdut.vctl)": 1.1 + slope * time}
+
+
+def test_window_reads_the_frequency_and_slope_of_its_own_segment():
+    table = stepped_record()
+    first, first_slope = window_figures(table, 0, 0.8e-3)
+    second, second_slope = window_figures(table, 0.9e-3, 1.2e-3)
+    assert first == pytest.approx(98e3, rel=1e-4)
+    assert second == pytest.approx(101e3, rel=1e-4)
+    assert first_slope == pytest.approx(2e-3, rel=0.02) and second_slope == pytest.approx(2e-3, rel=0.02)
+    assert window_figures(stepped_record(slope=-2.0), 0.9e-3, 1.2e-3)[1] == pytest.approx(-2e-3, rel=0.02)
+
+
+def test_window_without_enough_cycles_or_columns_fails():
+    table = stepped_record()
+    with pytest.raises(MeasurementError):
+        window_figures(table, 1.0e-3, 1.2e-3)
+    del table["v(xdut.vctl)"]
+    with pytest.raises(MeasurementError):
+        window_figures(table, 0, 0.8e-3)
