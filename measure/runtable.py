@@ -54,7 +54,8 @@ def main(arguments):
     text = ["# CPU time of the sign-off benches", "",
             f"Made by `make run-table` from the sign-off runs in {', '.join(str(folder) for folder in folders)} on {revision_text()}.",
             "Each ngspice run is one thread, so its time from deck to last log line is its CPU time while it has a core "
-            "to itself. Where signoff and the trim command keep more runs than cores, each run also counts its waiting.", ""]
+            "to itself. Where more runs are kept than there are cores, each run also counts its waiting. The model command "
+            "runs its transistor oscillator beside its own runs, and the trim command runs one at a time.", ""]
     for folder in folders:
         spec = folder / "spec"
         print(f"reading {spec}", file=sys.stderr)

@@ -12,7 +12,8 @@ TARGET_HZ = 100e3
 MIDDLE_CODE = 32
 CODES = 64
 STARTUP = 0.8e-3
-RESETTLE = 0.1e-3
+CODE_SETTLE = 0.1e-3
+SUPPLY_SETTLE = 0.3e-3
 WINDOW_CYCLES = 24
 CODE_EDGE = 10e-9
 SUPPLY_RAMP = 10e-6
@@ -125,18 +126,22 @@ def schedule(segments):
     """Sources, measurement windows and stop time of a run that steps through segments of (code, vdd, expected Hz).
 
     The first segment starts the oscillator and ends at STARTUP, as a separate run would. Each later one
-    waits RESETTLE after its step and then holds WINDOW_CYCLES of its expected frequency."""
+    waits after its step and then holds WINDOW_CYCLES of its expected frequency. The amplitude loop
+    settles again within CODE_SETTLE after a code step, but a supply step moves its bias, and the
+    frequency then takes about 0.3 ms to come back within 0.02% of its final value."""
     if not segments:
         raise MeasurementError("a run needs at least one segment")
-    starts, edges, windows = [0.0], [0.0], []
+    starts, edges, settles, windows = [0.0], [0.0], [0.0], []
     for index, (code, vdd, expected) in enumerate(segments[1:], 1):
         if not expected > 0:
             raise MeasurementError(f"no expected frequency for code {code}")
-        edges.append(SUPPLY_RAMP if vdd != segments[index - 1][1] else CODE_EDGE)
-        starts.append(STARTUP if index == 1 else starts[-1] + edges[-2] + RESETTLE + WINDOW_CYCLES / segments[index - 1][2])
-    stop = STARTUP if len(segments) == 1 else starts[-1] + edges[-1] + RESETTLE + WINDOW_CYCLES / segments[-1][2]
+        supply_step = vdd != segments[index - 1][1]
+        edges.append(SUPPLY_RAMP if supply_step else CODE_EDGE)
+        settles.append(SUPPLY_SETTLE if supply_step else CODE_SETTLE)
+        starts.append(STARTUP if index == 1 else starts[-1] + edges[-2] + settles[-2] + WINDOW_CYCLES / segments[index - 1][2])
+    stop = STARTUP if len(segments) == 1 else starts[-1] + edges[-1] + settles[-1] + WINDOW_CYCLES / segments[-1][2]
     for index, start in enumerate(starts):
-        begin = 0.0 if index == 0 else start + edges[index] + RESETTLE
+        begin = 0.0 if index == 0 else start + edges[index] + settles[index]
         windows.append((begin, starts[index + 1] if index + 1 < len(starts) else stop))
 
     def pwl(levels, lead=None):

@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from measure.trim import (RESETTLE, STARTUP, bench_text, closest, code_for, drift_pct, error_pct, neighbours, predicted,
+from measure.trim import (CODE_SETTLE, STARTUP, SUPPLY_SETTLE, bench_text, closest, code_for, drift_pct, error_pct, neighbours, predicted,
                           schedule, window_figures)
 from measure.waveform import MeasurementError
 
@@ -135,13 +135,14 @@ def test_code_steps_hold_each_code_over_its_window():
             levels = [level_at(sources[f"vt{bit}"], when) for bit in range(6)]
             assert levels == pytest.approx([vdd * (code >> bit & 1) for bit in range(6)], abs=1e-6)
     for (_, end), (start, _) in zip(windows[:-1], windows[1:]):
-        assert start - end == pytest.approx(RESETTLE, rel=1e-3)
+        assert start - end == pytest.approx(CODE_SETTLE, rel=1e-3)
 
 
 def test_supply_steps_move_the_pins_and_en_with_it():
     sources, windows, _ = schedule([(22, 3.0, 100e3), (22, 3.6, 100e3)])
     assert level_at(sources["vdd"], windows[0][1]) == 3.0
     assert level_at(sources["vdd"], windows[1][0]) == 3.6
+    assert windows[1][0] - windows[0][1] == pytest.approx(SUPPLY_SETTLE, rel=0.05)
     assert level_at(sources["vt1"], windows[1][0]) == 3.6 and level_at(sources["vt0"], windows[1][0]) == 0
     assert sources["ven"].startswith("PWL(0 0 {en_at} 0 {en_at + 10n} 3 ") and sources["ven"].endswith(" 3.6)")
     assert "vdd" not in schedule([(22, 3.3, 100e3), (23, 3.3, 100e3)])[0]
