@@ -65,9 +65,13 @@ layout-png: gds
 # which makes both variants one run, and leave out the mismatch samples.
 OSC_TSTOP := $(shell sed -n 's/^\.param code=.* tstop=\([^ ]*\).*/\1/p' benches/osc.sp)
 OSC_NOMINAL := --at code=22 --at ctl_start=0 --at en_at=10u --at tstop=$(OSC_TSTOP)
+# Write the plot before passing on signoff's status, which is non-zero while a
+# row that this run reads is missed.
 osc-tt: merged model
-	$(SIGNOFF) sim signoff/bianco_sine.toml osc --corner tt --samples 0 $(OSC_NOMINAL) -j 1 --out build/osc_tt
-	$(PYTHON) -m measure.plot build/osc_tt doc/osc_tt.png
+	$(SIGNOFF) sim signoff/bianco_sine.toml osc --corner tt --samples 0 $(OSC_NOMINAL) -j 1 --out build/osc_tt; \
+	status=$$?; \
+	$(PYTHON) -m measure.plot build/osc_tt doc/osc_tt.png || exit 1; \
+	exit $$status
 
 # counter's Icarus benches in build/icarus, and its stock OpenROAD flow in build/orfs
 logic:

@@ -88,9 +88,11 @@ The whole CI run took 2976 s on 8 cores, over the 30 minutes that CI aims at (do
 
 ## Use
 
-Run the oscillator at tt and write a plot of its start-up and spectrum to doc/osc_tt.png:
+Build the drawn core, its schematic and merged extraction and the model, run the oscillator once at tt, and write a plot of its start-up and spectrum to doc/osc_tt.png:
 
     make osc-tt
+
+The target runs the osc bench's nominal variant alone, without mismatch samples or the lock-from-the-top start, with one ngspice run. On a clean clone it took CLONE_TIME.
 
 Build the drawn core into build/gds/core.gds, the schematics that its LVS reads into build/schematic/ and its merged extraction into build/merged/, measure LU.b and the wide-line spacing rules on the core, and run its sign-off (doc/core_layout.md):
 
@@ -132,22 +134,26 @@ The osc bench takes its run settings as parameters, which `--at` sets:
 | ctl_start | 0 | gm control level at the start, set by an initial condition with the preset already released (use it with en_at=1n); 0 leaves the integrator's own preset |
 | tstop | 1.6m | end of the transient |
 
-For example, the oscillator at the middle code at the slow corner:
+Every row that reads the osc bench runs it with that row's settings, so the lock_from_top rows add a second run that starts from the top of the gm range. To run one variant alone, give every start setting. For example, the oscillator at the middle code at the slow corner:
 
-    signoff sim signoff/bianco_sine.toml osc --corner slow --samples 0 --at code=32
+    signoff sim signoff/bianco_sine.toml osc --corner slow --samples 0 --at code=32 --at ctl_start=0 --at en_at=10u --at tstop=1.6m
 
-The trim bench runs the same deck through signoff's header and cells with these parameters set. TRIM_JOBS caps its parallel ngspice runs (4 by default).
+The trim bench runs the same deck through signoff's header and cells, one ngspice run at a time, four runs a corner. The middle code runs alone for 0.8 ms. One run then steps the trim pins through c - 1, c and c + 1, and one run at each of -40 and 125 C steps the supply from 3.0 to 3.6 V. Each segment after a step waits 0.1 ms after a code step or 0.3 ms after a supply step, and each frequency is taken over the last 20 cycles before the next step. The bench prints the gm control's slope over each of these windows beside the frequency (codeN_ctl_slope_v_per_ms, hold_..._ctl_slope_v_per_ms).
+
+The benches that CI runs at length, with their run lengths and the CPU time of one run at tt from runs of revision 31016e7 on a shared machine:
+
+RUN_TABLE
 
 Four records are made outside CI, each by a make target that runs `signoff sim` and writes its record with the git revision that it ran on. Rerun them after a change to the circuits, and commit the new record:
 
 | Target | Runs | Record |
 |---|---|---|
 | `make review-runs` | the runs that the design review asked for | doc/review_runs.md |
-| `make crossings` | each block's shortest bench, the stability bench and the osc bench at the crossings of benches/crossings.toml | doc/crossings.md |
+| `make crossings` | each block's shortest bench, the stability bench and the osc bench with both of its variants at the sixteen crossings of benches/crossings.toml (ss and ff with wcs and bcs passives, -40 and 125 C, 3.0 and 3.6 V), two at a time, about three hours | doc/crossings.md |
 | `make robustness` | the osc bench at tt under 20 mismatch draws of seed 2, which CI does not make (`SAMPLES=4` for fewer, `JOBS=4` for four runs at a time) | doc/robustness.md |
 | `make model-records` | the Verilog-A model at tt with its block runs at three temperatures and three supplies, all 64 codes, and its frequency and amplitude at code 14 at eight temperatures | doc/model_records.md, doc/model_codes.png, doc/model_temperature.png |
 
-Each target exits non-zero when a run stops or a row is missed, after it has written its record. The crossing and robustness records ran on revision df19df6, whose circuits and osc bench are those of a9eaa18, and the model records on e5d4c94. Every crossing run completed, and the transconductor's output resistance at z missed its row at fast_hot_low. One of the 21 robustness runs, draw 20005, stopped at the integrator's fast-attack edge (signoff/pending). The crossing record was rendered again from its kept runs after its generator's view column was mended. The review runs record is from an earlier revision and is stale.
+Each target exits non-zero when a run stops or a row is missed, after it has written its record. The crossing and robustness records ran on revision df19df6, whose circuits and osc bench are those of a9eaa18, and the model records on e5d4c94. The crossing record still holds the four crossings of that revision (slow_cold, fast_hot_low, slow_mos_fast_rc and fast_mos_slow_rc). Every run there completed, and the transconductor's output resistance at z missed its row at fast_hot_low, which is ff_bcs_hot_3v0 in the sixteen crossings. The sixteen crossings have not yet been run in full. Their osc runs to 0.8 ms completed at fifteen crossings and stopped at ff_wcs_cold_3v6, at the comparator's second inverter (doc/failures.md). One of the 21 robustness runs, draw 20005, stopped at the integrator's fast-attack edge (signoff/pending). The crossing record was rendered again from its kept runs after its generator's view column was mended. The review runs record is from an earlier revision and is stale.
 
 After a sign-off run, `make run-table` writes each bench's run count and CPU minutes to doc/run_table.md; .ci/run prints the same table.
 

@@ -186,3 +186,39 @@ The trim command took the temperature and supply of each sign-off corner for its
 
 ## The integrator bench's operating point fell back to a transient
 The integrator block bench's transient part found its operating point only through ngspice's transient fallback, at every corner. Runs of its tt deck showed that the two open-loop copies, which measure the swing with 100 mV of error and 10 GOhm across the integrator, are the cause: with the swing-high copy left out, source stepping converged, and the failed stepping had pushed that copy's divider and degeneration resistors past the kit model's vmax. A .nodeset of both copies at their rails did not help. Their error now steps in at 10 us from zero, so the operating point has each copy balanced, and source stepping converges at tt, slow and fast (`signoff sim signoff/bianco_sine.toml integrator`, three corners, no fallback). The swing rows read 2.800, 2.802 and 2.755 V and 1.7, 1.9 and 0.11 mV as before, and the preset level moved by 2 mV, from the transient fallback's start state to the circuit's own.
+
+## The trim command overloaded CI
+Clean-clone runs of .ci/run took 2976 to 3986 s on 8 cores (doc/run_table.md), against the 30 minutes that CI aims at. The trim command started up to four ngspice runs at once (TRIM_JOBS) inside one sign-off worker, and signoff already runs one worker a core, so the load reached 21 on 8 cores and every run of the sign-off waited. It also ran eight 0.8 ms transients at each corner, and each started the oscillator again from en.
+
+The trim command now runs its ngspice runs one at a time, four a corner (measure/trim.py). The middle code runs alone for 0.8 ms. One run then steps the trim pins from c - 1 to c and c + 1 with 10 ns edges, as a tester does, and one run at each of -40 and 125 C steps the supply (with en and the trim pins) from 3.0 to 3.6 V over 10 us. The first segment of each run ends at 0.8 ms, like a separate run. Each later segment waits 0.1 ms after a code step or 0.3 ms after a supply step, and then holds 24 cycles of its expected frequency. Every frequency is taken over the last 20 cycles before the next step, and the gm control's slope over the same cycles is printed beside it.
+
+The first version waited 0.1 ms after both kinds of step. At 125 C and 3.6 V it read 97.518 kHz against 97.416 kHz in a separate 0.8 ms run (+0.10%). The frequency of each cycle showed why. A code step moves the frequency to within 0.03% of its later value within 15 us. A supply step moves the bias of the amplitude loop, and the frequency then overshoots by 0.05 to 0.14% and comes back over about 0.3 ms. The separate run was itself still rising at 0.8 ms (97.26 to 97.45 kHz over its last 30 cycles). The wait after a supply step is now 0.3 ms.
+
+At tt (`signoff sim signoff/bianco_sine.toml trim --corner tt --samples 0 -j 1`, extracted core), the stepped runs and separate runs of the same deck give these frequencies. The separate runs at 0.8 ms end while the loop still settles, so a separate run was also taken to the end time of the stepped window.
+
+| Code and point | Stepped run | Separate run to 0.8 ms | Separate run to the same end time |
+|---|---|---|---|
+| 14, 27 C, 3.3 V | 99.8805 kHz | the same deck up to 0.8 ms | |
+| 15, 27 C, 3.3 V | 98.7517 kHz | 98.7245 kHz (+0.028%) | |
+| 16, 27 C, 3.3 V | 97.8603 kHz | 97.8128 kHz (+0.049%) | 97.8437 kHz at 1.485 ms (+0.017%) |
+| 14, -40 C, 3.0 V | 101.061 kHz | the same deck up to 0.8 ms | |
+| 14, -40 C, 3.6 V | 101.130 kHz | 101.101 kHz (+0.029%) | 101.120 kHz at 1.350 ms (+0.010%) |
+| 14, 125 C, 3.0 V | 97.4072 kHz | the same deck up to 0.8 ms | |
+| 14, 125 C, 3.6 V | 97.4722 kHz | 97.4159 kHz (+0.058%) | HOLD125 |
+
+The trim at tt is unchanged: code 14, 0.119% (freq_trimmed), and a drift of 2.476% (2.48% in the clean-clone run of a9eaa18). The four runs took 222, 442, 377 and 381 s, 23.7 CPU minutes, on a machine shared with other runs. The old command ran eight separate 0.8 ms runs, which took 210 to 250 s each on the same machine, about 31 minutes.
+
+## make osc-tt on a fresh clone
+The README's first command stopped at once on a fresh clone: the target built only the model, and signoff found no build/schematic/core.spice. Had it run, `signoff sim ... osc --corner tt` would also have run the ten mismatch samples and the lock_from_top variant, about twelve 10-minute runs for one plot. `--at code=22` alone does not help, because the lock_from_top row brings its own ctl_start, en_at and tstop. The target now builds the drawn core, its schematic and merged extraction and the model, and sets every start setting of the osc bench to the deck's defaults (`--at code=22 --at ctl_start=0 --at en_at=10u --at tstop=` the deck's tstop), so that both variants become the one nominal run, with `--samples 0 -j 1`.
+
+## Crossing run stopped at the comparator's second inverter
+The osc bench's nominal variant was run to 0.8 ms at the sixteen crossings of benches/crossings.toml, two at a time (`signoff sim benches/crossings.toml osc --corner NAME --samples 0 -j 1 --at code=22 --at ctl_start=0 --at en_at=10u --at tstop=0.8m`, circuits of revision 95ac555). Fifteen runs completed. At ff_wcs_cold_3v6 (ff, wcs passives, -40 C, 3.6 V) the run stopped at 0.6523 ms with "timestep too small", naming xdut.xcmp.buf2.
+
+A copy of the deck that saved the comparator's nodes stopped at the same time. out was rising through vmid, and the decision pair flipped over about 800 ns (right from 3.60 to 2.85 V). stage then rose from 0 to 1.33 V in 140 ns, at a rate that grew to 16 mV/ns, and buf1 began to fall (3.60 to 3.27 V) while the vdd current grew from 155 to 288 uA, which is buf1's crossing current with the strongest devices of the range. The steps stayed at 14 to 22 ns through all of this, and the next step failed at every size down to 5e-20 s, with buf2 still at 0 V. On the other edges of the same runs the truncation error test does follow the chain: in the run at ss_wcs_hot_3v6 the steps fall to 10 to 60 ps at each edge of buf1, buf2, cmp and sq, and 30% of all time points lie within 100 ns of an edge of buf2.
+
+Two attempts in copies of the stopped deck did not mend it, and the comparator was left as it was.
+
+- buf1 and buf2 current-starved at 1 uA each (NMOS units from ib, PMOS units from a new diode), with idle clamps on both. The copy stopped earlier, at 0.4137 ms, naming vref. At the edges before, buf2 now ramped at about 50 mV/ns, and buf3, still a plain inverter, drew up to 520 uA from vdd for tens of ns while its input passed its threshold.
+- buf3 starved as well, with outp held high while ib is zero by a PMOS driven from an inverter on idle. The copy stopped at 0.3166 ms, naming vref, after stage rose at 20 to 30 mV/ns through one 31 ns step and buf1 fell at 53 mV/ns in steps of 2 to 7 ns.
+
+The stop stays open. The crossing runs' figures at 0.8 ms are not settled values (the osc bench runs 1.6 ms), so they are not recorded as rows.
