@@ -126,9 +126,9 @@ def schedule(segments):
     """Sources, measurement windows and stop time of a run that steps through segments of (code, vdd, expected Hz).
 
     The first segment starts the oscillator and ends at STARTUP, as a separate run would. Each later one
-    waits after its step and then holds WINDOW_CYCLES of its expected frequency. The amplitude loop
-    settles again within CODE_SETTLE after a code step, but a supply step moves its bias, and the
-    frequency then takes about 0.3 ms to come back within 0.02% of its final value."""
+    waits after its step and then holds WINDOW_CYCLES of its expected frequency. After a code step the
+    frequency settles within 15 us, but a supply step moves the amplitude loop's bias, and the
+    frequency then overshoots by up to 0.14% and takes about 0.3 ms to settle again."""
     if not segments:
         raise MeasurementError("a run needs at least one segment")
     starts, edges, settles, windows = [0.0], [0.0], [0.0], []

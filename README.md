@@ -92,7 +92,7 @@ Build the drawn core, its schematic and merged extraction and the model, run the
 
     make osc-tt
 
-The target runs the osc bench's nominal variant alone, without mismatch samples or the lock-from-the-top start, with one ngspice run. On a clean clone it took CLONE_TIME.
+The target runs the osc bench's nominal variant alone, without mismatch samples or the lock-from-the-top start, as one ngspice run. On a clean clone of revision 721619b it took 475 s, of which the ngspice run took 462 s and the drawn core, its extraction and the model about 13 s. The run gave 404.13 mV, THD 0.346% and 91.721 kHz on the extracted core. The target exits non-zero while a row that the run reads is open, after it has written the plot. At tt that is startup_overshoot (signoff/pending).
 
 Build the drawn core into build/gds/core.gds, the schematics that its LVS reads into build/schematic/ and its merged extraction into build/merged/, measure LU.b and the wide-line spacing rules on the core, and run its sign-off (doc/core_layout.md):
 
@@ -142,7 +142,14 @@ The trim bench runs the same deck through signoff's header and cells, one ngspic
 
 The benches that CI runs at length, with their run lengths and the CPU time of one run at tt from runs of revision 31016e7 on a shared machine:
 
-RUN_TABLE
+| Bench | Runs in CI | Run length | CPU time of one run at tt |
+|---|---|---|---|
+| osc | 16: tt, slow and fast, the lock_from_top start at each, and ten mismatch samples at tt | 1.6 ms, lock_from_top 2.2 ms | 458 s |
+| trim | 12, four at each corner | 0.8, 1.49, 1.35 and 1.35 ms | 222, 442, 377 and 381 s |
+| counter | 3 | until done rises, 1.16 ms at tt, at most 1.5 ms | 342 s |
+| model | 21, seven at each corner | transistor oscillator 0.6 ms, then the model's block and Verilog-A runs | 162 s, and 76 s for the other six |
+
+The osc bench takes about 290 s of CPU for each ms that it simulates. A whole CI run then comes to about 240 CPU minutes (osc 131, trim 71, counter 17, model 12 and the block benches about 7), which is about 30 minutes on 8 cores. The osc bench's tstop must come down to bring CI below that.
 
 Four records are made outside CI, each by a make target that runs `signoff sim` and writes its record with the git revision that it ran on. Rerun them after a change to the circuits, and commit the new record:
 

@@ -194,19 +194,19 @@ The trim command now runs its ngspice runs one at a time, four a corner (measure
 
 The first version waited 0.1 ms after both kinds of step. At 125 C and 3.6 V it read 97.518 kHz against 97.416 kHz in a separate 0.8 ms run (+0.10%). The frequency of each cycle showed why. A code step moves the frequency to within 0.03% of its later value within 15 us. A supply step moves the bias of the amplitude loop, and the frequency then overshoots by 0.05 to 0.14% and comes back over about 0.3 ms. The separate run was itself still rising at 0.8 ms (97.26 to 97.45 kHz over its last 30 cycles). The wait after a supply step is now 0.3 ms.
 
-At tt (`signoff sim signoff/bianco_sine.toml trim --corner tt --samples 0 -j 1`, extracted core), the stepped runs and separate runs of the same deck give these frequencies. The separate runs at 0.8 ms end while the loop still settles, so a separate run was also taken to the end time of the stepped window.
+At tt (`signoff sim signoff/bianco_sine.toml trim --corner tt --samples 0 -j 1` on the files of revision 31016e7, extracted core), the stepped runs and separate runs of the same deck give these frequencies. The separate runs at 0.8 ms end while the loop still settles, so a separate run was also taken to the end time of the stepped window.
 
 | Code and point | Stepped run | Separate run to 0.8 ms | Separate run to the same end time |
 |---|---|---|---|
-| 14, 27 C, 3.3 V | 99.8805 kHz | the same deck up to 0.8 ms | |
+| 14, 27 C, 3.3 V | 99.8805 kHz | the same deck up to 0.8 ms, not run again | |
 | 15, 27 C, 3.3 V | 98.7517 kHz | 98.7245 kHz (+0.028%) | |
 | 16, 27 C, 3.3 V | 97.8603 kHz | 97.8128 kHz (+0.049%) | 97.8437 kHz at 1.485 ms (+0.017%) |
-| 14, -40 C, 3.0 V | 101.061 kHz | the same deck up to 0.8 ms | |
+| 14, -40 C, 3.0 V | 101.061 kHz | the same deck up to 0.8 ms, not run again | |
 | 14, -40 C, 3.6 V | 101.130 kHz | 101.101 kHz (+0.029%) | 101.120 kHz at 1.350 ms (+0.010%) |
-| 14, 125 C, 3.0 V | 97.4072 kHz | the same deck up to 0.8 ms | |
-| 14, 125 C, 3.6 V | 97.4722 kHz | 97.4159 kHz (+0.058%) | HOLD125 |
+| 14, 125 C, 3.0 V | 97.4072 kHz | the same deck up to 0.8 ms, not run again | |
+| 14, 125 C, 3.6 V | 97.4722 kHz | 97.4159 kHz (+0.058%) | 97.4658 kHz at 1.350 ms (+0.007%) |
 
-The trim at tt is unchanged: code 14, 0.119% (freq_trimmed), and a drift of 2.476% (2.48% in the clean-clone run of a9eaa18). The four runs took 222, 442, 377 and 381 s, 23.7 CPU minutes, on a machine shared with other runs. The old command ran eight separate 0.8 ms runs, which took 210 to 250 s each on the same machine, about 31 minutes.
+Against separate runs of the same length the stepped runs agree within 0.02%. Against the separate 0.8 ms runs of the old command they read up to 0.058% higher, which is the settling that those short runs still had. The trim at tt is unchanged: code 14, 0.119% (freq_trimmed), and a drift of 2.476% (2.48% in the clean-clone run of a9eaa18). The four runs took 222, 442, 377 and 381 s, 23.7 CPU minutes, on a machine shared with other runs. The old command ran eight separate 0.8 ms runs, which took 210 to 250 s each on the same machine, about 31 minutes.
 
 ## make osc-tt on a fresh clone
 The README's first command stopped at once on a fresh clone: the target built only the model, and signoff found no build/schematic/core.spice. Had it run, `signoff sim ... osc --corner tt` would also have run the ten mismatch samples and the lock_from_top variant, about twelve 10-minute runs for one plot. `--at code=22` alone does not help, because the lock_from_top row brings its own ctl_start, en_at and tstop. The target now builds the drawn core, its schematic and merged extraction and the model, and sets every start setting of the osc bench to the deck's defaults (`--at code=22 --at ctl_start=0 --at en_at=10u --at tstop=` the deck's tstop), so that both variants become the one nominal run, with `--samples 0 -j 1`.
