@@ -86,7 +86,13 @@ Crep rep 0 1p
 Vpk pk_host 0 1.40
 Rpk pk_host pk 1Meg
 Cpk pk 0 12.5p
-Xint vdd 0 pk rep en vref drive vg fast ib_int2 integrator_core
+Vrepn repn_host 0 2.15
+Rrepn repn_host repn 180k
+Crepn repn 0 1p
+Vpkn pkn_host 0 2.15
+Rpkn pkn_host pkn 1Meg
+Cpkn pkn 0 12.5p
+Xint vdd 0 pk rep pkn repn en vref drive vg fast ib_int2 integrator_core
 * 1 GOhm across the feedback network closes the loop at DC, far below the crossover.
 Rdc vg ctl 1g
 Vbreak ctl drive dc 0 ac 0

@@ -5,8 +5,8 @@ Xbias vdd vss ibias en ib_gm ib_buf ib_pk ib_int ib_cmp bias
 Xcore vdd vss vref vctl ib_gm ib_buf t0 t1 t2 t3 t4 t5 out vmid core
 
 * amplitude loop
-Xpk vdd vss out vref pk rep fast ib_pk peak_detector
-Xint vdd vss pk rep en vref vctl fast ib_int integrator
+Xpk vdd vss out vref pk rep pkn repn fast ib_pk peak_detector
+Xint vdd vss pk rep pkn repn en vref vctl fast ib_int integrator
 
 * squared sine, high while out is above vmid
 Xcmp vdd vss vmid out cmp ib_cmp comparator
@@ -16,5 +16,7 @@ Xlvl vddd vss cmp sq level_down
 Cw_vctl vctl vss 15f
 Cw_pk pk vss 10f
 Cw_rep rep vss 10f
+Cw_pkn pkn vss 10f
+Cw_repn repn vss 10f
 Cw_cmp cmp vss 15f
 .ends bianco_sine

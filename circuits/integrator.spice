@@ -1,7 +1,7 @@
 * PI integrator with fast attack
 
-.subckt integrator vdd vss pk rep en vref ctl fast ib
-Xcore vdd vss pk rep en vref ctl vg fast ib integrator_core
+.subckt integrator vdd vss pk rep pkn repn en vref ctl fast ib
+Xcore vdd vss pk rep pkn repn en vref ctl vg fast ib integrator_core
 Xfeedback ctl vg vss integrator_feedback
 .ends integrator
 
@@ -51,7 +51,7 @@ XCz ctl zero cap_cmim w=26u l=26u     ; about 1 pF, pole near 80 kHz, far above 
 Cw_zero zero vss 20f
 .ends integrator_feedback
 
-.subckt integrator_core vdd vss pk rep en vref drive vg fast ib
+.subckt integrator_core vdd vss pk rep pkn repn en vref drive vg fast ib
 
 * Mirror ib, 100 nA per unit of 1u/4u
 XMbias ib ib vss vss sg13_hv_nmos w=10u l=4u ng=10        ; ten units take the 1 uA of ib
@@ -60,29 +60,61 @@ XMsink drive ib vss vss sg13_hv_nmos w=15u l=4u ng=15     ; 1.5 uA pulls ctl dow
 XMcmp_tail cmp_tail ib vss vss sg13_hv_nmos w=1u l=4u ng=1 ; 100 nA, fast enough for the fast-attack comparator
 XMcmp_sink attack ib vss vss sg13_hv_nmos w=1u l=4u ng=1  ; 100 nA, matched to the comparator's gain stage
 XMfeed pbias ib vss vss sg13_hv_nmos w=1u l=8u ng=1       ; half a unit, 50 nA into the PMOS diode
+XMshift_sink pkn_low ib vss vss sg13_hv_nmos w=1u l=4u ng=1   ; 100 nA through the trough level shift
+XMrshift_sink repn_low ib vss vss sg13_hv_nmos w=1u l=4u ng=1 ; matched to XMshift_sink
 
 * Mirror 50 nA into the PMOS references
 XMpdiode pbias pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=8   ; W/L 4, reference for the ratios below
-XMgm_tail gm_tail pbias vdd vdd sg13_hv_pmos w=2u l=2u     ; W/L 1, 12.5 nA, the PI slew of 0.2 V/ms into 64 pF
+XMgm_tail gm_tail pbias vdd vdd sg13_hv_pmos w=1u l=2u     ; W/L 0.5, 6.25 nA, half the PI slew of 0.2 V/ms into 64 pF
+XMgm_tail_n gm_tail_n pbias vdd vdd sg13_hv_pmos w=1u l=2u ; matched to XMgm_tail, the other half
 XMpullup vlow pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=8    ; 50 nA, weak against the vref detector
 XMattack_src attack_src pbias vdd vdd sg13_hv_pmos w=16u l=2u ng=16 ; W/L 8, 100 nA, eight times the PI slew
 
-* Convert the error to current, 75 nS. 8 MOhm of degeneration on each side
-* lets the stage run at 12.5 nA, so that a tenth of a nA of stray current at
-* vg or gm_mirror moves the balance by about 1.3 mV, and the PI path slews
-* at 0.2 V/ms.
+* Convert (pk - pkn) - (rep - repn) to current, 75 nS in all. Each pair runs
+* at 6.25 nA with 16 MOhm on each side, so that each takes half of the 75 nS
+* and the 0.2 V/ms PI slew, and the amplitude error reaches vg through both.
+* The trough pair sees pkn and repn shifted down by matched NMOS followers,
+* because a PMOS pair at 2.2 V has no headroom under 3.0 V at the slow corner.
 XMgm_pk gm_mirror pk src_pk vdd sg13_hv_pmos w=20u l=5u ng=4     ; large area for offset, deep weak inversion
 XMgm_rep vg rep src_rep vdd sg13_hv_pmos w=20u l=5u ng=4         ; matched to XMgm_pk
+XMgm_pkn vg pkn_low src_pkn vdd sg13_hv_pmos w=20u l=5u ng=4     ; matched to XMgm_pk, signs crossed into the mirror
+XMgm_repn gm_mirror repn_low src_repn vdd sg13_hv_pmos w=20u l=5u ng=4 ; matched to XMgm_pk
 XMgm_load gm_mirror gm_mirror vss vss sg13_hv_nmos w=10u l=30u   ; 300 um2 for a 2% mirror at 6 nA
 XMgm_out vg gm_mirror vss vss sg13_hv_nmos w=10u l=30u           ; matched to XMgm_load
-XRdp1 gm_tail dp1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, four give 8 MOhm
+XMshift_pkn vdd pkn pkn_low vss sg13_hv_nmos w=40u l=2u ng=8     ; area for matching, as the replica followers
+XMshift_repn vdd repn repn_low vss sg13_hv_nmos w=40u l=2u ng=8  ; matched to XMshift_pkn
+XRdp1 gm_tail dp1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, eight give 16 MOhm
 XRdp2 dp1 dp2 vss rhigh w=0.5u l=676u ; same segment
 XRdp3 dp2 dp3 vss rhigh w=0.5u l=676u ; same segment
-XRdp4 dp3 src_pk vss rhigh w=0.5u l=676u ; same segment
-XRdr1 gm_tail dr1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, four give 8 MOhm
+XRdp4 dp3 dp4 vss rhigh w=0.5u l=676u ; same segment
+XRdp5 dp4 dp5 vss rhigh w=0.5u l=676u ; same segment
+XRdp6 dp5 dp6 vss rhigh w=0.5u l=676u ; same segment
+XRdp7 dp6 dp7 vss rhigh w=0.5u l=676u ; same segment
+XRdp8 dp7 src_pk vss rhigh w=0.5u l=676u ; same segment
+XRdr1 gm_tail dr1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, eight give 16 MOhm
 XRdr2 dr1 dr2 vss rhigh w=0.5u l=676u ; same segment
 XRdr3 dr2 dr3 vss rhigh w=0.5u l=676u ; same segment
-XRdr4 dr3 src_rep vss rhigh w=0.5u l=676u ; same segment
+XRdr4 dr3 dr4 vss rhigh w=0.5u l=676u ; same segment
+XRdr5 dr4 dr5 vss rhigh w=0.5u l=676u ; same segment
+XRdr6 dr5 dr6 vss rhigh w=0.5u l=676u ; same segment
+XRdr7 dr6 dr7 vss rhigh w=0.5u l=676u ; same segment
+XRdr8 dr7 src_rep vss rhigh w=0.5u l=676u ; same segment
+XRdn1 gm_tail_n dn1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, eight give 16 MOhm
+XRdn2 dn1 dn2 vss rhigh w=0.5u l=676u ; same segment
+XRdn3 dn2 dn3 vss rhigh w=0.5u l=676u ; same segment
+XRdn4 dn3 dn4 vss rhigh w=0.5u l=676u ; same segment
+XRdn5 dn4 dn5 vss rhigh w=0.5u l=676u ; same segment
+XRdn6 dn5 dn6 vss rhigh w=0.5u l=676u ; same segment
+XRdn7 dn6 dn7 vss rhigh w=0.5u l=676u ; same segment
+XRdn8 dn7 src_pkn vss rhigh w=0.5u l=676u ; same segment
+XRdrn1 gm_tail_n drn1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, eight give 16 MOhm
+XRdrn2 drn1 drn2 vss rhigh w=0.5u l=676u ; same segment
+XRdrn3 drn2 drn3 vss rhigh w=0.5u l=676u ; same segment
+XRdrn4 drn3 drn4 vss rhigh w=0.5u l=676u ; same segment
+XRdrn5 drn4 drn5 vss rhigh w=0.5u l=676u ; same segment
+XRdrn6 drn5 drn6 vss rhigh w=0.5u l=676u ; same segment
+XRdrn7 drn6 drn7 vss rhigh w=0.5u l=676u ; same segment
+XRdrn8 drn7 src_repn vss rhigh w=0.5u l=676u ; same segment
 
 * Divide vref by 12/22 for the 1.2 V reference
 XRcm1 vref cm1 vss rhigh w=1u l=70u ; 104k unit, 2.3M in all keeps vref's load near 1 uA
@@ -211,6 +243,11 @@ Cw_gm_tail gm_tail vss 5f
 Cw_src_pk src_pk vss 5f
 Cw_src_rep src_rep vss 5f
 Cw_gm_mirror gm_mirror vss 5f
+Cw_gm_tail_n gm_tail_n vss 5f
+Cw_src_pkn src_pkn vss 5f
+Cw_src_repn src_repn vss 5f
+Cw_pkn_low pkn_low vss 5f
+Cw_repn_low repn_low vss 5f
 Cw_cmp_out cmp_out vss 5f
 Cw_attack attack vss 5f
 Cw_attack_src attack_src vss 3f

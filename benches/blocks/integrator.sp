@@ -20,6 +20,14 @@ Vrep rep_source 0 1.40
 Rrep rep_source rep 180k
 Crep rep 0 1p
 
+* Hold the trough and its replica level, about 2.15 V
+Vrepn repn_source 0 2.15
+Rrepn repn_source repn 180k
+Crepn repn 0 1p
+Vpkn pkn_source 0 2.15
+Rpkn pkn_source pkn 1meg
+Cpkn pkn 0 12.5p
+
 * Step the held peak around rep through the hold capacitor
 Vpk pk_source 0 pwl(0 1.40 20u 1.40 20.1u 1.38 1m 1.38 1.0001m 1.42 2m 1.42 2.0001m 1.60 2.4m 1.60 2.4001m 1.42)
 Rpk pk_source pk 1meg
@@ -30,7 +38,7 @@ Rload ctl 0 500k
 Cload ctl 0 1p
 XMfast_load 0 fast 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 
-Xdut vdd 0 pk rep en vref ctl fast ib integrator
+Xdut vdd 0 pk rep pkn repn en vref ctl fast ib integrator
 
 * Repeat with vref arriving 100 us after en
 Vvdd_late vdd_late 0 {vdd}
@@ -44,9 +52,14 @@ Crep_late rep_late 0 1p
 Bpk_late pk_late_source 0 v = max(v(vref_late) - 0.85, 0)
 Rpk_late pk_late_source pk_late 1meg
 Cpk_late pk_late 0 12.5p
+Brepn_late repn_late_source 0 v = 0.636*v(vref_late) + 0.75
+Rrepn_late repn_late_source repn_late 180k
+Crepn_late repn_late 0 1p
+Rpkn_late repn_late_source pkn_late 1meg
+Cpkn_late pkn_late 0 12.5p
 Rload_late ctl_late 0 500k
 Cload_late ctl_late 0 1p
-Xlate vdd_late 0 pk_late rep_late en vref_late ctl_late fast_late ib_late integrator
+Xlate vdd_late 0 pk_late rep_late pkn_late repn_late en vref_late ctl_late fast_late ib_late integrator
 
 * Sweep pk slowly across the fast-attack threshold
 Vvdd_sweep vdd_sweep 0 {vdd}
@@ -57,7 +70,7 @@ Rpk_sweep pk_sweep_source pk_sweep 1meg
 Cpk_sweep pk_sweep 0 12.5p
 Rload_sweep ctl_sweep 0 500k
 Cload_sweep ctl_sweep 0 1p
-Xsweep vdd_sweep 0 pk_sweep rep en vref ctl_sweep fast_sweep ib_sweep integrator
+Xsweep vdd_sweep 0 pk_sweep rep pkn repn en vref ctl_sweep fast_sweep ib_sweep integrator
 
 * Drive two more copies to the rails by 100 mV of error through 10G. The error
 * steps in at 10 us, because an operating point with each copy already on its
@@ -66,17 +79,18 @@ Vvdd_swing vdd_swing 0 {vdd}
 Ven_swing en_swing_source 0 {vdd}
 Ren_swing en_swing_source en_swing 1k
 Vrep_swing rep_swing 0 1.40
+Vtrough_swing trough_swing 0 2.15
 Ibias_high 0 ib_high 1u
 Rbias_high ib_high 0 10meg
 Vpk_high pk_high 0 pwl(0 1.40 10u 1.40 10.1u 1.30)
 Rload_high drive_high 0 500k
-Xcore_high vdd_swing 0 pk_high rep_swing en_swing vref drive_high vg_high fast_high ib_high integrator_core
+Xcore_high vdd_swing 0 pk_high rep_swing trough_swing trough_swing en_swing vref drive_high vg_high fast_high ib_high integrator_core
 Rdc_high vg_high drive_high 10g
 Ibias_low 0 ib_low 1u
 Rbias_low ib_low 0 10meg
 Vpk_low pk_low 0 pwl(0 1.40 10u 1.40 10.1u 1.50)
 Rload_low drive_low 0 500k
-Xcore_low vdd_swing 0 pk_low rep_swing en_swing vref drive_low vg_low fast_low ib_low integrator_core
+Xcore_low vdd_swing 0 pk_low rep_swing trough_swing trough_swing en_swing vref drive_low vg_low fast_low ib_low integrator_core
 Rdc_low vg_low drive_low 10g
 
 .else
@@ -95,9 +109,15 @@ Crep_ac rep_ac 0 1p
 Vpk_ac pk_ac_source 0 1.40
 Rpk_ac pk_ac_source pk_ac 1meg
 Cpk_ac pk_ac 0 12.5p
+Vrepn_ac repn_ac_source 0 2.15
+Rrepn_ac repn_ac_source repn_ac 180k
+Crepn_ac repn_ac 0 1p
+Vpkn_ac pkn_ac_source 0 2.15
+Rpkn_ac pkn_ac_source pkn_ac 1meg
+Cpkn_ac pkn_ac 0 12.5p
 Rload_ac drive_ac 0 500k
 Cload_ac drive_ac 0 1p
-Xcore_ac vdd_ac 0 pk_ac rep_ac en_ac vref drive_ac vg_ac fast_ac ib_ac integrator_core
+Xcore_ac vdd_ac 0 pk_ac rep_ac pkn_ac repn_ac en_ac vref drive_ac vg_ac fast_ac ib_ac integrator_core
 Rdc_ac vg_ac ctl_ac 1g
 Vbreak ctl_ac drive_ac dc 0 ac 1
 Xfeedback_ac ctl_ac vg_ac 0 integrator_feedback

@@ -18,11 +18,16 @@ Rrep rep_host rep 180k
 Vpk pk_host 0 PWL(0 1.45 0.1m 1.45 0.3m 1.40 1.8m 1.65)
 Rpk pk_host pk 100k
 
+* Hold the trough at its replica, so that pk - rep is the whole error
+Vrepn repn_host 0 2.15
+Rrepn repn_host repn 180k
+Rpkn repn_host pkn 100k
+
 * Hold the virtual ground at vcm and ctl at its locked level, so that the
 * current into vg is the integrator's whole input, leakage included
 Vvg vg 0 1.2
 Vctl drive 0 1.1
-Xint vdd 0 pk rep en vref drive vg fast ib integrator_core
+Xint vdd 0 pk rep pkn repn en vref drive vg fast ib integrator_core
 
 .control
 save i(Vvg) v(fast) v(pk) v(rep) v(half)

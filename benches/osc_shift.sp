@@ -1,0 +1,90 @@
+bianco-sine oscillator with out's level shifted at the amplitude detector
+
+* Copy of the top cell with a DC source between out and the peak detector,
+* which the top cell itself must not hold. Keep it equal to the top otherwise.
+.subckt bianco_sine_shifted vdd vss vddd ibias vref en t0 t1 t2 t3 t4 t5 out sq
+
+Xbias vdd vss ibias en ib_gm ib_buf ib_pk ib_int ib_cmp bias
+Xcore vdd vss vref vctl ib_gm ib_buf t0 t1 t2 t3 t4 t5 out vmid core
+
+* amplitude loop, its detector fed from out through the test shift
+Vshift detect out {shift}
+Xpk vdd vss detect vref pk rep pkn repn fast ib_pk peak_detector
+Xint vdd vss pk rep pkn repn en vref vctl fast ib_int integrator
+
+* squared sine, high while out is above vmid
+Xcmp vdd vss vmid out cmp ib_cmp comparator
+Xlvl vddd vss cmp sq level_down
+
+* wire-load estimates
+Cw_vctl vctl vss 15f
+Cw_pk pk vss 10f
+Cw_rep rep vss 10f
+Cw_pkn pkn vss 10f
+Cw_repn repn vss 10f
+Cw_cmp cmp vss 15f
+.ends bianco_sine_shifted
+
+.param vdd=3.3 vddd=1.2
+
+* Run settings, changed with signoff sim --at NAME=VALUE
+* code: trim code on t5..t0, 22 is the design code at tt
+* en_at: rising edge of en
+* vref_delay: vref rises this long after en, 0 holds it from the start
+* ctl_start: gm control level at the start with the preset released, 0 leaves the integrator's own preset
+* tstop: end of the transient
+* shift: DC added to out at the detector's input
+.param code=22 en_at=10u vref_delay=0 ctl_start=0 tstop=1.6m shift=0
+
+* supplies and host-side sources
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+* With vref_delay at 0 the pulse is flat and starts at tstop, so it adds no breakpoint.
+Vref vref_host 0 PULSE({vref_delay > 0 ? 0 : 2.2} 2.2 {vref_delay > 0 ? en_at + vref_delay : tstop} 1u 1u 1 2)
+Rref vref_host vref 100
+Ibias 0 ibias 10u
+Ribias ibias 0 10Meg
+Ven en_host 0 PWL(0 0 {en_at} 0 {en_at + 10n} {vdd})
+Ren en_host en 1k
+
+* trim pins from the bits of code
+Vt0 t0_host 0 {vdd*(code - 2*floor(code/2))}
+Vt1 t1_host 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vt2 t2_host 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+Vt3 t3_host 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+Vt4 t4_host 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+Vt5 t5_host 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+Rt0 t0_host t0 1k
+Rt1 t1_host t1 1k
+Rt2 t2_host t2 1k
+Rt3 t3_host t3 1k
+Rt4 t4_host t4 1k
+Rt5 t5_host t5 1k
+
+Xdut vdd 0 vddd ibias vref en t0 t1 t2 t3 t4 t5 out sq bianco_sine_shifted
+
+* sensor load and the counter's first gate
+Cload out 0 10p
+Rload out 0 100k
+Xgate sq_b sq vddd 0 sg13g2_inv_1
+
+* Start the integrator from ctl_start with its preset already released, as
+* after an overload with en high. Its capacitors hold ctl_start - vcm, so that
+* ctl stays there until the loop moves it. Run with en_at=1n for that case.
+.if (ctl_start > 0)
+.ic v(xdut.vctl)={ctl_start} v(xdut.xint.xfeedback.zero)={ctl_start} v(xdut.xint.vg)=1.2 v(xdut.xint.xcore.preset)=0
+.endif
+
+.save v(out) v(en) i(vdd) v(xdut.vctl)
+* The truncation error test sets the step at the edges, so 40 ns bounds it only on the sine.
+* A 100 ns bound ran 22% faster but stopped the lock run at slow, where the
+* transconductor's n-side input loop slewed (doc/failures.md).
+.tran 20n {tstop} 0 40n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata osc.dat v(out) v(en) i(vdd) v(xdut.vctl)
+.endc
+.end
