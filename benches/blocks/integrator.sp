@@ -137,8 +137,11 @@ print ctl_op_v vg_op_v
 set ctl_op = "$&ctl_op_v"
 set vg_op = "$&vg_op_v"
 
-* Measure the OTA loop gain
+* Measure the OTA loop gain. Reset first, because ngspice starts a second
+* operating point from the first one's solution, and from there its source
+* stepping failed at the slow corner.
 echo "integrator: AC loop gain"
+reset
 ac dec 40 1 100meg
 let loop_gain = -v(drive_ac)/v(ctl_ac)
 let loop_db = db(loop_gain)
