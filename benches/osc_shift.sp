@@ -9,7 +9,7 @@ Xcore vdd vss vref vctl ib_gm ib_buf t0 t1 t2 t3 t4 t5 out vmid core
 
 * amplitude loop, its detector fed from out through the test shift
 Vshift detect out {shift}
-Xpk vdd vss detect vref pk rep pkn repn fast ib_pk peak_detector
+Xpk vdd vss detect vref en pk rep pkn repn fast ib_pk peak_detector
 Xint vdd vss pk rep pkn repn en vref vctl fast ib_int integrator
 
 * squared sine, high while out is above vmid

@@ -5,7 +5,7 @@ Xbias vdd vss ibias en ib_gm ib_buf ib_pk ib_int ib_cmp bias
 Xcore vdd vss vref vctl ib_gm ib_buf t0 t1 t2 t3 t4 t5 out vmid core
 
 * amplitude loop
-Xpk vdd vss out vref pk rep pkn repn fast ib_pk peak_detector
+Xpk vdd vss out vref en pk rep pkn repn fast ib_pk peak_detector
 Xint vdd vss pk rep pkn repn en vref vctl fast ib_int integrator
 
 * squared sine, high while out is above vmid

@@ -1,6 +1,6 @@
 * Peak detectors with replicas
 
-.subckt peak_detector vdd vss in vref pk rep pkn repn fast ib
+.subckt peak_detector vdd vss in vref en pk rep pkn repn fast ib
 
 * Mirror ib, 25 nA per unit of 1u/10u
 XMbias ib ib vss vss sg13_hv_nmos w=40u l=10u ng=40     ; forty units take the 1 uA of ib
@@ -14,6 +14,11 @@ XMpfeed pref ib vss vss sg13_hv_nmos w=8u l=10u ng=8     ; eight units, 200 nA i
 XMpdiode pref pref vdd vdd sg13_hv_pmos w=8u l=10u ng=8      ; eight units of 1u/10u
 XMsource pkn pref vdd vdd sg13_hv_pmos w=1u l=10u ng=1       ; one unit, 25 nA droops pkn upward like pk
 XMrsource repn pref vdd vdd sg13_hv_pmos w=8u l=10u ng=8     ; eight units, the trough replica at 8 times its droop
+
+* Hold pkn at vdd while en is low. From where the operating point left it,
+* 25 nA took about 0.9 ms to bring pkn up to the trough, and the loop read a
+* large sine all that time.
+XMpkn_preset pkn en vdd vdd sg13_hv_pmos w=1u l=0.4u          ; minimum, its leakage only adds to the droop
 
 * Follow the peak and the reference
 XMfollow vdd in pk vss sg13_hv_nmos w=40u l=2u ng=8     ; wide, so that the 200 nA peak pulse stays in weak inversion

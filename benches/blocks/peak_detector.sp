@@ -22,7 +22,7 @@ Crep_load rep 0 200f
 Cpkn_load pkn 0 200f
 Crepn_load repn 0 200f
 
-Xdut vdd 0 in vref pk rep pkn repn fast ib peak_detector
+Xdut vdd 0 in vref vdd pk rep pkn repn fast ib peak_detector
 
 * Repeat with fast asserted
 Vvdd_fast vdd_fast 0 {vdd}
@@ -34,7 +34,7 @@ Cpk_load_on pk_on 0 200f
 Crep_load_on rep_on 0 200f
 Cpkn_load_on pkn_on 0 200f
 Crepn_load_on repn_on 0 200f
-Xdut_fast vdd_fast 0 in vref pk_on rep_on pkn_on repn_on fast_on ib_fast peak_detector
+Xdut_fast vdd_fast 0 in vref vdd_fast pk_on rep_on pkn_on repn_on fast_on ib_fast peak_detector
 
 .control
 
