@@ -11,17 +11,18 @@ Ren en_host en 1k
 Rhalf1 vdd half 1Meg
 Rhalf2 half 0 1Meg
 
-* Drive rep through the replica follower's output resistance, and ramp pk
-* through rep and on past the fast-attack threshold
+* Drive rep and repn through the replica followers' output resistance, and
+* ramp the amplitude error through zero and on past the fast-attack threshold.
+* pk rises above rep as pkn falls below repn, as on a growing sine, so that
+* pk - rep reads the amplitude error.
 Vrep rep_host 0 1.45
 Rrep rep_host rep 180k
 Vpk pk_host 0 PWL(0 1.45 0.1m 1.45 0.3m 1.40 1.8m 1.65)
 Rpk pk_host pk 100k
-
-* Hold the trough at its replica, so that pk - rep is the whole error
 Vrepn repn_host 0 2.15
 Rrepn repn_host repn 180k
-Rpkn repn_host pkn 100k
+Vpkn pkn_host 0 PWL(0 2.15 0.1m 2.15 0.3m 2.20 1.8m 1.95)
+Rpkn pkn_host pkn 100k
 
 * Hold the virtual ground at vcm and ctl at its locked level, so that the
 * current into vg is the integrator's whole input, leakage included

@@ -186,3 +186,12 @@ The trim command took the temperature and supply of each sign-off corner for its
 
 ## The integrator bench's operating point fell back to a transient
 The integrator block bench's transient part found its operating point only through ngspice's transient fallback, at every corner. Runs of its tt deck showed that the two open-loop copies, which measure the swing with 100 mV of error and 10 GOhm across the integrator, are the cause: with the swing-high copy left out, source stepping converged, and the failed stepping had pushed that copy's divider and degeneration resistors past the kit model's vmax. A .nodeset of both copies at their rails did not help. Their error now steps in at 10 us from zero, so the operating point has each copy balanced, and source stepping converges at tt, slow and fast (`signoff sim signoff/bianco_sine.toml integrator`, three corners, no fallback). The swing rows read 2.800, 2.802 and 2.755 V and 1.7, 1.9 and 0.11 mV as before, and the preset level moved by 2 mV, from the transient fallback's start state to the circuit's own.
+
+## The integrator bench's AC operating point fell back to a transient at slow
+With the second comparison pair in place, the integrator bench stopped at slow with no crossover in its AC loop gain. Its first operating point converged by source stepping (ctl at 1.218 V), but the AC analysis's own operating point failed every stepping method and fell back to a transient, which left the trough pair's shifted input at 0.87 V and its tail at 1.35 V, far from the circuit's state. A copy of the deck showed that ngspice starts a second operating point from the first one's solution, and from there source stepping failed. The deck now resets the circuit before the AC analysis, and both operating points converge by source stepping at tt, slow and fast (`signoff sim signoff/bianco_sine.toml integrator --corner slow,fast` on revision b13abaf, then 3d7b903).
+
+## The comparison tails took 0.4 ms to come up
+In the same bench at tt, the two 6.25 nA tails of the comparison stage charged the capacitance of their 16 MOhm degeneration from 0 to 2.35 V in about 0.4 ms after ib came on, and until then the stage gave no current to vg, so the gain steps measured a ki of a few percent of the design value. At fast the transient stopped at 2.012 ms with "timestep too small" at node ib, which was not traced further. Each tail node is now pulled to vdd by a minimum PMOS gated by released, so that it falls to its level within about 20 us of the preset's release. The tails then settle by 60 us at tt, and the bench completes at tt, slow and fast (revision 3d7b903). The release adds a step of 79, 73 and 104 mV to ctl at tt, slow and fast (start_jump_mv, 55 to 60 mV before), which the integrator then walks back.
+
+## The trough's hold capacitor started near ground
+The first osc run at tt with peak-to-peak regulation missed the envelope ripple row (1.008% against 1%) with the amplitude still falling at 1.6 ms (408.6 mV, ctl slope -0.00015 V/ms), and fell to 170 mV at 0.9 ms after a 526 mV overshoot. A copy of the deck that saved the detector's nodes showed pkn at 0.39 V when en rose, from the operating point with no bias, and rising at 2 V/ms, the 25 nA pull-up on 12.5 pF, until it reached the troughs at about 0.9 ms. Until then the trough pair read a sine far above 400 mV and drove gm down. pkn is now held at vdd by a minimum PMOS while en is low, so that the trough follower pulls it down to the first troughs at once (revision of this entry's fix, see the next runs in the amplitude loop notes).
