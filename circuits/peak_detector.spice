@@ -24,10 +24,13 @@ XMpkn_preset pkn en vdd vdd sg13_hv_pmos w=1u l=0.4u          ; minimum, its lea
 XMfollow vdd in pk vss sg13_hv_nmos w=40u l=2u ng=8     ; wide, so that the 200 nA peak pulse stays in weak inversion
 XMreplica vdd vref rep vss sg13_hv_nmos w=40u l=2u ng=8 ; same as the follower, area for matching
 
-* Follow the trough and its reference at 7/11 of vref. A PMOS follower puts
-* pkn near 2.1 V, so the integrator shifts pkn and repn down before its pair.
-XMfollow_n vss in pkn vdd sg13_hv_pmos w=40u l=2u ng=8    ; wide, so that the 200 nA trough pulse stays in weak inversion
-XMreplica_n vss trough_ref repn vdd sg13_hv_pmos w=40u l=2u ng=8 ; same as the trough follower, area for matching
+* Follow the trough and its reference at 7/11 of vref. Each well sits on its
+* source, so that the follower's gain is one. With the wells on vdd the gain
+* was 0.73, and with the integrator's NMOS level shift the trough path had 0.61
+* against the crest follower's 0.83, so that 15% of a shift of out's DC level
+* reached the amplitude.
+XMfollow_n vss in pkn pkn sg13_hv_pmos w=40u l=2u ng=8    ; wide, so that the 200 nA trough pulse stays in weak inversion
+XMreplica_n vss trough_ref repn repn sg13_hv_pmos w=40u l=2u ng=8 ; same as the trough follower, area for matching
 
 * Divide vref by 14/22 for the trough reference, 2 x 400 mV below vref
 XRt1 vref t1 vss rhigh w=1u l=70u ; 104k unit, 2.3M in all keeps vref's load near 1 uA

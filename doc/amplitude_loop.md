@@ -1,49 +1,72 @@
 # Amplitude loop
 
-The loop holds the positive peak of out at vref. A source follower on out charges the hold capacitor (pk), a replica follower on vref at eight times the follower's sink current gives rep, and the integrator turns pk - rep into the gm control (ctl). The amplitude is the peak minus out's DC level, so every mV of DC error at out is a mV of amplitude.
+The loop holds the peak-to-peak swing of out at 0.364 vref, which is 2 x 400 mV at vref = 2.20 V. Two followers on out charge hold capacitors, an NMOS follower at the crests (pk) and a PMOS follower at the troughs (pkn). Each has a replica follower at the same current density, the crest replica on vref (rep) and the trough replica on 7/11 vref (repn), so that rep - repn is the intended swing. The integrator turns (pk - pkn) - (rep - repn) into the gm control (ctl). Out's DC level (0.818 vref from R1's Thevenin pair) moves pk and pkn together and cancels, so the offsets of the buffer and of the transconductor move out's DC level but not the amplitude.
+
+## Peak detector
+
+| Part | Value | Note |
+|---|---|---|
+| Crest follower and replica | NMOS 40u/2u, 8 fingers | replica at 8 times the follower's 25 nA droop current |
+| Trough follower and replica | PMOS 40u/2u, 8 fingers, well on vdd | pull-ups of 25 and 200 nA mirrored from ib |
+| Hold capacitors | 12.5 pF on pk and on pkn | 20 mV droop a cycle |
+| Trough reference | 14/22 of vref, rhigh, 2.3 MOhm | 1 pF on the tap |
+| Trough preset | pkn held at vdd while en is low | minimum PMOS |
+
+pkn sits near 2.37 V at tt and 2.39 V at slow, a PMOS threshold above the troughs. A PMOS pair cannot take it under 3.0 V at slow, so the integrator shifts pkn and repn down by a matched pair of NMOS followers (100 nA each) before its second input pair. Fast attack bleeds pk and rep only. The trough follower needs no bleed, because its pull-up already recovers 20 mV a cycle.
+
+The peak_detector bench drives a 400 mV sine at 1.8 V DC. The runs are `signoff sim signoff/bianco_sine.toml peak_detector --corner tt,slow,fast --samples 0` on revision 9fc7214, schematic. The loop's amplitude error from the detector is minus half of residual_pp_mv.
+
+| Corner | pk - rep (residual_mv) | pkn - repn (residual_n_mv) | Difference (residual_pp_mv) | Droop of pk | Droop of pkn |
+|---|---|---|---|---|---|
+| tt | -3.11 mV | 1.04 mV | -4.14 mV | 18.7 mV | 19.0 mV |
+| slow | -5.19 mV | 3.39 mV | -8.59 mV | 16.8 mV | 17.1 mV |
+| fast | 1.06 mV | -3.13 mV | 4.19 mV | 21.2 mV | 21.8 mV |
 
 ## Integrator
 
-The comparison stage is a PMOS pair with source degeneration and a mirror load, whose output current is integrated on 64 pF by a Miller OTA with a series resistor for the zero. Fast attack is a comparator with a built-in offset that switches a fixed current into the OTA's virtual ground (vg). A clamp feeds current into vg once ctl rises a PMOS threshold above cm1 (2.1 V), so that the integrator itself stops ctl just above the gm range and no state winds up behind it.
+The comparison stage holds two PMOS pairs with source degeneration into one NMOS mirror and vg. The crest pair takes pk and rep, and the trough pair takes the shifted pkn and repn, with its drains crossed, so that the current into vg is proportional to (pk - pkn) - (rep - repn). Each pair runs at half the current of the earlier single pair with twice the degeneration, so that each gives half of the 75 nS and the PI slew stays at 0.2 V/ms for an amplitude error. The current into vg is integrated on 64 pF by a Miller OTA with a series resistor for the zero. Fast attack is a comparator on pk - rep with a built-in offset that switches a fixed current into vg. A clamp feeds current into vg once ctl rises a PMOS threshold above cm2, so that ctl stops just above the gm range and no state winds up behind it.
 
 | Parameter | Value at tt | Note |
 |---|---|---|
-| Comparison tail current | 12.5 nA | PI slew 0.2 V/ms into 64 pF |
-| Degeneration | 8 MOhm a side, rhigh | about 25% higher at the slow corner |
-| Transconductance | 75 nS | a stray of 0.1 nA at vg moves the balance by 1.3 mV |
+| Tail current of each pair | 6.25 nA | both tails together give the PI slew of 0.2 V/ms into 64 pF |
+| Degeneration | 16 MOhm a side, rhigh | about 25% higher at the slow corner |
+| Transconductance | 37 nS a pair, 75 nS for an amplitude error | a stray of 0.1 nA at vg moves the amplitude by 1.3 mV |
+| Trough level shift | NMOS 40u/2u at 100 nA | pkn_low near 1.35 V, the level of rep |
+| Tail preset | tails held at vdd until the preset is released | 6.25 nA alone took 0.4 ms to charge the degeneration |
 | Integrator capacitor | 64 pF, top plates on zero | |
 | Zero resistor | 2.04 MOhm, rppd | zero near 1.2 kHz |
 | Fast-attack current | 100 nA | 1.56 V/ms |
 | Fast-attack threshold | pk - rep of n Ut ln 16 | 75, 95 and 124 mV at slow, tt and fast |
-| Clamp | ctl at cm1 plus a PMOS threshold | 2.55 to 2.85 V over the corners |
 
-The capacitors' top plates sit on zero, which the OTA drives through the zero resistor. In mismatch runs with the project's gmin, ngspice put about 0.12 nA to ground on each top plate, on the OTA's input gate and on an off PMOS at vg, which moved the balance of the earlier 1.6 nA stage by 38 mV (doc/failures.md). On zero that current only shifts ctl by a few mV.
+The capacitors' top plates sit on zero, which the OTA drives through the zero resistor. In mismatch runs with the project's gmin, ngspice put about 0.12 nA to ground on each top plate, which on vg had moved the balance of an earlier stage by 38 mV (doc/failures.md).
 
-## Offset terms under mismatch
-
-Each term is measured on its own block bench under the ten fixed mismatch seeds that signoff draws at tt. The runs are `signoff sim signoff/bianco_sine.toml buffer_offset gm_offset peak_detector integrator_offset --corner tt --samples 10` on revision c3cc71774e3e, schematic view with the kit's transistors. A term that moves out's DC level moves the amplitude by the same amount with the opposite sign, because the loop holds the peak.
-
-| Term | Bench and figure | Mean | Sigma | 3 sigma budget | Row |
-|---|---|---|---|---|---|
-| Buffer input offset (out - z) | buffer_offset.buffer_offset_mv | 5.1 mV | 5.5 mV | 8 mV | buffer_offset_mismatch, missed |
-| Transconductor output offset current times R1 | gm_offset.gm_offset_mv | 1.6 mV | 8.8 mV | 10 mV | gm_offset_mismatch, missed |
-| Follower against replica (pk - rep on a 400 mV sine) | peak_detector.residual_mv | -3.3 mV | 0.7 mV | 6 mV | peak_residual_mismatch, met |
-| Integrator's comparison (pk - rep at zero current into vg) | integrator_offset.integrator_offset_mv | 0.5 mV | 1.1 mV | 6 mV | integrator_offset_mismatch, met |
-| Root-sum-square of the random terms | | | 10.4 mV | 15 mV | |
-
-The fast-attack threshold on the same bench is 93.7 mV with a sigma of 3.4 mV (89 to 99 mV), 88 mV or more above the balance in every sample, so it sits more than 80 sigma of the balance away.
-
-The random spread is 31 mV at 3 sigma against 15 mV in the amplitude budget, and the two terms that move out's DC level make 98% of its variance. The loop still regulates the positive peak alone, so these terms pass into the amplitude. Regulating peak to peak, with a negative-peak follower, its own replica and a second input pair in the comparison, would cancel them and halve the detector's own terms. It is not built.
+The integrator bench measures ki and kp from steps of pk alone, so they read half of the loop's gain for an amplitude error: ki is 438, 312 and 632 /s at tt, slow and fast (607 and 1207 /s at slow and fast with the single pair). The OTA loop's phase margin is 90.2, 93.9 and 86.2 degrees, and the stability bench reads 90.6, 94.5 and 86.5 degrees with its operating point found without the transient fallback at every corner (`signoff sim signoff/bianco_sine.toml integrator integrator_offset stability --corner tt,slow,fast --samples 0` on revision 3d7b903, schematic).
 
 ## Balance and fast-attack threshold over the corners
 
-The integrator_offset bench holds vg at 1.2 V and ctl at 1.1 V, ramps pk through rep, and reads the current into vg, leakage at 125 C included. The runs are `signoff sim signoff/bianco_sine.toml integrator_offset --corner tt,slow,fast --samples 10` on revision 69038d6 (schematic). The sigmas come from ten seeds at each corner, which CI draws at tt only.
+The integrator_offset bench holds vg at 1.2 V and ctl at 1.1 V and ramps the amplitude error through zero, pk above rep as pkn below repn by the same amount, so that pk - rep reads the amplitude error. It reads that error where no current flows into vg, leakage at 125 C included, and the pk - rep at which fast rises. The runs are `signoff sim signoff/bianco_sine.toml integrator_offset --corner tt,slow,fast --samples 10` on revision 9fc7214 (schematic). The sigmas come from ten seeds at each corner, which CI draws at tt only.
 
-| Corner | Balance (pk - rep) | Balance sigma | Fast-attack threshold | Threshold sigma | Least margin over the seeds |
+| Corner | Balance | Balance mean and sigma over the seeds | Fast-attack threshold | Threshold sigma | Least margin over the seeds |
 |---|---|---|---|---|---|
-| tt | 0.69 mV | 1.1 mV | 94.8 mV | 3.4 mV | 88.9 mV |
-| slow | 0.64 mV | 1.5 mV | 75.5 mV | 3.4 mV | 69.6 mV |
-| fast | 1.15 mV | 0.8 mV | 124.2 mV | 3.3 mV | 117.8 mV |
+| tt | 0.48 mV | 1.61 mV, 1.45 mV | 94.9 mV | 2.0 mV | 88.7 mV |
+| slow | 0.27 mV | 2.15 mV, 1.96 mV | 75.4 mV | 2.0 mV | 68.3 mV |
+| fast | 1.59 mV | 2.22 mV, 1.26 mV | 124.2 mV | 2.0 mV | 117.7 mV |
+
+With pk stepped alone, as the bench did before, the balance reads twice the amplitude error (0.78 mV at tt, and a mean of 2.87 mV with a sigma of 2.70 mV over the seeds), because the trough pair then takes no part.
+
+## Out's DC level at the detector
+
+The peak_to_peak bench is the osc bench at code 22 with a DC source between out and the peak detector's input, in a copy of the top cell that is otherwise the same. It runs 0, -20 and +20 mV one after the other, each to 1.4 ms, and prints the amplitude's largest change against 0 mV (amplitude_shift_mv). Row peak_to_peak_regulation holds it within 2 mV at tt. CI runs it at tt only, and the slow and fast figures below were run once outside CI.
+
+{SHIFT_TABLE}
+
+## Offset terms under mismatch
+
+Each term is measured on its own block bench under the ten fixed mismatch seeds that signoff draws at tt. The runs are `signoff sim signoff/bianco_sine.toml buffer_offset gm_offset peak_detector integrator_offset --corner tt --samples 10` on revision 3d7b903 (integrator_offset on 9fc7214), schematic view with the kit's transistors. Each figure is taken into the amplitude as the loop sees it.
+
+{OFFSET_TABLE}
+
+The buffer's input offset and the transconductor's output offset current move out's DC level by 5.5 and 9.0 mV at one sigma, as before. They now reach the amplitude only through the mismatch of the two pairs' transconductances, which the peak_to_peak bench measures as {RATIO} of a DC shift, so rows buffer_offset_mismatch and gm_offset_mismatch still bound out's DC level and no longer the amplitude. The detector's own term is half the difference of its two residuals, and its mean of -4.1 mV raises the amplitude by about 2 mV at every seed.
 
 ## Lock
 
@@ -88,6 +111,4 @@ Nine of the ten seeds have a locked figure in one run or the other, from 394.4 t
 
 ## Open items
 
-- Peak-to-peak regulation is not built, so the buffer's offset and the transconductor's output offset current still pass into the amplitude (buffer_offset_mismatch and gm_offset_mismatch rows, signoff/pending).
-- On revision 7b8a764 the stability bench's operating point at tt comes only through the transient fallback, and its integrator copy gives no crossover there (134 and 86 degrees at slow and fast). The integrator_stability row stays in signoff/pending for tt.
-- Before revision 7b8a764, runs stopped with "timestep too small" as out rose through vmid, where the comparator flips, at nodes t0, vref, ibias, xdut.ib_cmp and xdut.xcmp.stage. These stops voided three mismatch samples, whose rows stay in signoff/pending until the mismatch run is made again on the merged revision.
+{OPEN_ITEMS}
