@@ -7,20 +7,20 @@ The loop holds the peak-to-peak swing of out at 0.364 vref, which is 2 x 400 mV 
 | Part | Value | Note |
 |---|---|---|
 | Crest follower and replica | NMOS 40u/2u, 8 fingers | replica at 8 times the follower's 25 nA droop current |
-| Trough follower and replica | PMOS 40u/2u, 8 fingers, well on vdd | pull-ups of 25 and 200 nA mirrored from ib |
+| Trough follower and replica | PMOS 40u/2u, 8 fingers, each well on its source | pull-ups of 25 and 200 nA mirrored from ib |
 | Hold capacitors | 12.5 pF on pk and on pkn | 20 mV droop a cycle |
 | Trough reference | 14/22 of vref, rhigh, 2.3 MOhm | 1 pF on the tap |
 | Trough preset | pkn held at vdd while en is low | minimum PMOS |
 
-pkn sits near 2.37 V at tt and 2.39 V at slow, a PMOS threshold above the troughs. A PMOS pair cannot take it under 3.0 V at slow, so the integrator shifts pkn and repn down by a matched pair of NMOS followers (100 nA each) before its second input pair. Fast attack bleeds pk and rep only. The trough follower needs no bleed, because its pull-up already recovers 20 mV a cycle.
+pkn sits about 2 V high, a PMOS threshold above the troughs. A PMOS pair cannot take it under 3.0 V at slow, so the integrator shifts pkn and repn down by a matched pair of NMOS followers (100 nA each) before its second input pair. A follower whose bulk is fixed passes only 1/n of a step at its gate, so the trough followers have their wells on their sources. The trough path (gain one, then the level shift's 0.82) then matches the crest follower (0.83), and a shift of out's DC level moves pk and pkn alike. Fast attack bleeds pk and rep only. The trough follower needs no bleed, because its pull-up already recovers 20 mV a cycle.
 
-The peak_detector bench drives a 400 mV sine at 1.8 V DC. The runs are `signoff sim signoff/bianco_sine.toml peak_detector --corner tt,slow,fast --samples 0` on revision 9fc7214, schematic. The loop's amplitude error from the detector is minus half of residual_pp_mv.
+The peak_detector bench drives a 400 mV sine at 1.8 V DC. The runs are `signoff sim signoff/bianco_sine.toml peak_detector --corner tt,slow,fast --samples 0` on revision b93af6d, schematic. The loop's amplitude error from the detector is minus half of residual_pp_mv.
 
 | Corner | pk - rep (residual_mv) | pkn - repn (residual_n_mv) | Difference (residual_pp_mv) | Droop of pk | Droop of pkn |
 |---|---|---|---|---|---|
-| tt | -3.11 mV | 1.04 mV | -4.14 mV | 18.7 mV | 19.0 mV |
-| slow | -5.19 mV | 3.39 mV | -8.59 mV | 16.8 mV | 17.1 mV |
-| fast | 1.06 mV | -3.13 mV | 4.19 mV | 21.2 mV | 21.8 mV |
+| tt | -3.10 mV | 2.91 mV | -6.01 mV | 18.7 mV | 18.8 mV |
+| slow | -5.19 mV | 6.88 mV | -12.07 mV | 16.8 mV | 16.9 mV |
+| fast | 1.07 mV | -5.77 mV | 6.84 mV | 21.2 mV | 21.2 mV |
 
 ## Integrator
 
@@ -31,7 +31,7 @@ The comparison stage holds two PMOS pairs with source degeneration into one NMOS
 | Tail current of each pair | 6.25 nA | both tails together give the PI slew of 0.2 V/ms into 64 pF |
 | Degeneration | 16 MOhm a side, rhigh | about 25% higher at the slow corner |
 | Transconductance | 37 nS a pair, 75 nS for an amplitude error | a stray of 0.1 nA at vg moves the amplitude by 1.3 mV |
-| Trough level shift | NMOS 40u/2u at 100 nA | pkn_low near 1.35 V, the level of rep |
+| Trough level shift | NMOS 40u/2u at 100 nA | pkn_low near 1.2 V, below rep |
 | Tail preset | tails held at vdd until the preset is released | 6.25 nA alone took 0.4 ms to charge the degeneration |
 | Integrator capacitor | 64 pF, top plates on zero | |
 | Zero resistor | 2.04 MOhm, rppd | zero near 1.2 kHz |
