@@ -85,12 +85,18 @@ The osc bench prints the gm control's mean level (ctl_v) and its slope (ctl_slop
 | osc lock case, merged | tt | 405.4 mV | 0.056% | 1.38 ms | 1.116 V | -0.00001 V/ms |
 | osc lock case, merged | slow | 412.9 mV | 0.77% | 1.61 ms | 1.179 V | -0.00019 V/ms |
 | osc lock case, merged | fast | 399.2 mV | 0.018% | 1.22 ms | 1.017 V | -0.000006 V/ms |
-
-The runs marked 69038d6 are `signoff sim signoff/bianco_sine.toml osc --corner tt --samples 10` and `osc --corner slow,fast --samples 0` on revision 69038d6, schematic view. The rows marked merged are the same bench on revision 7b8a764, which takes in the comparator's slower flip, the option trtol=0.3, the start from out's DC level and the transconductor's new sizes, and on which the lock case at tt runs to the end. The row marked c3cc71774e3e is the same bench on that earlier revision, whose clamp took its gate from cm1 and its well from ctl. The clamp is off at lock, so the figures compare. In the lock case at slow the last 20 cycles still carry 1.2% of envelope ripple, as the amplitude settles from above, but every cycle after 1.67 ms is within 5% of the final amplitude and ctl has stopped.
+| osc, peak to peak, b93af6d | tt | 403.9 mV | 0.033% | 0.69 ms | 1.114 V | -0.000005 V/ms |
+| osc, peak to peak, b93af6d | slow | 408.5 mV | 0.177% | 0.74 ms | 1.177 V | -0.00004 V/ms |
+| osc, peak to peak, b93af6d | fast | 397.1 mV | 0.003% | 0.64 ms | 1.014 V | -0.0000006 V/ms |
+| osc lock case, peak to peak, b13abaf | tt | 403.7 mV | 0.095% | 1.44 ms | 1.114 V | -0.000011 V/ms |
+{LOCK_FAST}
+The runs marked 69038d6 are `signoff sim signoff/bianco_sine.toml osc --corner tt --samples 10` and `osc --corner slow,fast --samples 0` on revision 69038d6, schematic view. The rows marked peak to peak are `signoff sim signoff/bianco_sine.toml osc --corner tt,slow,fast --samples 0 --at code=22 --at ctl_start=0 --at en_at=10u --at tstop=1.6m` on revision b93af6d, with the extracted core and the schematic blocks. THD there is 0.363, 0.416 and 0.356% and the start-up time 0.45, 0.48 and 0.27 ms at tt, slow and fast, and the start-up overshoot is 40.2, 22.9 and 47.9%, which row startup_overshoot still misses as before. The lock case marked b13abaf ran before the tails' and the trough's presets. The rows marked merged are the same bench on revision 7b8a764, which takes in the comparator's slower flip, the option trtol=0.3, the start from out's DC level and the transconductor's new sizes, and on which the lock case at tt runs to the end. The row marked c3cc71774e3e is the same bench on that earlier revision, whose clamp took its gate from cm1 and its well from ctl. The clamp is off at lock, so the figures compare. In the lock case at slow the last 20 cycles still carry 1.2% of envelope ripple, as the amplitude settles from above, but every cycle after 1.67 ms is within 5% of the final amplitude and ctl has stopped.
 
 The lock case starts with ctl and the integrator's capacitors at 2.5 V, the top of the gm range, with the preset released and en high from 1 ns (`--at ctl_start=2.5 --at en_at=1n --at tstop=2.2m`), and rows lock_from_top and lock_from_top_slope hold it to 2 ms. Fast attack brings ctl down at about 1.6 V/ms until the clipping sine falls below the trip. ctl undershoots while pk follows the falling sine, and the PI path then walks it back at up to 0.2 V/ms.
 
 ## Mismatch
+
+The runs below predate peak-to-peak regulation, when the amplitude's spread was out's DC spread. They have not been made again on the peak-to-peak loop.
 
 Every mismatch sample that ran to the end is locked, with its amplitude inside 360 to 440 mV and its ctl slope under 0.00002 V/ms. The peak of out (amplitude plus DC level) lies within 2.204 to 2.209 V in every sample, so the amplitude's spread is out's DC spread. The run is `signoff sim signoff/bianco_sine.toml osc --corner tt --samples 10` on revision 69038d6, before main was merged. The same seeds on revision c3cc71774e3e, with the earlier clamp, stopped in other samples, so both runs are listed.
 
@@ -111,4 +117,7 @@ Nine of the ten seeds have a locked figure in one run or the other, from 394.4 t
 
 ## Open items
 
-{OPEN_ITEMS}
+- The osc bench's ten mismatch samples (rows amplitude_mismatch and lock_control_slope_mismatch) have not been run on the peak-to-peak loop, so the block terms above are its only mismatch figures (signoff/pending).
+{LOCK_OPEN}- integrator_offset_mismatch is met at tt with 5.97 mV of its 6 mV. The mirror XMgm_load and XMgm_out is the likely largest term (2% of 6.25 nA over 75 nS is 1.7 mV), and it was not traced.
+- The release of the tails' preset adds a step of 73 to 104 mV to ctl in the integrator bench (start_jump_mv), which the loop walks back within its start-up.
+- Before revision 7b8a764, runs stopped with "timestep too small" as out rose through vmid, where the comparator flips, at nodes t0, vref, ibias, xdut.ib_cmp and xdut.xcmp.stage. These stops voided three mismatch samples, whose rows stay in signoff/pending until the mismatch run is made again.
