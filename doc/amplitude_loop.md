@@ -40,7 +40,7 @@ The comparison stage holds two PMOS pairs with source degeneration into one NMOS
 
 The capacitors' top plates sit on zero, which the OTA drives through the zero resistor. In mismatch runs with the project's gmin, ngspice put about 0.12 nA to ground on each top plate, which on vg had moved the balance of an earlier stage by 38 mV (doc/failures.md).
 
-The integrator bench measures ki and kp from steps of pk alone, so they read half of the loop's gain for an amplitude error: ki is 438, 312 and 632 /s at tt, slow and fast (607 and 1207 /s at slow and fast with the single pair). The OTA loop's phase margin is 90.2, 93.9 and 86.2 degrees, and the stability bench reads 90.6, 94.5 and 86.5 degrees with its operating point found without the transient fallback at every corner (`signoff sim signoff/bianco_sine.toml integrator integrator_offset stability --corner tt,slow,fast --samples 0` on revision 3d7b903, schematic).
+The integrator bench measures ki and kp from steps of pk alone, so they read half of the loop's gain for an amplitude error: ki is 438, 312 and 632 /s at tt, slow and fast (607 and 1207 /s at slow and fast with the single pair, on revision 95ac555). The OTA loop's phase margin is 90.2, 93.9 and 86.2 degrees, and the stability bench reads 90.6, 94.5 and 86.5 degrees with its operating point found without the transient fallback at every corner (`signoff sim signoff/bianco_sine.toml integrator integrator_offset stability --corner tt,slow,fast --samples 0` on revision 3d7b903, schematic).
 
 ## Balance and fast-attack threshold over the corners
 
@@ -89,7 +89,6 @@ The osc bench prints the gm control's mean level (ctl_v) and its slope (ctl_slop
 | osc, peak to peak, b93af6d | slow | 408.5 mV | 0.177% | 0.74 ms | 1.177 V | -0.00004 V/ms |
 | osc, peak to peak, b93af6d | fast | 397.1 mV | 0.003% | 0.64 ms | 1.014 V | -0.0000006 V/ms |
 | osc lock case, peak to peak, b13abaf | tt | 403.7 mV | 0.095% | 1.44 ms | 1.114 V | -0.000011 V/ms |
-{LOCK_FAST}
 The runs marked 69038d6 are `signoff sim signoff/bianco_sine.toml osc --corner tt --samples 10` and `osc --corner slow,fast --samples 0` on revision 69038d6, schematic view. The rows marked peak to peak are `signoff sim signoff/bianco_sine.toml osc --corner tt,slow,fast --samples 0 --at code=22 --at ctl_start=0 --at en_at=10u --at tstop=1.6m` on revision b93af6d, with the extracted core and the schematic blocks. THD there is 0.363, 0.416 and 0.356% and the start-up time 0.45, 0.48 and 0.27 ms at tt, slow and fast, and the start-up overshoot is 40.2, 22.9 and 47.9%, which row startup_overshoot still misses as before. The lock case marked b13abaf ran before the tails' and the trough's presets. The rows marked merged are the same bench on revision 7b8a764, which takes in the comparator's slower flip, the option trtol=0.3, the start from out's DC level and the transconductor's new sizes, and on which the lock case at tt runs to the end. The row marked c3cc71774e3e is the same bench on that earlier revision, whose clamp took its gate from cm1 and its well from ctl. The clamp is off at lock, so the figures compare. In the lock case at slow the last 20 cycles still carry 1.2% of envelope ripple, as the amplitude settles from above, but every cycle after 1.67 ms is within 5% of the final amplitude and ctl has stopped.
 
 The lock case starts with ctl and the integrator's capacitors at 2.5 V, the top of the gm range, with the preset released and en high from 1 ns (`--at ctl_start=2.5 --at en_at=1n --at tstop=2.2m`), and rows lock_from_top and lock_from_top_slope hold it to 2 ms. Fast attack brings ctl down at about 1.6 V/ms until the clipping sine falls below the trip. ctl undershoots while pk follows the falling sine, and the PI path then walks it back at up to 0.2 V/ms.
@@ -118,6 +117,7 @@ Nine of the ten seeds have a locked figure in one run or the other, from 394.4 t
 ## Open items
 
 - The osc bench's ten mismatch samples (rows amplitude_mismatch and lock_control_slope_mismatch) have not been run on the peak-to-peak loop, so the block terms above are its only mismatch figures (signoff/pending).
-{LOCK_OPEN}- integrator_offset_mismatch is met at tt with 5.97 mV of its 6 mV. The mirror XMgm_load and XMgm_out is the likely largest term (2% of 6.25 nA over 75 nS is 1.7 mV), and it was not traced.
+- The lock case (rows lock_from_top and lock_from_top_slope) has run on the peak-to-peak loop only at tt on revision b13abaf, before the tails' and the trough's presets, where it met both rows (1.44 ms, -0.000011 V/ms). It has not been run on revision b93af6d.
+- integrator_offset_mismatch is met at tt with 5.97 mV of its 6 mV. The mirror XMgm_load and XMgm_out is the likely largest term (2% of 6.25 nA over 75 nS is 1.7 mV), and it was not traced.
 - The release of the tails' preset adds a step of 73 to 104 mV to ctl in the integrator bench (start_jump_mv), which the loop walks back within its start-up.
 - Before revision 7b8a764, runs stopped with "timestep too small" as out rose through vmid, where the comparator flips, at nodes t0, vref, ibias, xdut.ib_cmp and xdut.xcmp.stage. These stops voided three mismatch samples, whose rows stay in signoff/pending until the mismatch run is made again.
