@@ -74,7 +74,7 @@ XMattack_src attack_src pbias vdd vdd sg13_hv_pmos w=16u l=2u ng=16 ; W/L 8, 100
 * at 6.25 nA with 16 MOhm on each side, so that each takes half of the 75 nS
 * and the 0.2 V/ms PI slew, and the amplitude error reaches vg through both.
 * The trough pair sees pkn and repn shifted down by matched NMOS followers,
-* because a PMOS pair at 2.2 V has no headroom under 3.0 V at the slow corner.
+* because a PMOS pair with its gates near 2 V has no headroom under 3.0 V at slow.
 XMgm_pk gm_mirror pk src_pk vdd sg13_hv_pmos w=20u l=5u ng=4     ; large area for offset, deep weak inversion
 XMgm_rep vg rep src_rep vdd sg13_hv_pmos w=20u l=5u ng=4         ; matched to XMgm_pk
 XMgm_pkn vg pkn_low src_pkn vdd sg13_hv_pmos w=20u l=5u ng=4     ; matched to XMgm_pk, signs crossed into the mirror
