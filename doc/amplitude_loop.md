@@ -58,15 +58,31 @@ With pk stepped alone, as the bench did before, the balance reads twice the ampl
 
 The peak_to_peak bench is the osc bench at code 22 with a DC source between out and the peak detector's input, in a copy of the top cell that is otherwise the same. It runs 0, -20 and +20 mV one after the other, each to 1.4 ms, and prints the amplitude's largest change against 0 mV (amplitude_shift_mv). Row peak_to_peak_regulation holds it within 2 mV at tt. CI runs it at tt only, and the slow and fast figures below were run once outside CI.
 
-{SHIFT_TABLE}
+| Corner | Amplitude at 0 mV | At -20 mV | At +20 mV | Largest change | ctl slope at 0 mV |
+|---|---|---|---|---|---|
+| tt | 404.46 mV | 404.39 mV | 404.52 mV | -0.067 mV | -0.000011 V/ms |
+| slow | 410.33 mV | 409.85 mV | 410.13 mV | -0.485 mV | -0.000126 V/ms |
+| fast | not finished by the time of this note | | | | |
+
+The runs are `signoff sim signoff/bianco_sine.toml peak_to_peak --corner tt --samples 0`, and the same with `--corner slow` and `--corner fast`, on revision b93af6d (extracted core, schematic blocks). At tt a shift of out's DC level reaches the amplitude by 0.3%, against 15% before the trough followers' wells went to their sources and 100% with the positive peak alone (doc/failures.md). At 1.4 ms the amplitude at tt is still 0.5 mV above its value at 1.6 ms, the same in all three runs.
 
 ## Offset terms under mismatch
 
-Each term is measured on its own block bench under the ten fixed mismatch seeds that signoff draws at tt. The runs are `signoff sim signoff/bianco_sine.toml buffer_offset gm_offset peak_detector integrator_offset --corner tt --samples 10` on revision 3d7b903 (integrator_offset on 9fc7214), schematic view with the kit's transistors. Each figure is taken into the amplitude as the loop sees it.
+Each term is measured on its own block bench under the ten fixed mismatch seeds that signoff draws at tt. The runs are `signoff sim signoff/bianco_sine.toml buffer_offset gm_offset peak_detector integrator_offset --corner tt --samples 10` on revision 3d7b903 (integrator_offset on 9fc7214, peak_detector on b93af6d), schematic view with the kit's transistors. Each figure is taken into the amplitude as the loop sees it.
 
-{OFFSET_TABLE}
+| Term | Bench and figure | Mean | Sigma | Into the amplitude, mean and sigma | 3 sigma budget | Row |
+|---|---|---|---|---|---|---|
+| Buffer input offset (out - z) | buffer_offset.buffer_offset_mv | 5.1 mV | 5.5 mV | cancels, below 0.02 mV | 8 mV | buffer_offset_mismatch, missed, bounds out's DC level |
+| Transconductor output offset current times R1 | gm_offset.gm_offset_mv | 1.1 mV | 9.0 mV | cancels, below 0.03 mV | 10 mV | gm_offset_mismatch, missed, bounds out's DC level |
+| Crest follower against replica (pk - rep on a 400 mV sine) | peak_detector.residual_mv | -3.28 mV | 0.52 mV | in the detector's term | 6 mV | peak_residual_mismatch, met (-4.83 mV) |
+| Trough follower against replica (pkn - repn) | peak_detector.residual_n_mv | 2.65 mV | 1.04 mV | in the detector's term | | |
+| Detector (pk - rep) - (pkn - repn) | peak_detector.residual_pp_mv | -5.93 mV | 1.20 mV | 2.97 mV, 0.60 mV | | |
+| Integrator's comparison (amplitude error at zero current into vg) | integrator_offset.integrator_offset_mv | 1.61 mV | 1.45 mV | 1.61 mV, 1.45 mV | 6 mV | integrator_offset_mismatch, met (5.97 mV) |
+| Root-sum-square of the random terms | | | | 1.57 mV sigma, 4.7 mV at 3 sigma | 15 mV | |
 
-The buffer's input offset and the transconductor's output offset current move out's DC level by 5.5 and 9.0 mV at one sigma, as before. They now reach the amplitude only through the mismatch of the two pairs' transconductances, which the peak_to_peak bench measures as {RATIO} of a DC shift, so rows buffer_offset_mismatch and gm_offset_mismatch still bound out's DC level and no longer the amplitude. The detector's own term is half the difference of its two residuals, and its mean of -4.1 mV raises the amplitude by about 2 mV at every seed.
+Before, with the positive peak alone, the same seeds gave a root-sum-square of 10.4 mV at one sigma (31 mV at 3 sigma), 98% of it from the two terms that move out's DC level.
+
+The buffer's input offset and the transconductor's output offset current move out's DC level by 5.5 and 9.0 mV at one sigma, as before. They now reach the amplitude only through a mismatch of the crest and trough paths' gains, which the peak_to_peak bench measures as 0.3% of a DC shift at tt, so rows buffer_offset_mismatch and gm_offset_mismatch still bound out's DC level and no longer the amplitude. The detector's own term is minus half the difference of its two residuals, and its mean of -5.9 mV raises the amplitude by 3.0 mV at every seed.
 
 ## Lock
 
