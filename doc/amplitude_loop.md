@@ -62,7 +62,7 @@ The peak_to_peak bench is the osc bench at code 22 with a DC source between out 
 |---|---|---|---|---|---|
 | tt | 404.46 mV | 404.39 mV | 404.52 mV | -0.067 mV | -0.000011 V/ms |
 | slow | 410.33 mV | 409.85 mV | 410.13 mV | -0.485 mV | -0.000126 V/ms |
-| fast | not finished by the time of this note | | | | |
+| fast | 397.20 mV | 397.58 mV | 397.19 mV | 0.378 mV | 0.000021 V/ms |
 
 The runs are `signoff sim signoff/bianco_sine.toml peak_to_peak --corner tt --samples 0`, and the same with `--corner slow` and `--corner fast`, on revision b93af6d (extracted core, schematic blocks). At tt a shift of out's DC level reaches the amplitude by 0.3%, against 15% before the trough followers' wells went to their sources and 100% with the positive peak alone (doc/failures.md). At 1.4 ms the amplitude at tt is still 0.5 mV above its value at 1.6 ms, the same in all three runs.
 

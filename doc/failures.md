@@ -197,4 +197,4 @@ In the same bench at tt, the two 6.25 nA tails of the comparison stage charged t
 The first osc run at tt with peak-to-peak regulation missed the envelope ripple row (1.008% against 1%) with the amplitude still falling at 1.6 ms (408.6 mV, ctl slope -0.00015 V/ms), and fell to 170 mV at 0.9 ms after a 526 mV overshoot. A copy of the deck that saved the detector's nodes showed pkn at 0.39 V when en rose, from the operating point with no bias, and rising at 2 V/ms, the 25 nA pull-up on 12.5 pF, until it reached the troughs at about 0.9 ms. Until then the trough pair read a sine far above 400 mV and drove gm down. pkn is now held at vdd by a minimum PMOS while en is low, so that the trough follower pulls it down to the first troughs at once. The same run on revision 9fc7214 met every row but the start-up overshoot (403.5 mV, 0.051% of ripple, settled at 0.74 ms).
 
 ## Out's DC level still reached the amplitude through the followers' gains
-The first peak_to_peak run at tt (revision 9fc7214) read 404.28 mV at 0 mV and 407.37 mV at -20 mV, a change of 3.09 mV, 15% of the shift, and was stopped before its +20 mV run. A DC run of the followers alone gave the cause: a follower whose bulk is fixed passes 1/n of its gate's step in weak inversion. The crest NMOS follower passed 0.83, the trough PMOS follower with its well on vdd 0.73, and the integrator's NMOS level shift a further 0.83, so the trough path had 0.61 of the crest path's gain. The trough follower and its replica now have their wells on their sources, which gives them a gain of one and the trough path 0.82 in all, and lowers pkn by about 0.4 V. The trough residual rose from 1.0 to 2.9 mV at tt (peak_detector bench, revision b93af6d).
+The first peak_to_peak run at tt (revision 9fc7214) read 404.28 mV at 0 mV and 407.37 mV at -20 mV, a change of 3.09 mV, 15% of the shift, and was stopped before its +20 mV run. A DC run of the followers alone gave the cause: a follower whose bulk is fixed passes 1/n of its gate's step in weak inversion. The crest NMOS follower passed 0.83, the trough PMOS follower with its well on vdd 0.73, and the integrator's NMOS level shift a further 0.83, so the trough path had 0.61 of the crest path's gain. The trough follower and its replica now have their wells on their sources, which gives them a gain of one and the trough path 0.82 in all, and lowers pkn by about 0.4 V. The trough residual rose from 1.0 to 2.9 mV at tt (peak_detector bench, revision b93af6d), and the peak_to_peak bench reads -0.067, -0.485 and 0.378 mV at tt, slow and fast on the same revision.
