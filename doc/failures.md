@@ -222,3 +222,15 @@ Two attempts in copies of the stopped deck did not mend it, and the comparator w
 - buf3 starved as well, with outp held high while ib is zero by a PMOS driven from an inverter on idle. The copy stopped at 0.3166 ms, naming vref, after stage rose at 20 to 30 mV/ns through one 31 ns step and buf1 fell at 53 mV/ns in steps of 2 to 7 ns.
 
 The stop stays open. The crossing runs' figures at 0.8 ms are not settled values (the osc bench runs 1.6 ms), so they are not recorded as rows.
+
+## The integrator bench's AC operating point fell back to a transient at slow
+With the second comparison pair in place, the integrator bench stopped at slow with no crossover in its AC loop gain. Its first operating point converged by source stepping (ctl at 1.218 V), but the AC analysis's own operating point failed every stepping method and fell back to a transient, which left the trough pair's shifted input at 0.87 V and its tail at 1.35 V, far from the circuit's state. A copy of the deck showed that ngspice starts a second operating point from the first one's solution, and from there source stepping failed. The deck now resets the circuit before the AC analysis, and both operating points converge by source stepping at tt, slow and fast (`signoff sim signoff/bianco_sine.toml integrator --corner slow,fast` on revision b13abaf, then 3d7b903).
+
+## The comparison tails took 0.4 ms to come up
+In the same bench at tt, the two 6.25 nA tails of the comparison stage charged the capacitance of their 16 MOhm degeneration from 0 to 2.35 V in about 0.4 ms after ib came on, and until then the stage gave no current to vg, so the gain steps measured a ki of a few percent of the design value. At fast the transient stopped at 2.012 ms with "timestep too small" at node ib, which was not traced further. Each tail node is now pulled to vdd by a minimum PMOS gated by released, so that it falls to its level within about 20 us of the preset's release. The tails then settle by 60 us at tt, and the bench completes at tt, slow and fast (revision 3d7b903). The release adds a step of 79, 73 and 104 mV to ctl at tt, slow and fast (start_jump_mv, 55 to 60 mV before), which the integrator then walks back.
+
+## The trough's hold capacitor started near ground
+The first osc run at tt with peak-to-peak regulation missed the envelope ripple row (1.008% against 1%) with the amplitude still falling at 1.6 ms (408.6 mV, ctl slope -0.00015 V/ms), and fell to 170 mV at 0.9 ms after a 526 mV overshoot. A copy of the deck that saved the detector's nodes showed pkn at 0.39 V when en rose, from the operating point with no bias, and rising at 2 V/ms, the 25 nA pull-up on 12.5 pF, until it reached the troughs at about 0.9 ms. Until then the trough pair read a sine far above 400 mV and drove gm down. pkn is now held at vdd by a minimum PMOS while en is low, so that the trough follower pulls it down to the first troughs at once. The same run on revision 9fc7214 met every row but the start-up overshoot (403.5 mV, 0.051% of ripple, settled at 0.74 ms).
+
+## Out's DC level still reached the amplitude through the followers' gains
+The first peak_to_peak run at tt (revision 9fc7214) read 404.28 mV at 0 mV and 407.37 mV at -20 mV, a change of 3.09 mV, 15% of the shift, and was stopped before its +20 mV run. A DC run of the followers alone gave the cause: a follower whose bulk is fixed passes 1/n of its gate's step in weak inversion. The crest NMOS follower passed 0.83, the trough PMOS follower with its well on vdd 0.73, and the integrator's NMOS level shift a further 0.83, so the trough path had 0.61 of the crest path's gain. The trough follower and its replica now have their wells on their sources, which gives them a gain of one and the trough path 0.82 in all, and lowers pkn by about 0.4 V. The trough residual rose from 1.0 to 2.9 mV at tt (peak_detector bench, revision b93af6d), and the peak_to_peak bench reads -0.067, -0.485 and 0.378 mV at tt, slow and fast on the same revision.
