@@ -17,10 +17,10 @@ Ven en 0 {vdd}
 * bias for each copy, unused outputs into 1 V
 Ibias1 0 ibias1 10u
 Ribias1 ibias1 0 10Meg
-Xbias1 vdd 0 ibias1 en ib_gm1 ib_buf1 ib_pk1 ib_int1 ib_cmp1 bias
+Xbias1 vdd 0 ibias1 en ib_gm1 ib_buf1 ib_pk1 ib_int1 ib_cmp1 ready1 bias
 Ibias2 0 ibias2 10u
 Ribias2 ibias2 0 10Meg
-Xbias2 vdd 0 ibias2 en ib_gm2 ib_buf2 ib_pk2 ib_int2 ib_cmp2 bias
+Xbias2 vdd 0 ibias2 en ib_gm2 ib_buf2 ib_pk2 ib_int2 ib_cmp2 ready2 bias
 Vsink sink 0 1
 Vsink_pk1 ib_pk1 sink 0
 Vsink_cmp1 ib_cmp1 sink 0
@@ -90,7 +90,7 @@ Xint vdd 0 pk rep en vref drive vg fast ib_int2 integrator_core
 * 1 GOhm across the feedback network closes the loop at DC, far below the crossover.
 Rdc vg ctl 1g
 Vbreak ctl drive dc 0 ac 0
-Xfb ctl vg 0 integrator_feedback
+Xfb ctl vg 0 zero integrator_feedback
 Rctl drive 0 500k
 Cctl drive 0 1p
 .nodeset v(drive)=1.5 v(ctl)=1.5 v(vg)=1.5

@@ -1,6 +1,6 @@
 * Bias current distribution
 
-.subckt bias vdd vss ibias en ib_gm ib_buf ib_pk ib_int ib_cmp
+.subckt bias vdd vss ibias en ib_gm ib_buf ib_pk ib_int ib_cmp ready
 
 * Input low-voltage cascode diode
 * The 35k drop puts about 0.35 V across the bottom device and keeps the
@@ -25,20 +25,22 @@ XMPCR pg pc pdr pdr sg13_hv_pmos w=8u l=1u ng=2 ; short cascode, less gate charg
 XMPOFFG pg en vdd vdd sg13_hv_pmos w=1u l=0.4u ; minimum, only charges the gate line
 XMPOFFC pc en vdd vdd sg13_hv_pmos w=1u l=0.4u ; minimum
 
-* Output ib_gm
+* Output ib_gm, passed only once ready is high
+* The transconductor stays off while out charges to its DC level, so the step
+* at enable decays in the passive network instead of exciting the oscillation.
 XMPBG pdg pg vdd vdd sg13_hv_pmos w=20u l=4u ng=5 ; five units, 5 uA
-XMPCG ib_gm pc pdg pdg sg13_hv_pmos w=20u l=1u ng=5 ; five units
+XMPCG gm_on pc pdg pdg sg13_hv_pmos w=20u l=1u ng=5 ; five units
+XMPSG ib_gm ready_n gm_on vdd sg13_hv_pmos w=2u l=0.4u ; small against charge injection, 25 mV drop
+XMPDG dump ready gm_on vdd sg13_hv_pmos w=2u l=0.4u ; matched to XMPSG
 
-* Output ib_buf from a reference of its own that en does not switch
-* The buffer then holds out at z's DC level while en is low, so the sine
-* grows from a small start instead of from 0 V.
-XMNBB ncb nb vss vss sg13_hv_nmos w=2u l=2u ; one unit, 2 uA
-XMNCB pcb ibias ncb vss sg13_hv_nmos w=2u l=2u ; one unit
-XRPB pgb pcb vss rppd w=0.5u l=288u ; 150k at 2 uA, as XRP
-XMPBRB pdrb pgb vdd vdd sg13_hv_pmos w=8u l=4u ng=2 ; two 1 uA units, as XMPBR
-XMPCRB pgb pcb pdrb pdrb sg13_hv_pmos w=8u l=1u ng=2 ; as XMPCR
-XMPBB pdb pgb vdd vdd sg13_hv_pmos w=20u l=4u ng=5 ; five units, 5 uA
-XMPCB ib_buf pcb pdb pdb sg13_hv_pmos w=20u l=1u ng=5 ; five units
+* Dump ib_gm until ready into a diode like the transconductor's input, so that
+* gm_on and the shared gate lines see no step when the current moves over
+XMNDG dump dump vss vss sg13_hv_nmos w=10u l=2u ng=5 ; as the transconductor's input diode
+XCGM gm_on vss cap_cmim w=18u l=18u ; 0.5 pF holds gm_on while both switches are off at the edge
+
+* Output ib_buf
+XMPBB pdb pg vdd vdd sg13_hv_pmos w=20u l=4u ng=5 ; five units, 5 uA
+XMPCB ib_buf pc pdb pdb sg13_hv_pmos w=20u l=1u ng=5 ; five units
 
 * Output ib_pk
 XMPBP pdp pg vdd vdd sg13_hv_pmos w=4u l=4u ; one unit, 1 uA
@@ -52,12 +54,36 @@ XMPCI ib_int pc pdi pdi sg13_hv_pmos w=4u l=1u ; one unit
 XMPBC pdc pg vdd vdd sg13_hv_pmos w=8u l=4u ng=2 ; two units, 2 uA
 XMPCC ib_cmp pc pdc pdc sg13_hv_pmos w=8u l=1u ng=2 ; two units
 
+* Delay ready by about 25 us after en
+* A quarter unit charges 4 pF to the threshold of a long inverter.
+XMPBD pdd pg vdd vdd sg13_hv_pmos w=1u l=4u ; a quarter unit, 0.25 uA
+XMPCD ramp pc pdd pdd sg13_hv_pmos w=1u l=1u ; cascode, as the other outputs
+XCRAMP ramp vss cap_cmim w=52u l=52u ; 4 pF, 62 mV/us
+XMRAMP_RST ramp en_b vss vss sg13_hv_nmos w=1u l=0.45u ; empties the ramp while en is low
+XMEN_N en_b en vss vss sg13_hv_nmos w=1u l=0.45u ; minimum logic
+XMEN_P en_b en vdd vdd sg13_hv_pmos w=2u l=0.4u ; twice the NMOS for a centred threshold
+
+* Square the ramp
+* The first inverter is long, so that its crossing current stays small while
+* the ramp passes its threshold slowly.
+XMRDY_N1 ready_b ramp vss vss sg13_hv_nmos w=1u l=4u ; long, limits the crossing current
+XMRDY_P1 ready_b ramp vdd vdd sg13_hv_pmos w=2u l=4u ; long, twice the NMOS
+XMRDY_N2 ready ready_b vss vss sg13_hv_nmos w=1u l=0.45u ; minimum logic
+XMRDY_P2 ready ready_b vdd vdd sg13_hv_pmos w=2u l=0.4u ; twice the NMOS
+XMRDY_N3 ready_n ready vss vss sg13_hv_nmos w=1u l=0.45u ; sharp copy of ready_b for the switch
+XMRDY_P3 ready_n ready vdd vdd sg13_hv_pmos w=2u l=0.4u ; twice the NMOS
+
 * Wire-load estimates
 CWNB nb vss 10f
 CWPG pg vss 20f
 CWPC pc vss 20f
-CWPGB pgb vss 10f
-CWPCB pcb vss 10f
+CWGM gm_on vss 5f
+CWRAMP ramp vss 5f
+CWRDYB ready_b vss 5f
+CWRDY ready vss 15f
+CWRDYN ready_n vss 5f
+CWDUMP dump vss 5f
+CWENB en_b vss 5f
 CWIB ibias vss 10f
 
 .ends bias

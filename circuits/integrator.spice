@@ -2,24 +2,110 @@
 
 .subckt integrator vdd vss pk rep en vref ctl fast ib
 Xcore vdd vss pk rep en vref ctl vg fast ib integrator_core
-Xfeedback ctl vg vss integrator_feedback
+Xfeedback ctl vg vss zero integrator_feedback
+
+* Mirror ib into the PMOS references of the two paths into zero
+XMprop_feed prop_bias ib vss vss sg13_hv_nmos w=1u l=8u          ; half a unit of the core's ib mirror, 50 nA
+XMprop_diode prop_bias prop_bias vdd vdd sg13_hv_pmos w=8u l=2u ng=8 ; reference for the proportional tail
+XMprop_tail prop_tail prop_bias vdd vdd sg13_hv_pmos w=8u l=2u ng=8  ; 50 nA, linear over pk - rep of +-0.47 V
+XMboost_feed boost_bias ib vss vss sg13_hv_nmos w=3u l=8u ng=3   ; one and a half units, 150 nA
+XMboost_diode boost_bias boost_bias vdd vdd sg13_hv_pmos w=8u l=2u ng=8 ; reference for the boost tail
+XMboost_tail boost_tail boost_bias vdd vdd sg13_hv_pmos w=7u l=2u ng=7  ; 130 nA, 0.27 V through Rz
+
+* Steer the error into zero. The OTA holds vg, so this current passes through
+* Rz alone and never reaches the capacitors. It adds 0.22 V/V of proportional
+* gain, which sets gm back as the sine grows toward vref.
+XMprop_pk prop_mirror pk prop_src_pk vdd sg13_hv_pmos w=20u l=5u ng=4 ; as the comparison pair
+XMprop_rep zero rep prop_src_rep vdd sg13_hv_pmos w=20u l=5u ng=4     ; matched to XMprop_pk
+XMprop_load prop_mirror prop_mirror vss vss sg13_hv_nmos w=2u l=4u    ; small gate, settles within 1 us of en
+XMprop_out zero prop_mirror vss vss sg13_hv_nmos w=2u l=4u            ; matched to XMprop_load
+XRpp1 prop_tail pp1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, four give 8 MOhm
+XRpp2 pp1 pp2 vss rhigh w=0.5u l=676u ; same segment
+XRpp3 pp2 pp3 vss rhigh w=0.5u l=676u ; same segment
+XRpp4 pp3 prop_src_pk vss rhigh w=0.5u l=676u ; same segment
+XRpr1 prop_tail pr1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, four give 8 MOhm
+XRpr2 pr1 pr2 vss rhigh w=0.5u l=676u ; same segment
+XRpr3 pr2 pr3 vss rhigh w=0.5u l=676u ; same segment
+XRpr4 pr3 prop_src_rep vss rhigh w=0.5u l=676u ; same segment
+
+* Make a second replica about 0.19 V below rep
+XMlow_follow vdd vref low_src vss sg13_hv_nmos w=40u l=2u ng=8 ; as the detector's replica follower
+XRlow low_src rep_low vss rhigh w=0.5u l=421u                   ; 1.25M, 0.25 V at 200 nA
+XMlow_sink rep_low ib vss vss sg13_hv_nmos w=2u l=4u ng=2       ; two units, 200 nA as in the replica
+XClow rep_low vss cap_cmim w=26u l=26u                          ; 1 pF against kickback
+
+* Boost the start. While pk sits more than about 0.19 V below rep, that is
+* while the sine is well under 400 mV, draw 75 nA out of zero, which holds
+* ctl 0.15 V higher. The integrator's start point then lies that much lower,
+* below the locked level at every corner. The boost fades as the sine passes
+* 200 to 300 mV and is off at lock, where it adds no loop gain.
+XMboost_pk boost_mirror pk boost_src_pk vdd sg13_hv_pmos w=20u l=5u ng=4 ; weak inversion
+XMboost_low vss rep_low boost_src_low vdd sg13_hv_pmos w=20u l=5u ng=4   ; matched to XMboost_pk
+XRbp boost_tail boost_src_pk vss rhigh w=0.5u l=338u   ; 1 MOhm widens the fade, which sets its loop gain
+XRbl boost_tail boost_src_low vss rhigh w=0.5u l=338u  ; matched to XRbp
+XMboost_load boost_mirror boost_mirror vss vss sg13_hv_nmos w=2u l=4u  ; small gate, settles within 1 us of en
+XMboost_out zero boost_mirror vss vss sg13_hv_nmos w=2u l=4u            ; matched to XMboost_load
+
+* Discharge pk while en is low. Without it pk starts near 1.3 V and droops
+* for about 100 us, so the two paths above would not see how small the sine is.
+XMpk_reset vss en pk pk sg13_hv_pmos w=0.5u l=4u                ; well on pk, so it stops a threshold above vss
+
+* Preset the integrator's state while en is low. zero is tied to 0.8 V while
+* the core's preset holds ctl and vg at 1.21 V, so the capacitors start
+* charged to -0.41 V. After en the boost and the proportional path draw about
+* as much current through Rz as the preset left there, so ctl starts near
+* 1.1 V, just above the locked level at the fast corner, and the integrator's
+* own level lies below the locked level at every corner.
+XRst1 vref st1 vss rhigh w=1u l=70u ; 104k unit, 2.3M in all, 8/22 of vref at the tap
+XRst2 st1 st2 vss rhigh w=1u l=70u ; ratio unit
+XRst3 st2 st3 vss rhigh w=1u l=70u ; ratio unit
+XRst4 st3 st4 vss rhigh w=1u l=70u ; ratio unit
+XRst5 st4 st5 vss rhigh w=1u l=70u ; ratio unit
+XRst6 st5 st6 vss rhigh w=1u l=70u ; ratio unit
+XRst7 st6 st7 vss rhigh w=1u l=70u ; ratio unit
+XRst8 st7 st8 vss rhigh w=1u l=70u ; ratio unit
+XRst9 st8 st9 vss rhigh w=1u l=70u ; ratio unit
+XRst10 st9 st10 vss rhigh w=1u l=70u ; ratio unit
+XRst11 st10 st11 vss rhigh w=1u l=70u ; ratio unit
+XRst12 st11 st12 vss rhigh w=1u l=70u ; ratio unit
+XRst13 st12 start_tap vss rhigh w=1u l=70u ; ratio unit
+XRst14 start_tap st14 vss rhigh w=1u l=70u ; ratio unit
+XRst15 st14 st15 vss rhigh w=1u l=70u ; ratio unit
+XRst16 st15 st16 vss rhigh w=1u l=70u ; ratio unit
+XRst17 st16 st17 vss rhigh w=1u l=70u ; ratio unit
+XRst18 st17 st18 vss rhigh w=1u l=70u ; ratio unit
+XRst19 st18 st19 vss rhigh w=1u l=70u ; ratio unit
+XRst20 st19 st20 vss rhigh w=1u l=70u ; ratio unit
+XRst21 st20 st21 vss rhigh w=1u l=70u ; ratio unit
+XRst22 st21 vss vss rhigh w=1u l=70u ; ratio unit
+XMstart_n idle en vss vss sg13_hv_nmos w=1u l=0.45u       ; minimum logic
+XMstart_p idle en vdd vdd sg13_hv_pmos w=2u l=0.4u        ; twice the NMOS for a centred threshold
+XMstart_sw zero idle start_tap vss sg13_hv_nmos w=1u l=0.45u ; passes 0.8 V with 2.5 V of drive
+
+* Wire-load estimates
+Cw_prop_tail prop_tail vss 5f
+Cw_prop_src_pk prop_src_pk vss 5f
+Cw_prop_src_rep prop_src_rep vss 5f
+Cw_prop_mirror prop_mirror vss 5f
+Cw_prop_bias prop_bias vss 5f
+Cw_boost_bias boost_bias vss 5f
+Cw_boost_tail boost_tail vss 5f
+Cw_boost_mirror boost_mirror vss 5f
+Cw_rep_low rep_low vss 10f
+Cw_low_src low_src vss 5f
+Cw_start_tap start_tap vss 10f
+Cw_idle idle vss 5f
 .ends integrator
 
 * The feedback network is a subcircuit of its own, so that the stability
 * testbench can break the loop between the OTA output and this network.
-.subckt integrator_feedback ctl vg vss
+.subckt integrator_feedback ctl vg vss zero
 
-* Integrate on 64 pF. The top plates sit on zero, which the OTA drives
+* Integrate on 16 pF. The top plates sit on zero, which the OTA drives
 * through Rz. In mismatch runs each top plate drew about 0.12 nA through the
 * simulator's gmin, and on vg that current moved the loop's balance.
 XCint1 zero vg cap_cmim w=73u l=73u   ; 8 pF, just under the 5625 um2 device limit
 XCint2 zero vg cap_cmim w=73u l=73u   ; 8 pF
-XCint3 zero vg cap_cmim w=73u l=73u   ; 8 pF
-XCint4 zero vg cap_cmim w=73u l=73u   ; 8 pF
-XCint5 zero vg cap_cmim w=73u l=73u   ; 8 pF
-XCint6 zero vg cap_cmim w=73u l=73u   ; 8 pF
-XCint7 zero vg cap_cmim w=73u l=73u   ; 8 pF
-XCint8 zero vg cap_cmim w=73u l=73u   ; 8 pF
 
 * Place the zero near 1.2 kHz
 XRz1 ctl z1 vss rppd w=0.5u l=200u ; 102k segment, 20 in series give 2.04M for kp
@@ -63,14 +149,14 @@ XMfeed pbias ib vss vss sg13_hv_nmos w=1u l=8u ng=1       ; half a unit, 50 nA i
 
 * Mirror 50 nA into the PMOS references
 XMpdiode pbias pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=8   ; W/L 4, reference for the ratios below
-XMgm_tail gm_tail pbias vdd vdd sg13_hv_pmos w=2u l=2u     ; W/L 1, 12.5 nA, the PI slew of 0.2 V/ms into 64 pF
+XMgm_tail gm_tail pbias vdd vdd sg13_hv_pmos w=2u l=2u     ; W/L 1, 12.5 nA, the PI slew of 0.8 V/ms into 16 pF
 XMpullup vlow pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=8    ; 50 nA, weak against the vref detector
 XMattack_src attack_src pbias vdd vdd sg13_hv_pmos w=16u l=2u ng=16 ; W/L 8, 100 nA, eight times the PI slew
 
 * Convert the error to current, 75 nS. 8 MOhm of degeneration on each side
 * lets the stage run at 12.5 nA, so that a tenth of a nA of stray current at
 * vg or gm_mirror moves the balance by about 1.3 mV, and the PI path slews
-* at 0.2 V/ms.
+* at 0.8 V/ms.
 XMgm_pk gm_mirror pk src_pk vdd sg13_hv_pmos w=20u l=5u ng=4     ; large area for offset, deep weak inversion
 XMgm_rep vg rep src_rep vdd sg13_hv_pmos w=20u l=5u ng=4         ; matched to XMgm_pk
 XMgm_load gm_mirror gm_mirror vss vss sg13_hv_nmos w=10u l=30u   ; 300 um2 for a 2% mirror at 6 nA
@@ -143,10 +229,9 @@ XCpreset preset vss cap_cmim w=26u l=26u                        ; 1 pF, 0.1 V/us
 XMreleased_n released preset vss vss sg13_hv_nmos w=1u l=0.45u  ; minimum logic
 XMreleased_p released preset vdd vdd sg13_hv_pmos w=2u l=0.4u   ; twice the NMOS for a centred threshold
 
-* Divide vref by 0.55 for the preset, only while preset is asserted. The
-* preset sets gm about 10% above the condition of oscillation at every corner,
-* because the transconductor's gm and R1 both scale with rppd. A higher preset
-* grows the sine into the buffer's clipping before the loop can walk gm back.
+* Divide vref by 0.55 for the preset, only while preset is asserted. It holds
+* ctl and vg at vcm while the OTA is off, and the integrator's state is
+* preset on zero beside it.
 XRps1 vref ps1 vss rppd w=1u l=21u ; 5.5k unit, 109k in all keeps the tap stiff against 500k
 XRps2 ps1 ps2 vss rppd w=1u l=21u ; ratio unit
 XRps3 ps2 ps3 vss rppd w=1u l=21u ; ratio unit
@@ -173,7 +258,7 @@ XMps_foot preset_foot preset vss vss sg13_hv_nmos w=10u l=0.45u ; about 200 Ohm,
 * powered, and the divider holds ctl while it is not.
 XMpctl_n drive preset preset_tap vss sg13_hv_nmos w=4u l=0.45u  ; about 2k with the PMOS, 5 mV under the load
 XMpctl_p drive released preset_tap vdd sg13_hv_pmos w=8u l=0.4u ; twice the NMOS for a flat on-resistance
-XMpvg vg preset drive vss sg13_hv_nmos w=0.5u l=0.45u           ; small, because its leakage lands on vg; passes 1.2 V alone
+XMpvg vg preset preset_tap vss sg13_hv_nmos w=0.5u l=0.45u      ; small, because its leakage lands on vg; passes 1.2 V alone
 
 * Compare pk with rep + n Ut ln 16, about 100 mV. The trip sits well above a
 * normal start-up overshoot, so that fast attack acts only on a clipping sine.

@@ -3,6 +3,7 @@
 import numpy as np
 
 CYCLES = 20
+OFF_WINDOW = 2e-6
 
 
 class MeasurementError(ValueError):
@@ -159,8 +160,37 @@ def half_point(time, signal):
     return rising_crossings(time, signal, level)[0]
 
 
+def enable_time(time, enable):
+    """Half point of en's rising edge, or the start of the record where en is high throughout."""
+    top = enable.max()
+    if top <= 0:
+        raise MeasurementError("en never rises")
+    if enable.min() > top / 2:
+        return time[0]
+    if enable[-1] < top / 2:
+        raise MeasurementError("en ends low")
+    return half_point(time, enable)
+
+
+def rise_start(time, signal, share=0.05):
+    """Time at which a rising step first leaves its first value by share of its swing."""
+    if signal[-1] <= signal[0]:
+        raise MeasurementError("the step does not rise")
+    return rising_crossings(time, signal, signal[0] + share * (signal[-1] - signal[0]))[0]
+
+
+def off_current(time, current, stop, shortest=OFF_WINDOW):
+    """Mean of a supply current, drawn as a negative source current, over the second half of the time before stop."""
+    if len(time) != len(current):
+        raise MeasurementError("the current record and its time differ in length")
+    if stop - time[0] < shortest:
+        raise MeasurementError(f"{stop - time[0]:g} s before enable is shorter than {shortest:g} s")
+    window_time, window_value = _window(time, current, time[0] + (stop - time[0]) / 2, stop)
+    return -np.trapezoid(window_value, window_time) / (window_time[-1] - window_time[0])
+
+
 def settled_figures(table, output="v(out)", enable="v(en)", supply="i(vdd)", control="v(xdut.vctl)", cycles=CYCLES):
-    """Amplitude, envelope ripple, THD, start-up, overshoot, supply current, frequency and gm control of an oscillator record."""
+    """Amplitude, envelope ripple, THD, start-up, overshoot, supply current, frequency, gm control and off current of an oscillator record."""
     for name in (output, enable, supply, control):
         if name not in table:
             raise MeasurementError(f"the record has no column {name}")
@@ -173,10 +203,10 @@ def settled_figures(table, output="v(out)", enable="v(en)", supply="i(vdd)", con
     window_time, window_value = _window(time, signal, start, stop)
     amplitude = (window_value.max() - window_value.min()) / 2
     current_time, current = _window(time, table[supply], start, stop)
-    enabled = half_point(time, table[enable])
+    enabled = enable_time(time, table[enable])
     after = crossings[:-1] >= enabled
     ctl_level, ctl_slope = control_trend(time, table[control], crossings[-cycles - 1:])
-    return {
+    figures = {
         "amplitude_mv": 1e3 * amplitude,
         "envelope_ripple_pct": 100 * (last.max() - last.min()) / last.mean(),
         "thd_pct": thd(time, signal, start, stop, cycles),
@@ -189,3 +219,10 @@ def settled_figures(table, output="v(out)", enable="v(en)", supply="i(vdd)", con
         "ctl_v": ctl_level,
         "ctl_slope_v_per_ms": 1e-3 * ctl_slope,
     }
+
+    # Add the current with en low only where the record starts long enough before en
+    if enabled > time[0]:
+        rise = rise_start(time, table[enable])
+        if rise - time[0] >= OFF_WINDOW:
+            figures["off_current_ua"] = 1e6 * off_current(time, table[supply], rise)
+    return figures

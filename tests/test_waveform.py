@@ -3,8 +3,9 @@
 import numpy as np
 import pytest
 
-from measure.waveform import (MeasurementError, control_trend, cycle_amplitudes, frequency, load_table, overshoot,
-                              rising_crossings, settled_crossings, settled_figures, settling_time, startup_time, thd)
+from measure.waveform import (MeasurementError, control_trend, cycle_amplitudes, frequency, load_table, off_current,
+                              overshoot, rising_crossings, settled_crossings, settled_figures, settling_time, startup_time,
+                              thd)
 from measure import osc
 
 CASES = "tests/cases"
@@ -204,6 +205,56 @@ def test_repeated_time_keeps_the_later_sample():
     assert table["v(out)"][1] == pytest.approx(1.8002)
 
 
+# current with en low
+def test_off_current_of_known_steps():
+    time, wave = sine()
+    for off in (2e-6, 4e-6):
+        table = record(time, wave)
+        table["i(vdd)"] = np.where(time < 10e-6, -off, -150e-6)
+        figures = settled_figures(table)
+        assert figures["off_current_ua"] == pytest.approx(1e6 * off, rel=1e-3)
+        assert figures["supply_ua"] == pytest.approx(150, rel=1e-6)
+
+
+def test_off_current_takes_the_second_half_before_enable():
+    time = np.linspace(0, 20e-6, 2001)
+    current = np.where(time < 5e-6, -1e-3, -3e-6)
+    assert off_current(time, current, 10e-6) == pytest.approx(3e-6, rel=1e-6)
+    assert off_current(time, current, 20e-6) == pytest.approx(3e-6, rel=1e-6)
+
+
+def test_off_current_is_left_out_when_en_rises_at_once():
+    time, wave = sine()
+    figures = settled_figures(record(time, wave, enable_at=1e-9))
+    assert "off_current_ua" not in figures
+    assert figures["amplitude_mv"] == pytest.approx(400, abs=0.5)
+
+
+def test_en_high_throughout_times_from_the_start():
+    time, wave = sine()
+    table = record(time, wave, enable_at=-1.0)
+    late = record(time, wave, enable_at=50e-6)
+    figures = settled_figures(table)
+    assert "off_current_ua" not in figures
+    assert figures["startup_ms"] == pytest.approx(settled_figures(late)["startup_ms"] + 0.05, abs=0.011)
+
+
+def test_en_that_stays_low_fails():
+    time, wave = sine()
+    table = record(time, wave)
+    table["v(en)"] = np.zeros_like(time)
+    with pytest.raises(MeasurementError, match="never rises"):
+        settled_figures(table)
+
+
+def test_short_or_mismatched_off_window_fails():
+    time = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(MeasurementError, match="shorter"):
+        off_current(time, np.full_like(time, -1e-6), 1e-6)
+    with pytest.raises(MeasurementError, match="differ in length"):
+        off_current(time, np.full(10, -1e-6), 10e-6)
+
+
 def test_missing_column_fails():
     time, wave = sine()
     table = record(time, wave)
@@ -230,5 +281,6 @@ def test_post_script_reports_and_fails(tmp_path, capsys):
     assert "amplitude_mv = 400" in printed
     assert "ctl_v = 1.1" in printed
     assert "startup_overshoot_pct = " in printed
+    assert "off_current_ua = 150" in printed
     assert osc.main([f"{CASES}/garbled.dat"]) == 1
     assert capsys.readouterr().out.startswith("error:")

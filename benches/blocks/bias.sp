@@ -9,7 +9,7 @@ VENS ens 0 dc 0 pulse(0 {vdd} 2u 10n 10n 1 2)
 REN ens en 1k
 
 * Block under test with every output held at vload
-XBIAS vdd 0 ibias en ib_gm ib_buf ib_pk ib_int ib_cmp bias
+XBIAS vdd 0 ibias en ib_gm ib_buf ib_pk ib_int ib_cmp ready bias
 VLOAD vl 0 1.2
 VMGM ib_gm vl 0
 VMBUF ib_buf vl 0
@@ -22,7 +22,7 @@ VDD2 vdd2 0 {vdd}
 IREF2 0 ibias2 10u
 RREF2 ibias2 0 10Meg
 REN2 ens ens2 1k
-XBIAS2 vdd2 0 ibias2 ens2 tgm tbuf tpk tint tcmp bias
+XBIAS2 vdd2 0 ibias2 ens2 tgm tbuf tpk tint tcmp ready2 bias
 VTGM tgm tgmd 0
 VTBUF tbuf tbufd 0
 VTPK tpk tpkd 0
@@ -104,10 +104,15 @@ echo "ib_cmp_off_na = $&r"
 let r = -1e9*i(VDD)
 echo "idd_off_na = $&r"
 
-* Time each output to within 1% of its final value after en rises
+* Time each output to within 1% of its final value after it is enabled
+* ib_gm waits for ready, so its time is taken from ready's rising edge.
 echo "bias: enable transient"
-tran 5n 14u
+tran 5n 60u
 let ten = 2u
+let vhalf = @VDD[dc]/2
+meas tran tready when v(ready2)=$&vhalf rise=1
+let r = 1e6*(tready - ten)
+echo "ready_delay_us = $&r"
 let egm = abs(i(VTGM)/i(VTGM)[length(time)-1] - 1)
 let ebuf = abs(i(VTBUF)/i(VTBUF)[length(time)-1] - 1)
 let epk = abs(i(VTPK)/i(VTPK)[length(time)-1] - 1)
@@ -118,7 +123,7 @@ meas tran tsbuf when ebuf=0.01 fall=last
 meas tran tspk when epk=0.01 fall=last
 meas tran tsint when eint=0.01 fall=last
 meas tran tscmp when ecmp=0.01 fall=last
-let r = 1e6*(tsgm - ten)
+let r = 1e6*(tsgm - tready)
 echo "tsettle_gm_us = $&r"
 let r = 1e6*(tsbuf - ten)
 echo "tsettle_buf_us = $&r"
@@ -128,7 +133,7 @@ let r = 1e6*(tsint - ten)
 echo "tsettle_int_us = $&r"
 let r = 1e6*(tscmp - ten)
 echo "tsettle_cmp_us = $&r"
-let r = 1e6*(max(max(max(tsgm, tsbuf), max(tspk, tsint)), tscmp) - ten)
+let r = 1e6*max(tsgm - tready, max(max(tsbuf, max(tspk, tsint)), tscmp) - ten)
 echo "tsettle_us = $&r"
 quit
 .endc

@@ -100,7 +100,7 @@ Cload_ac drive_ac 0 1p
 Xcore_ac vdd_ac 0 pk_ac rep_ac en_ac vref drive_ac vg_ac fast_ac ib_ac integrator_core
 Rdc_ac vg_ac ctl_ac 1g
 Vbreak ctl_ac drive_ac dc 0 ac 1
-Xfeedback_ac ctl_ac vg_ac 0 integrator_feedback
+Xfeedback_ac ctl_ac vg_ac 0 zero_ac integrator_feedback
 .nodeset v(drive_ac)=1.5 v(ctl_ac)=1.5 v(vg_ac)=1.5
 
 .endif
