@@ -7,7 +7,7 @@ bianco-sine oscillator from enable to settled output
 * code: trim code on t5..t0, 22 is the design code at tt
 * en_at: rising edge of en; the vdd current with en low is taken over the half before it
 * vref_delay: vref rises this long after en, 0 holds it from the start
-* ctl_start: gm control level at the start with en high and the preset released, 0 starts with en low
+* ctl_start: gm control level at the start with the preset released, 0 leaves the integrator's own preset
 * tstop: end of the transient
 .param code=22 en_at=10u vref_delay=0 ctl_start=0 tstop=1.6m
 
@@ -19,12 +19,7 @@ Vref vref_host 0 PULSE({vref_delay > 0 ? 0 : 2.2} 2.2 {vref_delay > 0 ? en_at + 
 Rref vref_host vref 100
 Ibias 0 ibias 10u
 Ribias ibias 0 10Meg
-* en starts high in the ctl_start case, so that its operating point is an enabled one
-.if (ctl_start > 0)
-Ven en_host 0 {vdd}
-.else
 Ven en_host 0 PWL(0 0 {en_at} 0 {en_at + 10n} {vdd})
-.endif
 Ren en_host en 1k
 
 * trim pins from the bits of code
@@ -48,11 +43,15 @@ Cload out 0 10p
 Rload out 0 100k
 Xgate sq_b sq vddd 0 sg13g2_inv_1
 
-* Start the integrator from ctl_start with en high and its preset released, as
-* after an overload. Its capacitors hold ctl_start - vcm, so that ctl stays
-* there until the loop moves it. Times are then taken from the start of the run.
+* Start the integrator from ctl_start with its preset released and the bias
+* block's start delay run out, as after an overload with en high. Its
+* capacitors hold ctl_start - vcm, so that ctl stays there until the loop moves
+* it. Run with en_at=1n for that case. ready is then high before the bias
+* currents flow, so the OTA's first stage is held off as en low would hold it.
+* An operating point with en already high and ctl held at the top failed at
+* slow and fast.
 .if (ctl_start > 0)
-.ic v(xdut.vctl)={ctl_start} v(xdut.xint.zero)={ctl_start} v(xdut.xint.vg)=1.2 v(xdut.xint.xcore.preset)=0
+.ic v(xdut.vctl)={ctl_start} v(xdut.xint.zero)={ctl_start} v(xdut.xint.vg)=1.2 v(xdut.xint.xcore.preset)=0 v(xdut.xbias.ramp)={vdd} v(xdut.xint.xcore.first)={vdd}
 .endif
 
 .save v(out) v(en) i(vdd) v(xdut.vctl)

@@ -28,17 +28,18 @@ XRpr2 pr1 pr2 vss rhigh w=0.5u l=676u ; same segment
 XRpr3 pr2 pr3 vss rhigh w=0.5u l=676u ; same segment
 XRpr4 pr3 prop_src_rep vss rhigh w=0.5u l=676u ; same segment
 
-* Make a second replica about 0.19 V below rep
+* Make a second replica about 0.25 V below rep
 XMlow_follow vdd vref low_src vss sg13_hv_nmos w=40u l=2u ng=8 ; as the detector's replica follower
 XRlow low_src rep_low vss rhigh w=0.5u l=421u                   ; 1.25M, 0.25 V at 200 nA
 XMlow_sink rep_low ib vss vss sg13_hv_nmos w=2u l=4u ng=2       ; two units, 200 nA as in the replica
 XClow rep_low vss cap_cmim w=26u l=26u                          ; 1 pF against kickback
 
-* Boost the start. While pk sits more than about 0.19 V below rep, that is
-* while the sine is well under 400 mV, draw 75 nA out of zero, which holds
-* ctl 0.15 V higher. The integrator's start point then lies that much lower,
-* below the locked level at every corner. The boost fades as the sine passes
-* 200 to 300 mV and is off at lock, where it adds no loop gain.
+* Boost the start. While pk sits more than about 0.25 V below rep, that is
+* while the sine is well under 400 mV, draw 130 nA out of zero, which holds
+* ctl 0.27 V higher. The integrator's own level then lies below the locked
+* level at every corner. The boost fades as the sine passes 150 to 250 mV,
+* before the growth of the fast corner can carry it past 400 mV, and is off
+* at lock, where it adds no loop gain.
 XMboost_pk boost_mirror pk boost_src_pk vdd sg13_hv_pmos w=20u l=5u ng=4 ; weak inversion
 XMboost_low vss rep_low boost_src_low vdd sg13_hv_pmos w=20u l=5u ng=4   ; matched to XMboost_pk
 XRbp boost_tail boost_src_pk vss rhigh w=0.5u l=338u   ; 1 MOhm widens the fade, which sets its loop gain
@@ -50,13 +51,11 @@ XMboost_out zero boost_mirror vss vss sg13_hv_nmos w=2u l=4u            ; matche
 * for about 100 us, so the two paths above would not see how small the sine is.
 XMpk_reset vss en pk pk sg13_hv_pmos w=0.5u l=4u                ; well on pk, so it stops a threshold above vss
 
-* Preset the integrator's state while en is low. zero is tied to 0.8 V while
-* the core's preset holds ctl and vg at 1.21 V, so the capacitors start
-* charged to -0.41 V. After en the boost and the proportional path draw about
-* as much current through Rz as the preset left there, so ctl starts near
-* 1.1 V, just above the locked level at the fast corner, and the integrator's
-* own level lies below the locked level at every corner.
-XRst1 vref st1 vss rhigh w=1u l=70u ; 104k unit, 2.3M in all, 8/22 of vref at the tap
+* Preset the integrator's state while en is low. zero is tied to 0.9 V while
+* the core's preset holds ctl and vg at 1.21 V. After en the boost and the
+* proportional path draw current through Rz, so ctl starts near 1.15 V while
+* the integrator's own level lies below the locked level at every corner.
+XRst1 vref st1 vss rhigh w=1u l=70u ; 104k unit, 2.3M in all, 9/22 of vref at the tap
 XRst2 st1 st2 vss rhigh w=1u l=70u ; ratio unit
 XRst3 st2 st3 vss rhigh w=1u l=70u ; ratio unit
 XRst4 st3 st4 vss rhigh w=1u l=70u ; ratio unit
@@ -80,7 +79,7 @@ XRst21 st20 st21 vss rhigh w=1u l=70u ; ratio unit
 XRst22 st21 vss vss rhigh w=1u l=70u ; ratio unit
 XMstart_n idle en vss vss sg13_hv_nmos w=1u l=0.45u       ; minimum logic
 XMstart_p idle en vdd vdd sg13_hv_pmos w=2u l=0.4u        ; twice the NMOS for a centred threshold
-XMstart_sw zero idle start_tap vss sg13_hv_nmos w=1u l=0.45u ; passes 0.8 V with 2.5 V of drive
+XMstart_sw zero idle start_tap vss sg13_hv_nmos w=1u l=0.45u ; passes 0.9 V with 2.4 V of drive
 
 * Wire-load estimates
 Cw_prop_tail prop_tail vss 5f
@@ -255,7 +254,9 @@ XRps20 ps19 preset_foot vss rppd w=1u l=21u ; ratio unit
 XMps_foot preset_foot preset vss vss sg13_hv_nmos w=10u l=0.45u ; about 200 Ohm, 0.3% of the lower leg
 
 * Preset ctl and vg. The OTA follows vcm through the vg switch while it is
-* powered, and the divider holds ctl while it is not.
+* powered, and the divider holds ctl while it is not. vg takes the tap, not
+* drive, because a switch from the OTA's output to its input made the
+* operating point's stepping fail where the preset lets go.
 XMpctl_n drive preset preset_tap vss sg13_hv_nmos w=4u l=0.45u  ; about 2k with the PMOS, 5 mV under the load
 XMpctl_p drive released preset_tap vdd sg13_hv_pmos w=8u l=0.4u ; twice the NMOS for a flat on-resistance
 XMpvg vg preset preset_tap vss sg13_hv_nmos w=0.5u l=0.45u      ; small, because its leakage lands on vg; passes 1.2 V alone

@@ -160,18 +160,6 @@ def half_point(time, signal):
     return rising_crossings(time, signal, level)[0]
 
 
-def enable_time(time, enable):
-    """Half point of en's rising edge, or the start of the record where en is high throughout."""
-    top = enable.max()
-    if top <= 0:
-        raise MeasurementError("en never rises")
-    if enable.min() > top / 2:
-        return time[0]
-    if enable[-1] < top / 2:
-        raise MeasurementError("en ends low")
-    return half_point(time, enable)
-
-
 def rise_start(time, signal, share=0.05):
     """Time at which a rising step first leaves its first value by share of its swing."""
     if signal[-1] <= signal[0]:
@@ -203,7 +191,7 @@ def settled_figures(table, output="v(out)", enable="v(en)", supply="i(vdd)", con
     window_time, window_value = _window(time, signal, start, stop)
     amplitude = (window_value.max() - window_value.min()) / 2
     current_time, current = _window(time, table[supply], start, stop)
-    enabled = enable_time(time, table[enable])
+    enabled = half_point(time, table[enable])
     after = crossings[:-1] >= enabled
     ctl_level, ctl_slope = control_trend(time, table[control], crossings[-cycles - 1:])
     figures = {
@@ -221,8 +209,7 @@ def settled_figures(table, output="v(out)", enable="v(en)", supply="i(vdd)", con
     }
 
     # Add the current with en low only where the record starts long enough before en
-    if enabled > time[0]:
-        rise = rise_start(time, table[enable])
-        if rise - time[0] >= OFF_WINDOW:
-            figures["off_current_ua"] = 1e6 * off_current(time, table[supply], rise)
+    rise = rise_start(time, table[enable])
+    if rise - time[0] >= OFF_WINDOW:
+        figures["off_current_ua"] = 1e6 * off_current(time, table[supply], rise)
     return figures

@@ -230,20 +230,11 @@ def test_off_current_is_left_out_when_en_rises_at_once():
     assert figures["amplitude_mv"] == pytest.approx(400, abs=0.5)
 
 
-def test_en_high_throughout_times_from_the_start():
-    time, wave = sine()
-    table = record(time, wave, enable_at=-1.0)
-    late = record(time, wave, enable_at=50e-6)
-    figures = settled_figures(table)
-    assert "off_current_ua" not in figures
-    assert figures["startup_ms"] == pytest.approx(settled_figures(late)["startup_ms"] + 0.05, abs=0.011)
-
-
 def test_en_that_stays_low_fails():
     time, wave = sine()
     table = record(time, wave)
     table["v(en)"] = np.zeros_like(time)
-    with pytest.raises(MeasurementError, match="never rises"):
+    with pytest.raises(MeasurementError, match="does not rise"):
         settled_figures(table)
 
 

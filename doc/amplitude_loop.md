@@ -4,18 +4,21 @@ The loop holds the positive peak of out at vref. A source follower on out charge
 
 ## Integrator
 
-The comparison stage is a PMOS pair with source degeneration and a mirror load, whose output current is integrated on 64 pF by a Miller OTA with a series resistor for the zero. Fast attack is a comparator with a built-in offset that switches a fixed current into the OTA's virtual ground (vg). A clamp feeds current into vg once ctl rises a PMOS threshold above cm1 (2.1 V), so that the integrator itself stops ctl just above the gm range and no state winds up behind it.
+The comparison stage is a PMOS pair with source degeneration and a mirror load, whose output current is integrated on 16 pF by a Miller OTA with a series resistor for the zero. Fast attack is a comparator with a built-in offset that switches a fixed current into the OTA's virtual ground (vg). A clamp feeds current into vg once ctl rises a PMOS threshold above cm1 (2.1 V), so that the integrator itself stops ctl just above the gm range and no state winds up behind it.
 
 | Parameter | Value at tt | Note |
 |---|---|---|
-| Comparison tail current | 12.5 nA | PI slew 0.2 V/ms into 64 pF |
+| Comparison tail current | 12.5 nA | PI slew 0.8 V/ms into 16 pF |
 | Degeneration | 8 MOhm a side, rhigh | about 25% higher at the slow corner |
 | Transconductance | 75 nS | a stray of 0.1 nA at vg moves the balance by 1.3 mV |
-| Integrator capacitor | 64 pF, top plates on zero | |
-| Zero resistor | 2.04 MOhm, rppd | zero near 1.2 kHz |
-| Fast-attack current | 100 nA | 1.56 V/ms |
+| Integrator capacitor | 16 pF, top plates on zero | |
+| Zero resistor | 2.04 MOhm, rppd | zero near 4.9 kHz |
+| Fast-attack current | 100 nA | 6.25 V/ms, and a 0.2 V step through the zero resistor |
 | Fast-attack threshold | pk - rep of n Ut ln 16 | 75, 95 and 124 mV at slow, tt and fast |
 | Clamp | ctl at cm1 plus a PMOS threshold | 2.55 to 2.85 V over the corners |
+| Proportional path | 50 nA, 8 MOhm a side, into zero | 0.22 V/V on ctl, linear over +-0.47 V of pk - rep |
+| Start boost | 130 nA out of zero | 0.27 V on ctl while pk is more than about 0.25 V below rep |
+| Start level of zero | 0.9 V (9/22 of vref) while en is low | |
 
 The capacitors' top plates sit on zero, which the OTA drives through the zero resistor. In mismatch runs with the project's gmin, ngspice put about 0.12 nA to ground on each top plate, on the OTA's input gate and on an off PMOS at vg, which moved the balance of the earlier 1.6 nA stage by 38 mV (doc/failures.md). On zero that current only shifts ctl by a few mV.
 
