@@ -54,11 +54,13 @@ XMPCI ib_int pc pdi pdi sg13_hv_pmos w=4u l=1u ; one unit
 XMPBC pdc pg vdd vdd sg13_hv_pmos w=8u l=4u ng=2 ; two units, 2 uA
 XMPCC ib_cmp pc pdc pdc sg13_hv_pmos w=8u l=1u ng=2 ; two units
 
-* Delay ready by about 25 us after en
-* A quarter unit charges 4 pF to the threshold of a long inverter.
-XMPBD pdd pg vdd vdd sg13_hv_pmos w=1u l=4u ; a quarter unit, 0.25 uA
-XMPCD ramp pc pdd pdd sg13_hv_pmos w=1u l=1u ; cascode, as the other outputs
-XCRAMP ramp vss cap_cmim w=52u l=52u ; 4 pF, 62 mV/us
+* Delay ready by about 22 us after en
+* An RC from vdd, not a current source, so that ramp has a DC path of its own
+* and the operating point's stepping does not lose it.
+XMPRAMP ramp_top en_b vdd vdd sg13_hv_pmos w=1u l=0.4u ; minimum, carries under 1 uA
+XRRAMP1 ramp_top ramp_mid vss rhigh w=0.5u l=676u ; 2 MOhm segment, two give 4 MOhm
+XRRAMP2 ramp_mid ramp vss rhigh w=0.5u l=676u ; same segment
+XCRAMP ramp vss cap_cmim w=73u l=73u ; 8 pF, 32 us with the 4 MOhm, half of vdd at 22 us
 XMRAMP_RST ramp en_b vss vss sg13_hv_nmos w=1u l=0.45u ; empties the ramp while en is low
 XMEN_N en_b en vss vss sg13_hv_nmos w=1u l=0.45u ; minimum logic
 XMEN_P en_b en vdd vdd sg13_hv_pmos w=2u l=0.4u ; twice the NMOS for a centred threshold
@@ -79,6 +81,7 @@ CWPG pg vss 20f
 CWPC pc vss 20f
 CWGM gm_on vss 5f
 CWRAMP ramp vss 5f
+CWRAMPT ramp_top vss 5f
 CWRDYB ready_b vss 5f
 CWRDY ready vss 15f
 CWRDYN ready_n vss 5f

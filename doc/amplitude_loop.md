@@ -22,6 +22,34 @@ The comparison stage is a PMOS pair with source degeneration and a mirror load, 
 
 The capacitors' top plates sit on zero, which the OTA drives through the zero resistor. In mismatch runs with the project's gmin, ngspice put about 0.12 nA to ground on each top plate, on the OTA's input gate and on an off PMOS at vg, which moved the balance of the earlier 1.6 nA stage by 38 mV (doc/failures.md). On zero that current only shifts ctl by a few mV.
 
+## Power-down and start-up
+
+While en is low every bias current is off, the buffer included, and out falls to vss through its load. The IP then draws only leakage from vdd: 3.4 nA at tt, 3.6 nA at slow and 49 nA at fast (off_current_ua, osc bench). z stays at 0.818 vref through R1, and the vref pin still feeds R1 and the dividers of the integrator, about 25 to 28 uA. Every logic node sits at a rail (comparator stage, its output inverters, the integrator's preset and fast-attack logic), checked by an operating point of the whole chip with en low at each corner.
+
+The bias block starts every current at en except the transconductor's, which waits for ready. ready comes from a quarter unit charging 4 pF through a long inverter, about 24 us after en (23.5 to 23.8 us over the corners, bias bench). Until then ib_gm flows into a diode like the transconductor's input, so the shared gate lines see no step when it moves over. With gm at zero the step at out decays in the passive network instead of exciting the oscillation. out rises to about 2.3 V while C1's charge leaves through R1, and it is back at its DC level within about 10 us. A step of 1.8 V into the running oscillator gave a first cycle of 790 mV (doc/failures.md).
+
+| Time after en | Event |
+|---|---|
+| 0 | bias on except ib_gm; the buffer drives out from vss to its DC level; pk held low |
+| about 24 us | ready: ib_gm on, the integrator's en released, pk released |
+| about 44 us | the integrator's preset lets go of ctl and vg |
+| 0.13 to 0.57 ms | start-up, amplitude within 90% (fast to slow) |
+
+The integrator takes ready as its en. The envelope grows at A/(2 C1), 10 mV/us for each uS of excess gm at 400 mV, which is a factor of about 1.28 per cycle and uS at 100 kHz. The detector sees each new peak once a cycle, so the first peak stays within 10% of the settled amplitude only if gm is close to its locked level when the sine reaches 400 mV. The locked level spreads over 0.16 V of ctl across the corners (1.18, 1.11 and 1.01 V at slow, tt and fast), so no fixed preset of gm can do this. The integrator's own level is therefore preset below lock at every corner, and the sine is started by two currents into zero that the OTA passes through the zero resistor alone, so that they move ctl without charging the capacitors.
+
+- While its en is low, zero is held at 0.9 V while the preset holds ctl and vg at 1.21 V.
+- After ready, the start boost (130 nA) and the proportional path draw current through the zero resistor, so ctl stays near 1.15 V after the preset lets go. That is above the locked level at tt and fast, where the sine grows at once, and just below it at slow, where the integrator first raises ctl at up to 0.8 V/ms.
+- As the sine grows past 150 to 250 mV, the boost fades and the proportional path falls with pk - rep, so ctl returns toward the integrator's level, which lies below lock. The sine then settles toward 400 mV from below while the integrator closes the gap. The boost's replica sits 0.25 V below rep, so that it fades before the growth at fast (about a factor of 2 a cycle) carries the sine past 400 mV.
+- pk is pulled to about a PMOS threshold above vss while the integrator's en is low, so that both paths see how small the sine is at the release.
+
+| Corner | startup_overshoot_pct | Start-up | Settling to 5% | Envelope ripple | ctl_v | Locked by | off_current_ua |
+|---|---|---|---|---|---|---|---|
+| tt | -0.0002% | 0.458 ms | 0.588 ms | 0.034% | 1.114 V | 1.03 ms | 0.0034 |
+| slow | 0% | 0.578 ms | 0.694 ms | 0.072% | 1.177 V | 1.17 ms | 0.0036 |
+| fast | 1.6% | 0.132 ms | 0.215 ms | 0.016% | 1.014 V | 0.60 ms | 0.049 |
+
+The tt and fast rows are `signoff sim signoff/bianco_sine.toml osc --corner tt,slow,fast --samples 0` on revision 863d61f, extracted core with schematic blocks. In that run the slow corner stopped at 1.054 ms with "timestep too small" at the comparator's node xdut.xcmp.mirror, so its row comes from the same bench with en at 20 us (`--at en_at=20u`) on the circuits of that revision before the bias block's dump diode and gm_on capacitor were added. Locked by is the end of the first window of 20 cycles after which every window has an envelope ripple under 1% and a ctl slope within 0.01 V/ms. At fast the first two large cycles reach 403 and 404 mV, the amplitude falls back to 326 mV and settles from below.
+
 ## Offset terms under mismatch
 
 Each term is measured on its own block bench under the ten fixed mismatch seeds that signoff draws at tt. The runs are `signoff sim signoff/bianco_sine.toml buffer_offset gm_offset peak_detector integrator_offset --corner tt --samples 10` on revision c3cc71774e3e, schematic view with the kit's transistors. A term that moves out's DC level moves the amplitude by the same amount with the opposite sign, because the loop holds the peak.

@@ -186,3 +186,29 @@ The trim command took the temperature and supply of each sign-off corner for its
 
 ## The integrator bench's operating point fell back to a transient
 The integrator block bench's transient part found its operating point only through ngspice's transient fallback, at every corner. Runs of its tt deck showed that the two open-loop copies, which measure the swing with 100 mV of error and 10 GOhm across the integrator, are the cause: with the swing-high copy left out, source stepping converged, and the failed stepping had pushed that copy's divider and degeneration resistors past the kit model's vmax. A .nodeset of both copies at their rails did not help. Their error now steps in at 10 us from zero, so the operating point has each copy balanced, and source stepping converges at tt, slow and fast (`signoff sim signoff/bianco_sine.toml integrator`, three corners, no fallback). The swing rows read 2.800, 2.802 and 2.755 V and 1.7, 1.9 and 0.11 mV as before, and the preset level moved by 2 mV, from the transient fallback's start state to the circuit's own.
+
+## Stability bench operating point with the preset start
+With the integrator of revision c4478eb, the stability bench's integrator branch found no operating point at slow: gmin and source stepping failed, and ngspice's transient fallback ended with the preset still asserted (preset at 2.1 V, because its 1 pF falls at only 0.1 V/us), which ties vg to ctl, so the AC sweep found no crossover. The same deck with eight 8 pF capacitors instead of two converged, although capacitors carry no DC current, so the deck sat on the edge of convergence and the capacitors only changed the order of the matrix.
+
+Copies of the deck at slow (`op` alone, run by hand outside signoff) were changed one device at a time and each was run with four changes that carry no DC current (two or eight capacitors, 1 pF more on vg, 10 kOhm more on the ctl load). With the clamp XMclamp or the preset switch XMpvg taken out, gmin stepping converged in all four, and with the fast-attack switch taken out, source stepping did. Each of the three joins vg to another node of the OTA loop. A sweep that raised every source of the deck together showed where source stepping has to jump. At 53% of full scale vcm passes the vref detector's threshold, vlow falls, run rises and preset drops from 1.59 V to 0 within one 0.2% step, and XMpvg then lets go of vg, which had been held on drive, the OTA's own output.
+
+XMpvg now presets vg from the preset tap instead of from drive. The preset holds drive on the same tap, so vg starts at the same level, but releasing the preset no longer opens a short from the OTA's output to its input. With that change source stepping converged in all six variants at slow (the four above and pk - rep of +-10 mV), gmin stepping still failed in each, and the stability bench gives every margin at tt, slow and fast without the fallback: integrator 90.7, 94.6 and 86.5 deg (`signoff sim signoff/bianco_sine.toml stability --corner tt,slow,fast --samples 0`, schematic).
+
+## Power-down with the start from vss
+With en low the IP drew 98 uA from vdd at tt, because the buffer kept its own reference so that out waited at its DC level, and 18 uA of it flowed into the load. The bias block now takes the buffer's current from the same switched reference as the other outputs, so en low stops every current and out falls to vss. The vdd current with en low is 3.4 nA at tt, 3.6 nA at slow and 49 nA at fast (osc bench, off_current_ua), and an operating point of the whole chip with en low puts every logic node of the comparator and the integrator at a rail, with the core's leakage the largest share (2.5 nA of 3.7 nA at tt, 44 of 54 nA at fast). The operating point with en low converges by gmin stepping at every corner.
+
+A start from vss steps out by 1.8 V, which grew into a 790 mV first cycle when gm was on. The bias block therefore holds the transconductor's current for about 24 us after en (ready), and the integrator takes ready as its en. The attempts on the start from there, each `signoff sim signoff/bianco_sine.toml osc` with `--samples 0` on the extracted core, outside CI:
+
+| Attempt | Change | tt | slow | fast |
+|---|---|---|---|---|
+| 1 | the start settings of revision c4478eb (zero at 8/22 of vref, 75 nA boost, replica 0.19 V below rep), 0.4 ms runs | approached from below | no start by 0.4 ms: ctl 1.06 V after the release, below lock, and the sine decayed to nothing while the integrator rose | approached from below |
+| 2 | zero at 9/22 of vref, 130 nA boost | not run | 0%, start-up 0.62 ms | 10.05%: 16, 38, 84, 189, 354 and 438 mV in successive cycles, the boost still on at 189 mV |
+| 3 | replica 0.25 V below rep, so that the boost fades earlier | 0%, 0.46 ms | 0%, 0.58 ms | 3.6%, 0.14 ms |
+
+The charge of out at en reads as the first cycle of the record, 222 to 257 mV, under the settled amplitude at every corner.
+
+## Bias settling kicked by the start delay
+With ib_gm cut by one PMOS switch, the bias bench's other outputs left their 1% band again when ready rose, so bias_settling read 24.0 us against 10 us. Saved nodes showed gm_on rising from 1.43 to 2.58 V while both switches were off. The switch to the dump turns off as soon as ready passes about 0.7 V, while the switch to ib_gm needs ready_b, which the long first inverter drives slowly, to fall below 0.7 V. The step reached the shared cascode gate line pc (2.097 to 2.129 V) and moved ib_buf by 2%. A dump into a diode like the transconductor's input, a sharp inverter for the ib_gm switch and smaller switches did not help by themselves. 0.5 pF on gm_on holds it while both switches are off, and the bench then gives 1.06, 1.02 and 0.90 us at tt, slow and fast (`signoff sim signoff/bianco_sine.toml bias --corner tt,slow,fast --samples 0`).
+
+## Lock case's operating point with the start delay
+The lock case (ctl_start=2.5, en_at=1n) starts with en low at its operating point, as before. With the start delay its integrator would preset again until ready, so the case sets the bias block's ramp high as well. The operating point then fell back to the transient at tt and slow, because ready was high while no bias current flowed, and nothing held the OTA's first stage, which en low holds off. An operating point with en already high and ctl held at the top failed at slow and fast (at fast the transient fallback stopped at its first point, at node xdut.pk). The case now also sets the OTA's first stage at vdd, where en low would hold it, and the operating point converges by gmin stepping at tt, slow and fast.
