@@ -26,14 +26,14 @@ The capacitors' top plates sit on zero, which the OTA drives through the zero re
 
 While en is low every bias current is off, the buffer included, and out falls to vss through its load. The IP then draws only leakage from vdd: 3.4 nA at tt, 3.6 nA at slow and 49 nA at fast (off_current_ua, osc bench). z stays at 0.818 vref through R1, and the vref pin still feeds R1 and the dividers of the integrator, about 25 to 28 uA. Every logic node sits at a rail (comparator stage, its output inverters, the integrator's preset and fast-attack logic), checked by an operating point of the whole chip with en low at each corner.
 
-The bias block starts every current at en except the transconductor's, which waits for ready. ready comes from a quarter unit charging 4 pF through a long inverter, about 24 us after en (23.5 to 23.8 us over the corners, bias bench). Until then ib_gm flows into a diode like the transconductor's input, so the shared gate lines see no step when it moves over. With gm at zero the step at out decays in the passive network instead of exciting the oscillation. out rises to about 2.3 V while C1's charge leaves through R1, and it is back at its DC level within about 10 us. A step of 1.8 V into the running oscillator gave a first cycle of 790 mV (doc/failures.md).
+The bias block starts every current at en except the transconductor's, which waits for ready. ready comes from 4 MOhm of rhigh charging 8 pF, squared by a long inverter, 21 us after en at tt, 35 us at slow and 11 us at fast (bias bench), which follows rhigh's temperature coefficient. Until then ib_gm flows into a diode like the transconductor's input, so the shared gate lines see no step when it moves over. With gm at zero the step at out decays in the passive network instead of exciting the oscillation. out rises to about 2.3 V while C1's charge leaves through R1, and it is back at its DC level within about 10 us. A step of 1.8 V into the running oscillator gave a first cycle of 790 mV (doc/failures.md).
 
 | Time after en | Event |
 |---|---|
 | 0 | bias on except ib_gm; the buffer drives out from vss to its DC level; pk held low |
-| about 24 us | ready: ib_gm on, the integrator's en released, pk released |
-| about 44 us | the integrator's preset lets go of ctl and vg |
-| 0.13 to 0.57 ms | start-up, amplitude within 90% (fast to slow) |
+| 11 to 35 us | ready: ib_gm on, the integrator's en released, pk released |
+| 20 us after ready | the integrator's preset lets go of ctl and vg |
+| 0.10 to 0.58 ms | start-up, every later cycle within 90% of the amplitude (fast to slow) |
 
 The integrator takes ready as its en. The envelope grows at A/(2 C1), 10 mV/us for each uS of excess gm at 400 mV, which is a factor of about 1.28 per cycle and uS at 100 kHz. The detector sees each new peak once a cycle, so the first peak stays within 10% of the settled amplitude only if gm is close to its locked level when the sine reaches 400 mV. The locked level spreads over 0.16 V of ctl across the corners (1.18, 1.11 and 1.01 V at slow, tt and fast), so no fixed preset of gm can do this. The integrator's own level is therefore preset below lock at every corner, and the sine is started by two currents into zero that the OTA passes through the zero resistor alone, so that they move ctl without charging the capacitors.
 
@@ -42,13 +42,13 @@ The integrator takes ready as its en. The envelope grows at A/(2 C1), 10 mV/us f
 - As the sine grows past 150 to 250 mV, the boost fades and the proportional path falls with pk - rep, so ctl returns toward the integrator's level, which lies below lock. The sine then settles toward 400 mV from below while the integrator closes the gap. The boost's replica sits 0.25 V below rep, so that it fades before the growth at fast (about a factor of 2 a cycle) carries the sine past 400 mV.
 - pk is pulled to about a PMOS threshold above vss while the integrator's en is low, so that both paths see how small the sine is at the release.
 
-| Corner | startup_overshoot_pct | Start-up | Settling to 5% | Envelope ripple | ctl_v | Locked by | off_current_ua |
-|---|---|---|---|---|---|---|---|
-| tt | -0.0002% | 0.458 ms | 0.588 ms | 0.034% | 1.114 V | 1.03 ms | 0.0034 |
-| slow | 0% | 0.578 ms | 0.694 ms | 0.072% | 1.177 V | 1.17 ms | 0.0036 |
-| fast | 1.6% | 0.132 ms | 0.215 ms | 0.016% | 1.014 V | 0.60 ms | 0.049 |
+| Corner | startup_overshoot_pct | Start-up | Settling to 5% | Envelope ripple | Amplitude | ctl_v | ctl slope | Locked by | off_current_ua |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0% | 0.455 ms | 0.586 ms | 0.031% | 403.2 mV | 1.114 V | 0.00001 V/ms | 1.02 ms | 0.0034 |
+| slow | 0% | 0.576 ms | 0.706 ms | 0.069% | 406.2 mV | 1.177 V | 0.00001 V/ms | 1.18 ms | 0.0036 |
+| fast | 1.19% | 0.103 ms | 0.195 ms | 0.011% | 397.9 mV | 1.014 V | 0.00006 V/ms | 0.59 ms | 0.049 |
 
-The tt and fast rows are `signoff sim signoff/bianco_sine.toml osc --corner tt,slow,fast --samples 0` on revision 863d61f, extracted core with schematic blocks. In that run the slow corner stopped at 1.054 ms with "timestep too small" at the comparator's node xdut.xcmp.mirror, so its row comes from the same bench with en at 20 us (`--at en_at=20u`) on the circuits of that revision before the bias block's dump diode and gm_on capacitor were added. Locked by is the end of the first window of 20 cycles after which every window has an envelope ripple under 1% and a ctl slope within 0.01 V/ms. At fast the first two large cycles reach 403 and 404 mV, the amplitude falls back to 326 mV and settles from below.
+The runs are `signoff sim signoff/bianco_sine.toml osc --corner tt,slow,fast --samples 0 -j 3 --at code=22 --at ctl_start=0 --at en_at=10u --at tstop=1.6m` on revision c6e8740, extracted core with schematic blocks. Locked by is the end of the first window of 20 cycles after which every window has an envelope ripple under 1% and a ctl slope within 0.01 V/ms, so the osc bench's 1.6 ms leaves at least 0.4 ms of margin at every corner. At fast the sine passes 93, 205, 346 and 403 mV in successive cycles, falls back to 322 mV and settles from below. On revision 863d61f, whose delay was 24 us at every corner, the same bench stopped at slow at 1.054 ms with "timestep too small" at the comparator's node xdut.xcmp.mirror, one of the comparator stops of doc/failures.md.
 
 ## Offset terms under mismatch
 

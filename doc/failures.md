@@ -197,18 +197,22 @@ XMpvg now presets vg from the preset tap instead of from drive. The preset holds
 ## Power-down with the start from vss
 With en low the IP drew 98 uA from vdd at tt, because the buffer kept its own reference so that out waited at its DC level, and 18 uA of it flowed into the load. The bias block now takes the buffer's current from the same switched reference as the other outputs, so en low stops every current and out falls to vss. The vdd current with en low is 3.4 nA at tt, 3.6 nA at slow and 49 nA at fast (osc bench, off_current_ua), and an operating point of the whole chip with en low puts every logic node of the comparator and the integrator at a rail, with the core's leakage the largest share (2.5 nA of 3.7 nA at tt, 44 of 54 nA at fast). The operating point with en low converges by gmin stepping at every corner.
 
-A start from vss steps out by 1.8 V, which grew into a 790 mV first cycle when gm was on. The bias block therefore holds the transconductor's current for about 24 us after en (ready), and the integrator takes ready as its en. The attempts on the start from there, each `signoff sim signoff/bianco_sine.toml osc` with `--samples 0` on the extracted core, outside CI:
+A start from vss steps out by 1.8 V, which grew into a 790 mV first cycle when gm was on. The bias block therefore holds the transconductor's current for 11 to 35 us after en (ready), and the integrator takes ready as its en. The attempts below ran with a first form of the delay, a quarter unit charging 4 pF, which gave 24 us at every corner. The attempts on the start from there, each `signoff sim signoff/bianco_sine.toml osc` with `--samples 0` on the extracted core, outside CI:
 
 | Attempt | Change | tt | slow | fast |
 |---|---|---|---|---|
 | 1 | the start settings of revision c4478eb (zero at 8/22 of vref, 75 nA boost, replica 0.19 V below rep), 0.4 ms runs | approached from below | no start by 0.4 ms: ctl 1.06 V after the release, below lock, and the sine decayed to nothing while the integrator rose | approached from below |
 | 2 | zero at 9/22 of vref, 130 nA boost | not run | 0%, start-up 0.62 ms | 10.05%: 16, 38, 84, 189, 354 and 438 mV in successive cycles, the boost still on at 189 mV |
 | 3 | replica 0.25 V below rep, so that the boost fades earlier | 0%, 0.46 ms | 0%, 0.58 ms | 3.6%, 0.14 ms |
+| 4 | attempt 3 with the delay charged through 4 MOhm (below), 21, 35 and 11 us; revision c6e8740, en at 10 us | 0%, 0.46 ms | 0%, 0.58 ms | 1.19%, 0.10 ms |
 
-The charge of out at en reads as the first cycle of the record, 222 to 257 mV, under the settled amplitude at every corner.
+Attempts 1 to 3 started en at 20 us. The charge of out at en reads as the first cycle of the record, 222 to 257 mV, under the settled amplitude at every corner. Attempt 3 on revision 863d61f with en at 10 us stopped at slow at 1.054 ms with "timestep too small" at the comparator's node xdut.xcmp.mirror, the comparator's flip of "Runs stopped at the comparator's flip" above, and the comparator was left as it is.
 
 ## Bias settling kicked by the start delay
 With ib_gm cut by one PMOS switch, the bias bench's other outputs left their 1% band again when ready rose, so bias_settling read 24.0 us against 10 us. Saved nodes showed gm_on rising from 1.43 to 2.58 V while both switches were off. The switch to the dump turns off as soon as ready passes about 0.7 V, while the switch to ib_gm needs ready_b, which the long first inverter drives slowly, to fall below 0.7 V. The step reached the shared cascode gate line pc (2.097 to 2.129 V) and moved ib_buf by 2%. A dump into a diode like the transconductor's input, a sharp inverter for the ib_gm switch and smaller switches did not help by themselves. 0.5 pF on gm_on holds it while both switches are off, and the bench then gives 1.06, 1.02 and 0.90 us at tt, slow and fast (`signoff sim signoff/bianco_sine.toml bias --corner tt,slow,fast --samples 0`).
 
 ## Lock case's operating point with the start delay
 The lock case (ctl_start=2.5, en_at=1n) starts with en low at its operating point, as before. With the start delay its integrator would preset again until ready, so the case sets the bias block's ramp high as well. The operating point then fell back to the transient at tt and slow, because ready was high while no bias current flowed, and nothing held the OTA's first stage, which en low holds off. An operating point with en already high and ctl held at the top failed at slow and fast (at fast the transient fallback stopped at its first point, at node xdut.pk). The case now also sets the OTA's first stage at vdd, where en low would hold it, and the operating point converges by gmin stepping at tt, slow and fast.
+
+## Start delay's ramp lost the stability bench again
+With the delay's ramp charged by a current source and 0.5 pF on gm_on, the stability bench fell back to the transient at slow in both branches, and at tt in nine of its eleven operating points, where the transconductor probes then gave no crossover. The same deck at slow converged by source stepping with only the 0.5 pF taken out, which carries no DC current, so the deck was again on the edge of convergence. A ramp charged by a saturated current source has no DC path of its own, and gmin stepping moves it across the threshold of ready, which switches ib_gm and starts the transconductor inside the stepping. The ramp is now charged from vdd through 4 MOhm of rhigh onto 8 pF. Every operating point of the stability bench at tt, slow and fast then converged by source stepping, and the bench gives buffer 64.5, 79.6 and 49.3 deg and integrator 90.7, 94.6 and 86.5 deg, with bias_settling at 1.04, 1.01 and 0.89 us (`signoff sim signoff/bianco_sine.toml stability bias --corner tt,slow,fast --samples 0` on revision c6e8740). The delay now follows rhigh's temperature coefficient: 21.3 us at tt, 34.7 us at slow and 11.4 us at fast.
