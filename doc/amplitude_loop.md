@@ -50,6 +50,8 @@ The integrator takes ready as its en. The envelope grows at A/(2 C1), 10 mV/us f
 
 The runs are `signoff sim signoff/bianco_sine.toml osc --corner tt,slow,fast --samples 0 -j 3 --at code=22 --at ctl_start=0 --at en_at=10u --at tstop=1.6m` on revision c6e8740, extracted core with schematic blocks. Locked by is the end of the first window of 20 cycles after which every window has an envelope ripple under 1% and a ctl slope within 0.01 V/ms, so the osc bench's 1.6 ms leaves at least 0.4 ms of margin at every corner. At fast the sine passes 93, 205, 346 and 403 mV in successive cycles, falls back to 322 mV and settles from below. On revision 863d61f, whose delay was 24 us at every corner, the same bench stopped at slow at 1.054 ms with "timestep too small" at the comparator's node xdut.xcmp.mirror, one of the comparator stops of doc/failures.md.
 
+The lock case (ctl_start=2.5, en_at=1n, 2.2 ms) starts with the bias block's ramp already high, so that ready does not preset the integrator again, and with the OTA's first stage held off at its operating point, where en low would hold it. It settles within 5% in 0.414, 0.519 and 0.439 ms at tt, slow and fast, with ctl slopes under 0.00001 V/ms at the end (`signoff sim signoff/bianco_sine.toml osc --corner tt,slow,fast --samples 0 --at ctl_start=2.5 --at en_at=1n --at tstop=2.2m` on revision c6e8740). At slow fast attack cuts gm so far that the clipping sine dies out near 0.3 ms and grows again from below.
+
 ## Offset terms under mismatch
 
 Each term is measured on its own block bench under the ten fixed mismatch seeds that signoff draws at tt. The runs are `signoff sim signoff/bianco_sine.toml buffer_offset gm_offset peak_detector integrator_offset --corner tt --samples 10` on revision c3cc71774e3e, schematic view with the kit's transistors. A term that moves out's DC level moves the amplitude by the same amount with the opposite sign, because the loop holds the peak.
