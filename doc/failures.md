@@ -179,7 +179,7 @@ A first counter deck ended the run with `stop when v(done_v) > 0.5` while its `.
 The osc bench's step bound was raised from 40 to 100 ns, which ran the bench at tt 22% faster with amplitude, frequency and THD within 0.3%. The crossing run slow_cold, which is the slow corner, then stopped in its lock_from_top variant (ctl started at 2.5 V) at 0.566 ms with "timestep too small", naming ibias. A copy of the deck that saved the comparator's nodes showed the comparator at rest (left 3.0 V, right 2.13 V, sq low), out at 2.51 V just after its positive peak with fast attack asserted, and ibias steady at 1.245 V. A second copy that saved every node, cut at 0.57 ms, stopped at the same time. Over its last 300 ns the fastest node was the output of the transconductor's n-side input loop, ctl_n (the gate of XM2N and XM3N, which copy the current forced into the degeneration), which fell from 2.76 to 2.42 V at a growing rate, while n rose through 2.29 V. The sine was still at about 0.72 V peak from the top of the gm range, so n had left the range where that loop is linear, and its output slewed faster than a 100 ns step could follow. The same run at the slow corner had completed with the 40 ns bound in every earlier sign-off run, so the bound went back to 40 ns, and the records outside CI were restarted with it.
 
 ## Robustness draw 20005 stopped at the fast-attack trip
-`make robustness` on revision df19df6 ran 20 mismatch draws of seed 2 at tt, and draw 20005 stopped at 0.315 ms with "timestep too small", naming vref (doc/robustness.md). The other 20 runs completed. A copy of the draw's deck that saved every node stopped at the same time. Over its last 250 ns the integrator's fast-attack node attack rose from 0.11 to 1.16 V, the gate of the NAND pair XMNAND_N1 and XMNAND_P1, and fast_b began to fall (3.30 to 2.97 V), while out stood at 2.17 V on the first large peak of start-up. The step collapsed at this logic edge inside the integrator, as it did at the comparator's flip before. It is not mended: the edge needs a slower slope at attack, for example a small capacitor or a weaker pull-up on it, and that change to the integrator would have to be run again at every corner and in every sample.
+`make robustness` on revision df19df6 ran 20 mismatch draws of seed 2 at tt, and draw 20005 stopped at 0.315 ms with "timestep too small", naming vref (doc/robustness.md). The other 20 runs completed. A copy of the draw's deck that saved every node stopped at the same time. Over its last 250 ns the integrator's fast-attack node attack rose from 0.11 to 1.16 V, the gate of the NAND pair XMNAND_N1 and XMNAND_P1, and fast_b began to fall (3.30 to 2.97 V), while out stood at 2.17 V on the first large peak of start-up. The step collapsed at this logic edge inside the integrator, as it did at the comparator's flip before. It is not mended: the edge needs a slower slope at attack, for example a small capacitor or a weaker pull-up on it, and that change to the integrator would have to be run again at every corner and in every sample. With the power-down start, draws 20001 to 20005 ran to their end (`signoff sim signoff/bianco_sine.toml osc --corner tt --samples 5 --seed 2 -j 2 --at code=22 --at ctl_start=0 --at en_at=10u --at tstop=0.6m` on revision 7981dc0, cut at 0.6 ms, before lock). None overshot (startup_overshoot_pct 0% in each), start-up took 0.39 to 0.41 ms, and draw 20005 passed 0.315 ms, because its start no longer trips fast attack. The NAND's edge itself was not changed and is not exercised by these runs, so the stop is avoided rather than mended.
 
 ## The trim ran at the corner's temperature
 The trim command took the temperature and supply of each sign-off corner for its middle-code run and its three confirmation runs, so the slow corner was trimmed at -40 C and 3.0 V and the fast one at 125 C and 3.6 V, and the drift was then taken against those frequencies. The specification trims at 27 C. The trim runs now set 27 C, 3.3 V and vddd 1.2 V at every process corner, and only the four hold runs take the supply and temperature extremes. On the clean-clone run of a9eaa18 the slow corner trims at code 1 (0.33%, against code 2 before) and the fast one at code 35 (0.14%, against 32), and the drift is 2.43 to 2.83% against 2.48 to 4.00% before.
