@@ -5,7 +5,7 @@ bianco-sine oscillator from enable to settled output
 
 * Run settings, changed with signoff sim --at NAME=VALUE
 * code: trim code on t5..t0, 22 is the design code at tt
-* en_at: rising edge of en
+* en_at: rising edge of en; the vdd current with en low is taken over the half before it
 * vref_delay: vref rises this long after en, 0 holds it from the start
 * ctl_start: gm control level at the start with the preset released, 0 leaves the integrator's own preset
 * tstop: end of the transient
@@ -43,11 +43,15 @@ Cload out 0 10p
 Rload out 0 100k
 Xgate sq_b sq vddd 0 sg13g2_inv_1
 
-* Start the integrator from ctl_start with its preset already released, as
-* after an overload with en high. Its capacitors hold ctl_start - vcm, so that
-* ctl stays there until the loop moves it. Run with en_at=1n for that case.
+* Start the integrator from ctl_start with its preset released and the bias
+* block's start delay run out, as after an overload with en high. Its
+* capacitors hold ctl_start - vcm, so that ctl stays there until the loop moves
+* it. Run with en_at=1n for that case. ready is then high before the bias
+* currents flow, so the OTA's first stage is held off as en low would hold it.
+* An operating point with en already high and ctl held at the top failed at
+* slow and fast.
 .if (ctl_start > 0)
-.ic v(xdut.vctl)={ctl_start} v(xdut.xint.xfeedback.zero)={ctl_start} v(xdut.xint.vg)=1.2 v(xdut.xint.xcore.preset)=0
+.ic v(xdut.vctl)={ctl_start} v(xdut.xint.zero)={ctl_start} v(xdut.xint.vg)=1.2 v(xdut.xint.xcore.preset)=0 v(xdut.xbias.ramp)={vdd} v(xdut.xint.xcore.first)={vdd}
 .endif
 
 .save v(out) v(en) i(vdd) v(xdut.vctl)

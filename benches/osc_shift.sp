@@ -4,13 +4,13 @@ bianco-sine oscillator with out's level shifted at the amplitude detector
 * which the top cell itself must not hold. Keep it equal to the top otherwise.
 .subckt bianco_sine_shifted vdd vss vddd ibias vref en t0 t1 t2 t3 t4 t5 out sq
 
-Xbias vdd vss ibias en ib_gm ib_buf ib_pk ib_int ib_cmp bias
+Xbias vdd vss ibias en ib_gm ib_buf ib_pk ib_int ib_cmp ready bias
 Xcore vdd vss vref vctl ib_gm ib_buf t0 t1 t2 t3 t4 t5 out vmid core
 
 * amplitude loop, its detector fed from out through the test shift
 Vshift detect out {shift}
-Xpk vdd vss detect vref en pk rep pkn repn fast ib_pk peak_detector
-Xint vdd vss pk rep pkn repn en vref vctl fast ib_int integrator
+Xpk vdd vss detect vref ready pk rep pkn repn fast ib_pk peak_detector
+Xint vdd vss pk rep pkn repn ready vref vctl fast ib_int integrator
 
 * squared sine, high while out is above vmid
 Xcmp vdd vss vmid out cmp ib_cmp comparator
@@ -23,13 +23,14 @@ Cw_rep rep vss 10f
 Cw_pkn pkn vss 10f
 Cw_repn repn vss 10f
 Cw_cmp cmp vss 15f
+Cw_ready ready vss 15f
 .ends bianco_sine_shifted
 
 .param vdd=3.3 vddd=1.2
 
 * Run settings, changed with signoff sim --at NAME=VALUE
 * code: trim code on t5..t0, 22 is the design code at tt
-* en_at: rising edge of en
+* en_at: rising edge of en; the vdd current with en low is taken over the half before it
 * vref_delay: vref rises this long after en, 0 holds it from the start
 * ctl_start: gm control level at the start with the preset released, 0 leaves the integrator's own preset
 * tstop: end of the transient
@@ -68,11 +69,15 @@ Cload out 0 10p
 Rload out 0 100k
 Xgate sq_b sq vddd 0 sg13g2_inv_1
 
-* Start the integrator from ctl_start with its preset already released, as
-* after an overload with en high. Its capacitors hold ctl_start - vcm, so that
-* ctl stays there until the loop moves it. Run with en_at=1n for that case.
+* Start the integrator from ctl_start with its preset released and the bias
+* block's start delay run out, as after an overload with en high. Its
+* capacitors hold ctl_start - vcm, so that ctl stays there until the loop moves
+* it. Run with en_at=1n for that case. ready is then high before the bias
+* currents flow, so the OTA's first stage is held off as en low would hold it.
+* An operating point with en already high and ctl held at the top failed at
+* slow and fast.
 .if (ctl_start > 0)
-.ic v(xdut.vctl)={ctl_start} v(xdut.xint.xfeedback.zero)={ctl_start} v(xdut.xint.vg)=1.2 v(xdut.xint.xcore.preset)=0
+.ic v(xdut.vctl)={ctl_start} v(xdut.xint.zero)={ctl_start} v(xdut.xint.vg)=1.2 v(xdut.xint.xcore.preset)=0 v(xdut.xbias.ramp)={vdd} v(xdut.xint.xcore.first)={vdd}
 .endif
 
 .save v(out) v(en) i(vdd) v(xdut.vctl)

@@ -15,10 +15,13 @@ XMpdiode pref pref vdd vdd sg13_hv_pmos w=8u l=10u ng=8      ; eight units of 1u
 XMsource pkn pref vdd vdd sg13_hv_pmos w=1u l=10u ng=1       ; one unit, 25 nA droops pkn upward like pk
 XMrsource repn pref vdd vdd sg13_hv_pmos w=8u l=10u ng=8     ; eight units, the trough replica at 8 times its droop
 
-* Hold pkn at vdd while en is low. From where the operating point left it,
-* 25 nA took about 0.9 ms to bring pkn up to the trough, and the loop read a
-* large sine all that time.
-XMpkn_preset pkn en vdd vdd sg13_hv_pmos w=1u l=0.4u          ; minimum, its leakage only adds to the droop
+* Pull pkn up while en is high and ready is still low. From where the
+* follower leaves it while out is at vss, 25 nA took about 0.9 ms to bring pkn
+* up to the trough, and the loop read a large sine all that time. The pull-up
+* is a current from pref, because out charges from vss during the delay and
+* the trough follower conducts against it, and with en low it carries nothing.
+XMpkn_source pkn_pull pref vdd vdd sg13_hv_pmos w=4u l=0.5u      ; W/L 8 against the diode's 0.8, about 2 uA
+XMpkn_switch pkn en pkn_pull vdd sg13_hv_pmos w=1u l=0.4u        ; minimum, open once ready rises
 
 * Follow the peak and the reference
 XMfollow vdd in pk vss sg13_hv_nmos w=40u l=2u ng=8     ; wide, so that the 200 nA peak pulse stays in weak inversion
@@ -79,6 +82,7 @@ Cw_bleed bleed vss 3f
 Cw_pkn pkn vss 10f
 Cw_repn repn vss 10f
 Cw_pref pref vss 5f
+Cw_pkn_pull pkn_pull vss 3f
 Cw_trough_ref trough_ref vss 10f
 
 .ends peak_detector

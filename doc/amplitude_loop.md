@@ -38,9 +38,71 @@ The comparison stage holds two PMOS pairs with source degeneration into one NMOS
 | Fast-attack current | 100 nA | 1.56 V/ms |
 | Fast-attack threshold | pk - rep of n Ut ln 16 | 75, 95 and 124 mV at slow, tt and fast |
 
+The comparison stage is a PMOS pair with source degeneration and a mirror load, whose output current is integrated on 16 pF by a Miller OTA with a series resistor for the zero. Fast attack is a comparator with a built-in offset that switches a fixed current into the OTA's virtual ground (vg). A clamp feeds current into vg once ctl rises a PMOS threshold above cm1 (2.1 V), so that the integrator itself stops ctl just above the gm range and no state winds up behind it.
+
+| Parameter | Value at tt | Note |
+|---|---|---|
+| Comparison tail current | 12.5 nA | PI slew 0.8 V/ms into 16 pF |
+| Degeneration | 8 MOhm a side, rhigh | about 25% higher at the slow corner |
+| Transconductance | 75 nS | a stray of 0.1 nA at vg moves the balance by 1.3 mV |
+| Integrator capacitor | 16 pF, top plates on zero | |
+| Zero resistor | 2.04 MOhm, rppd | zero near 4.9 kHz |
+| Fast-attack current | 100 nA | 6.25 V/ms, and a 0.2 V step through the zero resistor |
+| Fast-attack threshold | pk - rep of n Ut ln 16 | 75, 95 and 124 mV at slow, tt and fast |
+| Clamp | ctl at cm1 plus a PMOS threshold | 2.55 to 2.85 V over the corners |
+| Proportional path | 50 nA, 8 MOhm a side, into zero | 0.22 V/V on ctl, linear over +-0.47 V of pk - rep |
+| Start boost | 130 nA out of zero | 0.27 V on ctl while pk is more than about 0.25 V below rep |
+| Start level of zero | 0.9 V (9/22 of vref) while en is low | |
+
 The capacitors' top plates sit on zero, which the OTA drives through the zero resistor. In mismatch runs with the project's gmin, ngspice put about 0.12 nA to ground on each top plate, which on vg had moved the balance of an earlier stage by 38 mV (doc/failures.md).
 
 The integrator bench measures ki and kp from steps of pk alone, so they read half of the loop's gain for an amplitude error: ki is 438, 312 and 632 /s at tt, slow and fast (607 and 1207 /s at slow and fast with the single pair, on revision 95ac555). The OTA loop's phase margin is 90.2, 93.9 and 86.2 degrees, and the stability bench reads 90.6, 94.5 and 86.5 degrees with its operating point found without the transient fallback at every corner (`signoff sim signoff/bianco_sine.toml integrator integrator_offset stability --corner tt,slow,fast --samples 0` on revision 3d7b903, schematic).
+
+## Power-down and start-up
+
+While en is low every bias current is off, the buffer included, and out falls to vss through its load. The IP then draws only leakage from vdd: 3.4 nA at tt, 3.6 nA at slow and 49 nA at fast (off_current_ua, osc bench). z stays at 0.818 vref through R1, and the vref pin still feeds R1 and the dividers of the integrator, about 25 to 28 uA. Every logic node sits at a rail (comparator stage, its output inverters, the integrator's preset and fast-attack logic), checked by an operating point of the whole chip with en low at each corner.
+
+The bias block starts every current at en except the transconductor's, which waits for ready. ready comes from 4 MOhm of rhigh charging 8 pF, squared by a long inverter, 21 us after en at tt, 35 us at slow and 11 us at fast (bias bench), which follows rhigh's temperature coefficient. Until then ib_gm flows into a diode like the transconductor's input, so the shared gate lines see no step when it moves over. With gm at zero the step at out decays in the passive network instead of exciting the oscillation. out rises to about 2.3 V while C1's charge leaves through R1, and it is back at its DC level within about 10 us. A step of 1.8 V into the running oscillator gave a first cycle of 790 mV (doc/failures.md).
+
+| Time after en | Event |
+|---|---|
+| 0 | bias on except ib_gm; the buffer drives out from vss to its DC level; pk held low |
+| 11 to 35 us | ready: ib_gm on, the integrator's en released, pk released |
+| 20 us after ready | the integrator's preset lets go of ctl and vg |
+| 0.10 to 0.58 ms | start-up, every later cycle within 90% of the amplitude (fast to slow) |
+
+The integrator takes ready as its en. The envelope grows at A/(2 C1), 10 mV/us for each uS of excess gm at 400 mV, which is a factor of about 1.28 per cycle and uS at 100 kHz. The detector sees each new peak once a cycle, so the first peak stays within 10% of the settled amplitude only if gm is close to its locked level when the sine reaches 400 mV. The locked level spreads over 0.16 V of ctl across the corners (1.18, 1.11 and 1.01 V at slow, tt and fast), so no fixed preset of gm can do this. The integrator's own level is therefore preset below lock at every corner, and the sine is started by two currents into zero that the OTA passes through the zero resistor alone, so that they move ctl without charging the capacitors.
+
+- While its en is low, zero is held at 0.9 V while the preset holds ctl and vg at 1.21 V.
+- After ready, the start boost (130 nA) and the proportional path draw current through the zero resistor, so ctl stays near 1.15 V after the preset lets go. That is above the locked level at tt and fast, where the sine grows at once, and just below it at slow, where the integrator first raises ctl at up to 0.8 V/ms.
+- As the sine grows past 150 to 250 mV, the boost fades and the proportional path falls with pk - rep, so ctl returns toward the integrator's level, which lies below lock. The sine then settles toward 400 mV from below while the integrator closes the gap. The boost's replica sits 0.25 V below rep, so that it fades before the growth at fast (about a factor of 2 a cycle) carries the sine past 400 mV.
+- pk is pulled to about a PMOS threshold above vss while the integrator's en is low, so that both paths see how small the sine is at the release.
+
+| Corner | startup_overshoot_pct | Start-up | Settling to 5% | Envelope ripple | Amplitude | ctl_v | ctl slope | Locked by | off_current_ua |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0% | 0.455 ms | 0.586 ms | 0.031% | 403.2 mV | 1.114 V | 0.00001 V/ms | 1.02 ms | 0.0034 |
+| slow | 0% | 0.576 ms | 0.706 ms | 0.069% | 406.2 mV | 1.177 V | 0.00001 V/ms | 1.18 ms | 0.0036 |
+| fast | 1.19% | 0.103 ms | 0.195 ms | 0.011% | 397.9 mV | 1.014 V | 0.00006 V/ms | 0.59 ms | 0.049 |
+
+The runs are `signoff sim signoff/bianco_sine.toml osc --corner tt,slow,fast --samples 0 -j 3 --at code=22 --at ctl_start=0 --at en_at=10u --at tstop=1.6m` on revision c6e8740, extracted core with schematic blocks. Locked by is the end of the first window of 20 cycles after which every window has an envelope ripple under 1% and a ctl slope within 0.01 V/ms, so the osc bench's 1.6 ms leaves at least 0.4 ms of margin at every corner. At fast the sine passes 93, 205, 346 and 403 mV in successive cycles, falls back to 322 mV and settles from below. On revision 863d61f, whose delay was 24 us at every corner, the same bench stopped at slow at 1.054 ms with "timestep too small" at the comparator's node xdut.xcmp.mirror, one of the comparator stops of doc/failures.md.
+
+The lock case (ctl_start=2.5, en_at=1n, 2.2 ms) starts with the bias block's ramp already high, so that ready does not preset the integrator again, and with the OTA's first stage held off at its operating point, where en low would hold it. It settles within 5% in 0.414, 0.519 and 0.439 ms at tt, slow and fast, with ctl slopes under 0.00001 V/ms at the end (`signoff sim signoff/bianco_sine.toml osc --corner tt,slow,fast --samples 0 --at ctl_start=2.5 --at en_at=1n --at tstop=2.2m` on revision c6e8740). At slow fast attack cuts gm so far that the clipping sine dies out near 0.3 ms and grows again from below.
+
+## Offset terms under mismatch
+
+Each term is measured on its own block bench under the ten fixed mismatch seeds that signoff draws at tt. The runs are `signoff sim signoff/bianco_sine.toml buffer_offset gm_offset peak_detector integrator_offset --corner tt --samples 10` on revision c3cc71774e3e, schematic view with the kit's transistors. A term that moves out's DC level moves the amplitude by the same amount with the opposite sign, because the loop holds the peak.
+
+| Term | Bench and figure | Mean | Sigma | 3 sigma budget | Row |
+|---|---|---|---|---|---|
+| Buffer input offset (out - z) | buffer_offset.buffer_offset_mv | 5.1 mV | 5.5 mV | 8 mV | buffer_offset_mismatch, missed |
+| Transconductor output offset current times R1 | gm_offset.gm_offset_mv | 1.6 mV | 8.8 mV | 10 mV | gm_offset_mismatch, missed |
+| Follower against replica (pk - rep on a 400 mV sine) | peak_detector.residual_mv | -3.3 mV | 0.7 mV | 6 mV | peak_residual_mismatch, met |
+| Integrator's comparison (pk - rep at zero current into vg) | integrator_offset.integrator_offset_mv | 0.5 mV | 1.1 mV | 6 mV | integrator_offset_mismatch, met |
+| Root-sum-square of the random terms | | | 10.4 mV | 15 mV | |
+
+The fast-attack threshold on the same bench is 93.7 mV with a sigma of 3.4 mV (89 to 99 mV), 88 mV or more above the balance in every sample, so it sits more than 80 sigma of the balance away.
+
+The random spread is 31 mV at 3 sigma against 15 mV in the amplitude budget, and the two terms that move out's DC level make 98% of its variance. The loop still regulates the positive peak alone, so these terms pass into the amplitude. Regulating peak to peak, with a negative-peak follower, its own replica and a second input pair in the comparison, would cancel them and halve the detector's own terms. It is not built.
 
 ## Balance and fast-attack threshold over the corners
 

@@ -179,7 +179,7 @@ A first counter deck ended the run with `stop when v(done_v) > 0.5` while its `.
 The osc bench's step bound was raised from 40 to 100 ns, which ran the bench at tt 22% faster with amplitude, frequency and THD within 0.3%. The crossing run slow_cold, which is the slow corner, then stopped in its lock_from_top variant (ctl started at 2.5 V) at 0.566 ms with "timestep too small", naming ibias. A copy of the deck that saved the comparator's nodes showed the comparator at rest (left 3.0 V, right 2.13 V, sq low), out at 2.51 V just after its positive peak with fast attack asserted, and ibias steady at 1.245 V. A second copy that saved every node, cut at 0.57 ms, stopped at the same time. Over its last 300 ns the fastest node was the output of the transconductor's n-side input loop, ctl_n (the gate of XM2N and XM3N, which copy the current forced into the degeneration), which fell from 2.76 to 2.42 V at a growing rate, while n rose through 2.29 V. The sine was still at about 0.72 V peak from the top of the gm range, so n had left the range where that loop is linear, and its output slewed faster than a 100 ns step could follow. The same run at the slow corner had completed with the 40 ns bound in every earlier sign-off run, so the bound went back to 40 ns, and the records outside CI were restarted with it.
 
 ## Robustness draw 20005 stopped at the fast-attack trip
-`make robustness` on revision df19df6 ran 20 mismatch draws of seed 2 at tt, and draw 20005 stopped at 0.315 ms with "timestep too small", naming vref (doc/robustness.md). The other 20 runs completed. A copy of the draw's deck that saved every node stopped at the same time. Over its last 250 ns the integrator's fast-attack node attack rose from 0.11 to 1.16 V, the gate of the NAND pair XMNAND_N1 and XMNAND_P1, and fast_b began to fall (3.30 to 2.97 V), while out stood at 2.17 V on the first large peak of start-up. The step collapsed at this logic edge inside the integrator, as it did at the comparator's flip before. It is not mended: the edge needs a slower slope at attack, for example a small capacitor or a weaker pull-up on it, and that change to the integrator would have to be run again at every corner and in every sample.
+`make robustness` on revision df19df6 ran 20 mismatch draws of seed 2 at tt, and draw 20005 stopped at 0.315 ms with "timestep too small", naming vref (doc/robustness.md). The other 20 runs completed. A copy of the draw's deck that saved every node stopped at the same time. Over its last 250 ns the integrator's fast-attack node attack rose from 0.11 to 1.16 V, the gate of the NAND pair XMNAND_N1 and XMNAND_P1, and fast_b began to fall (3.30 to 2.97 V), while out stood at 2.17 V on the first large peak of start-up. The step collapsed at this logic edge inside the integrator, as it did at the comparator's flip before. It is not mended: the edge needs a slower slope at attack, for example a small capacitor or a weaker pull-up on it, and that change to the integrator would have to be run again at every corner and in every sample. With the power-down start, draws 20001 to 20005 ran to their end (`signoff sim signoff/bianco_sine.toml osc --corner tt --samples 5 --seed 2 -j 2 --at code=22 --at ctl_start=0 --at en_at=10u --at tstop=0.6m` on revision 7981dc0, cut at 0.6 ms, before lock). None overshot (startup_overshoot_pct 0% in each), start-up took 0.39 to 0.41 ms, and draw 20005 passed 0.315 ms, because its start no longer trips fast attack. The NAND's edge itself was not changed and is not exercised by these runs, so the stop is avoided rather than mended.
 
 ## The trim ran at the corner's temperature
 The trim command took the temperature and supply of each sign-off corner for its middle-code run and its three confirmation runs, so the slow corner was trimmed at -40 C and 3.0 V and the fast one at 125 C and 3.6 V, and the drift was then taken against those frequencies. The specification trims at 27 C. The trim runs now set 27 C, 3.3 V and vddd 1.2 V at every process corner, and only the four hold runs take the supply and temperature extremes. On the clean-clone run of a9eaa18 the slow corner trims at code 1 (0.33%, against code 2 before) and the fast one at code 35 (0.14%, against 32), and the drift is 2.43 to 2.83% against 2.48 to 4.00% before.
@@ -234,3 +234,33 @@ The first osc run at tt with peak-to-peak regulation missed the envelope ripple 
 
 ## Out's DC level still reached the amplitude through the followers' gains
 The first peak_to_peak run at tt (revision 9fc7214) read 404.28 mV at 0 mV and 407.37 mV at -20 mV, a change of 3.09 mV, 15% of the shift, and was stopped before its +20 mV run. A DC run of the followers alone gave the cause: a follower whose bulk is fixed passes 1/n of its gate's step in weak inversion. The crest NMOS follower passed 0.83, the trough PMOS follower with its well on vdd 0.73, and the integrator's NMOS level shift a further 0.83, so the trough path had 0.61 of the crest path's gain. The trough follower and its replica now have their wells on their sources, which gives them a gain of one and the trough path 0.82 in all, and lowers pkn by about 0.4 V. The trough residual rose from 1.0 to 2.9 mV at tt (peak_detector bench, revision b93af6d), and the peak_to_peak bench reads -0.067, -0.485 and 0.378 mV at tt, slow and fast on the same revision.
+
+## Stability bench operating point with the preset start
+With the integrator of revision c4478eb, the stability bench's integrator branch found no operating point at slow: gmin and source stepping failed, and ngspice's transient fallback ended with the preset still asserted (preset at 2.1 V, because its 1 pF falls at only 0.1 V/us), which ties vg to ctl, so the AC sweep found no crossover. The same deck with eight 8 pF capacitors instead of two converged, although capacitors carry no DC current, so the deck sat on the edge of convergence and the capacitors only changed the order of the matrix.
+
+Copies of the deck at slow (`op` alone, run by hand outside signoff) were changed one device at a time and each was run with four changes that carry no DC current (two or eight capacitors, 1 pF more on vg, 10 kOhm more on the ctl load). With the clamp XMclamp or the preset switch XMpvg taken out, gmin stepping converged in all four, and with the fast-attack switch taken out, source stepping did. Each of the three joins vg to another node of the OTA loop. A sweep that raised every source of the deck together showed where source stepping has to jump. At 53% of full scale vcm passes the vref detector's threshold, vlow falls, run rises and preset drops from 1.59 V to 0 within one 0.2% step, and XMpvg then lets go of vg, which had been held on drive, the OTA's own output.
+
+XMpvg now presets vg from the preset tap instead of from drive. The preset holds drive on the same tap, so vg starts at the same level, but releasing the preset no longer opens a short from the OTA's output to its input. With that change source stepping converged in all six variants at slow (the four above and pk - rep of +-10 mV), gmin stepping still failed in each, and the stability bench gives every margin at tt, slow and fast without the fallback: integrator 90.7, 94.6 and 86.5 deg (`signoff sim signoff/bianco_sine.toml stability --corner tt,slow,fast --samples 0`, schematic).
+
+## Power-down with the start from vss
+With en low the IP drew 98 uA from vdd at tt, because the buffer kept its own reference so that out waited at its DC level, and 18 uA of it flowed into the load. The bias block now takes the buffer's current from the same switched reference as the other outputs, so en low stops every current and out falls to vss. The vdd current with en low is 3.4 nA at tt, 3.6 nA at slow and 49 nA at fast (osc bench, off_current_ua), and an operating point of the whole chip with en low puts every logic node of the comparator and the integrator at a rail, with the core's leakage the largest share (2.5 nA of 3.7 nA at tt, 44 of 54 nA at fast). The operating point with en low converges by gmin stepping at every corner.
+
+A start from vss steps out by 1.8 V, which grew into a 790 mV first cycle when gm was on. The bias block therefore holds the transconductor's current for 11 to 35 us after en (ready), and the integrator takes ready as its en. The attempts below ran with a first form of the delay, a quarter unit charging 4 pF, which gave 24 us at every corner. The attempts on the start from there, each `signoff sim signoff/bianco_sine.toml osc` with `--samples 0` on the extracted core, outside CI:
+
+| Attempt | Change | tt | slow | fast |
+|---|---|---|---|---|
+| 1 | the start settings of revision c4478eb (zero at 8/22 of vref, 75 nA boost, replica 0.19 V below rep), 0.4 ms runs | approached from below | no start by 0.4 ms: ctl 1.06 V after the release, below lock, and the sine decayed to nothing while the integrator rose | approached from below |
+| 2 | zero at 9/22 of vref, 130 nA boost | not run | 0%, start-up 0.62 ms | 10.05%: 16, 38, 84, 189, 354 and 438 mV in successive cycles, the boost still on at 189 mV |
+| 3 | replica 0.25 V below rep, so that the boost fades earlier | 0%, 0.46 ms | 0%, 0.58 ms | 3.6%, 0.14 ms |
+| 4 | attempt 3 with the delay charged through 4 MOhm (below), 21, 35 and 11 us; revision c6e8740, en at 10 us | 0%, 0.46 ms | 0%, 0.58 ms | 1.19%, 0.10 ms |
+
+Attempts 1 to 3 started en at 20 us. The charge of out at en reads as the first cycle of the record, 222 to 257 mV, under the settled amplitude at every corner. Attempt 3 on revision 863d61f with en at 10 us stopped at slow at 1.054 ms with "timestep too small" at the comparator's node xdut.xcmp.mirror, the comparator's flip of "Runs stopped at the comparator's flip" above, and the comparator was left as it is.
+
+## Bias settling kicked by the start delay
+With ib_gm cut by one PMOS switch, the bias bench's other outputs left their 1% band again when ready rose, so bias_settling read 24.0 us against 10 us. Saved nodes showed gm_on rising from 1.43 to 2.58 V while both switches were off. The switch to the dump turns off as soon as ready passes about 0.7 V, while the switch to ib_gm needs ready_b, which the long first inverter drives slowly, to fall below 0.7 V. The step reached the shared cascode gate line pc (2.097 to 2.129 V) and moved ib_buf by 2%. A dump into a diode like the transconductor's input, a sharp inverter for the ib_gm switch and smaller switches did not help by themselves. 0.5 pF on gm_on holds it while both switches are off, and the bench then gives 1.06, 1.02 and 0.90 us at tt, slow and fast (`signoff sim signoff/bianco_sine.toml bias --corner tt,slow,fast --samples 0`).
+
+## Lock case's operating point with the start delay
+The lock case (ctl_start=2.5, en_at=1n) starts with en low at its operating point, as before. With the start delay its integrator would preset again until ready, so the case sets the bias block's ramp high as well. The operating point then fell back to the transient at tt and slow, because ready was high while no bias current flowed, and nothing held the OTA's first stage, which en low holds off. An operating point with en already high and ctl held at the top failed at slow and fast (at fast the transient fallback stopped at its first point, at node xdut.pk). The case now also sets the OTA's first stage at vdd, where en low would hold it, and the operating point converges by gmin stepping at tt, slow and fast.
+
+## Start delay's ramp lost the stability bench again
+With the delay's ramp charged by a current source and 0.5 pF on gm_on, the stability bench fell back to the transient at slow in both branches, and at tt in nine of its eleven operating points, where the transconductor probes then gave no crossover. The same deck at slow converged by source stepping with only the 0.5 pF taken out, which carries no DC current, so the deck was again on the edge of convergence. A ramp charged by a saturated current source has no DC path of its own, and gmin stepping moves it across the threshold of ready, which switches ib_gm and starts the transconductor inside the stepping. The ramp is now charged from vdd through 4 MOhm of rhigh onto 8 pF. Every operating point of the stability bench at tt, slow and fast then converged by source stepping, and the bench gives buffer 64.5, 79.6 and 49.3 deg and integrator 90.7, 94.6 and 86.5 deg, with bias_settling at 1.04, 1.01 and 0.89 us (`signoff sim signoff/bianco_sine.toml stability bias --corner tt,slow,fast --samples 0` on revision c6e8740). The delay now follows rhigh's temperature coefficient: 21.3 us at tt, 34.7 us at slow and 11.4 us at fast.
