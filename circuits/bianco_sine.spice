@@ -4,8 +4,7 @@
 Xbias vdd vss ibias en ib_gm ib_buf ib_pk ib_int ib_cmp ready bias
 Xcore vdd vss vref vctl ib_gm ib_buf t0 t1 t2 t3 t4 t5 out vmid core
 
-* amplitude loop
-* The detectors and the integrator start on ready, once out has settled after en
+* amplitude loop, started on ready once out has settled after en
 Xpk vdd vss out vref ready pk rep pkn repn fast ib_pk peak_detector
 Xint vdd vss pk rep pkn repn ready vref vctl fast ib_int integrator
 
