@@ -34,9 +34,13 @@ XMidle_pull idle vss vdd vdd sg13_hv_pmos w=0.5u l=40u      ; weak, about 0.2 uA
 XMidle_sense idle ib vss vss sg13_hv_nmos w=2u l=1u          ; pulls idle low whenever ib flows
 XMidle_clamp stage idle vss vss sg13_hv_nmos w=1u l=0.45u    ; minimum, holds a node only
 
-* Buffer the output with three inverters
-XMbuf1_n buf1 stage vss vss sg13_hv_nmos w=1u l=0.45u        ; minimum, a light load on stage
-XMbuf1_p buf1 stage vdd vdd sg13_hv_pmos w=2u l=0.4u         ; twice the NMOS for a centred threshold
+* Buffer the output with three inverters.
+* stage crosses the first inverter's threshold at 16 mV/ns at most, so that
+* inverter is long and narrow. With minimum devices it drew up to 200 uA of
+* crossing current at ff, -40 C and 3.6 V, and the whole-chip transient stopped
+* in the middle of that edge.
+XMbuf1_n buf1 stage vss vss sg13_hv_nmos w=0.5u l=2u         ; long, under 20 uA of crossing current
+XMbuf1_p buf1 stage vdd vdd sg13_hv_pmos w=1u l=2u           ; twice the NMOS for a centred threshold
 XMbuf2_n buf2 buf1 vss vss sg13_hv_nmos w=1u l=0.45u         ; minimum logic
 XMbuf2_p buf2 buf1 vdd vdd sg13_hv_pmos w=2u l=0.4u          ; minimum logic
 XMbuf3_n outp buf2 vss vss sg13_hv_nmos w=2u l=0.45u         ; drives the level-down inverter and the wire

@@ -186,3 +186,26 @@ The trim command took the temperature and supply of each sign-off corner for its
 
 ## The integrator bench's operating point fell back to a transient
 The integrator block bench's transient part found its operating point only through ngspice's transient fallback, at every corner. Runs of its tt deck showed that the two open-loop copies, which measure the swing with 100 mV of error and 10 GOhm across the integrator, are the cause: with the swing-high copy left out, source stepping converged, and the failed stepping had pushed that copy's divider and degeneration resistors past the kit model's vmax. A .nodeset of both copies at their rails did not help. Their error now steps in at 10 us from zero, so the operating point has each copy balanced, and source stepping converges at tt, slow and fast (`signoff sim signoff/bianco_sine.toml integrator`, three corners, no fallback). The swing rows read 2.800, 2.802 and 2.755 V and 1.7, 1.9 and 0.11 mV as before, and the preset level moved by 2 mV, from the transient fallback's start state to the circuit's own.
+
+## Crossing run stopped in the comparator's first inverter
+The crossing ff_wcs_cold_3v6 of the osc bench (ff, wcs passives, -40 C, 3.6 V, vddd 1.32 V, nominal variant to 0.8 ms, circuits of revision 95ac555) stopped at 0.6523 ms with "timestep too small", naming xdut.xcmp.buf2. A copy of its deck that saved every node of the comparator and the level-down inverter, with the drain currents of the three inverters, stopped at the same time. The decision pair had flipped, and stage rose from 0 to 1.33 V in 140 ns at up to 16 mV/ns while the steps stayed at 14 to 22 ns. In the last accepted step (22.3 ns) stage went from 0.98 to 1.33 V and buf1 from 3.50 to 3.27 V, and the current of XMbuf1_n and XMbuf1_p grew from 53 to 129 uA, which is the whole rise of the vdd current (212 to 288 uA). No other node moved by more than its drift, and buf2 was still at 0 V with its PMOS at 0.1 nA. Newton then failed at every step down to 5e-20 s.
+
+The same copy holds two earlier rising edges of stage (626.5 and 639.4 us) that reached almost the same state (stage 1.30 V, buf1 3.30 V, 280 uA) after a 20.8 ns step. There the next step was taken at 5 ns, the steps then fell below 1 ns, and buf1's crossing current (the smaller of its two drain currents) peaked at 198 uA. The stop is at the point where buf1, with minimum devices, switches from a few uA to about 200 uA of crossing current within one step of the slow stage edge. Why Newton failed at even the smallest step from that state was not found.
+
+buf1 is now long and narrow (NMOS 0.5u/2u and PMOS 1u/2u instead of 1u/0.45u and 2u/0.4u). In the same copy of the deck its crossing current peaks at 18.9 uA over the whole run, stage still rises at up to 16 mV/ns, and the copy runs to 0.8 ms. Its edges take about 110 time points within 1 us, as the edges that passed did before. A first attempt with 1u/4u and 2u/4u also ran to 0.8 ms, but its gate slowed stage to 6 mV/ns, and the delay grew to 811 to 821 ns and the hysteresis at fast to 43.5 mV.
+
+The comparator bench (`signoff sim signoff/bianco_sine.toml comparator --corner tt,slow,fast --samples 0`) gives, before and after:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Delay from a crossing to sq | 594 / 628 ns | 619 / 649 ns | 572 / 611 ns |
+| Hysteresis | 37.8 / 38.1 mV | 34.7 / 35.0 mV | 41.0 / 41.4 mV |
+| Kickback on vmid | 1.38 / 1.38 mV | 1.38 / 1.38 mV | 1.20 / 1.20 mV |
+| Duty of sq (comparator_duty) | 49.96 / 49.97% | 50.01 / 50.01% | 49.87 / 49.91% |
+| vdd current | 3.64 / 2.56 uA | 2.88 / 2.32 uA | 4.59 / 2.76 uA |
+
+With ib at zero, the comparator and the level-down inverter draw 0.22 nA from vdd and 0.01 nA from vddd at ff and -40 C, before and after (operating point of the two blocks alone, with either input above the other).
+
+The stopped crossing itself (`signoff sim` of the osc bench at ff_wcs_cold_3v6 with `--samples 0 --at code=22 --at ctl_start=0 --at en_at=10u --at tstop=0.8m`, from a configuration that adds that corner to signoff/bianco_sine.toml) now runs to 0.8 ms in 193 s. Its figures at 0.8 ms are not settled values and are not recorded.
+
+The osc bench (`signoff sim signoff/bianco_sine.toml osc --corner tt --samples 0 -j 1 --at code=22 --at ctl_start=0 --at en_at=10u --at tstop=1.6m`, extracted core) gives at tt 404.1 mV, THD 0.35%, 91.72 kHz and 150.6 uA, against 404.1 mV, 0.35%, 91.72 kHz and 151.6 uA before. The supply current falls by the crossing current that buf1 no longer draws. The run took 451 s of CPU against 458 s before. The same command gives 408.0 mV, THD 0.39%, 77.38 kHz and 148.3 uA at slow, and 398.6 mV, 0.35%, 108.97 kHz and 153.7 uA at fast. The start-up overshoot row stays missed (35.2% at tt), which this change cannot move, because the comparator is outside the amplitude loop.
