@@ -169,10 +169,12 @@ XMgm_out vg gm_mirror vss vss sg13_hv_nmos w=10u l=30u           ; matched to XM
 XMshift_pkn vdd pkn pkn_low vss sg13_hv_nmos w=40u l=2u ng=8     ; area for matching, as the replica followers
 XMshift_repn vdd repn repn_low vss sg13_hv_nmos w=40u l=2u ng=8  ; matched to XMshift_pkn
 
-* Hold the tails at vdd while the preset is asserted. 6.25 nA alone took
-* about 0.4 ms to charge the degeneration's capacitance to the operating point.
-XMtail_up gm_tail released vdd vdd sg13_hv_pmos w=1u l=0.4u      ; minimum, its leakage only adds to the tail
-XMtail_up_n gm_tail_n released vdd vdd sg13_hv_pmos w=1u l=0.4u  ; matched to XMtail_up
+* Hold the tails at vdd while en is low. 6.25 nA alone took about 0.4 ms to
+* charge the degeneration's capacitance to the operating point, and from vdd
+* the pairs pull the tails down within the preset. Gated by the preset instead,
+* the switches defeated gmin and source stepping in the stability bench.
+XMtail_up gm_tail en vdd vdd sg13_hv_pmos w=1u l=0.4u            ; minimum, its leakage only adds to the tail
+XMtail_up_n gm_tail_n en vdd vdd sg13_hv_pmos w=1u l=0.4u        ; matched to XMtail_up
 XRdp1 gm_tail dp1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, eight give 16 MOhm
 XRdp2 dp1 dp2 vss rhigh w=0.5u l=676u ; same segment
 XRdp3 dp2 dp3 vss rhigh w=0.5u l=676u ; same segment
