@@ -9,7 +9,7 @@ bianco-sine oscillator from enable to settled output
 * vref_delay: vref rises this long after en, 0 holds it from the start
 * ctl_start: gm control level at the start with the preset released, 0 leaves the integrator's own preset
 * tstop: end of the transient
-.param code=22 en_at=10u vref_delay=0 ctl_start=0 tstop=1.6m
+.param code=22 en_at=10u vref_delay=0 ctl_start=0 tstop=1.3m
 
 * supplies and host-side sources
 Vdd vdd 0 {vdd}

@@ -35,7 +35,7 @@ Cw_ready ready vss 15f
 * ctl_start: gm control level at the start with the preset released, 0 leaves the integrator's own preset
 * tstop: end of the transient
 * shift: DC added to out at the detector's input
-.param code=22 en_at=10u vref_delay=0 ctl_start=0 tstop=1.6m shift=0
+.param code=22 en_at=10u vref_delay=0 ctl_start=0 tstop=1.3m shift=0
 
 * supplies and host-side sources
 Vdd vdd 0 {vdd}

@@ -11,7 +11,7 @@ from measure.waveform import MeasurementError, load_table, settled_figures
 
 DECK = "benches/osc_shift.sp"
 CODE = 22
-TSTOP = "1.4m"
+TSTOP = "1.0m"
 SHIFTS_MV = [0, -20, 20]
 
 

@@ -63,7 +63,7 @@ def test_trim_deck_sets_parameters_after_the_deck_and_corner(tmp_path):
     text = bench_text("benches/osc.sp", {"code": 37, "tstop": "1.2m", "vdd": 3.6}, header, netlist, temp=125)
     lines = text.splitlines()
     assert lines[-1] == ".end" and lines.count(".end") == 1
-    assert lines.index(".param code=37") > lines.index(".param code=22 en_at=10u vref_delay=0 ctl_start=0 tstop=1.6m")
+    assert lines.index(".param code=37") > next(index for index, line in enumerate(lines) if line.startswith(".param code=22 "))
     assert lines.index(".param vdd=3.6") > lines.index(".param vdd=3.0") > lines.index(".param vdd=3.3 vddd=1.2")
     assert [line for line in lines if line.startswith(".temp")][-1] == ".temp 125"
     assert ".param tstop=1.2m" in lines
