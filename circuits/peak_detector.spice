@@ -27,6 +27,16 @@ XMpkn_switch pkn en pkn_pull vdd sg13_hv_pmos w=1u l=0.4u        ; minimum, open
 XMfollow vdd in pk vss sg13_hv_nmos w=40u l=2u ng=8     ; wide, so that the 200 nA peak pulse stays in weak inversion
 XMreplica vdd vref rep vss sg13_hv_nmos w=40u l=2u ng=8 ; same as the follower, area for matching
 
+* Bleed pkn upward while fast is high, three times its droop, with the trough
+* replica raised alike. Without it pkn held the trough of a clipping sine for
+* about a millisecond after fast attack, and the loop cut gm until the sine died.
+XMfast_n fast_b fast vss vss sg13_hv_nmos w=1u l=0.45u            ; minimum logic
+XMfast_p fast_b fast vdd vdd sg13_hv_pmos w=2u l=0.4u             ; twice the NMOS for a centred threshold
+XMnbleed nbleed pref vdd vdd sg13_hv_pmos w=2u l=10u ng=2         ; two units, three times the droop with fast high
+XMrnbleed rnbleed pref vdd vdd sg13_hv_pmos w=16u l=10u ng=16     ; sixteen units keep the trough replica at 8 times the follower
+XMnswitch pkn fast_b nbleed vdd sg13_hv_pmos w=1u l=0.4u          ; minimum, carries only 50 nA
+XMrnswitch repn fast_b rnbleed vdd sg13_hv_pmos w=1u l=0.4u       ; minimum, carries 400 nA
+
 * Follow the trough and its reference at 7/11 of vref. Each well sits on its
 * source, so that the follower's gain is one. With the wells on vdd the gain
 * was 0.73, and with the integrator's NMOS level shift the trough path had 0.61
@@ -83,6 +93,9 @@ Cw_pkn pkn vss 10f
 Cw_repn repn vss 10f
 Cw_pref pref vss 5f
 Cw_pkn_pull pkn_pull vss 3f
+Cw_fast_b fast_b vss 5f
+Cw_nbleed nbleed vss 3f
+Cw_rnbleed rnbleed vss 3f
 Cw_trough_ref trough_ref vss 10f
 
 .ends peak_detector

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second reading of the plan later added the cases C1 to C3, and the review of the first transistor release added R10 to R18, all kept here. The table keeps each finding, what was done about it, and the run that covers it. Results of the runs outside CI are in the review runs record (doc/review_runs.md), which its generator rewrites.
+The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. A second reading of the plan later added the cases C1 to C3, the review of the first transistor release added R10 to R18, and the review of release 0.3 added R19 to R28, all kept here. The table keeps each finding, what was done about it, and the run that covers it. Results of the runs outside CI are in the review runs record (doc/review_runs.md), which its generator rewrites.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,53 @@ The plan was reviewed before design work by readers who had only the requirement
      - minor
      - The osc bench stops at 1.6 ms and the trim runs at 0.8 ms, where the loop is locked, and the drawn core is simulated from its extraction with fingers merged into one transistor each. The model bench's transistor run stops at 0.6 ms, the counter bench stops when done rises, and the lock runs are listed ahead of the block benches so that they start early.
      - run table (doc/run_table.md) and the wall time that .ci/run prints, 2976 s on a9eaa18, over the 30 minutes (open in signoff/pending)
+   * - R19
+     - The loops inside the drawn core are proven only on the schematic, whose estimate at ctl_p and ctl_n is 10 fF each, while the merged extraction puts 102 and 112 fF there, 44.5 fF between them and 41 fF on the buffer's drive_source.
+     - serious
+     - Not done here, because the core's circuits and layout are frozen while the amplitude loop changes. The transconductor and buffer margins stay rows on the schematic.
+     - open: rows on the drawn parasitics are still to come
+   * - R20
+     - Frequency figures are taken while the loop is still settling, and the datasheet tells the tester to wait 0.4 ms after en.
+     - minor
+     - The trim command prints the gm control's slope over each frequency window, and its confirmation and hold runs wait 0.1 ms after a code step and 0.3 ms after a supply step. The counter bench, the model bench and the datasheet's wait are not changed yet.
+     - trim bench (codeN_ctl_slope_v_per_ms and hold slopes); open for the counter and model benches
+   * - R21
+     - The lower limit of model_trim_step cannot fail, because the bench takes the absolute value of each step.
+     - serious
+     - Not done here.
+     - open
+   * - R22
+     - The model is compared with the transistors only at code 22 and the corner's own temperature.
+     - serious
+     - Not done here.
+     - open
+   * - R23
+     - The start-up overshoots the settled amplitude by 21 to 55%, and out stays more than 440 mV from its DC level for up to 0.8 ms at hot crossings.
+     - serious
+     - The bias block holds the transconductor's current off until ready, about 11 to 35 us after en, so that the step of out at enable decays in the passive network. The integrator's state is preset below lock, a start boost and a proportional path into the zero node start the sine, pk is held low until ready, and the integrator integrates on 16 pF. The stability bench's operating point failed at slow because the preset switch tied vg to the OTA's own output and the start delay charged a node with no DC path; both are mended (doc/failures.md).
+     - startup_overshoot row at every corner and in the mismatch samples; make crossings and make robustness
+   * - R24
+     - The trim range is nearly used up at the slow corner, and the frequency shift from the passives is 7.2 to 9.9% against the 6% budget.
+     - minor
+     - Not done here, because the buffer's lag and the trim bank's capacitance belong to the core.
+     - frequency_shift_budget, open in signoff/pending
+   * - R25
+     - CI takes 50 minutes and oversubscribes the cores, with four trim runs at once inside one worker.
+     - minor
+     - The trim command runs one ngspice run at a time, four a corner: the middle code, one run that steps the trim pins through the computed code and its neighbours as a tester does, and one run a temperature that steps the supply from 3.0 to 3.6 V. The osc runs end at 1.3 ms, because the loop now locks within about 0.6 ms.
+     - run table (doc/run_table.md) and the wall time that .ci/run prints
+   * - R26
+     - en does not power the IP down, and the IP draws 98 uA with en low.
+     - serious
+     - en now switches every bias current, the buffer's too, and out falls to vss. The start from there is the start of R23.
+     - off_current row at every corner; startup and startup_overshoot from the powered-down state
+   * - R27
+     - The README's first command fails on a fresh clone.
+     - serious
+     - make osc-tt builds the drawn core, its schematic and merged extraction and the model, and runs the nominal tt run alone.
+     - make osc-tt on a clean clone, with its time in the README
+   * - R28
+     - Not every run completes: a crossing stopped at the comparator's second inverter, and robustness draw 20005 at the fast-attack NAND.
+     - serious
+     - The comparator's first output inverter has long devices, so that its crossing current stays under 20 uA and the simulator follows its edge. make crossings runs the sixteen combinations of ss and ff, wcs and bcs, -40 and 125 C, and 3.0 and 3.6 V. Draw 20005 no longer trips fast attack at start-up, so the NAND's edge is not reached there, and the edge itself is not changed.
+     - make crossings (doc/crossings.md) and make robustness (doc/robustness.md)
