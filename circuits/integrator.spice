@@ -51,11 +51,11 @@ XMboost_out zero boost_mirror vss vss sg13_hv_nmos w=2u l=4u            ; matche
 * for about 100 us, so the two paths above would not see how small the sine is.
 XMpk_reset vss en pk pk sg13_hv_pmos w=0.5u l=4u                ; well on pk, so it stops a threshold above vss
 
-* Preset the integrator's state while en is low. zero is tied to 0.9 V while
+* Preset the integrator's state while en is low. zero is tied to 0.8 V while
 * the core's preset holds ctl and vg at 1.21 V. After en the boost and the
 * proportional path draw current through Rz, so ctl starts near 1.15 V while
 * the integrator's own level lies below the locked level at every corner.
-XRst1 vref st1 vss rhigh w=1u l=70u ; 104k unit, 2.3M in all, 9/22 of vref at the tap
+XRst1 vref st1 vss rhigh w=1u l=70u ; 104k unit, 2.3M in all, 8/22 of vref at the tap
 XRst2 st1 st2 vss rhigh w=1u l=70u ; ratio unit
 XRst3 st2 st3 vss rhigh w=1u l=70u ; ratio unit
 XRst4 st3 st4 vss rhigh w=1u l=70u ; ratio unit
@@ -67,9 +67,9 @@ XRst9 st8 st9 vss rhigh w=1u l=70u ; ratio unit
 XRst10 st9 st10 vss rhigh w=1u l=70u ; ratio unit
 XRst11 st10 st11 vss rhigh w=1u l=70u ; ratio unit
 XRst12 st11 st12 vss rhigh w=1u l=70u ; ratio unit
-XRst13 st12 start_tap vss rhigh w=1u l=70u ; ratio unit
-XRst14 start_tap st14 vss rhigh w=1u l=70u ; ratio unit
-XRst15 st14 st15 vss rhigh w=1u l=70u ; ratio unit
+XRst13 st12 st13 vss rhigh w=1u l=70u ; ratio unit
+XRst14 st13 start_tap vss rhigh w=1u l=70u ; ratio unit
+XRst15 start_tap st15 vss rhigh w=1u l=70u ; ratio unit
 XRst16 st15 st16 vss rhigh w=1u l=70u ; ratio unit
 XRst17 st16 st17 vss rhigh w=1u l=70u ; ratio unit
 XRst18 st17 st18 vss rhigh w=1u l=70u ; ratio unit
@@ -79,7 +79,7 @@ XRst21 st20 st21 vss rhigh w=1u l=70u ; ratio unit
 XRst22 st21 vss vss rhigh w=1u l=70u ; ratio unit
 XMstart_n idle en vss vss sg13_hv_nmos w=1u l=0.45u       ; minimum logic
 XMstart_p idle en vdd vdd sg13_hv_pmos w=2u l=0.4u        ; twice the NMOS for a centred threshold
-XMstart_sw zero idle start_tap vss sg13_hv_nmos w=1u l=0.45u ; passes 0.9 V with 2.4 V of drive
+XMstart_sw zero idle start_tap vss sg13_hv_nmos w=1u l=0.45u ; passes 0.8 V with 2.5 V of drive
 
 * Wire-load estimates
 Cw_prop_tail prop_tail vss 5f

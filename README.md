@@ -6,9 +6,9 @@ bianco-sine is a 100 kHz sine excitation source for impedance and capacitive sen
 
 ```
             vref ──┬──────────────────────────────────┐
-                   R1a 97.8k                          │ replica follower
+                   R1a 97.8k                          │ crest and trough replicas
                    │                                  │
-   vss ── R1b 440k ┴── z ──┬── buffer ── out ─────────┼── peak detector ──┐
+   vss ── R1b 440k ┴── z ──┬── buffer ── out ─────────┼── crest, trough ──┐
                            │   out = vmid + z - vmid  │                   │
                 C1 20p ────┤                          ├── comparator ── level-down ── sq (vddd) ── sine_counter ── done, count[15:0]
                            n ── R2 trim bank ─────────┤                                                  │
@@ -19,7 +19,7 @@ bianco-sine is a 100 kHz sine excitation source for impedance and capacitive sen
 
 The Verilog-A model (model/bianco_sine.va) holds the same blocks as equations, with the parameters that the model bench takes from block runs of the extracted core and the schematics at each corner (doc/model.md).
 
-The transconductor drives z from the difference of out and n. The buffer is a differential difference amplifier whose two degenerated input pairs take (z, vmid) and (out, vmid), so out follows z. R1 is a Thevenin pair from vref, which puts z and out at 0.818 vref. The amplitude loop drives the positive peak of out to vref, so the amplitude is 0.182 vref = 400 mV at vref = 2.20 V. A source-follower peak detector with a replica follower on vref feeds a PI integrator, whose output steers the transconductor's gm through weak-inversion current-steering pairs. A comparator squares the sine, and an sg13_hv inverter on the 1.2 V rail hands it to the reciprocal counter of the test mode, which counts the 10 MHz tclk over 64 periods of sq on sg13g2_stdcell (doc/counter.md).
+The transconductor drives z from the difference of out and n. The buffer is a differential difference amplifier whose two degenerated input pairs take (z, vmid) and (out, vmid), so out follows z. R1 is a Thevenin pair from vref, which puts z and out at 0.818 vref. The amplitude loop holds the peak-to-peak swing of out at 0.364 vref, so the amplitude is 0.182 vref = 400 mV at vref = 2.20 V whatever out's DC level. An NMOS source follower holds the crest of out (pk) and a PMOS follower its trough (pkn), each with a replica follower on vref or on a 14/22 tap of it, and a PI integrator compares pk - pkn with the replicas' difference and steers the transconductor's gm through weak-inversion current-steering pairs. With en low every bias current is off and out rests at vss. After en the bias block holds the transconductor off until out has settled at its DC level, and the integrator's start scheme then grows the sine from below its settled amplitude (doc/amplitude_loop.md). A comparator squares the sine, and an sg13_hv inverter on the 1.2 V rail hands it to the reciprocal counter of the test mode, which counts the 10 MHz tclk over 64 periods of sq on sg13g2_stdcell (doc/counter.md).
 
 ## Ports
 
