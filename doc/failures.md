@@ -287,3 +287,25 @@ With ib at zero, the comparator and the level-down inverter draw 0.22 nA from vd
 The stopped crossing itself (`signoff sim` of the osc bench at ff_wcs_cold_3v6 with `--samples 0 --at code=22 --at ctl_start=0 --at en_at=10u --at tstop=0.8m`, from a configuration that adds that corner to signoff/bianco_sine.toml) now runs to 0.8 ms in 193 s. Its figures at 0.8 ms are not settled values and are not recorded.
 
 The osc bench (`signoff sim signoff/bianco_sine.toml osc --corner tt --samples 0 -j 1 --at code=22 --at ctl_start=0 --at en_at=10u --at tstop=1.6m`, extracted core) gives at tt 404.1 mV, THD 0.35%, 91.72 kHz and 150.6 uA, against 404.1 mV, 0.35%, 91.72 kHz and 151.6 uA before. The supply current falls by the crossing current that buf1 no longer draws. The run took 451 s of CPU against 458 s before. The same command gives 408.0 mV, THD 0.39%, 77.38 kHz and 148.3 uA at slow, and 398.6 mV, 0.35%, 108.97 kHz and 153.7 uA at fast. The start-up overshoot row stays missed (35.2% at tt), which this change cannot move, because the comparator is outside the amplitude loop.
+
+## Trough preset drew current through the trough follower
+The trough detector first held pkn at vdd through a PMOS switch while its en was low. Once the start delay put en of the detector on ready, and en low let out fall to vss, that switch and the trough follower (gate on out at 0 V) formed a path from vdd to vss, limited only by the minimum switch. The preset is now a current of about 2 uA mirrored from the detector's own reference (pref) and switched by ready. With en low pref carries no current, so the path draws nothing, and between en and ready it lifts pkn above the trough while out charges. This was found in the netlist before any run.
+
+## Stability bench without an operating point after the two start schemes met
+The power-down start and the peak-to-peak comparison each converged alone, but together the stability bench's integrator branch fell back to the transient operating point at tt and fast, which left the preset asserted (2.32 V on preset) and gave no crossover. In copies of the tt deck run by hand with `op`, removing the trough pairs did not help, while removing the tail switches XMtail_up and XMtail_up_n let source stepping converge, and removing the clamp XMclamp let gmin stepping converge. The tail switches were gated by released, so every step of the supplies during source stepping that passed the preset's threshold tied both tails to vdd. They are now gated by en and hold the tails only while the integrator's en is low. The stability and integrator benches then converge without the fallback at tt, slow and fast (`signoff sim signoff/bianco_sine.toml integrator stability --corner tt,slow,fast --samples 0` on revision c2929f0).
+
+## Start-up overshoot at fast after the two start schemes met
+With the power-down start and the peak-to-peak comparison together, the osc bench gave 0% overshoot at tt and slow and 16.7% at fast (revision c2929f0, `--at tstop=1.3m`), against 1.2% for the power-down start alone. At fast the sine grows by about a factor of 2 a cycle once ready has turned the transconductor on, and ctl stood 15 to 30 mV higher at the preset's release than with the single pair, so the sine reached 455 mV before the proportional path pulled gm back. Four variants were run at fast, each to 0.6 or 1.3 ms:
+
+| Variant | Overshoot at fast | Other effect |
+|---|---|---|
+| tails held at vdd until ready (revision c2929f0) | 16.7% | |
+| tails held at vdd until ib flows | 19.6% | |
+| tails charged by 100 nA while the preset is asserted, no hold at vdd | 23.9% | stability bench fell back at fast |
+| no tail hold | 2.4% | tt and slow locked only by about 0.8 ms, envelope ripple 0.78% at 1.3 ms |
+| tails held until ready, zero preset at 8/22 of vref instead of 9/22 | 0% | 0% at tt and slow, settled within 5% by 0.53, 0.67 and 0.27 ms |
+
+The last one is kept. The preset state of zero sits 0.1 V lower, so the integrator's own level lies further below lock, which takes up the faster start of the integrating path with precharged tails. The tails must be charged at the release, because without them the lock case at slow was not locked within 1.3 ms.
+
+## Lock from the top not locked with the trough detector
+The lock case (ctl started at 2.5 V) on the peak-to-peak loop gave an envelope ripple of 289% at slow and 17% at tt at 1.3 ms (revision c2929f0). Fast attack bled pk three times faster while it ran, but pkn had no such bleed, so after the clipping sine pkn held its deep trough for about a millisecond, the detector read a large swing, and the loop cut gm until the sine died out and regrew. pkn is now bled upward by three times its droop while fast is high, and its replica is raised by the same factor, as on the crest side. The lock case then settles within 5% by 0.84, 0.82 and 0.31 ms at tt, slow and fast (revision of the tail charge variant above, whose lock case matches the kept circuit's).
