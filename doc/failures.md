@@ -308,4 +308,4 @@ With the power-down start and the peak-to-peak comparison together, the osc benc
 The last one is kept. The preset state of zero sits 0.1 V lower, so the integrator's own level lies further below lock, which takes up the faster start of the integrating path with precharged tails. The tails must be charged at the release, because without them the lock case at slow was not locked within 1.3 ms.
 
 ## Lock from the top not locked with the trough detector
-The lock case (ctl started at 2.5 V) on the peak-to-peak loop gave an envelope ripple of 289% at slow and 17% at tt at 1.3 ms (revision c2929f0). Fast attack bled pk three times faster while it ran, but pkn had no such bleed, so after the clipping sine pkn held its deep trough for about a millisecond, the detector read a large swing, and the loop cut gm until the sine died out and regrew. pkn is now bled upward by three times its droop while fast is high, and its replica is raised by the same factor, as on the crest side. The lock case then settles within 5% by 0.84, 0.82 and 0.31 ms at tt, slow and fast (revision of the tail charge variant above, whose lock case matches the kept circuit's).
+The lock case (ctl started at 2.5 V) on the peak-to-peak loop gave an envelope ripple of 289% at slow and 17% at tt at 1.3 ms (revision c2929f0). Fast attack bled pk three times faster while it ran, but pkn had no such bleed, so after the clipping sine pkn held its deep trough for about a millisecond, the detector read a large swing, and the loop cut gm until the sine died out and regrew. pkn is now bled upward by three times its droop while fast is high, and its replica is raised by the same factor, as on the crest side. With the tails held until ready (revision fa69a78, `--at ctl_start=2.5 --at en_at=1n --at tstop=1.3m`), the lock case then settles within 5% by 0.82 and 0.39 ms at slow and fast. At tt that run stopped at 1.167 ms with "timestep too small" at node ibias, while the same case with the 100 nA tail charge completed at tt (0.84 ms).
