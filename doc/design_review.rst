@@ -80,8 +80,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R11
      - The amplitude follows out's DC level, whose random spread is near the whole random budget.
      - serious
-     - Each term is measured on its own bench under mismatch (doc/amplitude_loop.md). Peak-to-peak regulation is not built, so the DC-level terms still pass into the amplitude.
-     - buffer_offset_mismatch, gm_offset_mismatch, peak_residual_mismatch and integrator_offset_mismatch rows
+     - Each term is measured on its own bench under mismatch (doc/amplitude_loop.md). The loop now regulates peak to peak: a PMOS trough follower with its own replica on a 14/22 tap of vref, and a second input pair in the comparison, so that the current into vg follows (pk - pkn) - (rep - repn). The buffer's and transconductor's offsets then move only out's DC level.
+     - peak_to_peak_regulation row (peak_to_peak bench, out's level at the detector moved by -20 and +20 mV); out_dc_level and out_dc_level_mismatch rows; buffer_offset_mismatch, gm_offset_mismatch, peak_residual_mismatch and integrator_offset_mismatch rows
    * - R12
      - The lock rows cannot see an oscillator that is not locked.
      - serious
@@ -95,8 +95,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R14
      - out starts from 0 V at enable, and the first cycle reaches 790 mV of amplitude at tt.
      - serious
-     - The buffer's bias has a reference of its own that en does not switch, so out waits at its DC level while en is low. The first cycles still overshoot by 22 to 49% over the corners, because the preset gm grows the sine faster than the loop acts; open in signoff/pending.
-     - startup_overshoot row at every corner, open in signoff/pending
+     - en now powers the IP down and out falls to vss. The bias block holds the transconductor off until out has settled, and the integrator's start scheme grows the sine from below its settled amplitude (R23, R26).
+     - startup_overshoot and off_current rows at every corner
    * - R15
      - The transconductor's input loops and its vmid buffer had no probe, and the compensation was sized for 26 degrees of common-mode margin at fast. Probed, the common-mode margin was 25.5, 33.1 and 18.4 degrees at tt, slow and fast.
      - serious
