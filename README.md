@@ -28,8 +28,8 @@ The transconductor drives z from the difference of out and n. The buffer is a di
 | vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
 | vddd | supply | 1.2 V +-10% | level-down inverter |
 | ibias | input | 10 uA into the pin | bias current from the host |
-| vref | input | 2.20 V from at most 100 Ohm | amplitude reference, peak level of out |
-| en | input | vdd logic | enable; start-up is timed from its rising edge |
+| vref | input | 2.20 V from at most 100 Ohm | amplitude reference, the amplitude is 0.182 vref |
+| en | input | vdd logic | enable; low powers the IP down, and start-up is timed from its rising edge |
 | t0 to t5 | input | vdd logic | trim code, 1 puts a segment of R2 in series |
 | out | output | 1.80 V +- 0.40 V | sine into 10 pF and 100 kOhm, both to vss |
 | sq | output | vddd logic | squared sine, high while out is above its mid level |

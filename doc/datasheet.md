@@ -1,6 +1,6 @@
 # bianco-sine datasheet
 
-bianco-sine is a 100 kHz sine excitation source for impedance and capacitive sensor chips on IHP SG13G2. Its output holds a regulated 400 mV peak around 1.80 V into 10 pF and 100 kOhm, from 3.0 to 3.6 V and from -40 to 125 C. The oscillator is a single-resistance-controlled oscillator built around one VD-DIBA, so the gm of the transconductor sets the condition of oscillation and R2 alone sets the frequency. An amplitude loop holds the positive peak of out at vref, and a 6-bit code on R2 trims the frequency. A reciprocal counter in the test mode lets a production tester read the frequency against a 10 MHz clock and find the code.
+bianco-sine is a 100 kHz sine excitation source for impedance and capacitive sensor chips on IHP SG13G2. Its output holds a regulated 400 mV peak around 1.80 V into 10 pF and 100 kOhm, from 3.0 to 3.6 V and from -40 to 125 C. The oscillator is a single-resistance-controlled oscillator built around one VD-DIBA, so the gm of the transconductor sets the condition of oscillation and R2 alone sets the frequency. An amplitude loop holds the peak-to-peak swing of out at 0.364 vref, and a 6-bit code on R2 trims the frequency. A reciprocal counter in the test mode lets a production tester read the frequency against a 10 MHz clock and find the code.
 
 ## Pins
 
@@ -9,8 +9,8 @@ bianco-sine is a 100 kHz sine excitation source for impedance and capacitive sen
 | vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
 | vddd | supply | 1.2 V, 1.08 to 1.32 V | level-down inverter and the counter |
 | ibias | input | 10 uA into the pin | bias current |
-| vref | input | 2.20 V | amplitude reference, the peak level of out |
-| en | input | vdd logic | enable, start-up is timed from its rising edge |
+| vref | input | 2.20 V | amplitude reference, the amplitude is 0.182 vref |
+| en | input | vdd logic | enable, low powers the IP down, and start-up is timed from its rising edge |
 | t0 to t5 | input | vdd logic | trim code, t0 is the least significant bit |
 | out | output | 1.80 V +- 0.40 V | sine output |
 | sq | output | vddd logic | squared sine, high while out is above its mid level |
@@ -64,7 +64,9 @@ From the clean-clone .ci/run of revision a9eaa18 (signoff run signoff/bianco_sin
 
 ## Operation
 
-en low holds the oscillator off and presets the amplitude loop. The buffer stays biased, so out waits at its DC level of 0.818 vref. When en rises, the sine grows from out's DC level, and the loop brings its positive peak to vref. The first cycles overshoot the settled amplitude before the loop pulls it back (see Limitations).
+en low powers the IP down. Every bias current is off, out falls to vss through its load, and the vdd current is leakage only (see the characteristics). The vref pin still feeds R1 and the dividers of the amplitude loop, about 25 to 28 uA.
+
+When en rises, the buffer brings out to its DC level of 0.818 vref while the transconductor is held off, for about 11 to 35 us over the corners. The sine then grows from below its settled amplitude and the loop brings its peak-to-peak swing to 0.364 vref without overshoot beyond 10%. Start-up is timed from the rising edge of en.
 
 The trim code may change at any time. The frequency follows the new code within a cycle, and the amplitude loop is not disturbed because R2 does not enter the condition of oscillation.
 
@@ -110,9 +112,7 @@ The drawn core (klayout.db, about 220 by 250 um, doc/core_layout.md):
 
 ## Limitations
 
-The first cycles after en overshoot the settled amplitude by 22 to 49% over the corners, before the amplitude loop pulls it back within about 0.6 ms. Budget for about 600 mV peak at out during start-up, or keep the sensor disconnected until start-up is over.
-
-The amplitude loop holds the positive peak of out, so an offset of out's DC level passes into the amplitude. The amplitude stays within 10% of 400 mV at every corner and in every mismatch sample that was run, but the buffer's and the transconductor's offsets exceed their own budgets (doc/amplitude_loop.md).
+The amplitude loop holds the peak-to-peak swing, so out's DC level no longer passes into the amplitude. The DC level itself still moves with the buffer's and the transconductor's offsets, which exceed their own budgets (doc/amplitude_loop.md), and a sensor that takes out's DC level as its bias sees that spread.
 
 Parasitic lags pull the frequency 7 to 10% below the value of the passives alone, more than the 6% that was budgeted. At the slow corner the trim therefore lands at code 1, one code from the end of the range, so a part slower than that corner cannot be trimmed to 100 kHz (doc/model.md).
 
