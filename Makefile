@@ -86,7 +86,7 @@ review-runs: model
 
 # each block's shortest bench and the oscillator at the crossings, recorded in doc/crossings.md
 crossings: model
-	$(PYTHON) -m measure.crossings doc/crossings.md
+	$(PYTHON) -m measure.crossings doc/crossings.md $(JOBS)
 
 # oscillator at tt under 20 more mismatch draws, recorded in doc/robustness.md
 SAMPLES ?= 20

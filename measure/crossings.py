@@ -144,11 +144,13 @@ def write(target, results, revision, started):
 
 def main(arguments):
     target = Path(arguments[0] if arguments else "doc/crossings.md")
+    jobs = int(arguments[1]) if len(arguments) > 1 else 2
     revision = revision_text()
     started = time.strftime("%Y-%m-%d %H:%M %Z")
 
-    # Run two crossings at a time, one ngspice run each
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    # Run as many crossings at a time as there are jobs, one ngspice run each
+    print(f"running {len(crossings())} crossings, {jobs} at a time", file=sys.stderr)
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(one, crossings()))
 
     write(target, results, revision, started)
