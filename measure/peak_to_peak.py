@@ -1,13 +1,10 @@
 """Amplitude against out's level at the detector"""
 
 import os
-import re
-import subprocess
 import sys
-from pathlib import Path
 
-from measure.trim import bench_text
-from measure.waveform import MeasurementError, load_table, settled_figures
+from measure.trim import bench_text, record
+from measure.waveform import MeasurementError, settled_figures
 
 DECK = "benches/osc_shift.sp"
 CODE = 22
@@ -29,19 +26,6 @@ def largest_change(amplitudes):
     return max(changes, key=abs)
 
 
-def simulate(folder, name, text):
-    """Run one deck in its own folder and return the oscillator figures of its record."""
-    place = Path(folder, name)
-    place.mkdir(parents=True, exist_ok=True)
-    (place / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True, text=True)
-    (place / "run.log").write_text(done.stdout + done.stderr)
-    failed = re.search(r"(?im)^(error|fatal).*|timestep too small.*|simulation\(s\) aborted", done.stdout + done.stderr)
-    if done.returncode or failed:
-        raise MeasurementError(f"ngspice failed in {place}: {failed[0] if failed else done.returncode}")
-    return settled_figures(load_table(place / "osc.dat"))
-
-
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -52,7 +36,7 @@ def main():
         name = f"shift_{shift_name(shift_mv)}"
         print(f"running {name}: {shift_mv} mV at the detector", file=sys.stderr, flush=True)
         settings = {"code": CODE, "tstop": TSTOP, "shift": f"{shift_mv}m"}
-        figures = simulate(folder, name, bench_text(DECK, settings, header, netlist))
+        figures = settled_figures(record(folder, name, bench_text(DECK, settings, header, netlist)))
         amplitudes[shift_mv] = figures["amplitude_mv"]
         print(f"amplitude_{shift_name(shift_mv)}_mv = {figures['amplitude_mv']:.6g}")
         print(f"ctl_slope_{shift_name(shift_mv)}_v_per_ms = {figures['ctl_slope_v_per_ms']:.6g}")

@@ -9,7 +9,7 @@ import pytest
 from measure import peak_to_peak
 from measure.peak_to_peak import largest_change, shift_name
 from measure.trim import bench_text
-from measure.waveform import MeasurementError
+from measure.waveform import MeasurementError, load_table, settled_figures
 
 
 def subcircuit(text, name):
@@ -60,7 +60,7 @@ def test_shift_reaches_the_deck(tmp_path):
 
 def test_missing_record_fails(tmp_path):
     with pytest.raises(MeasurementError):
-        peak_to_peak.settled_figures(peak_to_peak.load_table(tmp_path / "osc.dat"))
+        settled_figures(load_table(tmp_path / "osc.dat"))
 
 
 def test_flat_record_fails():
