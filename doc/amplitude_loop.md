@@ -10,7 +10,8 @@ The loop holds the peak-to-peak swing of out at 0.364 vref, which is 2 x 400 mV 
 | Trough follower and replica | PMOS 40u/2u, 8 fingers, each well on its source | pull-ups of 25 and 200 nA mirrored from ib |
 | Hold capacitors | 12.5 pF on pk and on pkn | 20 mV droop a cycle |
 | Trough reference | 14/22 of vref, rhigh, 2.3 MOhm | 1 pF on the tap |
-| Trough preset | pkn held at vdd while en is low | minimum PMOS |
+| Trough pull-up | about 2 uA from pref while en is high and ready low | lifts pkn above the trough while out charges |
+| Fast-attack bleed | three times the droop on pk and pkn, replicas raised alike | while fast is high |
 
 pkn sits about 2 V high, a PMOS threshold above the troughs. A PMOS pair cannot take it under 3.0 V at slow, so the integrator shifts pkn and repn down by a matched pair of NMOS followers (100 nA each) before its second input pair. A follower whose bulk is fixed passes only 1/n of a step at its gate, so the trough followers have their wells on their sources. The trough path (gain one, then the level shift's 0.82) then matches the crest follower (0.83), and a shift of out's DC level moves pk and pkn alike. Fast attack bleeds pk and rep only. The trough follower needs no bleed, because its pull-up already recovers 20 mV a cycle.
 
@@ -24,39 +25,25 @@ The peak_detector bench drives a 400 mV sine at 1.8 V DC. The runs are `signoff 
 
 ## Integrator
 
-The comparison stage holds two PMOS pairs with source degeneration into one NMOS mirror and vg. The crest pair takes pk and rep, and the trough pair takes the shifted pkn and repn, with its drains crossed, so that the current into vg is proportional to (pk - pkn) - (rep - repn). Each pair runs at half the current of the earlier single pair with twice the degeneration, so that each gives half of the 75 nS and the PI slew stays at 0.2 V/ms for an amplitude error. The current into vg is integrated on 64 pF by a Miller OTA with a series resistor for the zero. Fast attack is a comparator on pk - rep with a built-in offset that switches a fixed current into vg. A clamp feeds current into vg once ctl rises a PMOS threshold above cm2, so that ctl stops just above the gm range and no state winds up behind it.
+The comparison stage holds two PMOS pairs with source degeneration into one NMOS mirror and vg. The crest pair takes pk and rep, and the trough pair takes pkn and repn shifted down by matched NMOS followers, with its drains crossed, so that the current into vg is proportional to (pk - pkn) - (rep - repn). Each pair runs at half the current of the earlier single pair with twice the degeneration, so that together they give the same 75 nS and PI slew for an amplitude error. The current into vg is integrated on 16 pF by a Miller OTA with a series resistor for the zero. Fast attack is a comparator on pk - rep with a built-in offset that switches a fixed current into vg. A clamp feeds current into vg once ctl rises a PMOS threshold above cm2, so that ctl stops just above the gm range and no state winds up behind it. Two more paths draw current out of the zero node, which the OTA passes through the zero resistor alone, so that they move ctl without charging the capacitors: a proportional path on pk - rep and a start boost (see below).
 
 | Parameter | Value at tt | Note |
 |---|---|---|
-| Tail current of each pair | 6.25 nA | both tails together give the PI slew of 0.2 V/ms into 64 pF |
+| Tail current of each pair | 6.25 nA | both tails together give the PI slew of 0.8 V/ms into 16 pF |
 | Degeneration | 16 MOhm a side, rhigh | about 25% higher at the slow corner |
 | Transconductance | 37 nS a pair, 75 nS for an amplitude error | a stray of 0.1 nA at vg moves the amplitude by 1.3 mV |
 | Trough level shift | NMOS 40u/2u at 100 nA | pkn_low near 1.2 V, below rep |
-| Tail preset | tails held at vdd until the preset is released | 6.25 nA alone took 0.4 ms to charge the degeneration |
-| Integrator capacitor | 64 pF, top plates on zero | |
-| Zero resistor | 2.04 MOhm, rppd | zero near 1.2 kHz |
-| Fast-attack current | 100 nA | 1.56 V/ms |
-| Fast-attack threshold | pk - rep of n Ut ln 16 | 75, 95 and 124 mV at slow, tt and fast |
-
-The comparison stage is a PMOS pair with source degeneration and a mirror load, whose output current is integrated on 16 pF by a Miller OTA with a series resistor for the zero. Fast attack is a comparator with a built-in offset that switches a fixed current into the OTA's virtual ground (vg). A clamp feeds current into vg once ctl rises a PMOS threshold above cm1 (2.1 V), so that the integrator itself stops ctl just above the gm range and no state winds up behind it.
-
-| Parameter | Value at tt | Note |
-|---|---|---|
-| Comparison tail current | 12.5 nA | PI slew 0.8 V/ms into 16 pF |
-| Degeneration | 8 MOhm a side, rhigh | about 25% higher at the slow corner |
-| Transconductance | 75 nS | a stray of 0.1 nA at vg moves the balance by 1.3 mV |
+| Tail hold | tails held at vdd while the integrator's en is low | 6.25 nA alone took 0.4 ms to charge the degeneration |
 | Integrator capacitor | 16 pF, top plates on zero | |
 | Zero resistor | 2.04 MOhm, rppd | zero near 4.9 kHz |
 | Fast-attack current | 100 nA | 6.25 V/ms, and a 0.2 V step through the zero resistor |
 | Fast-attack threshold | pk - rep of n Ut ln 16 | 75, 95 and 124 mV at slow, tt and fast |
-| Clamp | ctl at cm1 plus a PMOS threshold | 2.55 to 2.85 V over the corners |
+| Clamp | ctl at cm2 plus a PMOS threshold | 2.55 to 2.85 V over the corners |
 | Proportional path | 50 nA, 8 MOhm a side, into zero | 0.22 V/V on ctl, linear over +-0.47 V of pk - rep |
 | Start boost | 130 nA out of zero | 0.27 V on ctl while pk is more than about 0.25 V below rep |
-| Start level of zero | 0.9 V (9/22 of vref) while en is low | |
+| Start level of zero | 0.8 V (8/22 of vref) while en is low | |
 
 The capacitors' top plates sit on zero, which the OTA drives through the zero resistor. In mismatch runs with the project's gmin, ngspice put about 0.12 nA to ground on each top plate, which on vg had moved the balance of an earlier stage by 38 mV (doc/failures.md).
-
-The integrator bench measures ki and kp from steps of pk alone, so they read half of the loop's gain for an amplitude error: ki is 438, 312 and 632 /s at tt, slow and fast (607 and 1207 /s at slow and fast with the single pair, on revision 95ac555). The OTA loop's phase margin is 90.2, 93.9 and 86.2 degrees, and the stability bench reads 90.6, 94.5 and 86.5 degrees with its operating point found without the transient fallback at every corner (`signoff sim signoff/bianco_sine.toml integrator integrator_offset stability --corner tt,slow,fast --samples 0` on revision 3d7b903, schematic).
 
 ## Power-down and start-up
 
@@ -73,7 +60,7 @@ The bias block starts every current at en except the transconductor's, which wai
 
 The integrator takes ready as its en. The envelope grows at A/(2 C1), 10 mV/us for each uS of excess gm at 400 mV, which is a factor of about 1.28 per cycle and uS at 100 kHz. The detector sees each new peak once a cycle, so the first peak stays within 10% of the settled amplitude only if gm is close to its locked level when the sine reaches 400 mV. The locked level spreads over 0.16 V of ctl across the corners (1.18, 1.11 and 1.01 V at slow, tt and fast), so no fixed preset of gm can do this. The integrator's own level is therefore preset below lock at every corner, and the sine is started by two currents into zero that the OTA passes through the zero resistor alone, so that they move ctl without charging the capacitors.
 
-- While its en is low, zero is held at 0.9 V while the preset holds ctl and vg at 1.21 V.
+- While its en is low, zero is held at 0.8 V while the preset holds ctl and vg at 1.21 V, and the comparison's tails are held at vdd.
 - After ready, the start boost (130 nA) and the proportional path draw current through the zero resistor, so ctl stays near 1.15 V after the preset lets go. That is above the locked level at tt and fast, where the sine grows at once, and just below it at slow, where the integrator first raises ctl at up to 0.8 V/ms.
 - As the sine grows past 150 to 250 mV, the boost fades and the proportional path falls with pk - rep, so ctl returns toward the integrator's level, which lies below lock. The sine then settles toward 400 mV from below while the integrator closes the gap. The boost's replica sits 0.25 V below rep, so that it fades before the growth at fast (about a factor of 2 a cycle) carries the sine past 400 mV.
 - pk is pulled to about a PMOS threshold above vss while the integrator's en is low, so that both paths see how small the sine is at the release.
@@ -87,22 +74,6 @@ The integrator takes ready as its en. The envelope grows at A/(2 C1), 10 mV/us f
 The runs are `signoff sim signoff/bianco_sine.toml osc --corner tt,slow,fast --samples 0 -j 3 --at code=22 --at ctl_start=0 --at en_at=10u --at tstop=1.6m` on revision c6e8740, extracted core with schematic blocks. Locked by is the end of the first window of 20 cycles after which every window has an envelope ripple under 1% and a ctl slope within 0.01 V/ms, so the osc bench's 1.6 ms leaves at least 0.4 ms of margin at every corner. At fast the sine passes 93, 205, 346 and 403 mV in successive cycles, falls back to 322 mV and settles from below. On revision 863d61f, whose delay was 24 us at every corner, the same bench stopped at slow at 1.054 ms with "timestep too small" at the comparator's node xdut.xcmp.mirror, one of the comparator stops of doc/failures.md.
 
 The lock case (ctl_start=2.5, en_at=1n, 2.2 ms) starts with the bias block's ramp already high, so that ready does not preset the integrator again, and with the OTA's first stage held off at its operating point, where en low would hold it. It settles within 5% in 0.414, 0.519 and 0.439 ms at tt, slow and fast, with ctl slopes under 0.00001 V/ms at the end (`signoff sim signoff/bianco_sine.toml osc --corner tt,slow,fast --samples 0 --at ctl_start=2.5 --at en_at=1n --at tstop=2.2m` on revision c6e8740). At slow fast attack cuts gm so far that the clipping sine dies out near 0.3 ms and grows again from below.
-
-## Offset terms under mismatch
-
-Each term is measured on its own block bench under the ten fixed mismatch seeds that signoff draws at tt. The runs are `signoff sim signoff/bianco_sine.toml buffer_offset gm_offset peak_detector integrator_offset --corner tt --samples 10` on revision c3cc71774e3e, schematic view with the kit's transistors. A term that moves out's DC level moves the amplitude by the same amount with the opposite sign, because the loop holds the peak.
-
-| Term | Bench and figure | Mean | Sigma | 3 sigma budget | Row |
-|---|---|---|---|---|---|
-| Buffer input offset (out - z) | buffer_offset.buffer_offset_mv | 5.1 mV | 5.5 mV | 8 mV | buffer_offset_mismatch, missed |
-| Transconductor output offset current times R1 | gm_offset.gm_offset_mv | 1.6 mV | 8.8 mV | 10 mV | gm_offset_mismatch, missed |
-| Follower against replica (pk - rep on a 400 mV sine) | peak_detector.residual_mv | -3.3 mV | 0.7 mV | 6 mV | peak_residual_mismatch, met |
-| Integrator's comparison (pk - rep at zero current into vg) | integrator_offset.integrator_offset_mv | 0.5 mV | 1.1 mV | 6 mV | integrator_offset_mismatch, met |
-| Root-sum-square of the random terms | | | 10.4 mV | 15 mV | |
-
-The fast-attack threshold on the same bench is 93.7 mV with a sigma of 3.4 mV (89 to 99 mV), 88 mV or more above the balance in every sample, so it sits more than 80 sigma of the balance away.
-
-The random spread is 31 mV at 3 sigma against 15 mV in the amplitude budget, and the two terms that move out's DC level make 98% of its variance. The loop still regulates the positive peak alone, so these terms pass into the amplitude. Regulating peak to peak, with a negative-peak follower, its own replica and a second input pair in the comparison, would cancel them and halve the detector's own terms. It is not built.
 
 ## Balance and fast-attack threshold over the corners
 
