@@ -132,11 +132,11 @@ The osc bench takes its run settings as parameters, which `--at` sets:
 | en_at | 10u | time of the rising edge of en |
 | vref_delay | 0 | vref rises this long after en; 0 holds it at 2.2 V from the start |
 | ctl_start | 0 | gm control level at the start, set by an initial condition with the preset already released (use it with en_at=1n); 0 leaves the integrator's own preset |
-| tstop | 1.6m | end of the transient |
+| tstop | 1.3m | end of the transient |
 
 Every row that reads the osc bench runs it with that row's settings, so the lock_from_top rows add a second run that starts from the top of the gm range. To run one variant alone, give every start setting. For example, the oscillator at the middle code at the slow corner:
 
-    signoff sim signoff/bianco_sine.toml osc --corner slow --samples 0 --at code=32 --at ctl_start=0 --at en_at=10u --at tstop=1.6m
+    signoff sim signoff/bianco_sine.toml osc --corner slow --samples 0 --at code=32 --at ctl_start=0 --at en_at=10u --at tstop=1.3m
 
 The trim bench runs the same deck through signoff's header and cells, one ngspice run at a time, four runs a corner. The middle code runs alone for 0.8 ms. One run then steps the trim pins through c - 1, c and c + 1, and one run at each of -40 and 125 C steps the supply from 3.0 to 3.6 V. Each segment after a step waits 0.1 ms after a code step or 0.3 ms after a supply step, and each frequency is taken over the last 20 cycles before the next step. The bench prints the gm control's slope over each of these windows beside the frequency (codeN_ctl_slope_v_per_ms, hold_..._ctl_slope_v_per_ms).
 
@@ -156,7 +156,7 @@ Four records are made outside CI, each by a make target that runs `signoff sim` 
 | Target | Runs | Record |
 |---|---|---|
 | `make review-runs` | the runs that the design review asked for | doc/review_runs.md |
-| `make crossings` | each block's shortest bench, the stability bench and the osc bench with both of its variants at the sixteen crossings of benches/crossings.toml (ss and ff with wcs and bcs passives, -40 and 125 C, 3.0 and 3.6 V), two at a time, about three hours | doc/crossings.md |
+| `make crossings` | each block's shortest bench, the stability bench and the osc bench with both of its variants at the sixteen crossings of benches/crossings.toml (ss and ff with wcs and bcs passives, -40 and 125 C, 3.0 and 3.6 V), `JOBS` crossings at a time (two by default) | doc/crossings.md |
 | `make robustness` | the osc bench at tt under 20 mismatch draws of seed 2, which CI does not make (`SAMPLES=4` for fewer, `JOBS=4` for four runs at a time) | doc/robustness.md |
 | `make model-records` | the Verilog-A model at tt with its block runs at three temperatures and three supplies, all 64 codes, and its frequency and amplitude at code 14 at eight temperatures | doc/model_records.md, doc/model_codes.png, doc/model_temperature.png |
 
