@@ -38,32 +38,36 @@ The test mode's reciprocal counter adds tclk, rst_n, start, done and count[15:0]
 
 ## Results
 
-The figures come from one whole run of .ci/run on a clean clone of revision a9eaa18, which ran `signoff run` on signoff/bianco_sine.toml and signoff/core.toml. The corners are the specification's: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The oscillator's benches simulate the core (transconductor, buffer, trim bank, C1, C2, R1 and the vmid divider) from its drawn layout, extracted by Magic with its fingers merged into one transistor each, and every other block from its schematic with estimated wire loads. This is the view called "extracted core" below. signoff prints "on the schematic" for these rows, because the project writes the core's netlist from Magic's. The block rows of the second table come from the block benches on the schematics. The verdict was SIGNOFF OPEN for the oscillator, with every failing item in signoff/pending, and SIGNOFF PASS for the drawn core (DRC, LVS, extraction, its DC row and its planted layout fault). The three planted faults of the oscillator's configuration were caught: the buffer's compensation on the Miller node (buffer_stability), a trim switch across two segments (model_trim_step) and a counter that counts 63 periods (logic_bench).
+The figures come from one whole run of .ci/run on a clean clone of revision 2b45086, which ran `signoff run` on signoff/bianco_sine.toml and signoff/core.toml. The corners are the specification's: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The oscillator's benches simulate the core (transconductor, buffer, trim bank, C1, C2, R1 and the vmid divider) from its drawn layout, extracted by Magic with its fingers merged into one transistor each, and every other block from its schematic with estimated wire loads. This is the view called "extracted core" below. signoff prints "on the schematic" for these rows, because the project writes the core's netlist from Magic's. The block rows of the second table come from the block benches on the schematics. The verdict was SIGNOFF OPEN for the oscillator, with every failing item in signoff/pending, and SIGNOFF PASS for the drawn core (DRC, LVS, extraction, its DC row and its planted layout fault). The three planted faults of the oscillator's configuration were caught: the buffer's compensation on the Miller node (buffer_stability), a trim switch across two segments (model_trim_step) and a counter that counts 63 periods (logic_bench).
 
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
-| function_typical, envelope ripple | at most 1% | 0.039% | | | extracted core | met |
-| function, envelope ripple | at most 1% | 0.039% | 0.22% | 0.008% | extracted core | met |
-| amplitude | 360 to 440 mV | 404.1 mV | 408.0 mV | 398.6 mV | extracted core | met |
-| amplitude_mismatch, 10 samples at tt | 360 to 440 mV | 389.9 to 421.7 mV | | | extracted core | met |
-| thd | at most 2% | 0.35% | 0.39% | 0.35% | extracted core | met, stretch 1% met |
-| startup | at most 2 ms | 0.50 ms | 0.60 ms | 0.36 ms | extracted core | met |
-| supply_current | at most 200 uA | 151.6 uA | | | extracted core | met |
-| freq_trimmed, trimmed at 27 C and 3.3 V | at most 1.5% | 0.12% (code 14) | 0.33% (code 1) | 0.14% (code 35) | extracted core | met |
-| drift | at most 6% | 2.48% | 2.43% | 2.83% | extracted core | met, stretch 3% met |
+| function_typical, envelope ripple | at most 1% | 0.13% | | | extracted core | met |
+| function, envelope ripple | at most 1% | 0.13% | 0.35% | 0.019% | extracted core | met |
+| amplitude | 360 to 440 mV | 403.6 mV | 407.2 mV | 397.2 mV | extracted core | met |
+| amplitude_mismatch, 10 samples at tt | 360 to 440 mV | 399.2 to 406.8 mV | | | extracted core | met |
+| thd | at most 2% | 0.31% | 0.36% | 0.35% | extracted core | met, stretch 1% met |
+| startup | at most 2 ms | 0.41 ms | 0.55 ms | 0.17 ms | extracted core | met |
+| startup_overshoot | at most 10% | 0% | 0% | 0% | extracted core | met |
+| supply_current | at most 200 uA | 149.9 uA | | | extracted core | met |
+| off_current, vdd current with en low | at most 5 uA | 0.32 uA | 0.18 uA | 0.70 uA | extracted core | met |
+| out_dc_level, mean of out | 1.7 to 1.9 V | 1.801 V | 1.801 V | 1.801 V | extracted core | met |
+| out_dc_level_mismatch, 10 samples at tt | 1.7 to 1.9 V | 1.773 to 1.816 V | | | extracted core | met |
+| peak_to_peak_regulation, amplitude change for +-20 mV of out's level at the detector | within 2 mV | 0.28 mV | | | extracted core | met |
+| freq_trimmed, trimmed at 27 C and 3.3 V | at most 1.5% | 0.095% (code 14) | 0.38% (code 1) | 0.13% (code 35) | extracted core | met |
+| drift | at most 6% | 2.47% | 2.49% | 2.57% | extracted core | met, stretch 3% met |
 | buffer_stability | at least 45 deg | 64.5 deg | 79.6 deg | 49.3 deg | schematic | met |
-| integrator_stability | at least 45 deg | 90.7 deg | 94.6 deg | 86.5 deg | schematic | met |
-| model_agreement, model against transistors at code 22 | at most 2% | 0.008% | 0.033% | 0.39% | model, extracted core | met |
+| integrator_stability | at least 45 deg | 90.6 deg | 94.5 deg | 86.5 deg | schematic | met |
+| model_agreement, model against transistors at code 22 | at most 2% | 0.0005% | 0.082% | 0.16% | model, extracted core | met |
 | model_trim_step, largest step between codes | 0 to 2% | 1.84% | 1.80% | 1.84% | model | met |
-| counter_accuracy, counter against out at code 32 | at most 0.5% | 0.0017% | 0.029% | 0.016% | extracted core, counter RTL in Icarus | met |
+| counter_accuracy, counter against out at code 32 | at most 0.5% | 0.0041% | 0.0021% | 0.0005% | extracted core, counter RTL in Icarus | met |
 | logic_bench, failed checks | 0 | 0 | | | RTL in Icarus | met |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL in Icarus | met |
 | flow_setup_slack, worst of the slow and fast Liberty corners | at least 0 ns | 78.742 ns | | | routed counter | met |
 | flow_hold_slack, worst of the slow and fast Liberty corners | at least 0 ns | 0.098 ns | | | routed counter | met |
 | flow_violations, DRC markers and antenna nets | 0 | 0 | | | routed counter | met |
-| lock_from_top, settling | at most 2 ms | 1.35 ms | 1.57 ms | 1.19 ms | extracted core | met |
+| lock_from_top, settling | at most 2 ms | 0.84 ms | 0.82 ms | 0.39 ms | extracted core | met |
 | lock_control_level, gm control | 0.5 to 2.5 V | 1.114 V | 1.177 V | 1.014 V | extracted core | met |
-| startup_overshoot | at most 10% | 35.2% | 22.1% | 48.8% | extracted core | not met |
 
 | Block row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -73,14 +77,14 @@ The figures come from one whole run of .ci/run on a clean clone of revision a9ea
 | transconductor_thd, worst gm setting | at most 0.5% | 0.68% | 0.96% | 0.56% | not met |
 | transconductor_gm_high | at least 62.5 uS | 58.1 uS | 56.3 uS | 59.2 uS | not met |
 | buffer_bandwidth | at least 7 MHz (10 MHz at tt) | 19.5 MHz | 7.15 MHz | 16.5 MHz | met |
-| buffer_offset_mismatch, mean + 3 sigma | within 8 mV | 21.6 mV | | | not met |
-| gm_offset_mismatch, mean + 3 sigma | within 10 mV | 28.0 mV | | | not met |
-| integrator_balance | within 5 mV | 0.71 mV | 0.65 mV | 1.17 mV | met |
-| attack_margin | at least 20 mV | 94.2 mV | 74.8 mV | 123 mV | met |
+| buffer_offset_mismatch, mean + 3 sigma, moves out's DC level only | within 8 mV | 21.6 mV | | | not met |
+| gm_offset_mismatch, mean + 3 sigma, moves out's DC level only | within 10 mV | 28.0 mV | | | not met |
+| integrator_balance, amplitude error at zero current into vg | within 5 mV | 0.48 mV | 0.27 mV | 1.59 mV | met |
+| attack_margin | at least 20 mV | 94.4 mV | 75.1 mV | 122.6 mV | met |
 
-The counter's rows are judged at tt alone, because they do not depend on an analog corner. The counter bench runs the counter's RTL in Icarus under ngspice's d_cosim on the oscillator's sq, and read 7607, 9018 and 6408 counts at code 32 (84.133, 70.969 and 99.875 kHz at tt, slow and fast). doc/counter.md describes the counter, its testbenches and its flow, and doc/counter_bench.md the counter bench with a worked example of the trim procedure. The model bench runs the transistor oscillator and the Verilog-A model at code 22 (91.73 against 91.73 kHz at tt, 77.28 against 77.30 kHz at slow and 108.70 against 109.13 kHz at fast), and doc/model.md splits the frequency shift from the passives' 99.75 kHz at tt into its terms.
+The counter's rows are judged at tt alone, because they do not depend on an analog corner. The counter bench runs the counter's RTL in Icarus under ngspice's d_cosim on the oscillator's sq, and read 7604, 9019 and 6398 counts at code 32 (84.166, 70.961 and 100.031 kHz at tt, slow and fast). doc/counter.md describes the counter, its testbenches and its flow, and doc/counter_bench.md the counter bench with a worked example of the trim procedure. The model bench runs the transistor oscillator and the Verilog-A model at code 22 (91.73 against 91.73 kHz at tt, 77.37 against 77.30 kHz at slow and 108.96 against 109.13 kHz at fast), and doc/model.md splits the frequency shift from the passives' 99.75 kHz at tt into its terms.
 
-The sine starts from out's DC level, because the buffer stays biased while en is low (98 uA then), and it overshoots its settled amplitude by 22 to 49% in the first cycles before the loop pulls it back. Three attempts to bring this within 10% are in doc/failures.md, and the row is open in signoff/pending. The plot below is the tt run of the same clean-clone run.
+With en low the IP draws under 1 uA from vdd and out rests at vss. After en the bias block holds the transconductor off until out has settled at its DC level, and the sine then grows from below its settled amplitude, with no cycle above it at any corner or in any of the ten mismatch samples. The plot below is the tt run of the same clean-clone run, written by measure/plot.py from its kept waveform.
 
 ![Start-up and settled spectrum at tt](doc/osc_tt.png)
 

@@ -47,7 +47,7 @@ The capacitors' top plates sit on zero, which the OTA drives through the zero re
 
 ## Power-down and start-up
 
-While en is low every bias current is off, the buffer included, and out falls to vss through its load. The IP then draws only leakage from vdd: 3.4 nA at tt, 3.6 nA at slow and 49 nA at fast (off_current_ua, osc bench). z stays at 0.818 vref through R1, and the vref pin still feeds R1 and the dividers of the integrator, about 25 to 28 uA. Every logic node sits at a rail (comparator stage, its output inverters, the integrator's preset and fast-attack logic), checked by an operating point of the whole chip with en low at each corner.
+While en is low every bias current is off, the buffer included, and out falls to vss through its load. The IP then draws 0.32 uA at tt, 0.18 uA at slow and 0.70 uA at fast from vdd (off_current_ua, osc bench), most of it through the comparison's tails, which are held at vdd while en is low, into the pairs and the mirror. z stays at 0.818 vref through R1, and the vref pin still feeds R1 and the dividers of the integrator, about 25 to 28 uA. Every logic node sits at a rail (comparator stage, its output inverters, the integrator's preset and fast-attack logic), checked by an operating point of the whole chip with en low at each corner.
 
 The bias block starts every current at en except the transconductor's, which waits for ready. ready comes from 4 MOhm of rhigh charging 8 pF, squared by a long inverter, 21 us after en at tt, 35 us at slow and 11 us at fast (bias bench), which follows rhigh's temperature coefficient. Until then ib_gm flows into a diode like the transconductor's input, so the shared gate lines see no step when it moves over. With gm at zero the step at out decays in the passive network instead of exciting the oscillation. out rises to about 2.3 V while C1's charge leaves through R1, and it is back at its DC level within about 10 us. A step of 1.8 V into the running oscillator gave a first cycle of 790 mV (doc/failures.md).
 
@@ -65,15 +65,15 @@ The integrator takes ready as its en. The envelope grows at A/(2 C1), 10 mV/us f
 - As the sine grows past 150 to 250 mV, the boost fades and the proportional path falls with pk - rep, so ctl returns toward the integrator's level, which lies below lock. The sine then settles toward 400 mV from below while the integrator closes the gap. The boost's replica sits 0.25 V below rep, so that it fades before the growth at fast (about a factor of 2 a cycle) carries the sine past 400 mV.
 - pk is pulled to about a PMOS threshold above vss while the integrator's en is low, so that both paths see how small the sine is at the release.
 
-| Corner | startup_overshoot_pct | Start-up | Settling to 5% | Envelope ripple | Amplitude | ctl_v | ctl slope | Locked by | off_current_ua |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0% | 0.455 ms | 0.586 ms | 0.031% | 403.2 mV | 1.114 V | 0.00001 V/ms | 1.02 ms | 0.0034 |
-| slow | 0% | 0.576 ms | 0.706 ms | 0.069% | 406.2 mV | 1.177 V | 0.00001 V/ms | 1.18 ms | 0.0036 |
-| fast | 1.19% | 0.103 ms | 0.195 ms | 0.011% | 397.9 mV | 1.014 V | 0.00006 V/ms | 0.59 ms | 0.049 |
+| Corner | startup_overshoot_pct | Start-up | Settling to 5% | Envelope ripple | Amplitude | ctl_v | ctl slope | off_current_ua |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0% | 0.41 ms | 0.53 ms | 0.13% | 403.6 mV | 1.114 V | 0.00003 V/ms | 0.32 |
+| slow | 0% | 0.55 ms | 0.67 ms | 0.35% | 407.2 mV | 1.177 V | 0.00005 V/ms | 0.18 |
+| fast | 0% | 0.17 ms | 0.27 ms | 0.019% | 397.2 mV | 1.014 V | 0.000005 V/ms | 0.70 |
 
-The runs are `signoff sim signoff/bianco_sine.toml osc --corner tt,slow,fast --samples 0 -j 3 --at code=22 --at ctl_start=0 --at en_at=10u --at tstop=1.6m` on revision c6e8740, extracted core with schematic blocks. Locked by is the end of the first window of 20 cycles after which every window has an envelope ripple under 1% and a ctl slope within 0.01 V/ms, so the osc bench's 1.6 ms leaves at least 0.4 ms of margin at every corner. At fast the sine passes 93, 205, 346 and 403 mV in successive cycles, falls back to 322 mV and settles from below. On revision 863d61f, whose delay was 24 us at every corner, the same bench stopped at slow at 1.054 ms with "timestep too small" at the comparator's node xdut.xcmp.mirror, one of the comparator stops of doc/failures.md.
+These are the osc bench's runs of the clean-clone .ci/run of revision 2b45086 (1.3 ms each, extracted core with schematic blocks). The ten mismatch samples of the same run start with no overshoot either (0 to -0.001%).
 
-The lock case (ctl_start=2.5, en_at=1n, 2.2 ms) starts with the bias block's ramp already high, so that ready does not preset the integrator again, and with the OTA's first stage held off at its operating point, where en low would hold it. It settles within 5% in 0.414, 0.519 and 0.439 ms at tt, slow and fast, with ctl slopes under 0.00001 V/ms at the end (`signoff sim signoff/bianco_sine.toml osc --corner tt,slow,fast --samples 0 --at ctl_start=2.5 --at en_at=1n --at tstop=2.2m` on revision c6e8740). At slow fast attack cuts gm so far that the clipping sine dies out near 0.3 ms and grows again from below.
+The lock case (ctl_start=2.5, en_at=1n) starts with the bias block's ramp already high, so that ready does not preset the integrator again, and with the OTA's first stage held off at its operating point, where en low would hold it. In the same clean-clone run it settles within 5% in 0.84, 0.82 and 0.39 ms at tt, slow and fast, with ctl slopes of 0.00017, 0.00013 and -0.000003 V/ms over its last 20 cycles at 1.3 ms. After fast attack pkn is bled upward like pk, so that the trough detector lets go of the clipping sine's trough (doc/failures.md).
 
 ## Balance and fast-attack threshold over the corners
 
@@ -89,15 +89,16 @@ With pk stepped alone, as the bench did before, the balance reads twice the ampl
 
 ## Out's DC level at the detector
 
-The peak_to_peak bench is the osc bench at code 22 with a DC source between out and the peak detector's input, in a copy of the top cell that is otherwise the same. It runs 0, -20 and +20 mV one after the other, each to 1.4 ms, and prints the amplitude's largest change against 0 mV (amplitude_shift_mv). Row peak_to_peak_regulation holds it within 2 mV at tt. CI runs it at tt only, and the slow and fast figures below were run once outside CI.
+The peak_to_peak bench is the osc bench at code 22 with a DC source between out and the peak detector's input, in a copy of the top cell that is otherwise the same. It runs 0, -20 and +20 mV one after the other, each to 1.0 ms, and prints the amplitude's largest change against 0 mV (amplitude_shift_mv). Row peak_to_peak_regulation holds it within 2 mV at tt. CI runs it at tt only, and the slow and fast figures below were run once outside CI.
 
 | Corner | Amplitude at 0 mV | At -20 mV | At +20 mV | Largest change | ctl slope at 0 mV |
 |---|---|---|---|---|---|
 | tt | 404.46 mV | 404.39 mV | 404.52 mV | -0.067 mV | -0.000011 V/ms |
 | slow | 410.33 mV | 409.85 mV | 410.13 mV | -0.485 mV | -0.000126 V/ms |
 | fast | 397.20 mV | 397.58 mV | 397.19 mV | 0.378 mV | 0.000021 V/ms |
+| tt, revision 2b45086 | 402.48 mV | 402.22 mV | not printed | 0.279 mV | 0.00016 V/ms |
 
-The runs are `signoff sim signoff/bianco_sine.toml peak_to_peak --corner tt --samples 0`, and the same with `--corner slow` and `--corner fast`, on revision b93af6d (extracted core, schematic blocks). At tt a shift of out's DC level reaches the amplitude by 0.3%, against 15% before the trough followers' wells went to their sources and 100% with the positive peak alone (doc/failures.md). At 1.4 ms the amplitude at tt is still 0.5 mV above its value at 1.6 ms, the same in all three runs.
+The runs are `signoff sim signoff/bianco_sine.toml peak_to_peak --corner tt --samples 0`, and the same with `--corner slow` and `--corner fast`, on revision b93af6d (extracted core, schematic blocks), 1.4 ms each, before the power-down start and the 16 pF integrator. The last line is the row's run in the clean-clone .ci/run of revision 2b45086, 1.0 ms each, which prints the amplitudes of the 0 and -20 mV runs and the largest change (0.279 mV). At tt on b93af6d a shift of out's DC level reaches the amplitude by 0.3%, against 15% before the trough followers' wells went to their sources and 100% with the positive peak alone (doc/failures.md). At 1.4 ms the amplitude at tt is still 0.5 mV above its value at 1.6 ms, the same in all three runs.
 
 ## Offset terms under mismatch
 
@@ -119,54 +120,30 @@ The buffer's input offset and the transconductor's output offset current move ou
 
 ## Lock
 
-The osc bench prints the gm control's mean level (ctl_v) and its slope (ctl_slope_v_per_ms) over the last 20 cycles. The slope is a least-squares line through the cycle means, so the ripple at f0 does not tilt it. A slope of 0.01 V/ms is what the integrator makes of about 8 mV of error, and rows lock_control_level and lock_control_slope hold a locked loop inside 0.5 to 2.5 V and within 0.01 V/ms.
-
-| Run | Corner | Amplitude | Envelope ripple | Settling to 5% | ctl_v | ctl slope |
-|---|---|---|---|---|---|---|
-| osc, 69038d6 | tt | 405.1 mV | 0.003% | 0.97 ms | 1.117 V | 0.000002 V/ms |
-| osc, 69038d6 | slow | stopped at 2.366 ms, timestep too small (node t0) | | | | |
-| osc, c3cc71774e3e | slow | 408.9 mV | 0.064% | 1.36 ms | 1.179 V | -0.000008 V/ms |
-| osc, 69038d6 | fast | 399.1 mV | 0.004% | 0.62 ms | 1.017 V | 0.000011 V/ms |
-| osc lock case, 69038d6 | slow | 414.8 mV | 1.24% | 1.67 ms | 1.179 V | -0.00031 V/ms |
-| osc lock case, 69038d6 | fast | 399.1 mV | 0.007% | 1.17 ms | 1.017 V | -0.00002 V/ms |
-| osc lock case, 69038d6 | tt | stopped at 0.553 ms, timestep too small (node xdut.xcmp.stage) | | | | |
-| osc, merged | tt | 405.1 mV | 0.004% | 0.69 ms | 1.116 V | 0.000001 V/ms |
-| osc lock case, merged | tt | 405.4 mV | 0.056% | 1.38 ms | 1.116 V | -0.00001 V/ms |
-| osc lock case, merged | slow | 412.9 mV | 0.77% | 1.61 ms | 1.179 V | -0.00019 V/ms |
-| osc lock case, merged | fast | 399.2 mV | 0.018% | 1.22 ms | 1.017 V | -0.000006 V/ms |
-| osc, peak to peak, b93af6d | tt | 403.9 mV | 0.033% | 0.69 ms | 1.114 V | -0.000005 V/ms |
-| osc, peak to peak, b93af6d | slow | 408.5 mV | 0.177% | 0.74 ms | 1.177 V | -0.00004 V/ms |
-| osc, peak to peak, b93af6d | fast | 397.1 mV | 0.003% | 0.64 ms | 1.014 V | -0.0000006 V/ms |
-| osc lock case, peak to peak, b13abaf | tt | 403.7 mV | 0.095% | 1.44 ms | 1.114 V | -0.000011 V/ms |
-The runs marked 69038d6 are `signoff sim signoff/bianco_sine.toml osc --corner tt --samples 10` and `osc --corner slow,fast --samples 0` on revision 69038d6, schematic view. The rows marked peak to peak are `signoff sim signoff/bianco_sine.toml osc --corner tt,slow,fast --samples 0 --at code=22 --at ctl_start=0 --at en_at=10u --at tstop=1.6m` on revision b93af6d, with the extracted core and the schematic blocks. THD there is 0.363, 0.416 and 0.356% and the start-up time 0.45, 0.48 and 0.27 ms at tt, slow and fast, and the start-up overshoot is 40.2, 22.9 and 47.9%, which row startup_overshoot still misses as before. The lock case marked b13abaf ran before the tails' and the trough's presets. The rows marked merged are the same bench on revision 7b8a764, which takes in the comparator's slower flip, the option trtol=0.3, the start from out's DC level and the transconductor's new sizes, and on which the lock case at tt runs to the end. The row marked c3cc71774e3e is the same bench on that earlier revision, whose clamp took its gate from cm1 and its well from ctl. The clamp is off at lock, so the figures compare. In the lock case at slow the last 20 cycles still carry 1.2% of envelope ripple, as the amplitude settles from above, but every cycle after 1.67 ms is within 5% of the final amplitude and ctl has stopped.
-
-The lock case starts with ctl and the integrator's capacitors at 2.5 V, the top of the gm range, with the preset released and en high from 1 ns (`--at ctl_start=2.5 --at en_at=1n --at tstop=2.2m`), and rows lock_from_top and lock_from_top_slope hold it to 2 ms. Fast attack brings ctl down at about 1.6 V/ms until the clipping sine falls below the trip. ctl undershoots while pk follows the falling sine, and the PI path then walks it back at up to 0.2 V/ms.
+The osc bench prints the gm control's mean level (ctl_v) and its slope (ctl_slope_v_per_ms) over the last 20 cycles. The slope is a least-squares line through the cycle means, so the ripple at f0 does not tilt it. A slope of 0.01 V/ms is what the integrator makes of about 2 mV of amplitude error, and rows lock_control_level and lock_control_slope hold a locked loop inside 0.5 to 2.5 V and within 0.01 V/ms. The osc bench runs 1.3 ms, which leaves at least 0.6 ms after the settling of the start-up table above and 0.46 ms after the slowest lock case.
 
 ## Mismatch
 
-The runs below predate peak-to-peak regulation, when the amplitude's spread was out's DC spread. They have not been made again on the peak-to-peak loop.
+The osc bench's ten fixed-seed samples at tt in the clean-clone .ci/run of revision 2b45086 (extracted core, 1.3 ms each):
 
-Every mismatch sample that ran to the end is locked, with its amplitude inside 360 to 440 mV and its ctl slope under 0.00002 V/ms. The peak of out (amplitude plus DC level) lies within 2.204 to 2.209 V in every sample, so the amplitude's spread is out's DC spread. The run is `signoff sim signoff/bianco_sine.toml osc --corner tt --samples 10` on revision 69038d6, before main was merged. The same seeds on revision c3cc71774e3e, with the earlier clamp, stopped in other samples, so both runs are listed.
+| Sample | Amplitude | DC level of out | ctl_v | ctl slope | Overshoot |
+|---|---|---|---|---|---|
+| 1 | 401.0 mV | 1.8006 V | 1.131 V | 0.00006 V/ms | 0% |
+| 2 | 401.0 mV | 1.8160 V | 1.147 V | 0.00007 V/ms | 0% |
+| 3 | 406.8 mV | 1.8017 V | 1.094 V | 0.000006 V/ms | 0% |
+| 4 | 399.2 mV | 1.7997 V | 1.120 V | 0.00002 V/ms | 0% |
+| 5 | 403.5 mV | 1.7921 V | 1.105 V | 0.00004 V/ms | 0% |
+| 6 | 401.4 mV | 1.7733 V | 1.121 V | 0.00008 V/ms | 0% |
+| 7 | 405.2 mV | 1.8055 V | 1.120 V | 0.00004 V/ms | 0% |
+| 8 | 405.1 mV | 1.8000 V | 1.124 V | 0.000005 V/ms | 0% |
+| 9 | 401.4 mV | 1.8145 V | 1.123 V | 0.00003 V/ms | 0% |
+| 10 | 406.7 mV | 1.8000 V | 1.081 V | 0.000004 V/ms | 0% |
 
-| Sample | Amplitude, 69038d6 | DC level, 69038d6 | ctl_v, 69038d6 | Amplitude, c3cc71774e3e |
-|---|---|---|---|---|
-| 1 | 403.2 mV | 1.8006 V | 1.117 V | 403.2 mV |
-| 2 | stopped at 1.532 ms (vref) | | | 404.6 mV |
-| 3 | 422.9 mV | 1.7810 V | 1.103 V | 422.9 mV |
-| 4 | 399.3 mV | 1.8115 V | 1.123 V | stopped at 1.247 ms (t0) |
-| 5 | 394.4 mV | 1.8144 V | 1.133 V | 394.4 mV |
-| 6 | stopped at 1.593 ms (xdut.ib_cmp) | | | stopped at 1.550 ms (vref) |
-| 7 | stopped at 1.980 ms (vref) | | | 398.1 mV |
-| 8 | 414.8 mV | 1.7937 V | 1.128 V | stopped at 1.102 ms (vref) |
-| 9 | 403.8 mV | 1.8019 V | 1.102 V | 403.8 mV |
-| 10 | 404.8 mV | 1.8046 V | 1.139 V | stopped at 1.336 ms (vref) |
-
-Nine of the ten seeds have a locked figure in one run or the other, from 394.4 to 422.9 mV. Sample 6 stopped in both, so amplitude_mismatch and lock_control_slope_mismatch are not measured in full and stay in signoff/pending. Before this change samples 4, 5 and 10 settled at 438 to 460 mV.
+The amplitude spreads over 399.2 to 406.8 mV while out's DC level spreads over 1.773 to 1.816 V. With the positive peak alone the same seeds had given 389.9 to 421.7 mV (.ci/run of a9eaa18), the DC spread passing into the amplitude.
 
 ## Open items
 
-- The osc bench's ten mismatch samples (rows amplitude_mismatch and lock_control_slope_mismatch) have not been run on the peak-to-peak loop, so the block terms above are its only mismatch figures (signoff/pending).
-- The lock case (rows lock_from_top and lock_from_top_slope) has run on the peak-to-peak loop only at tt on revision b13abaf, before the tails' and the trough's presets, where it met both rows (1.44 ms, -0.000011 V/ms). It has not been run on revision b93af6d.
+- buffer_offset_mismatch and gm_offset_mismatch stay missed. They now bound out's DC level (rows out_dc_level and out_dc_level_mismatch hold it within 100 mV), not the amplitude, and meeting them needs the core's buffer and transconductor redrawn.
 - integrator_offset_mismatch is met at tt with 5.97 mV of its 6 mV. The mirror XMgm_load and XMgm_out is the likely largest term (2% of 6.25 nA over 75 nS is 1.7 mV), and it was not traced.
-- The release of the tails' preset adds a step of 73 to 104 mV to ctl in the integrator bench (start_jump_mv), which the loop walks back within its start-up.
-- Before revision 7b8a764, runs stopped with "timestep too small" as out rose through vmid, where the comparator flips, at nodes t0, vref, ibias, xdut.ib_cmp and xdut.xcmp.stage. These stops voided three mismatch samples, whose rows stay in signoff/pending until the mismatch run is made again.
+- The comparison's tails are held at vdd while en is low, so the off current is 0.2 to 0.7 uA rather than the few nA that the power-down start alone drew.
+- The peak_to_peak row runs at tt only in CI. Slow and fast were run on revision b93af6d, before the power-down start.

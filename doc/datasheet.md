@@ -41,23 +41,28 @@ Min and max are taken over the three corners of the sign-off: tt (3.3 V, 27 C), 
 
 <!-- characteristics: written by measure/datasheet.py -->
 
-From the clean-clone .ci/run of revision a9eaa18 (signoff run signoff/bianco_sine.toml).
+From the clean-clone .ci/run of revision 2b45086 (signoff run signoff/bianco_sine.toml).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View |
 |---|---|---|---|---|---|---|
-| Output amplitude, untrimmed | code 22, 10 pF and 100 kOhm load | 398.6 | 404.1 | 408 | mV | extracted core |
-| Output amplitude under mismatch | tt, 10 fixed seeds | 389.9 | 408.1 | 421.7 | mV | extracted core |
-| Envelope ripple, last 20 cycles |  | 0.008209 | 0.03865 | 0.2214 | % | extracted core |
-| THD, harmonics 2 to 10 | 20 settled cycles | 0.3457 | 0.3457 | 0.3926 | % | extracted core |
-| Start-up to 90% of the final amplitude | from en rising | 0.3588 | 0.4996 | 0.6001 | ms | extracted core |
-| Supply current | settled, tt only |  | 151.6 |  | uA | extracted core |
-| Frequency error after trim | trimmed at 27 C and 3.3 V | 0.1195 | 0.1195 | 0.3329 | % | extracted core |
-| Frequency drift, trimmed code held | 3.0 to 3.6 V, -40 to 125 C | 2.432 | 2.476 | 2.825 | % | extracted core |
-| Lock from the highest gm | gm control started at 2.5 V | 1.188 | 1.35 | 1.565 | ms | extracted core |
+| Output amplitude, untrimmed | code 22, 10 pF and 100 kOhm load | 397.2 | 403.6 | 407.2 | mV | extracted core |
+| Output amplitude under mismatch | tt, 10 fixed seeds | 399.2 | 403.1 | 406.8 | mV | extracted core |
+| Envelope ripple, last 20 cycles |  | 0.01908 | 0.1298 | 0.3531 | % | extracted core |
+| THD, harmonics 2 to 10 | 20 settled cycles | 0.3141 | 0.3141 | 0.3589 | % | extracted core |
+| Start-up to 90% of the final amplitude | from en rising | 0.167 | 0.4116 | 0.5507 | ms | extracted core |
+| Start-up overshoot over the final amplitude | from en rising | 0 | 0 | 0 | % | extracted core |
+| DC level of out | mean over the last 20 cycles | 1.801 | 1.801 | 1.801 | V | extracted core |
+| DC level of out under mismatch | tt, 10 fixed seeds | 1.773 | 1.8 | 1.816 | V | extracted core |
+| Amplitude change for out's level moved at the detector | -20 and +20 mV, tt |  | 0.2792 |  | mV | extracted core |
+| vdd current with en low | out into 10 pF and 100 kOhm | 0.179 | 0.3219 | 0.7042 | uA | extracted core |
+| Supply current | settled, tt only |  | 149.9 |  | uA | extracted core |
+| Frequency error after trim | trimmed at 27 C and 3.3 V | 0.0951 | 0.0951 | 0.3788 | % | extracted core |
+| Frequency drift, trimmed code held | 3.0 to 3.6 V, -40 to 125 C | 2.475 | 2.475 | 2.573 | % | extracted core |
+| Lock from the highest gm | gm control started at 2.5 V | 0.3935 | 0.8397 | 0.8397 | ms | extracted core |
 | gm control level when locked |  | 1.014 | 1.114 | 1.177 | V | extracted core |
-| Output buffer phase margin | 10 pF and 100 kOhm load | 49.3 | 64.48 | 79.6 | deg | schematic |
-| Counter frequency error | 64 periods at 10 MHz tclk | 0.001742 | 0.001742 | 0.02859 | % | extracted core, counter RTL |
-| Model against transistors, frequency | same corner and code | 0.00761 | 0.00761 | 0.3913 | % | model, extracted core |
+| Output buffer phase margin | 10 pF and 100 kOhm load | 49.29 | 64.48 | 79.59 | deg | schematic |
+| Counter frequency error | 64 periods at 10 MHz tclk | 0.0005447 | 0.004123 | 0.004123 | % | extracted core, counter RTL |
+| Model against transistors, frequency | same corner and code | 0.000508 | 0.000508 | 0.1559 | % | model, extracted core |
 | Largest trim step | 64 codes at -40, 27 and 125 C | 1.796 | 1.837 | 1.844 | % | model |
 
 <!-- end of characteristics -->
