@@ -88,7 +88,7 @@ With en low the IP draws under 1 uA from vdd and out rests at vss. After en the 
 
 ![Start-up and settled spectrum at tt](doc/osc_tt.png)
 
-The whole CI run took 2976 s on 8 cores, over the 30 minutes that CI aims at (doc/run_table.md, signoff/pending). The datasheet (doc/datasheet.md) gives the pins, the conditions of use, the electrical characteristics of this run, the trim procedure and the main curves. The amplitude loop's offset terms and lock figures are described in doc/amplitude_loop.md, the drawn core in doc/core_layout.md, and the failures met on the way in doc/failures.md.
+The whole CI run took 3339 s on 8 cores, over the 30 minutes that CI aims at (doc/run_table.md, signoff/pending). The trim command's four runs at each corner, one after the other, are the longest chain. The datasheet (doc/datasheet.md) gives the pins, the conditions of use, the electrical characteristics of this run, the trim procedure and the main curves. The amplitude loop's offset terms and lock figures are described in doc/amplitude_loop.md, the drawn core in doc/core_layout.md, and the failures met on the way in doc/failures.md.
 
 ## Use
 
