@@ -148,12 +148,12 @@ The benches that CI runs at length, with their run lengths and the CPU time of o
 
 | Bench | Runs in CI | Run length | CPU time of one run at tt |
 |---|---|---|---|
-| osc | 16: tt, slow and fast, the lock_from_top start at each, and ten mismatch samples at tt | 1.6 ms, lock_from_top 2.2 ms | 458 s |
+| osc | 16: tt, slow and fast, the lock_from_top start at each, and ten mismatch samples at tt | 1.3 ms (1.6 ms in the run of the last column) | 458 s at 1.6 ms |
 | trim | 12, four at each corner | 0.8, 1.49, 1.35 and 1.35 ms | 222, 442, 377 and 381 s |
 | counter | 3 | until done rises, 1.16 ms at tt, at most 1.5 ms | 342 s |
 | model | 21, seven at each corner | transistor oscillator 0.6 ms, then the model's block and Verilog-A runs | 162 s, and 76 s for the other six |
 
-The osc bench takes about 290 s of CPU for each ms that it simulates. A whole CI run then comes to about 240 CPU minutes (osc 131, trim 71, counter 17, model 12 and the block benches about 7), which is about 30 minutes on 8 cores. The osc bench's tstop must come down to bring CI below that.
+The osc bench takes about 290 s of CPU for each ms that it simulates. The peak_to_peak bench adds three 1.0 ms runs at tt, one after the other in one worker. In the clean-clone run of revision 2b45086 the benches took 299 CPU minutes in all (osc 131.5, trim 97.3, counter 21.2, peak_to_peak 18.2, model 15.6 and the block benches about 15), and the whole .ci/run 3339 s on 8 cores, because the trim command's four runs at each corner follow one another for about 32 minutes (doc/run_table.md).
 
 Four records are made outside CI, each by a make target that runs `signoff sim` and writes its record with the git revision that it ran on. Rerun them after a change to the circuits, and commit the new record:
 
