@@ -150,7 +150,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R25
      - CI takes 50 minutes and oversubscribes the cores, with four trim runs at once inside one worker.
      - minor
-     - The trim command runs one ngspice run at a time, four a corner: the middle code, one run that steps the trim pins through the computed code and its neighbours as a tester does, and one run a temperature that steps the supply from 3.0 to 3.6 V. The osc runs end at 1.3 ms, because the loop now locks within about 0.6 ms.
+     - The trim command runs one ngspice run at a time, four a corner: the middle code, one run that steps the trim pins through the computed code and its neighbours as a tester does, and one run a temperature that steps the supply from 3.0 to 3.6 V. The osc runs end at 1.3 ms, because the loop now locks within about 0.7 ms. The clean-clone run of 2b45086 still took 3339 s, because the trim chain takes about 32 minutes at each corner; open in signoff/pending.
      - run table (doc/run_table.md) and the wall time that .ci/run prints
    * - R26
      - en does not power the IP down, and the IP draws 98 uA with en low.
