@@ -115,8 +115,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R18
      - CI takes about 26 minutes on 8 cores before the drawn core, the model and the counter add runs.
      - minor
-     - The osc bench stops at 1.6 ms and the trim runs at 0.8 ms, where the loop is locked, and the drawn core is simulated from its extraction with fingers merged into one transistor each. The model bench's transistor run stops at 0.6 ms, the counter bench stops when done rises, and the lock runs are listed ahead of the block benches so that they start early.
-     - run table (doc/run_table.md) and the wall time that .ci/run prints, 2976 s on a9eaa18, over the 30 minutes (open in signoff/pending)
+     - The osc bench stops at 1.3 ms, where the loop is locked, the trim runs as in R25, and the drawn core is simulated from its extraction with fingers merged into one transistor each. The model bench's transistor run stops at 0.6 ms, the counter bench stops when done rises, and the lock runs are listed ahead of the block benches so that they start early.
+     - run table (doc/run_table.md) and the wall time that .ci/run prints, 3339 s on 2b45086, over the 30 minutes (open in signoff/pending)
    * - R19
      - The loops inside the drawn core are proven only on the schematic, whose estimate at ctl_p and ctl_n is 10 fF each, while the merged extraction puts 102 and 112 fF there, 44.5 fF between them and 41 fF on the buffer's drive_source.
      - serious
