@@ -96,7 +96,7 @@ Build the drawn core, its schematic and merged extraction and the model, run the
 
     make osc-tt
 
-The target runs the osc bench's nominal variant alone, without mismatch samples or the lock-from-the-top start, as one ngspice run. On a clean clone of revision 721619b it took 475 s, of which the ngspice run took 462 s and the drawn core, its extraction and the model about 13 s. The run gave 404.13 mV, THD 0.346% and 91.721 kHz on the extracted core. The target exits non-zero while a row that the run reads is open, after it has written the plot. At tt that is startup_overshoot (signoff/pending).
+The target runs the osc bench's nominal variant alone, without mismatch samples or the lock-from-the-top start, as one ngspice run. On a clean clone of revision 1097caf it took 485 s on a machine shared with other runs, almost all of it the ngspice run, and exited 0 with 403.55 mV, THD 0.314% and 91.70 kHz on the extracted core. The target exits non-zero while a row that the run reads is missed, after it has written the plot.
 
 Build the drawn core into build/gds/core.gds, the schematics that its LVS reads into build/schematic/ and its merged extraction into build/merged/, measure LU.b and the wide-line spacing rules on the core, and run its sign-off (doc/core_layout.md):
 
