@@ -82,9 +82,9 @@ def main():
              "row runs the first ten draws of the default seed. This record runs "
              f"{arguments.samples} draws of seed {arguments.seed}, with "
              f"`signoff sim {CONFIG} osc --corner tt --samples {arguments.samples} --seed {arguments.seed}`, "
-             "on the schematic view. The nominal run without mismatch comes first for reference.", "",
+             "with the core from its extracted layout and every other block from its schematic. The nominal run without mismatch comes first for reference.", "",
              f"This record is written by `make robustness` (measure/robustness.py). It ran on {revision}, started {started}, "
-             f"and took {minutes:.0f} minutes with two runs at a time. signoff sim exited with {code}."]
+             f"and took {minutes:.0f} minutes with {arguments.jobs} runs at a time. signoff sim exited with {code}."]
     if arguments.samples < 20:
         lines += ["", f"Only {arguments.samples} of the 20 planned draws were run, because of the time available. "
                   "Run `make robustness` for all 20."]
