@@ -166,4 +166,4 @@ The plan was reviewed before design work by readers who had only the requirement
      - Not every run completes: a crossing stopped at the comparator's second inverter, and robustness draw 20005 at the fast-attack NAND.
      - serious
      - The comparator's first output inverter has long devices, so that its crossing current stays under 20 uA and the simulator follows its edge. make crossings runs the sixteen combinations of ss and ff, wcs and bcs, -40 and 125 C, and 3.0 and 3.6 V. Draw 20005 no longer trips fast attack at start-up, so the NAND's edge is not reached there, and the edge itself is not changed.
-     - make crossings (doc/crossings.md) and make robustness (doc/robustness.md)
+     - make robustness (doc/robustness.md); make crossings on the present circuits is still to be completed, and its lock_from_top run at ff_bcs_cold_3v6 stopped at 0.194 ms (open in signoff/pending)
