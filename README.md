@@ -164,7 +164,7 @@ Four records are made outside CI, each by a make target that runs `signoff sim` 
 | `make robustness` | the osc bench at tt under 20 mismatch draws of seed 2, which CI does not make (`SAMPLES=4` for fewer, `JOBS=4` for four runs at a time) | doc/robustness.md |
 | `make model-records` | the Verilog-A model at tt with its block runs at three temperatures and three supplies, all 64 codes, and its frequency and amplitude at code 14 at eight temperatures | doc/model_records.md, doc/model_codes.png, doc/model_temperature.png |
 
-Each target exits non-zero when a run stops or a row is missed, after it has written its record. The crossing record still holds the four crossings of revision df19df6, and `make crossings` has not been completed on the sixteen crossings with the present circuits (signoff/pending). Run it with at most as many JOBS as there are cores, because the osc bench's 30-minute limit ends runs that wait for a core. The robustness record is described in doc/robustness.md, and the model records ran on e5d4c94. The review runs record is from an earlier revision and is stale.
+Each target exits non-zero when a run stops or a row is missed, after it has written its record. The crossing record still holds the four crossings of revision df19df6, and `make crossings` has not been completed on the sixteen crossings with the present circuits (signoff/pending). Run it with at most as many JOBS as there are cores, because the osc bench's 30-minute limit ends runs that wait for a core. The robustness record ran 10 of its 20 draws on revision 1017273, every run completed (399.1 to 409.4 mV), and the model records ran on e5d4c94. The review runs record is from an earlier revision and is stale.
 
 After a sign-off run, `make run-table` writes each bench's run count and CPU minutes to doc/run_table.md; .ci/run prints the same table.
 

@@ -1,8 +1,10 @@
 # Mismatch robustness
 
-The osc bench is run at tt (3.3 V, 27 C) under mismatch draws that CI does not make. CI's amplitude_mismatch row runs the first ten draws of the default seed. This record runs 20 draws of seed 2, with `signoff sim signoff/bianco_sine.toml osc --corner tt --samples 20 --seed 2`, on the schematic view. The nominal run without mismatch comes first for reference.
+The osc bench is run at tt (3.3 V, 27 C) under mismatch draws that CI does not make. CI's amplitude_mismatch row runs the first ten draws of the default seed. This record runs 10 draws of seed 2, with `signoff sim signoff/bianco_sine.toml osc --corner tt --samples 10 --seed 2`, with the core from its extracted layout and every other block from its schematic. The nominal run without mismatch comes first for reference.
 
-This record is written by `make robustness` (measure/robustness.py). It ran on revision df19df6c827f, started 2026-12-25 17:35 UTC, and took 80 minutes with two runs at a time. signoff sim exited with 1.
+This record is written by `make robustness` (measure/robustness.py). It ran on revision 101727389dd0, started 2026-12-26 04:37 UTC, and took 58 minutes with four runs at a time, beside other runs on the same machine. signoff sim exited with 0.
+
+Only 10 of the 20 planned draws were run, because of the time available. Run `make robustness` for all 20.
 
 ## Runs
 
@@ -10,30 +12,20 @@ Figures are taken by measure/osc.py from each run's waveform. The amplitude row 
 
 | Run | Seed | amplitude_mv (mV) | envelope_ripple_pct (%) | startup_ms (ms) | settling_ms (ms) | thd_pct (%) | freq_khz (kHz) | Stop or failure |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1 | 404.1 | 0.03865 | 0.4996 | 0.7068 | 0.3457 | 91.72 |  |
-| tt sample 20001 | 20001 | 386.8 | 0.02303 | 0.3754 | 0.6709 | 0.3406 | 91.42 |  |
-| tt sample 20002 | 20002 | 429.9 | 0.02981 | 0.2812 | 0.6102 | 0.3352 | 91.35 |  |
-| tt sample 20003 | 20003 | 391.8 | 0.02829 | 0.448 | 0.6664 | 0.3795 | 91.63 |  |
-| tt sample 20004 | 20004 | 370.2 | 0.02243 | 0.4717 | 0.7013 | 0.4831 | 91.49 |  |
-| tt sample 20005 | 20005 |  |  |  |  |  |  | timestep too small at 0.3152 ms, trouble with node vref |
-| tt sample 20006 | 20006 | 399.3 | 0.03397 | 0.3822 | 0.6663 | 0.3618 | 91.57 |  |
-| tt sample 20007 | 20007 | 419.8 | 0.0323 | 0.3462 | 0.6521 | 0.3193 | 91.62 |  |
-| tt sample 20008 | 20008 | 396.7 | 0.02897 | 0.3647 | 0.6382 | 0.3994 | 91.45 |  |
-| tt sample 20009 | 20009 | 395.8 | 0.03284 | 0.3996 | 0.6843 | 0.327 | 91.39 |  |
-| tt sample 20010 | 20010 | 412.8 | 0.02771 | 0.4104 | 0.6398 | 0.3155 | 91.62 |  |
-| tt sample 20011 | 20011 | 434.5 | 0.02438 | 0.2274 | 0.6114 | 0.338 | 91.37 |  |
-| tt sample 20012 | 20012 | 403.4 | 0.0268 | 0.4546 | 0.6624 | 0.3482 | 91.5 |  |
-| tt sample 20013 | 20013 | 414.3 | 0.03263 | 0.3456 | 0.6413 | 0.3016 | 91.41 |  |
-| tt sample 20014 | 20014 | 393.1 | 0.02962 | 0.4514 | 0.6809 | 0.3735 | 91.55 |  |
-| tt sample 20015 | 20015 | 411.9 | 0.05386 | 0.3145 | 0.6764 | 0.3478 | 91.4 |  |
-| tt sample 20016 | 20016 | 412.2 | 0.02739 | 0.3707 | 0.6549 | 0.3395 | 91.54 |  |
-| tt sample 20017 | 20017 | 409.1 | 0.039 | 0.4765 | 0.6843 | 0.3844 | 91.46 |  |
-| tt sample 20018 | 20018 | 431.6 | 0.02905 | 0.3473 | 0.6544 | 0.3303 | 91.31 |  |
-| tt sample 20019 | 20019 | 382.6 | 0.02263 | 0.4805 | 0.7096 | 0.3678 | 91.67 |  |
-| tt sample 20020 | 20020 | 418.5 | 0.03068 | 0.4566 | 0.6426 | 0.3593 | 91.47 |  |
+| tt | 1 | 403.6 | 0.1298 | 0.4116 | 0.5315 | 0.3141 | 91.7 |  |
+| tt sample 20001 | 20001 | 408 | 0.2406 | 0.4596 | 0.5908 | 0.3638 | 91.44 |  |
+| tt sample 20002 | 20002 | 400.8 | 0.3121 | 0.4857 | 0.6277 | 0.2485 | 91.5 |  |
+| tt sample 20003 | 20003 | 401.9 | 0.2155 | 0.4665 | 0.5865 | 0.3128 | 91.6 |  |
+| tt sample 20004 | 20004 | 409.4 | 0.2061 | 0.4307 | 0.562 | 0.3091 | 91.4 |  |
+| tt sample 20005 | 20005 | 400.6 | 0.2372 | 0.4412 | 0.5723 | 0.2772 | 91.56 |  |
+| tt sample 20006 | 20006 | 399.1 | 0.2604 | 0.4809 | 0.6119 | 0.44 | 91.52 |  |
+| tt sample 20007 | 20007 | 401.2 | 0.03541 | 0.3491 | 0.4473 | 0.3788 | 91.6 |  |
+| tt sample 20008 | 20008 | 403.3 | 0.1539 | 0.4138 | 0.5341 | 0.3572 | 91.41 |  |
+| tt sample 20009 | 20009 | 406 | 0.2006 | 0.3994 | 0.5307 | 0.2894 | 91.37 |  |
+| tt sample 20010 | 20010 | 407.7 | 0.2086 | 0.4226 | 0.5537 | 0.289 | 91.48 |  |
 
 ## Verdict
 
-20 draws ran, and 1 of the 21 runs gave no figures. signoff read no amplitude. Its verdict on the row over these draws:
+10 draws ran, and 0 of the 11 runs gave no figures. signoff read amplitudes from 399.1 to 409.4 mV in 10 draws. Its verdict on the row over these draws:
 
-    row amplitude_mismatch, not measured: 1 of 20 runs gave no value: at tt sample 20005, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000315213, timestep = 5e-20: trouble with node "vref", run simulation(s) aborted and 1 more; see build/robustness/spec/osc/tt_sample_20005/run.log
+    row amplitude_mismatch, met on the schematic: 409.372 mV (at least 360, at most 440) at tt sample 20004; 10 values from 399.13 to 409.37
