@@ -106,7 +106,7 @@ Cw_idle idle vss 5f
 XCint1 zero vg cap_cmim w=73u l=73u   ; 8 pF, just under the 5625 um2 device limit
 XCint2 zero vg cap_cmim w=73u l=73u   ; 8 pF
 
-* Place the zero near 1.2 kHz
+* Place the zero near 4.9 kHz
 XRz1 ctl z1 vss rppd w=0.5u l=200u ; 102k segment, 20 in series give 2.04M for kp
 XRz2 z1 z2 vss rppd w=0.5u l=200u ; same segment
 XRz3 z2 z3 vss rppd w=0.5u l=200u ; same segment
