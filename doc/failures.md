@@ -309,3 +309,6 @@ The last one is kept. The preset state of zero sits 0.1 V lower, so the integrat
 
 ## Lock from the top not locked with the trough detector
 The lock case (ctl started at 2.5 V) on the peak-to-peak loop gave an envelope ripple of 289% at slow and 17% at tt at 1.3 ms (revision c2929f0). Fast attack bled pk three times faster while it ran, but pkn had no such bleed, so after the clipping sine pkn held its deep trough for about a millisecond, the detector read a large swing, and the loop cut gm until the sine died out and regrew. pkn is now bled upward by three times its droop while fast is high, and its replica is raised by the same factor, as on the crest side. With the tails held until ready (revision fa69a78, `--at ctl_start=2.5 --at en_at=1n --at tstop=1.3m`), the lock case then settles within 5% by 0.82 and 0.39 ms at slow and fast. At tt that run stopped at 1.167 ms with "timestep too small" at node ibias, while the same case with the 100 nA tail charge completed at tt (0.84 ms).
+
+## Crossing runs ended by the bench's time limit
+`make crossings JOBS=16` on the circuits of revision 1017273 started all sixteen crossings at once on 8 cores. Each ngspice run then had about a third of a core, and signoff ended the osc runs that passed the bench's 30-minute limit, so the record was stopped and not written. Of the runs that finished, the nominal run at ss_wcs_cold_3v0 met every osc row, and the lock_from_top run at ff_bcs_cold_3v6 (ff, bcs passives, -40 C, 3.6 V) stopped at 0.194 ms with "timestep too small" at node vref. That stop has not been traced, and the crossings stay open in signoff/pending. Run `make crossings` with JOBS no larger than the number of cores.
