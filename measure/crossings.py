@@ -25,7 +25,7 @@ BENCHES = [
     ("whole chip", "osc"),
 ]
 OSC_FIGURES = [("amplitude_mv", "mV"), ("envelope_ripple_pct", "%"), ("thd_pct", "%"), ("startup_ms", "ms"),
-               ("settling_ms", "ms"), ("supply_ua", "uA"), ("freq_khz", "kHz"), ("dc_level_v", "V")]
+               ("startup_overshoot_pct", "%"), ("settling_ms", "ms"), ("supply_ua", "uA"), ("freq_khz", "kHz"), ("dc_level_v", "V")]
 
 
 def crossings():

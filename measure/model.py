@@ -1,6 +1,5 @@
 """Verilog-A model of the oscillator against the transistors"""
 
-import concurrent.futures
 import math
 import os
 import re
@@ -321,23 +320,21 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     temp = float(os.environ["SIGNOFF_TEMP"])
 
-    # Start the transistor oscillator, the longest run, beside the model's own runs
+    # Take the parameters from the blocks and the extracted wiring
+    blocks = run_blocks(folder / "blocks", header, netlist)
+    wires = wiring(netlist)
+    parameters = model_parameters(blocks, wires, temp)
+    for name, value in parameters.items():
+        print_figure(f"param_{name}", value)
+    print_figure("buffer_fb_mhz", blocks["buffer"]["fb"] / 1e6)
+
+    # Run the model, its shift terms and the sweep
+    found = run_model(folder / "oscillator", header, netlist, parameters)
+
+    # Run the transistor oscillator last, one ngspice run at a time in this worker
+    print(f"running the transistor oscillator at code {CODE}", file=sys.stderr, flush=True)
     transistor_text = bench_text(TRANSISTOR_DECK, {"code": CODE, "tstop": SETTLE}, header, netlist)
-    with concurrent.futures.ThreadPoolExecutor(1) as pool:
-        print(f"running the transistor oscillator at code {CODE}", file=sys.stderr, flush=True)
-        transistor = pool.submit(simulate_transistors, folder, "transistors", transistor_text)
-
-        # Take the parameters from the blocks and the extracted wiring
-        blocks = run_blocks(folder / "blocks", header, netlist)
-        wires = wiring(netlist)
-        parameters = model_parameters(blocks, wires, temp)
-        for name, value in parameters.items():
-            print_figure(f"param_{name}", value)
-        print_figure("buffer_fb_mhz", blocks["buffer"]["fb"] / 1e6)
-
-        # Run the model, its shift terms and the sweep
-        found = run_model(folder / "oscillator", header, netlist, parameters)
-        transistor_hz = transistor.result()
+    transistor_hz = simulate_transistors(folder, "transistors", transistor_text)
 
     print_figure("model_khz", found["model"] / 1e3)
     print_figure("model_amplitude_mv", found["amplitude_v"] * 1e3)

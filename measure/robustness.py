@@ -11,8 +11,8 @@ from measure.waveform import MeasurementError, load_table, settled_figures
 
 CONFIG = "signoff/bianco_sine.toml"
 OUT = Path("build/robustness")
-FIGURES = [("amplitude_mv", "mV"), ("envelope_ripple_pct", "%"), ("startup_ms", "ms"), ("settling_ms", "ms"),
-           ("thd_pct", "%"), ("freq_khz", "kHz")]
+FIGURES = [("amplitude_mv", "mV"), ("envelope_ripple_pct", "%"), ("startup_ms", "ms"), ("startup_overshoot_pct", "%"),
+           ("settling_ms", "ms"), ("thd_pct", "%"), ("freq_khz", "kHz")]
 
 
 def seed_of(folder):
