@@ -40,7 +40,7 @@ with z and n the probed responses and the other terms from the block runs. By th
 
 ## Model bench
 
-At each corner the bench runs the transistor oscillator (benches/osc.sp at code 22, stopped at 0.6 ms) beside the block decks, then one ngspice process of benches/model/oscillator.sp for every model run. The last 20 cycles before 0.6 ms are measured. The amplitude loop has not settled by then at any corner, because the start-up overshoot is still being pulled back, and the bench prints the transistors' amplitude and gm control over those cycles (transistor_amplitude_mv, transistor_ctl_v). At fast, where the error is largest, the frequency rises as the amplitude falls. A 1.3 ms run of the same deck outside CI, on revision 1c627f0, gives 108.15 kHz over the 20 cycles before 0.5 ms (543 mV), 108.53 kHz before 0.6 ms (523 mV), and 108.91 kHz once the amplitude has settled at 399 mV after 1.0 ms. The model runs are:
+At each corner the bench runs the block decks, then one ngspice process of benches/model/oscillator.sp for every model run, and last the transistor oscillator (benches/osc.sp at code 22, stopped at 0.6 ms), one ngspice run at a time. The last 20 cycles before 0.6 ms are measured. The amplitude loop has not settled by then at any corner, because the start-up overshoot is still being pulled back, and the bench prints the transistors' amplitude and gm control over those cycles (transistor_amplitude_mv, transistor_ctl_v). At fast, where the error is largest, the frequency rises as the amplitude falls. A 1.3 ms run of the same deck outside CI, on revision 1c627f0, gives 108.15 kHz over the 20 cycles before 0.5 ms (543 mV), 108.53 kHz before 0.6 ms (523 mV), and 108.91 kHz once the amplitude has settled at 399 mV after 1.0 ms. The model runs are:
 
 - the whole model at code 22 for 3 ms, long enough for the amplitude loop to settle;
 - the passives alone, with every lag and parasitic switched off, and then each term of the frequency shift alone on top of the passives (seven terms);
