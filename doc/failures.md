@@ -312,3 +312,26 @@ The lock case (ctl started at 2.5 V) on the peak-to-peak loop gave an envelope r
 
 ## Crossing runs ended by the bench's time limit
 `make crossings JOBS=16` on the circuits of revision 1017273 started all sixteen crossings at once on 8 cores. Each ngspice run then had about a third of a core, and signoff ended the osc runs that passed the bench's 30-minute limit, so the record was stopped and not written. Of the runs that finished, the nominal run at ss_wcs_cold_3v0 met every osc row, and the lock_from_top run at ff_bcs_cold_3v6 (ff, bcs passives, -40 C, 3.6 V) stopped at 0.194 ms with "timestep too small" at node vref. That stop has not been traced, and the crossings stay open in signoff/pending. Run `make crossings` with JOBS no larger than the number of cores.
+
+## Looser step control stopped runs at logic edges
+The osc bench spends most of its CPU on the truncation error test at trtol=0.3. At tt the nominal 1.3 ms run took 551 s with trtol=0.3 and 507 s with trtol=1 on the Sparse 1.3 solver, and 468, 411 and 215 s with trtol at 0.3, 1 and its default of 7 on KLU (about eight runs at a time on 8 cores, circuits of revision 5124f42), so the default would have brought CI well inside 30 minutes. It does not hold. `make crossings` and `make robustness` with the default stopped five runs with "timestep too small" in their first minutes:
+
+| Run | Stop | Saved nodes at the stop |
+|---|---|---|
+| lock case (ctl_start=2.5, en_at=1n) at ss_wcs_cold_3v0, the slow corner, and at ss_bcs_cold_3v6 | 1.36 and 2.22 us, node vref | the buffer's power-down inverter in the core switched inside one 29 ns step (release from 0 to 2.84 V, hold from 2.29 to 0.85 V) as ib_buf came up |
+| nominal at ss_wcs_cold_3v6 | 0.816 ms, node xdut.xcmp.mirror | stage rose at 11 mV/ns through buf1's threshold, and buf1 fell from 3.60 to 3.18 V in the last 40 ns step, with buf2, cmp and sq still to switch |
+| lock case at ss_bcs_cold_3v0 | 0.875 ms, node xdut.xcmp.mirror | not saved, the same comparator edge |
+| draw 20001 of seed 2 at tt | 0.447 ms, node xdut.xcmp.buf1 | not saved, the same comparator edge |
+
+Every stop failed at steps down to 5e-20 s, so the state accepted just before was already wrong, because the large step that jumped the edge had passed the truncation error test. The stopped crossings, the slow corner's lock case and the first two draws of seed 2 then ran with other option sets:
+
+| Option set | Result |
+|---|---|
+| trtol=3 | stopped at tt itself (0.995 ms, node t0), in draw 20001 (0.185 ms, vref), at ss_wcs_cold_3v6 (1.191 ms, xcmp.stage) and in two lock cases (8.1 us, vref, and 0.351 ms, t0) |
+| method=gear, trtol 7 | stopped at ss_wcs_cold_3v6 (1.049 ms, ib_cmp) and in two lock cases (0.313 ms, xcmp.stage, and 0.459 ms, xcmp.left) |
+| method=gear, reltol=1e-4 | ss_wcs_cold_3v6 completed, in 488 s, no faster than trtol=0.3 |
+| itl4=40, trtol 7 | the slow corner's lock case stopped at 1.36 us as before |
+| KLU, trtol 7 | the integrator bench stopped at 2.008 ms at node ib, where fast attack trips: cmp_out fell from 3.13 to 2.70 V in one 1 us step and attack began to rise; with Sparse 1.3 and trtol 7 the same deck completes |
+| KLU, trtol=0.3 | 468 s at tt against 551 s, not run at the crossings |
+
+The option set keeps trtol=0.3 and Sparse 1.3. Every logic edge of the chip that switches inside one step can stop a run at loose step control, and one of them, the buffer's power-down inverter, lies in the drawn core. The value-only resistor chains of the bias block, the integrator and the peak detector are now single devices (148 fewer kit resistors), which saves about a tenth of each osc run (215 against 240 s at tt with trtol 7 and KLU, the figures the same to 0.1 mV).
