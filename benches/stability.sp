@@ -104,6 +104,11 @@ Cctl drive 0 1p
 .endif
 
 .control
+* Let the transient fallback of the operating point run 100 ms. At ff, wcs,
+* 125 C and 3.0 V gmin and source stepping failed, and its default 10 us left
+* the bias block's 32 us start ramp low and the integrator's preset asserted.
+* The integrator's DC closure (1 GOhm on 16 pF) needs the longest.
+optran 1 1 1 10u 100m 0
 op
 
 * buffer: voltage, then current injection (Tian)

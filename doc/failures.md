@@ -335,3 +335,6 @@ Every stop failed at steps down to 5e-20 s, so the state accepted just before wa
 | KLU, trtol=0.3 | 468 s at tt against 551 s, not run at the crossings |
 
 The option set keeps trtol=0.3 and Sparse 1.3. Every logic edge of the chip that switches inside one step can stop a run at loose step control, and one of them, the buffer's power-down inverter, lies in the drawn core. The value-only resistor chains of the bias block, the integrator and the peak detector are now single devices (148 fewer kit resistors), which saves about a tenth of each osc run (215 against 240 s at tt with trtol 7 and KLU, the figures the same to 0.1 mV).
+
+## Stability bench operating point left the start ramp low
+`make crossings` on revision d638ff8 gave no integrator margin at ff_wcs_hot_3v0 (ff, wcs passives, 125 C, 3.0 V) and 144.8 degrees at ss_wcs_cold_3v0, the slow corner, against 89 to 94 degrees elsewhere. In both the integrator branch's operating point failed gmin and source stepping and came from ngspice's transient fallback, which runs 10 us by default. Its solution, saved and compared with a converged one, had each bias block's start ramp (4 MOhm on 8 pF, 32 us) at 1.28 V instead of vdd, so ready was low, the integrator's preset was still discharging (2.12 V) and the comparison tails sat at 0.92 V instead of 2.12 V. The bench's sources hold en high, so the circuit itself reaches ramp at vdd, the preset released and the tails up. Which netlist stepping converged was chance: restoring either the bias block's two ramp segments, the preset divider's units or the degeneration segments made ff_wcs_hot_3v0 converge, and a node set of the two ramps at vdd made two other crossings fall back instead. The bench now lets the fallback run 100 ms (`optran 1 1 1 10u 100m 0` before its first operating point), long enough for the ramp, the preset and the integrator's 1 GOhm DC closure on 16 pF to settle. With it the stability bench at all sixteen crossings gives buffer margins of 48.9 to 80.2 degrees, integrator margins of 85.7 to 94.0 degrees, and the fallback is used at ff_wcs_hot_3v0 (89.2 degrees) and ss_wcs_cold_3v0 (93.4 degrees) only (`signoff sim benches/crossings.toml stability --corner` all sixteen `--samples 0`). transconductor_cm_stability stays at 44.8 and 44.3 degrees at ff_wcs_cold_3v0 and ff_wcs_cold_3v6, as in the crossing record.
