@@ -58,7 +58,8 @@ XMPCC ib_cmp pc pdc pdc sg13_hv_pmos w=8u l=1u ng=2 ; two units
 * An RC from vdd, not a current source, so that ramp has a DC path of its own
 * and the operating point's stepping does not lose it.
 XMPRAMP ramp_top en_b vdd vdd sg13_hv_pmos w=1u l=0.4u ; minimum, carries under 1 uA
-XRRAMP ramp_top ramp vss rhigh w=0.5u l=1352u ; 4 MOhm, one device, meandered when drawn
+XRRAMP1 ramp_top ramp_mid vss rhigh w=0.5u l=676u ; 2 MOhm segment, two give 4 MOhm
+XRRAMP2 ramp_mid ramp vss rhigh w=0.5u l=676u ; same segment
 XCRAMP ramp vss cap_cmim w=73u l=73u ; 8 pF, 32 us with the 4 MOhm, half of vdd at 22 us
 XMRAMP_RST ramp en_b vss vss sg13_hv_nmos w=1u l=0.45u ; empties the ramp while en is low
 XMEN_N en_b en vss vss sg13_hv_nmos w=1u l=0.45u ; minimum logic

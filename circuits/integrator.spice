@@ -19,8 +19,14 @@ XMprop_pk prop_mirror pk prop_src_pk vdd sg13_hv_pmos w=20u l=5u ng=4 ; as the c
 XMprop_rep zero rep prop_src_rep vdd sg13_hv_pmos w=20u l=5u ng=4     ; matched to XMprop_pk
 XMprop_load prop_mirror prop_mirror vss vss sg13_hv_nmos w=2u l=4u    ; small gate, settles within 1 us of en
 XMprop_out zero prop_mirror vss vss sg13_hv_nmos w=2u l=4u            ; matched to XMprop_load
-XRpp prop_tail prop_src_pk vss rhigh w=0.5u l=2704u ; 8 MOhm, one device, meandered when drawn
-XRpr prop_tail prop_src_rep vss rhigh w=0.5u l=2704u ; matched to XRpp
+XRpp1 prop_tail pp1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, four give 8 MOhm
+XRpp2 pp1 pp2 vss rhigh w=0.5u l=676u ; same segment
+XRpp3 pp2 pp3 vss rhigh w=0.5u l=676u ; same segment
+XRpp4 pp3 prop_src_pk vss rhigh w=0.5u l=676u ; same segment
+XRpr1 prop_tail pr1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, four give 8 MOhm
+XRpr2 pr1 pr2 vss rhigh w=0.5u l=676u ; same segment
+XRpr3 pr2 pr3 vss rhigh w=0.5u l=676u ; same segment
+XRpr4 pr3 prop_src_rep vss rhigh w=0.5u l=676u ; same segment
 
 * Make a second replica about 0.25 V below rep
 XMlow_follow vdd vref low_src vss sg13_hv_nmos w=40u l=2u ng=8 ; as the detector's replica follower
@@ -49,8 +55,28 @@ XMpk_reset vss en pk pk sg13_hv_pmos w=0.5u l=4u                ; well on pk, so
 * the core's preset holds ctl and vg at 1.21 V. After en the boost and the
 * proportional path draw current through Rz, so ctl starts near 1.15 V while
 * the integrator's own level lies below the locked level at every corner.
-XRst_top vref start_tap vss rhigh w=1u l=980u ; 14 of 22 parts, 2.3M in all
-XRst_foot start_tap vss vss rhigh w=1u l=560u ; 8 of 22 parts, same width for the ratio
+XRst1 vref st1 vss rhigh w=1u l=70u ; 104k unit, 2.3M in all, 8/22 of vref at the tap
+XRst2 st1 st2 vss rhigh w=1u l=70u ; ratio unit
+XRst3 st2 st3 vss rhigh w=1u l=70u ; ratio unit
+XRst4 st3 st4 vss rhigh w=1u l=70u ; ratio unit
+XRst5 st4 st5 vss rhigh w=1u l=70u ; ratio unit
+XRst6 st5 st6 vss rhigh w=1u l=70u ; ratio unit
+XRst7 st6 st7 vss rhigh w=1u l=70u ; ratio unit
+XRst8 st7 st8 vss rhigh w=1u l=70u ; ratio unit
+XRst9 st8 st9 vss rhigh w=1u l=70u ; ratio unit
+XRst10 st9 st10 vss rhigh w=1u l=70u ; ratio unit
+XRst11 st10 st11 vss rhigh w=1u l=70u ; ratio unit
+XRst12 st11 st12 vss rhigh w=1u l=70u ; ratio unit
+XRst13 st12 st13 vss rhigh w=1u l=70u ; ratio unit
+XRst14 st13 start_tap vss rhigh w=1u l=70u ; ratio unit
+XRst15 start_tap st15 vss rhigh w=1u l=70u ; ratio unit
+XRst16 st15 st16 vss rhigh w=1u l=70u ; ratio unit
+XRst17 st16 st17 vss rhigh w=1u l=70u ; ratio unit
+XRst18 st17 st18 vss rhigh w=1u l=70u ; ratio unit
+XRst19 st18 st19 vss rhigh w=1u l=70u ; ratio unit
+XRst20 st19 st20 vss rhigh w=1u l=70u ; ratio unit
+XRst21 st20 st21 vss rhigh w=1u l=70u ; ratio unit
+XRst22 st21 vss vss rhigh w=1u l=70u ; ratio unit
 XMstart_n idle en vss vss sg13_hv_nmos w=1u l=0.45u       ; minimum logic
 XMstart_p idle en vdd vdd sg13_hv_pmos w=2u l=0.4u        ; twice the NMOS for a centred threshold
 XMstart_sw zero idle start_tap vss sg13_hv_nmos w=1u l=0.45u ; passes 0.8 V with 2.5 V of drive
@@ -81,7 +107,26 @@ XCint1 zero vg cap_cmim w=73u l=73u   ; 8 pF, just under the 5625 um2 device lim
 XCint2 zero vg cap_cmim w=73u l=73u   ; 8 pF
 
 * Place the zero near 4.9 kHz
-XRz ctl zero vss rppd w=0.5u l=4000u ; 2.04M for kp, one device, meandered when drawn
+XRz1 ctl z1 vss rppd w=0.5u l=200u ; 102k segment, 20 in series give 2.04M for kp
+XRz2 z1 z2 vss rppd w=0.5u l=200u ; same segment
+XRz3 z2 z3 vss rppd w=0.5u l=200u ; same segment
+XRz4 z3 z4 vss rppd w=0.5u l=200u ; same segment
+XRz5 z4 z5 vss rppd w=0.5u l=200u ; same segment
+XRz6 z5 z6 vss rppd w=0.5u l=200u ; same segment
+XRz7 z6 z7 vss rppd w=0.5u l=200u ; same segment
+XRz8 z7 z8 vss rppd w=0.5u l=200u ; same segment
+XRz9 z8 z9 vss rppd w=0.5u l=200u ; same segment
+XRz10 z9 z10 vss rppd w=0.5u l=200u ; same segment
+XRz11 z10 z11 vss rppd w=0.5u l=200u ; same segment
+XRz12 z11 z12 vss rppd w=0.5u l=200u ; same segment
+XRz13 z12 z13 vss rppd w=0.5u l=200u ; same segment
+XRz14 z13 z14 vss rppd w=0.5u l=200u ; same segment
+XRz15 z14 z15 vss rppd w=0.5u l=200u ; same segment
+XRz16 z15 z16 vss rppd w=0.5u l=200u ; same segment
+XRz17 z16 z17 vss rppd w=0.5u l=200u ; same segment
+XRz18 z17 z18 vss rppd w=0.5u l=200u ; same segment
+XRz19 z18 z19 vss rppd w=0.5u l=200u ; same segment
+XRz20 z19 zero vss rppd w=0.5u l=200u ; same segment
 
 * Bypass the zero resistor at high frequency, so that the capacitance at vg
 * adds no pole inside the OTA loop
@@ -130,15 +175,62 @@ XMshift_repn vdd repn repn_low vss sg13_hv_nmos w=40u l=2u ng=8  ; matched to XM
 * the switches defeated gmin and source stepping in the stability bench.
 XMtail_up gm_tail en vdd vdd sg13_hv_pmos w=1u l=0.4u            ; minimum, its leakage only adds to the tail
 XMtail_up_n gm_tail_n en vdd vdd sg13_hv_pmos w=1u l=0.4u        ; matched to XMtail_up
-XRdp gm_tail src_pk vss rhigh w=0.5u l=5408u ; 16 MOhm, one device, meandered when drawn
-XRdr gm_tail src_rep vss rhigh w=0.5u l=5408u ; matched to XRdp
-XRdn gm_tail_n src_pkn vss rhigh w=0.5u l=5408u ; matched to XRdp
-XRdrn gm_tail_n src_repn vss rhigh w=0.5u l=5408u ; matched to XRdp
+XRdp1 gm_tail dp1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, eight give 16 MOhm
+XRdp2 dp1 dp2 vss rhigh w=0.5u l=676u ; same segment
+XRdp3 dp2 dp3 vss rhigh w=0.5u l=676u ; same segment
+XRdp4 dp3 dp4 vss rhigh w=0.5u l=676u ; same segment
+XRdp5 dp4 dp5 vss rhigh w=0.5u l=676u ; same segment
+XRdp6 dp5 dp6 vss rhigh w=0.5u l=676u ; same segment
+XRdp7 dp6 dp7 vss rhigh w=0.5u l=676u ; same segment
+XRdp8 dp7 src_pk vss rhigh w=0.5u l=676u ; same segment
+XRdr1 gm_tail dr1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, eight give 16 MOhm
+XRdr2 dr1 dr2 vss rhigh w=0.5u l=676u ; same segment
+XRdr3 dr2 dr3 vss rhigh w=0.5u l=676u ; same segment
+XRdr4 dr3 dr4 vss rhigh w=0.5u l=676u ; same segment
+XRdr5 dr4 dr5 vss rhigh w=0.5u l=676u ; same segment
+XRdr6 dr5 dr6 vss rhigh w=0.5u l=676u ; same segment
+XRdr7 dr6 dr7 vss rhigh w=0.5u l=676u ; same segment
+XRdr8 dr7 src_rep vss rhigh w=0.5u l=676u ; same segment
+XRdn1 gm_tail_n dn1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, eight give 16 MOhm
+XRdn2 dn1 dn2 vss rhigh w=0.5u l=676u ; same segment
+XRdn3 dn2 dn3 vss rhigh w=0.5u l=676u ; same segment
+XRdn4 dn3 dn4 vss rhigh w=0.5u l=676u ; same segment
+XRdn5 dn4 dn5 vss rhigh w=0.5u l=676u ; same segment
+XRdn6 dn5 dn6 vss rhigh w=0.5u l=676u ; same segment
+XRdn7 dn6 dn7 vss rhigh w=0.5u l=676u ; same segment
+XRdn8 dn7 src_pkn vss rhigh w=0.5u l=676u ; same segment
+XRdrn1 gm_tail_n drn1 vss rhigh w=0.5u l=676u ; 2 MOhm segment, eight give 16 MOhm
+XRdrn2 drn1 drn2 vss rhigh w=0.5u l=676u ; same segment
+XRdrn3 drn2 drn3 vss rhigh w=0.5u l=676u ; same segment
+XRdrn4 drn3 drn4 vss rhigh w=0.5u l=676u ; same segment
+XRdrn5 drn4 drn5 vss rhigh w=0.5u l=676u ; same segment
+XRdrn6 drn5 drn6 vss rhigh w=0.5u l=676u ; same segment
+XRdrn7 drn6 drn7 vss rhigh w=0.5u l=676u ; same segment
+XRdrn8 drn7 src_repn vss rhigh w=0.5u l=676u ; same segment
 
 * Divide vref by 12/22 for the 1.2 V reference
-XRcm_top vref cm2 vss rhigh w=1u l=140u ; 2 of 22 parts, 2.3M in all keeps vref's load near 1 uA
-XRcm_mid cm2 vcm vss rhigh w=1u l=560u ; 8 of 22 parts, same width for the ratio
-XRcm_foot vcm vss vss rhigh w=1u l=840u ; 12 of 22 parts, same width for the ratio
+XRcm1 vref cm1 vss rhigh w=1u l=70u ; 104k unit, 2.3M in all keeps vref's load near 1 uA
+XRcm2 cm1 cm2 vss rhigh w=1u l=70u ; ratio unit
+XRcm3 cm2 cm3 vss rhigh w=1u l=70u ; ratio unit
+XRcm4 cm3 cm4 vss rhigh w=1u l=70u ; ratio unit
+XRcm5 cm4 cm5 vss rhigh w=1u l=70u ; ratio unit
+XRcm6 cm5 cm6 vss rhigh w=1u l=70u ; ratio unit
+XRcm7 cm6 cm7 vss rhigh w=1u l=70u ; ratio unit
+XRcm8 cm7 cm8 vss rhigh w=1u l=70u ; ratio unit
+XRcm9 cm8 cm9 vss rhigh w=1u l=70u ; ratio unit
+XRcm10 cm9 vcm vss rhigh w=1u l=70u ; ratio unit
+XRcm11 vcm cm11 vss rhigh w=1u l=70u ; ratio unit
+XRcm12 cm11 cm12 vss rhigh w=1u l=70u ; ratio unit
+XRcm13 cm12 cm13 vss rhigh w=1u l=70u ; ratio unit
+XRcm14 cm13 cm14 vss rhigh w=1u l=70u ; ratio unit
+XRcm15 cm14 cm15 vss rhigh w=1u l=70u ; ratio unit
+XRcm16 cm15 cm16 vss rhigh w=1u l=70u ; ratio unit
+XRcm17 cm16 cm17 vss rhigh w=1u l=70u ; ratio unit
+XRcm18 cm17 cm18 vss rhigh w=1u l=70u ; ratio unit
+XRcm19 cm18 cm19 vss rhigh w=1u l=70u ; ratio unit
+XRcm20 cm19 cm20 vss rhigh w=1u l=70u ; ratio unit
+XRcm21 cm20 cm21 vss rhigh w=1u l=70u ; ratio unit
+XRcm22 cm21 vss vss rhigh w=1u l=70u ; ratio unit
 XCcm vcm vss cap_cmim w=26u l=26u      ; 1 pF against kickback on the 0.5M source
 
 * Amplify in the first OTA stage
@@ -178,8 +270,26 @@ XMreleased_p released preset vdd vdd sg13_hv_pmos w=2u l=0.4u   ; twice the NMOS
 * Divide vref by 0.55 for the preset, only while preset is asserted. It holds
 * ctl and vg at vcm while the OTA is off, and the integrator's state is
 * preset on zero beside it.
-XRps_top vref preset_tap vss rppd w=1u l=189u ; 9 of 20 parts, 109k in all keeps the tap stiff against 500k
-XRps_foot preset_tap preset_foot vss rppd w=1u l=231u ; 11 of 20 parts, same width for the ratio
+XRps1 vref ps1 vss rppd w=1u l=21u ; 5.5k unit, 109k in all keeps the tap stiff against 500k
+XRps2 ps1 ps2 vss rppd w=1u l=21u ; ratio unit
+XRps3 ps2 ps3 vss rppd w=1u l=21u ; ratio unit
+XRps4 ps3 ps4 vss rppd w=1u l=21u ; ratio unit
+XRps5 ps4 ps5 vss rppd w=1u l=21u ; ratio unit
+XRps6 ps5 ps6 vss rppd w=1u l=21u ; ratio unit
+XRps7 ps6 ps7 vss rppd w=1u l=21u ; ratio unit
+XRps8 ps7 ps8 vss rppd w=1u l=21u ; ratio unit
+XRps9 ps8 preset_tap vss rppd w=1u l=21u ; ratio unit
+XRps10 preset_tap ps10 vss rppd w=1u l=21u ; ratio unit
+XRps11 ps10 ps11 vss rppd w=1u l=21u ; ratio unit
+XRps12 ps11 ps12 vss rppd w=1u l=21u ; ratio unit
+XRps13 ps12 ps13 vss rppd w=1u l=21u ; ratio unit
+XRps14 ps13 ps14 vss rppd w=1u l=21u ; ratio unit
+XRps15 ps14 ps15 vss rppd w=1u l=21u ; ratio unit
+XRps16 ps15 ps16 vss rppd w=1u l=21u ; ratio unit
+XRps17 ps16 ps17 vss rppd w=1u l=21u ; ratio unit
+XRps18 ps17 ps18 vss rppd w=1u l=21u ; ratio unit
+XRps19 ps18 ps19 vss rppd w=1u l=21u ; ratio unit
+XRps20 ps19 preset_foot vss rppd w=1u l=21u ; ratio unit
 XMps_foot preset_foot preset vss vss sg13_hv_nmos w=10u l=0.45u ; about 200 Ohm, 0.3% of the lower leg
 
 * Preset ctl and vg. The OTA follows vcm through the vg switch while it is

@@ -46,8 +46,28 @@ XMfollow_n vss in pkn pkn sg13_hv_pmos w=40u l=2u ng=8    ; wide, so that the 20
 XMreplica_n vss trough_ref repn repn sg13_hv_pmos w=40u l=2u ng=8 ; same as the trough follower, area for matching
 
 * Divide vref by 14/22 for the trough reference, 2 x 400 mV below vref
-XRt_top vref trough_ref vss rhigh w=1u l=560u ; 8 of 22 parts, 2.3M in all keeps vref's load near 1 uA
-XRt_foot trough_ref vss vss rhigh w=1u l=980u ; 14 of 22 parts, same width for the ratio
+XRt1 vref t1 vss rhigh w=1u l=70u ; 104k unit, 2.3M in all keeps vref's load near 1 uA
+XRt2 t1 t2 vss rhigh w=1u l=70u ; ratio unit
+XRt3 t2 t3 vss rhigh w=1u l=70u ; ratio unit
+XRt4 t3 t4 vss rhigh w=1u l=70u ; ratio unit
+XRt5 t4 t5 vss rhigh w=1u l=70u ; ratio unit
+XRt6 t5 t6 vss rhigh w=1u l=70u ; ratio unit
+XRt7 t6 t7 vss rhigh w=1u l=70u ; ratio unit
+XRt8 t7 trough_ref vss rhigh w=1u l=70u ; ratio unit
+XRt9 trough_ref t9 vss rhigh w=1u l=70u ; ratio unit
+XRt10 t9 t10 vss rhigh w=1u l=70u ; ratio unit
+XRt11 t10 t11 vss rhigh w=1u l=70u ; ratio unit
+XRt12 t11 t12 vss rhigh w=1u l=70u ; ratio unit
+XRt13 t12 t13 vss rhigh w=1u l=70u ; ratio unit
+XRt14 t13 t14 vss rhigh w=1u l=70u ; ratio unit
+XRt15 t14 t15 vss rhigh w=1u l=70u ; ratio unit
+XRt16 t15 t16 vss rhigh w=1u l=70u ; ratio unit
+XRt17 t16 t17 vss rhigh w=1u l=70u ; ratio unit
+XRt18 t17 t18 vss rhigh w=1u l=70u ; ratio unit
+XRt19 t18 t19 vss rhigh w=1u l=70u ; ratio unit
+XRt20 t19 t20 vss rhigh w=1u l=70u ; ratio unit
+XRt21 t20 t21 vss rhigh w=1u l=70u ; ratio unit
+XRt22 t21 vss vss rhigh w=1u l=70u ; ratio unit
 XCtrough trough_ref vss cap_cmim w=26u l=26u ; 1 pF against kickback on the 0.5M tap
 
 * Hold the peak on 12.5 pF
