@@ -141,7 +141,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - The start-up overshoots the settled amplitude by 21 to 55%, and out stays more than 440 mV from its DC level for up to 0.8 ms at hot crossings.
      - serious
      - The bias block holds the transconductor's current off until ready, about 11 to 35 us after en, so that the step of out at enable decays in the passive network. The integrator's state is preset below lock, a start boost and a proportional path into the zero node start the sine, pk is held low until ready, and the integrator integrates on 16 pF. The stability bench's operating point failed at slow because the preset switch tied vg to the OTA's own output and the start delay charged a node with no DC path; both are mended (doc/failures.md).
-     - startup_overshoot row at every corner and in the mismatch samples; make crossings and make robustness
+     - startup_overshoot row at every corner and in the mismatch samples; make crossings (0 to 9.6%) and make robustness (0% in all 20 draws) on d638ff8, whose single-device resistor chains went back afterwards
    * - R24
      - The trim range is nearly used up at the slow corner, and the frequency shift from the passives is 7.2 to 9.9% against the 6% budget.
      - minor
@@ -150,7 +150,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R25
      - CI takes 50 minutes and oversubscribes the cores, with four trim runs at once inside one worker.
      - minor
-     - The trim command runs one ngspice run at a time, four a corner: the middle code, one run that steps the trim pins through the computed code and its neighbours as a tester does, and one run a temperature that steps the supply from 3.0 to 3.6 V. The osc runs end at 1.3 ms, because the loop now locks within about 0.7 ms. The clean-clone run of 2b45086 still took 3339 s, because the trim chain takes about 32 minutes at each corner; open in signoff/pending.
+     - The trim command runs one ngspice run at a time, four a corner: the middle code, one run that steps the trim pins through the computed code and its neighbours as a tester does, and one run a temperature that steps the supply from 3.0 to 3.6 V. The osc runs end at 1.3 ms, because the loop now locks within about 0.7 ms. The model command runs its transistor oscillator after its own runs, one at a time. The clean-clone runs still take about 56 minutes: at trtol=0.3 an osc run takes about 9 minutes of CPU with eight runs at a time, and the sign-off needs about 300 CPU minutes. trtol at its default would halve that, but it stopped runs at the comparator's and the core buffer's logic edges (doc/failures.md); open in signoff/pending.
      - run table (doc/run_table.md) and the wall time that .ci/run prints
    * - R26
      - en does not power the IP down, and the IP draws 98 uA with en low.
@@ -165,5 +165,5 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R28
      - Not every run completes: a crossing stopped at the comparator's second inverter, and robustness draw 20005 at the fast-attack NAND.
      - serious
-     - The comparator's first output inverter has long devices, so that its crossing current stays under 20 uA and the simulator follows its edge. make crossings runs the sixteen combinations of ss and ff, wcs and bcs, -40 and 125 C, and 3.0 and 3.6 V. Draw 20005 no longer trips fast attack at start-up, so the NAND's edge is not reached there, and the edge itself is not changed.
-     - make robustness (doc/robustness.md); make crossings on the present circuits is still to be completed, and its lock_from_top run at ff_bcs_cold_3v6 stopped at 0.194 ms (open in signoff/pending)
+     - The comparator's first output inverter has long devices, so that its crossing current stays under 20 uA and the simulator follows its edge. make crossings runs the sixteen combinations of ss and ff, wcs and bcs, -40 and 125 C, and 3.0 and 3.6 V. Draw 20005 no longer trips fast attack at start-up, so the NAND's edge is not reached there, and the edge itself is not changed. The option set keeps trtol=0.3, because the default of 7 stopped five runs at logic edges. The stability bench's transient operating point runs 100 ms, so that it no longer ends with the start ramp low. With the resistor chains of the bias block, integrator and peak detector drawn as single devices (d638ff8) every crossing and every draw completed, but CI's mismatch sample 5 stopped in the comparator's output chain; slowing that chain with 1 MOhm source resistors stopped the counter bench's d_cosim instead, so both went back (doc/failures.md).
+     - make crossings and make robustness on d638ff8 (doc/crossings.md, doc/robustness.md): every run complete; the stability bench at the sixteen crossings on d3cc229; the crossings and draws on the present circuits are still to be run, and the comparator's edges stay open (signoff/pending)

@@ -151,7 +151,7 @@ The benches that CI runs at length, with their run lengths and the CPU time of o
 | osc | 16: tt, slow and fast, the lock_from_top start at each, and ten mismatch samples at tt | 1.3 ms (1.6 ms in the run of the last column) | 458 s at 1.6 ms |
 | trim | 12, four at each corner | 0.8, 1.49, 1.35 and 1.35 ms | 222, 442, 377 and 381 s |
 | counter | 3 | until done rises, 1.16 ms at tt, at most 1.5 ms | 342 s |
-| model | 21, seven at each corner | transistor oscillator 0.6 ms, then the model's block and Verilog-A runs | 162 s, and 76 s for the other six |
+| model | 21, seven at each corner | the model's block and Verilog-A runs, then the transistor oscillator to 0.6 ms, one at a time | 76 s for the six model runs, and 162 s for the transistor run |
 
 The osc bench takes about 290 s of CPU for each ms that it simulates. The peak_to_peak bench adds three 1.0 ms runs at tt, one after the other in one worker. In the clean-clone run of revision 2b45086 the benches took 299 CPU minutes in all (osc 131.5, trim 97.3, counter 21.2, peak_to_peak 18.2, model 15.6 and the block benches about 15), and the whole .ci/run 3339 s on 8 cores, because the trim command's four runs at each corner follow one another for about 32 minutes (doc/run_table.md).
 
@@ -164,7 +164,7 @@ Four records are made outside CI, each by a make target that runs `signoff sim` 
 | `make robustness` | the osc bench at tt under 20 mismatch draws of seed 2, which CI does not make (`SAMPLES=4` for fewer, `JOBS=4` for four runs at a time) | doc/robustness.md |
 | `make model-records` | the Verilog-A model at tt with its block runs at three temperatures and three supplies, all 64 codes, and its frequency and amplitude at code 14 at eight temperatures | doc/model_records.md, doc/model_codes.png, doc/model_temperature.png |
 
-Each target exits non-zero when a run stops or a row is missed, after it has written its record. The crossing record still holds the four crossings of revision df19df6, and `make crossings` has not been completed on the sixteen crossings with the present circuits (signoff/pending). Run it with at most as many JOBS as there are cores, because the osc bench's 30-minute limit ends runs that wait for a core. The robustness record ran 10 of its 20 draws on revision 1017273, every run completed (399.1 to 409.4 mV), and the model records ran on e5d4c94. The review runs record is from an earlier revision and is stale.
+Each target exits non-zero when a run stops or a row is missed, after it has written its record. The crossing and robustness records ran on revision d638ff8, five crossings and three draws at a time beside each other on 8 cores, with the resistor chains of the bias block, integrator and peak detector drawn as single devices. Every run of both completed there, the osc rows were met at all sixteen crossings (395.8 to 407.8 mV, start-up overshoot 9.6% at most) and the twenty draws gave 393.9 to 409.3 mV with no overshoot. Those chains went back to units afterwards, because they moved a stop into one of CI's mismatch samples (doc/failures.md), so neither record has been run on the present circuits (signoff/pending). The transconductor and trim bank rows that some crossings miss do not depend on that change and are listed in signoff/pending. The stability bench's operating point was mended after that record, and its runs at the sixteen crossings on the present circuits are given in doc/failures.md. Run `make crossings` with at most as many JOBS as there are cores, because the osc bench's 30-minute limit ends runs that wait for a core. The model records ran on e5d4c94. The review runs record is from an earlier revision and is stale.
 
 After a sign-off run, `make run-table` writes each bench's run count and CPU minutes to doc/run_table.md; .ci/run prints the same table.
 

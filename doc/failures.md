@@ -334,7 +334,18 @@ Every stop failed at steps down to 5e-20 s, so the state accepted just before wa
 | KLU, trtol 7 | the integrator bench stopped at 2.008 ms at node ib, where fast attack trips: cmp_out fell from 3.13 to 2.70 V in one 1 us step and attack began to rise; with Sparse 1.3 and trtol 7 the same deck completes |
 | KLU, trtol=0.3 | 468 s at tt against 551 s, not run at the crossings |
 
-The option set keeps trtol=0.3 and Sparse 1.3. Every logic edge of the chip that switches inside one step can stop a run at loose step control, and one of them, the buffer's power-down inverter, lies in the drawn core. The value-only resistor chains of the bias block, the integrator and the peak detector are now single devices (148 fewer kit resistors), which saves about a tenth of each osc run (215 against 240 s at tt with trtol 7 and KLU, the figures the same to 0.1 mV).
+The option set keeps trtol=0.3 and Sparse 1.3. Every logic edge of the chip that switches inside one step can stop a run at loose step control, and one of them, the buffer's power-down inverter, lies in the drawn core. Drawing the value-only resistor chains and tapped dividers of the bias block, the integrator and the peak detector as single devices (148 fewer kit resistors) saved about a tenth of each osc run (215 against 240 s at tt with trtol 7 and KLU, the figures the same to 0.1 mV), but it moved a stop into CI's mismatch samples, and the chains went back ("Mismatch sample stopped at the comparator's output chain" below).
 
 ## Stability bench operating point left the start ramp low
-`make crossings` on revision d638ff8 gave no integrator margin at ff_wcs_hot_3v0 (ff, wcs passives, 125 C, 3.0 V) and 144.8 degrees at ss_wcs_cold_3v0, the slow corner, against 89 to 94 degrees elsewhere. In both the integrator branch's operating point failed gmin and source stepping and came from ngspice's transient fallback, which runs 10 us by default. Its solution, saved and compared with a converged one, had each bias block's start ramp (4 MOhm on 8 pF, 32 us) at 1.28 V instead of vdd, so ready was low, the integrator's preset was still discharging (2.12 V) and the comparison tails sat at 0.92 V instead of 2.12 V. The bench's sources hold en high, so the circuit itself reaches ramp at vdd, the preset released and the tails up. Which netlist stepping converged was chance: restoring either the bias block's two ramp segments, the preset divider's units or the degeneration segments made ff_wcs_hot_3v0 converge, and a node set of the two ramps at vdd made two other crossings fall back instead. The bench now lets the fallback run 100 ms (`optran 1 1 1 10u 100m 0` before its first operating point), long enough for the ramp, the preset and the integrator's 1 GOhm DC closure on 16 pF to settle. With it the stability bench at all sixteen crossings gives buffer margins of 48.9 to 80.2 degrees, integrator margins of 85.7 to 94.0 degrees, and the fallback is used at ff_wcs_hot_3v0 (89.2 degrees) and ss_wcs_cold_3v0 (93.4 degrees) only (`signoff sim benches/crossings.toml stability --corner` all sixteen `--samples 0`). transconductor_cm_stability stays at 44.8 and 44.3 degrees at ff_wcs_cold_3v0 and ff_wcs_cold_3v6, as in the crossing record.
+`make crossings` on revision d638ff8 gave no integrator margin at ff_wcs_hot_3v0 (ff, wcs passives, 125 C, 3.0 V) and 144.8 degrees at ss_wcs_cold_3v0, the slow corner, against 89 to 94 degrees elsewhere. In both the integrator branch's operating point failed gmin and source stepping and came from ngspice's transient fallback, which runs 10 us by default. Its solution, saved and compared with a converged one, had each bias block's start ramp (4 MOhm on 8 pF, 32 us) at 1.28 V instead of vdd, so ready was low, the integrator's preset was still discharging (2.12 V) and the comparison tails sat at 0.92 V instead of 2.12 V. The bench's sources hold en high, so the circuit itself reaches ramp at vdd, the preset released and the tails up. Which netlist stepping converged was chance: restoring either the bias block's two ramp segments, the preset divider's units or the degeneration segments made ff_wcs_hot_3v0 converge, and a node set of the two ramps at vdd made two other crossings fall back instead. The bench now lets the fallback run 100 ms (`optran 1 1 1 10u 100m 0` before its first operating point), long enough for the ramp, the preset and the integrator's 1 GOhm DC closure on 16 pF to settle. With it the stability bench at all sixteen crossings gives buffer margins of 48.9 to 80.2 degrees, integrator margins of 85.7 to 94.0 degrees, and the fallback is used at ff_wcs_hot_3v0 (89.2 degrees) and ss_wcs_cold_3v0 (93.4 degrees) only (`signoff sim benches/crossings.toml stability --corner` all sixteen `--samples 0`). transconductor_cm_stability stays at 44.8 and 44.3 degrees at ff_wcs_cold_3v0 and ff_wcs_cold_3v6, as in the crossing record. On the circuits of revision d3cc229, whose resistor chains are units again, the same runs give 48.9 to 80.2 degrees for the buffer and 86.1 to 95.2 degrees for the integrator at the sixteen crossings, with the fallback at ss_bcs_hot_3v0 alone, and the three sign-off corners converge without it.
+
+## Mismatch sample stopped at the comparator's output chain
+The clean-clone .ci/run of revision 29a0c43 (resistor chains of the bias block, integrator and peak detector as single devices, trtol=0.3) failed: mismatch sample 5 at tt stopped at 1.0565 ms with "timestep too small" at node t0, so amplitude_mismatch had 9 of its 10 samples. The same draw had completed on the circuits before the chains were merged, so the merge only moved the stop. A copy of the deck that saved the comparator's nodes stopped at the same time. stage rose at 12.5 mV/ns through buf1's threshold while the steps were 15 to 19 ns long, buf1 had fallen from 3.30 to 3.05 V, and buf2, cmp, sq and the counter's gate were still to switch. This is the edge of "Crossing run stopped in the comparator's first inverter" one stage later: each plain inverter switches in about 1 ns, so once one starts, the rest of the chain follows inside one step.
+
+Each of the three output inverters now has 1 MOhm of rhigh in its NMOS and in its PMOS source, and buf1 and buf2 carry 0.1 pF of MIM, outp 50 fF. Each stage then slews at about 2.5 uA, 0.3 to 0.45 us an edge, and its crossing current stays under 2 uA. The delay from a crossing to sq grows from 0.5 to 0.6 us to 1.0 to 1.6 us. The level-down inverter switches near 0.6 V of outp's slow edge, so sq falls about 0.3 us earlier after a crossing than it rises, and the duty cycle is 46.8% at slow and 48.5% at fast (comparator bench). The osc bench at tt with its first five samples (`signoff sim signoff/bianco_sine.toml osc --corner tt --samples 5`) then completed every run, sample 5 included (400.1 to 406.4 mV, THD 0.308% nominal against 0.319% before).
+
+A faster buf3 (330 kOhm), tried to bring the duty cycle back to 50%, stopped the comparator bench at slow at 46.2 us at node xcomparator.mirror with 1 ns steps, as sq fell through the clock input of the bench's sg13g2_dfrbp_1.
+
+With 1 MOhm in all three stages the counter bench at tt then failed (`signoff sim signoff/bianco_sine.toml counter --corner tt --samples 0`, revision dc61118). At 1.1717 ms, as done rose, ngspice cut a step back behind the time that Icarus had already reached ("XSPICE time is behind vtime", "time reversal in Icarus Shim VPI"), and the run ended without convergence. The slower edges put the 64th rising edge of sq, which ends the count, about 0.5 us later, where the analog steps around done were still being rejected. The partial `make crossings` and `make robustness` runs of that revision had stopped no run when they were ended.
+
+None of these changes met every run of CI, so the resistor chains, the comparator and the rest of the bias block, integrator and peak detector are back as on the revisions whose clean-clone runs were green (d3cc229). The stop of sample 5, and the lock case at ff_bcs_cold_3v6 that stopped at 0.194 ms on the landed circuits ("Crossing runs ended by the bench's time limit" above), show that the comparator's output chain and the start-up edges remain the places where ngspice can fail. A next attempt should slow the comparator's edges and check the counter bench's d_cosim steps at done together.
