@@ -180,6 +180,12 @@ module sine_counter_tb;
         measure("5 kHz, saturated", 5.0e3, 0.0, 1'b1);
         stopped();
 
+        $display("start high when reset is released");
+        released(0.05);
+        released(0.30);
+        released(0.55);
+        released(0.80);
+
         $display("result: checks = %0d failures = %0d unknown_outputs = %0d", checks, failures, unknown_outputs);
         $finish;
     end
@@ -235,6 +241,36 @@ module sine_counter_tb;
         #(1.0e6);
         check(count === 16'hffff && done === 1'b0 && done_rises == done_before,
               $sformatf("sq stopped: count %0d held at saturation with done low", count));
+    endtask
+
+    // start held high while rst_n is pulsed and released at a phase of sq; the
+    // window must open at the first rising edge of sq after the release
+    task automatic released(input real phase_turns);
+        int first;
+        int done_before;
+        real limit_ns;
+        string name;
+        source.play(100.0e3, uniform(), 0.0, seed);
+        @(posedge sq);
+        #(phase_turns * 10.0e3);
+        @(negedge tclk);
+        start = 1'b1;
+        rst_n = 1'b0;
+        repeat (3) @(negedge tclk);
+        check(done === 1'b0 && count === 16'd0, "reset with start high: done and count cleared");
+        name = $sformatf("released %0.2f turns after a rise of sq, sq %s", phase_turns, sq ? "high" : "low");
+        done_before = done_rises;
+        first = rises;
+        rst_n = 1'b1;
+        limit_ns = (PERIODS + 3) * 10.0e3 + 1000.0;
+        fork : wait_released
+            wait (done_rises > done_before);
+            #(limit_ns);
+        join_any
+        disable wait_released;
+        check(done_rises > done_before, $sformatf("%s: done never rose", name));
+        if (done_rises > done_before) judge(name, first);
+        start = 1'b0;
     endtask
 
 endmodule
