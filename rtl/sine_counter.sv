@@ -33,9 +33,11 @@ module sine_counter #(
     end
     assign reset_n = reset_sync[1];
 
-    // Bring sq into the tclk domain, third flop for the edge
+    // Bring sq into the tclk domain, third flop for the edge. The flops reset
+    // high, so that no rising edge is seen before two samples of sq: a high sq
+    // shows none, and a low one waits for its next real rise.
     always_ff @(posedge tclk or negedge reset_n) begin
-        if (!reset_n) sq_sync <= 3'b000;
+        if (!reset_n) sq_sync <= 3'b111;
         else          sq_sync <= {sq_sync[1:0], sq};
     end
     assign sq_rise = sq_sync[1] & ~sq_sync[2];
