@@ -30,9 +30,9 @@ Read count once done is high and compute f from the formula above. The productio
 | sq never toggles | done stays low and count stays 0 |
 | sq stops during a count | count stops at 65535 and done stays low |
 | sq slower than 9.77 kHz | done is asserted with count at 65535 |
-| start high when reset is released | the first tclk edge after release takes it as a rising edge and arms the counter |
+| start high when reset is released | the first tclk edge after release takes it as a rising edge and arms the counter; the window opens at the first rising edge of sq after the release |
 
-rst_n low clears done and count at once, without a tclk edge. Two reset flops release the rest of the counter on the second rising edge of tclk after rst_n rises, so the release never races a clock edge.
+rst_n low clears done and count at once, without a tclk edge. Two reset flops release the rest of the counter on the second rising edge of tclk after rst_n rises, so the release never races a clock edge. The synchronizer of sq resets high, so that no rising edge is taken before it holds two samples of sq: a high sq at the release shows no edge, and a low one waits for its next rise.
 
 ## Verification
 
@@ -47,6 +47,7 @@ Two testbenches in benches/logic/ run in Icarus Verilog (`iverilog -g2012`). A b
 | sq held low, then high, for 2 ms | done stays low, count stays 0 |
 | 9.8 kHz (count 65306) and 9.7 and 5 kHz (saturated) | count, saturation at 65535 |
 | sq stopped after 10 periods | count saturates at 65535 and stays there, done low |
+| start held high while rst_n is released 0.05, 0.30, 0.55 and 0.80 periods after a rising edge of sq at 100 kHz, so with sq high and with sq low | cleared outputs during the reset, count, done timing, hold |
 
 The reset test starts with rst_n low, sq unknown and tclk stopped, and checks that done and count are known and cleared before the first tclk edge and on every cycle while rst_n is held. It then asserts rst_n between clock edges in the middle of a count, with done asserted, and as a 30 ns pulse. Each time it checks the outputs while rst_n is low, from 1 ns after it falls, and on every cycle for 20 to 100 cycles after release. A measurement after the resets must still be correct. Both benches also count an unknown output on any cycle as a failure of the reset row.
 
@@ -54,10 +55,10 @@ The reset test starts with rst_n low, sq unknown and tclk stopped, and checks th
 
 | Figure | Result | Limit |
 |---|---|---|
-| failed checks, functional bench (137 checks) and reset test (421 checks) | 0 | 0 |
+| failed checks, functional bench (161 checks) and reset test (421 checks) | 0 | 0 |
 | unknown outputs | 0 | 0 |
 
-These come from `signoff sim signoff/bianco_sine.toml logic --corner tt` on revision 33a6e38 (RTL in Icarus 13.0).
+These come from `signoff sim signoff/bianco_sine.toml logic --corner tt` on revision 527569e (RTL in Icarus 13.0).
 
 The planted fault tests/faults/counter_63_periods.patch advances the period count on the edge that opens the window, so the counter measures 63 periods. `signoff run signoff/bianco_sine.toml --only faults` on revision 213cae7 applied it to a copy, where the functional bench reported 43 failed checks, so the logic_bench row catches it.
 
@@ -69,11 +70,11 @@ The clock tree keeps clusters of 8 sinks at most to stay within the Liberty fano
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|
-| setup slack | 78.742 ns | 79.455 ns | at least 0 |
-| hold slack | 0.378 ns | 0.098 ns | at least 0 |
+| setup slack | 78.806 ns | 79.481 ns | at least 0 |
+| hold slack | 0.379 ns | 0.095 ns | at least 0 |
 | detailed-route DRC markers | 0 | | 0 |
 | nets with antenna violations | 0 | | 0 |
 
-The figures come from `signoff sim signoff/bianco_sine.toml flow --corner tt` on revision 33a6e38, with OpenROAD 26Q2 and Yosys 0.69. The design holds 187 cells (32 flip-flops, 9 clock buffers and 33 repair buffers among them) and 3083 um2 on a die of 129.8 um square, 36% of its core. The flow took about 50 s on two threads.
+The figures come from `signoff sim signoff/bianco_sine.toml flow --corner tt` on revision 527569e, with OpenROAD 26Q2 and Yosys 0.69. The design holds 184 cells (32 flip-flops, 9 clock buffers and 35 repair buffers among them) and 3057 um2 on a die of 128.5 um square, 36% of its core. The flow took about 90 s.
 
 Note that both corners are timed with the one parasitic extraction that OpenRCX makes in the flow, so the RC spread between corners is covered only by the 5% derate. The kit's KLayout DRC deck and LVS were not run on the counter's GDS, and the counter is not yet simulated with the transistor oscillator.

@@ -349,3 +349,6 @@ A faster buf3 (330 kOhm), tried to bring the duty cycle back to 50%, stopped the
 With 1 MOhm in all three stages the counter bench at tt then failed (`signoff sim signoff/bianco_sine.toml counter --corner tt --samples 0`, revision dc61118). At 1.1717 ms, as done rose, ngspice cut a step back behind the time that Icarus had already reached ("XSPICE time is behind vtime", "time reversal in Icarus Shim VPI"), and the run ended without convergence. The slower edges put the 64th rising edge of sq, which ends the count, about 0.5 us later, where the analog steps around done were still being rejected. The partial `make crossings` and `make robustness` runs of that revision had stopped no run when they were ended.
 
 None of these changes met every run of CI, so the resistor chains, the comparator and the rest of the bias block, integrator and peak detector are back as on the revisions whose clean-clone runs were green (d3cc229). The stop of sample 5, and the lock case at ff_bcs_cold_3v6 that stopped at 0.194 ms on the landed circuits ("Crossing runs ended by the bench's time limit" above), show that the comparator's output chain and the start-up edges remain the places where ngspice can fail. A next attempt should slow the comparator's edges and check the counter bench's d_cosim steps at done together.
+
+## Counter window opened at an edge that sq never made
+With start held high while rst_n was released and sq high at the release, the counter read 6390 and 6365 tclk cycles for 6400 at 100 kHz (functional bench, releases 0.05 and 0.30 periods after a rising edge of sq), and done rose after 63 periods. The synchronizer of sq reset to zero, so its first two samples of a high sq looked like a rising edge; start, seen high at the first tclk edge after the release, had armed the counter, and the window opened there. The error grows to one whole period, 1.56%, for a release just after a real edge. The earlier cases pulsed start long after reset or released rst_n with start low, so none reached it. The synchronizer now resets high: a high sq shows no edge, and a low one waits for its next rise. The functional bench releases rst_n with start high at four phases, two with sq high and two with sq low, and all read 6400.
