@@ -47,7 +47,7 @@ The capacitors' top plates sit on zero, which the OTA drives through the zero re
 
 ## Power-down and start-up
 
-While en is low every bias current is off, the buffer included, and out falls to vss through its load. The IP then draws 0.32 uA at tt, 0.18 uA at slow and 0.70 uA at fast from vdd (off_current_ua, osc bench), most of it through the comparison's tails, which are held at vdd while en is low, into the pairs and the mirror. z stays at 0.818 vref through R1, and the vref pin still feeds R1 and the dividers of the integrator, about 25 to 28 uA. Every logic node sits at a rail (comparator stage, its output inverters, the integrator's preset and fast-attack logic), checked by an operating point of the whole chip with en low at each corner.
+While en is low every bias current is off, the buffer included, and out falls to vss through its load. The IP then draws 0.32 uA at tt, 0.18 uA at slow and 0.70 uA at fast from vdd (off_current_ua, osc bench), most of it through the comparison's tails, which are held at vdd while en is low, into the pairs and the mirror. z stays at 0.818 vref through R1, and the vref pin still feeds R1 and the dividers of the integrator: 29.1 uA at tt, 26.1 uA at slow and 33.4 uA at fast, from an operating point of the whole chip with en low (osc bench's deck with en held low, extracted core, revision bf49247). Every logic node sits at a rail (comparator stage, its output inverters, the integrator's preset and fast-attack logic), checked by an operating point of the whole chip with en low at each corner.
 
 The bias block starts every current at en except the transconductor's, which waits for ready. ready comes from 4 MOhm of rhigh charging 8 pF, squared by a long inverter, 21 us after en at tt, 35 us at slow and 11 us at fast (bias bench), which follows rhigh's temperature coefficient. Until then ib_gm flows into a diode like the transconductor's input, so the shared gate lines see no step when it moves over. With gm at zero the step at out decays in the passive network instead of exciting the oscillation. out rises to about 2.3 V while C1's charge leaves through R1, and it is back at its DC level within about 10 us. A step of 1.8 V into the running oscillator gave a first cycle of 790 mV (doc/failures.md).
 

@@ -69,11 +69,11 @@ From the clean-clone .ci/run of revision 2b45086 (signoff run signoff/bianco_sin
 
 ## Operation
 
-en low powers the IP down. Every bias current is off, out falls to vss through its load, and the vdd current is leakage only (see the characteristics). The vref pin still feeds R1 and the dividers of the amplitude loop, about 25 to 28 uA.
+en low powers the IP down. Every bias current is off, out falls to vss through its load, and the vdd current is leakage only (see the characteristics). The vref pin still feeds R1 and the dividers of the amplitude loop: 29.1 uA at tt, 26.1 uA at slow and 33.4 uA at fast (operating point of the whole chip with en low, extracted core, 10 pF and 100 kOhm on out, vref 2.20 V through 100 Ohm, revision bf49247), so size the vref source for the fast figure.
 
 When en rises, the buffer brings out to its DC level of 0.818 vref while the transconductor is held off, for about 11 to 35 us over the corners. The sine then grows from below its settled amplitude and the loop brings its peak-to-peak swing to 0.364 vref without overshoot beyond 10%. Start-up is timed from the rising edge of en.
 
-The trim code may change at any time. The frequency follows the new code within a cycle, and the amplitude loop is not disturbed because R2 does not enter the condition of oscillation.
+The trim code may change while the IP runs. The frequency follows a new code within a few cycles, but the voltages on C1 and C2 stay continuous across the step while the new R2 needs another ratio between them, so the amplitude jumps and the loop takes it back. A large step toward a higher code can trip the fast attack, which cuts the amplitude and moves the frequency until the loop has settled again. Let the oscillator settle after a code change before you count or rely on the amplitude. In whole-chip runs at 27 C and 3.3 V that stepped the code from 32 to the first code that the trim procedure reads at each corner (13 at tt, 0 at slow and 34 at fast, the osc bench's deck with the trim pins stepped at 0.8 ms, extracted core, revision bf49247), the period was within 0.05% of its settled value 15 us after the step, the amplitude left its settled value by at most 5.8%, 23.7% and 1.4% and was back within 1% of it 0.14, 0.40 and 0.03 ms after the step, and the fast attack did not trip.
 
 ## Trim procedure
 
@@ -82,7 +82,7 @@ The frequency is set by f = 1/(2 pi sqrt(R1 R2 C1 C2)), and R2 = 44 kOhm + code 
 1. Set the code to 32, raise en, and wait at least 0.4 ms for the frequency to settle.
 2. Give a rising edge on start, wait for done, and read count. The frequency at code 32 is f32 = 64 x 10 MHz / count.
 3. Compute c = round(59.72 (f32 / 100 kHz)^2 - 27.72), limited to 0 to 63.
-4. Measure the frequency at codes c - 1, c and c + 1 in the same way, and keep the code whose frequency lies closest to 100 kHz.
+4. Measure the frequency at codes c - 1, c and c + 1 in the same way, waiting at least 0.4 ms after each code change before the start edge, and keep the code whose frequency lies closest to 100 kHz.
 
 Step 3 follows from f being proportional to 1/sqrt(R2). It knows nothing of the parasitic shift, which pulls every code down by about the same fraction, so step 4 takes up what is left. The largest step between neighbouring codes is about 1.8% at code 0, so the trimmed frequency lies within about 0.9% of 100 kHz when the range holds the target.
 
