@@ -119,13 +119,17 @@ module sine_counter_tb;
                            input bit pulse);
         int first;
         int done_before;
-        real limit_ns;
         source.play(frequency_hz, uniform(), jitter_ns, seed);
         away_from_rise();
         done_before = done_rises;
         first = rises;
         arm(pulse);
-        limit_ns = (PERIODS + 3) * 1.0e9 / frequency_hz + 1000.0;
+        await_done(name, first, done_before, (PERIODS + 3) * 1.0e9 / frequency_hz + 1000.0);
+        start = 1'b0;
+    endtask
+
+    // Wait for done up to a limit, then judge the window that opens at rise first
+    task automatic await_done(input string name, input int first, input int done_before, input real limit_ns);
         fork : wait_done
             wait (done_rises > done_before);
             #(limit_ns);
@@ -133,7 +137,6 @@ module sine_counter_tb;
         disable wait_done;
         check(done_rises > done_before, $sformatf("%s: done never rose", name));
         if (done_rises > done_before) judge(name, first);
-        start = 1'b0;
     endtask
 
     // Run the cases
@@ -248,7 +251,6 @@ module sine_counter_tb;
     task automatic released(input real phase_turns);
         int first;
         int done_before;
-        real limit_ns;
         string name;
         string level;
         source.play(100.0e3, uniform(), 0.0, seed);
@@ -264,14 +266,7 @@ module sine_counter_tb;
         done_before = done_rises;
         first = rises;
         rst_n = 1'b1;
-        limit_ns = (PERIODS + 3) * 10.0e3 + 1000.0;
-        fork : wait_released
-            wait (done_rises > done_before);
-            #(limit_ns);
-        join_any
-        disable wait_released;
-        check(done_rises > done_before, $sformatf("%s: done never rose", name));
-        if (done_rises > done_before) judge(name, first);
+        await_done(name, first, done_before, (PERIODS + 3) * 10.0e3 + 1000.0);
         start = 1'b0;
     endtask
 
