@@ -38,7 +38,7 @@ The test mode's reciprocal counter adds tclk, rst_n, start, done and count[15:0]
 
 ## Results
 
-The figures come from one whole run of .ci/run on a clean clone of revision 2b45086, which ran `signoff run` on signoff/bianco_sine.toml and signoff/core.toml. The corners are the specification's: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The oscillator's benches simulate the core (transconductor, buffer, trim bank, C1, C2, R1 and the vmid divider) from its drawn layout, extracted by Magic with its fingers merged into one transistor each, and every other block from its schematic with estimated wire loads. This is the view called "extracted core" below. signoff prints "on the schematic" for these rows, because the project writes the core's netlist from Magic's. The block rows of the second table come from the block benches on the schematics. The verdict was SIGNOFF OPEN for the oscillator, with every failing item in signoff/pending, and SIGNOFF PASS for the drawn core (DRC, LVS, extraction, its DC row and its planted layout fault). The three planted faults of the oscillator's configuration were caught: the buffer's compensation on the Miller node (buffer_stability), a trim switch across two segments (model_trim_step) and a counter that counts 63 periods (logic_bench).
+The figures come from one whole run of .ci/run on a clean clone of revision 2b45086, which ran `signoff run` on signoff/bianco_sine.toml and signoff/core.toml. The corners are the specification's: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The oscillator's benches simulate the core (transconductor, buffer, trim bank, C1, C2, R1 and the vmid divider) from its drawn layout, extracted by Magic with its fingers merged into one transistor each, and every other block from its schematic with estimated wire loads. This is the view called "extracted core" below. signoff prints "on the schematic" for these rows, because the project writes the core's netlist from Magic's. The block rows of the second table come from the block benches on the schematics. The verdict was SIGNOFF OPEN for the oscillator, with every failing item in signoff/pending, and SIGNOFF PASS for the drawn core (DRC, LVS, extraction, its DC row and its planted layout fault). The logic and flow rows come instead from `signoff sim signoff/bianco_sine.toml logic --corner tt` and `... flow --corner tt` on revision 527569e, whose counter resets its synchronizer of sq high, and the counter bench at tt with that counter (`... counter --corner tt --samples 0`, revision bf49247) gave a count of 7604 and the same 0.0041%. The three planted faults of the oscillator's configuration were caught: the buffer's compensation on the Miller node (buffer_stability), a trim switch across two segments (model_trim_step) and a counter that counts 63 periods (logic_bench).
 
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
@@ -63,8 +63,8 @@ The figures come from one whole run of .ci/run on a clean clone of revision 2b45
 | counter_accuracy, counter against out at code 32 | at most 0.5% | 0.0041% | 0.0021% | 0.0005% | extracted core, counter RTL in Icarus | met |
 | logic_bench, failed checks | 0 | 0 | | | RTL in Icarus | met |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL in Icarus | met |
-| flow_setup_slack, worst of the slow and fast Liberty corners | at least 0 ns | 78.742 ns | | | routed counter | met |
-| flow_hold_slack, worst of the slow and fast Liberty corners | at least 0 ns | 0.098 ns | | | routed counter | met |
+| flow_setup_slack, worst of the slow and fast Liberty corners | at least 0 ns | 78.806 ns | | | routed counter | met |
+| flow_hold_slack, worst of the slow and fast Liberty corners | at least 0 ns | 0.095 ns | | | routed counter | met |
 | flow_violations, DRC markers and antenna nets | 0 | 0 | | | routed counter | met |
 | lock_from_top, settling | at most 2 ms | 0.84 ms | 0.82 ms | 0.39 ms | extracted core | met |
 | lock_control_level, gm control | 0.5 to 2.5 V | 1.114 V | 1.177 V | 1.014 V | extracted core | met |
