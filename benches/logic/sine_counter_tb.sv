@@ -253,9 +253,10 @@ module sine_counter_tb;
         int done_before;
         string name;
         string level;
-        source.play(100.0e3, uniform(), 0.0, seed);
+        real period_ns = 1.0e9 / 100.0e3;
+        source.play(1.0e9 / period_ns, uniform(), 0.0, seed);
         @(posedge sq);
-        #(phase_turns * 10.0e3);
+        #(phase_turns * period_ns);
         @(negedge tclk);
         start = 1'b1;
         rst_n = 1'b0;
@@ -266,7 +267,7 @@ module sine_counter_tb;
         done_before = done_rises;
         first = rises;
         rst_n = 1'b1;
-        await_done(name, first, done_before, (PERIODS + 3) * 10.0e3 + 1000.0);
+        await_done(name, first, done_before, (PERIODS + 3) * period_ns + 1000.0);
         start = 1'b0;
     endtask
 
