@@ -30,7 +30,7 @@ Read count once done is high and compute f from the formula above. The productio
 | sq never toggles | done stays low and count stays 0 |
 | sq stops during a count | count stops at 65535 and done stays low |
 | sq slower than 9.77 kHz | done is asserted with count at 65535 |
-| start high when reset is released | the first tclk edge after release takes it as a rising edge and arms the counter; the window opens at the first rising edge of sq after the release |
+| start high when reset is released | the first tclk edge after release takes it as a rising edge and arms the counter; the window opens at the first rising edge of sq that comes more than three tclk cycles after rst_n rises |
 
 rst_n low clears done and count at once, without a tclk edge. Two reset flops release the rest of the counter on the second rising edge of tclk after rst_n rises, so the release never races a clock edge. The synchronizer of sq resets high, so that no rising edge is taken before it holds two samples of sq: a high sq at the release shows no edge, and a low one waits for its next rise.
 
@@ -60,7 +60,7 @@ The reset test starts with rst_n low, sq unknown and tclk stopped, and checks th
 
 These come from `signoff sim signoff/bianco_sine.toml logic --corner tt` on revision 527569e (RTL in Icarus 13.0).
 
-The planted fault tests/faults/counter_63_periods.patch advances the period count on the edge that opens the window, so the counter measures 63 periods. `signoff run signoff/bianco_sine.toml --only faults` on revision 213cae7 applied it to a copy, where the functional bench reported 43 failed checks, so the logic_bench row catches it.
+The planted fault tests/faults/counter_63_periods.patch advances the period count on the edge that opens the window, so the counter measures 63 periods. The clean-clone .ci/run of revision b8362bc applied it to a copy, where the functional bench reported 49 failed checks and the reset test 2, so the logic_bench row catches it.
 
 ## Physical design
 
@@ -77,4 +77,4 @@ The clock tree keeps clusters of 8 sinks at most to stay within the Liberty fano
 
 The figures come from `signoff sim signoff/bianco_sine.toml flow --corner tt` on revision 527569e, with OpenROAD 26Q2 and Yosys 0.69. The design holds 184 cells (32 flip-flops, 9 clock buffers and 35 repair buffers among them) and 3057 um2 on a die of 128.5 um square, 36% of its core. The flow took about 90 s.
 
-Note that both corners are timed with the one parasitic extraction that OpenRCX makes in the flow, so the RC spread between corners is covered only by the 5% derate. The kit's KLayout DRC deck and LVS were not run on the counter's GDS, and the counter is not yet simulated with the transistor oscillator.
+Note that both corners are timed with the one parasitic extraction that OpenRCX makes in the flow, so the RC spread between corners is covered only by the 5% derate. The kit's KLayout DRC deck and LVS were not run on the counter's GDS, and the routed netlist is not simulated with the transistor oscillator: the counter bench runs the RTL in Icarus under d_cosim.

@@ -352,3 +352,6 @@ None of these changes met every run of CI, so the resistor chains, the comparato
 
 ## Counter window opened at an edge that sq never made
 With start held high while rst_n was released and sq high at the release, the counter read 6390 and 6365 tclk cycles for 6400 at 100 kHz (functional bench, releases 0.05 and 0.30 periods after a rising edge of sq), and done rose after 63 periods. The synchronizer of sq reset to zero, so its first two samples of a high sq looked like a rising edge; start, seen high at the first tclk edge after the release, had armed the counter, and the window opened there. The error grows to one whole period, 1.56%, for a release just after a real edge. The earlier cases pulsed start long after reset or released rst_n with start low, so none reached it. The synchronizer now resets high: a high sq shows no edge, and a low one waits for its next rise. The functional bench releases rst_n with start high at four phases, two with sq high and two with sq low, and all read 6400.
+
+## Trim command passed its time limit on a slower machine
+The clean-clone .ci/run of revision b8362bc, whose circuits are those of the landed d3cc229, failed after 7521 s on an 8-core machine whose osc runs took 1111 to 1691 s each against 458 to 551 s in the earlier clean-clone runs. The trim command passed its 60-minute limit at all three corners during its -40 C hold run: at tt its middle code took 14.7 minutes and its confirmation 28.5, and two 1.35 ms hold runs were still to come. No run stopped, and the figures printed before the limit (code 14 at 99.905 kHz at tt) are those of the earlier runs. The confirmation needs the code computed from the middle code, and the hold runs need the code that the confirmation keeps; the two hold runs also follow each other, so that the worker uses one core. On a machine this slow the chain would need an estimated 95 minutes. Not mended: the chain, like the rest of CI, needs faster runs (ci_time in signoff/pending).
