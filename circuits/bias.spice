@@ -54,6 +54,18 @@ XMPCI ib_int pc pdi pdi sg13_hv_pmos w=4u l=1u ; one unit
 XMPBC pdc pg vdd vdd sg13_hv_pmos w=8u l=4u ng=2 ; two units, 2 uA
 XMPCC ib_cmp pc pdc pdc sg13_hv_pmos w=8u l=1u ng=2 ; two units
 
+* Hold every cascode's source at vdd while en is low. Left alone they leak to
+* ground, and at enable they charged by 2.8 V within 0.3 us, pulled the outputs
+* 34 mV below ground through the cascodes and overshot by 0.2 V; now they move
+* only by the 0.3 V across the mirror devices. Off, they draw nothing, because
+* pg and pc are at vdd then.
+XMPHR pdr en vdd vdd sg13_hv_pmos w=1u l=0.4u ; minimum, holds a node only
+XMPHG pdg en vdd vdd sg13_hv_pmos w=1u l=0.4u ; minimum
+XMPHB pdb en vdd vdd sg13_hv_pmos w=1u l=0.4u ; minimum
+XMPHP pdp en vdd vdd sg13_hv_pmos w=1u l=0.4u ; minimum
+XMPHI pdi en vdd vdd sg13_hv_pmos w=1u l=0.4u ; minimum
+XMPHC pdc en vdd vdd sg13_hv_pmos w=1u l=0.4u ; minimum
+
 * Delay ready by about 22 us after en
 * An RC from vdd, not a current source, so that ramp has a DC path of its own
 * and the operating point's stepping does not lose it.
