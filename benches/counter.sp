@@ -63,8 +63,9 @@ Adone [done] [done_v] done_level
 .model done_level dac_bridge out_low=0 out_high={vddd}
 
 .save v(out) v(done_v)
-* The truncation error test sets the step at the edges, so 40 ns bounds it only on the sine.
-.tran 20n {tstop} 0 40n
+* Step control as in the osc bench: the truncation error test sets the step at
+* the edges, and 100 ns bounds it on the sine
+.tran 20n {tstop} 0 100n
 
 .control
 set wr_singlescale

@@ -81,10 +81,12 @@ Xgate sq_b sq vddd 0 sg13g2_inv_1
 .endif
 
 .save v(out) v(en) i(vdd) v(xdut.vctl)
-* The truncation error test sets the step at the edges, so 40 ns bounds it only on the sine.
-* A 100 ns bound ran 22% faster but stopped the lock run at slow, where the
-* transconductor's n-side input loop slewed (doc/failures.md).
-.tran 20n {tstop} 0 40n
+* The truncation error test sets the step at the edges, so 100 ns bounds it only
+* on the sine: 270 time points a settled cycle at tt against 404 with 40 ns. The
+* trapezoidal rule's phase error, (w h)^2/12 at step h, then reads the frequency
+* about 0.03% low. trtol=1 stopped runs in the comparator's output chain and at
+* the bias block's ready edge (doc/failures.md).
+.tran 20n {tstop} 0 100n
 
 .control
 set wr_singlescale
