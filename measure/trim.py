@@ -11,7 +11,12 @@ from measure.waveform import CYCLES, MeasurementError, control_trend, frequency,
 TARGET_HZ = 100e3
 MIDDLE_CODE = 32
 CODES = 64
-STARTUP = 0.8e-3
+# First segment of a hold run. In the osc runs at tt, slow and fast the frequency over the
+# last 20 cycles is within 0.02% of its value at 1.3 ms by 0.7 ms, and at -40 C, 3.0 V and
+# the slow corner the sine reaches 90% of its amplitude by 0.45 ms, before that window.
+STARTUP = 0.7e-3
+# The middle code's frequency gives only the code to read first, whose step is 1.5 to 1.8%
+MIDDLE_STARTUP = 0.6e-3
 CODE_SETTLE = 0.1e-3
 SUPPLY_SETTLE = 0.3e-3
 WINDOW_CYCLES = 24
@@ -76,9 +81,10 @@ def defined_cells(netlist):
             if keyword(line) == ".subckt" and len(line.split()) > 1}
 
 
-def bench_text(deck, settings, header, netlist, temp=None, sources=None):
+def bench_text(deck, settings, header, netlist, temp=None, sources=None, control=True):
     """The deck on signoff's header and cells, with its parameters set after its own and the corner's,
-    and the named sources given new values."""
+    and the named sources given new values. Without control, the deck's .control section is left out,
+    for a run whose commands come from this module."""
     lines = Path(deck).read_text().splitlines()
     unknown = sorted(set(settings) - deck_parameters(lines))
     if unknown:
@@ -95,9 +101,13 @@ def bench_text(deck, settings, header, netlist, temp=None, sources=None):
             f".include {header}", f".include {netlist}", f".include {os.path.expandvars(STDCELLS)}"]
 
     # Copy the deck up to .end, with its includes found from its own folder
+    in_control = False
     for line in lines[1:]:
         if keyword(line) == ".end":
             break
+        if not control and (in_control or keyword(line) == ".control"):
+            in_control = keyword(line) != ".endc"
+            continue
         if keyword(line) == ".include":
             path = (Path(deck).resolve().parent / line.split()[1]).resolve()
             if path.stem.lower() in cells:
@@ -193,6 +203,124 @@ def simulate(folder, name, text):
     return frequency(crossings)
 
 
+def bits(code, vdd):
+    """Levels of the trim pins t0 to t5 for a code."""
+    return [vdd * (code >> bit & 1) for bit in range(6)]
+
+
+def step_pwl(history, bit):
+    """PWL points of one trim pin over a history of (time, code, vdd): each code from its time on, with CODE_EDGE edges."""
+    points = []
+    for index, (when, code, vdd) in enumerate(history):
+        level = bits(code, vdd)[bit]
+        if index:
+            points.append((when, points[-1][1]))
+            when += CODE_EDGE
+        points.append((when, level))
+    return "[ " + " ".join(f"{when:.12g} {level:.6g}" for when, level in points) + " ]"
+
+
+def neighbour(code, frequency_hz):
+    """The code on the far side of the target from code, where the frequency falls as the code rises;
+    the closer of the two is the closest of c - 1, c and c + 1. None where that code is outside the bank."""
+    other = code + 1 if frequency_hz > TARGET_HZ else code - 1
+    return other if 0 <= other < CODES else None
+
+
+class Session:
+    """One ngspice run driven command by command through its pipe, so that the search can step the
+    trim pins by what the run has measured so far, as the tester does."""
+
+    MARK = "trim-command-done"
+
+    def __init__(self, place, text):
+        self.place = Path(place)
+        self.place.mkdir(parents=True, exist_ok=True)
+        (self.place / "run.sp").write_text(text)
+        self.log = open(self.place / "run.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.place, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.command("set wr_singlescale")
+        self.command("set wr_vecnames")
+
+    def command(self, line):
+        """Send one command and return what ngspice printed for it; fail on any error it reports."""
+        self.process.stdin.write(f"{line}\necho {self.MARK}\n")
+        self.process.stdin.flush()
+        printed = []
+        for text in self.process.stdout:
+            if text.strip() == self.MARK:
+                break
+            printed.append(text)
+        else:
+            self.close()
+            raise MeasurementError(f"ngspice ended during '{line}' in {self.place}")
+        output = "".join(printed)
+        self.log.write(output)
+        self.log.flush()
+        failed = re.search(r"(?im)^(error|fatal).*|timestep too small.*|simulation\(s\) aborted|no such command.*", output)
+        if failed:
+            self.close()
+            raise MeasurementError(f"ngspice failed in {self.place}: {failed[0]}")
+        return output
+
+    def run_until(self, when, first=False):
+        """Run or resume the transient until its first time point after when, and return the record so far."""
+        self.command("delete all")
+        self.command(f"stop when time > {when:.12g}")
+        self.command("run" if first else "resume")
+        self.command("wrdata osc.dat v(out) v(en) i(vdd) v(xdut.vctl)")
+        return load_table(self.place / "osc.dat")
+
+    def close(self):
+        """Quit ngspice, paused or not, and keep the rest of what it printed."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.log.write(self.process.stdout.read())
+        self.log.close()
+
+
+def search(folder, header, netlist, settings):
+    """Middle code and the tester's search in one run at 27 C and 3.3 V.
+
+    The middle code runs to MIDDLE_STARTUP. The code computed from its frequency then holds for CODE_SETTLE
+    and WINDOW_CYCLES, and so does the neighbour on the far side of the target. Returns the middle
+    code's figures and {code: (frequency, slope)} of the codes read."""
+    history = [(0.0, MIDDLE_CODE, TRIM_VDD)]
+    sources = {f"vt{bit}": f"PWL(0 {level:.6g} 1 {level:.6g})" for bit, level in enumerate(bits(MIDDLE_CODE, TRIM_VDD))}
+    longest = MIDDLE_STARTUP + 2 * (CODE_EDGE + CODE_SETTLE + WINDOW_CYCLES / (0.5 * TARGET_HZ))
+    run_settings = settings | {"code": MIDDLE_CODE, "tstop": f"{longest * 1e3:.6g}m", "vdd": TRIM_VDD}
+    print(f"running search: code {MIDDLE_CODE} at {TRIM_VDD} V, {TRIM_TEMP} C, then the computed code and its neighbour",
+          file=sys.stderr, flush=True)
+    text = bench_text(DECK, run_settings, header, netlist, TRIM_TEMP, sources, control=False)
+    session = Session(Path(folder, "search"), text)
+    try:
+        table = session.run_until(MIDDLE_STARTUP, first=True)
+        middle = window_figures(table, 0.0, table["time"][-1])
+        found, code = {}, code_for(middle[0])
+        while code is not None and code not in found:
+            now = table["time"][-1]
+            history.append((now, code, TRIM_VDD))
+            for bit in range(6):
+                session.command(f"alter @vt{bit}[pwl] = {step_pwl(history, bit)}")
+            begin = now + CODE_EDGE + CODE_SETTLE
+            table = session.run_until(begin + WINDOW_CYCLES / predicted(middle[0], code))
+            found[code] = window_figures(table, begin, table["time"][-1])
+            code = neighbour(code, found[code][0]) if len(found) == 1 else None
+    finally:
+        session.close()
+    return middle, found
+
+
 def label(temp, vdd=None):
     name = f"{'m' if temp < 0 else ''}{abs(temp)}c"
     return name if vdd is None else f"{name}_{str(vdd).replace('.', 'v')}"
@@ -213,21 +341,15 @@ def main():
     # Trim at 27 C and 3.3 V at every process corner, as the tester does
     trim_point = {"vddd": TRIM_VDDD}
 
-    # Measure the middle code and compute the trim
-    [(middle, middle_slope)] = run("code32", [(MIDDLE_CODE, TRIM_VDD, TARGET_HZ)], TRIM_TEMP, trim_point)
-    code = code_for(middle)
+    # Read the middle code, then the computed code and its neighbour across the target, in one run
+    (middle, middle_slope), found_figures = search(folder, header, netlist, trim_point)
     print(f"middle_code_khz = {middle / 1e3:.6g}")
     print(f"code32_ctl_slope_v_per_ms = {middle_slope:.4g}")
-    print(f"computed_code = {code}")
-
-    # Confirm against the neighbours in one run whose trim pins step from code to code
-    codes = neighbours(code)
-    confirmed = run("confirm", [(candidate, TRIM_VDD, predicted(middle, candidate)) for candidate in codes],
-                    TRIM_TEMP, trim_point)
-    found = {candidate: value for candidate, (value, _) in zip(codes, confirmed)}
-    for candidate, (value, slope) in zip(codes, confirmed):
+    print(f"computed_code = {code_for(middle)}")
+    for candidate, (value, slope) in found_figures.items():
         print(f"code{candidate}_khz = {value / 1e3:.6g}")
         print(f"code{candidate}_ctl_slope_v_per_ms = {slope:.4g}")
+    found = {candidate: value for candidate, (value, _) in found_figures.items()}
     chosen = closest(found)
     print(f"trimmed_code = {chosen}")
     print(f"trimmed_khz = {found[chosen] / 1e3:.6g}")

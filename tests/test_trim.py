@@ -6,8 +6,8 @@ import re
 import numpy as np
 import pytest
 
-from measure.trim import (CODE_SETTLE, STARTUP, SUPPLY_SETTLE, bench_text, closest, code_for, drift_pct, error_pct, neighbours, predicted,
-                          schedule, window_figures)
+from measure.trim import (CODE_EDGE, CODE_SETTLE, STARTUP, SUPPLY_SETTLE, bench_text, closest, code_for, drift_pct, error_pct, neighbour,
+                          neighbours, predicted, schedule, step_pwl, window_figures)
 from measure.waveform import MeasurementError
 
 
@@ -110,6 +110,41 @@ def test_trim_deck_replaces_the_named_sources(tmp_path):
     assert "Vt1 t1_host 0 {vdd*(floor(code/2) - 2*floor(code/4))}" in text.splitlines()
     with pytest.raises(MeasurementError):
         bench_text("benches/osc.sp", {"code": 5}, header, netlist, sources={"Vt9": "0"})
+
+
+def test_trim_deck_without_its_control_section(tmp_path):
+    header, netlist = corner_files(tmp_path)
+    text = bench_text("benches/osc.sp", {"code": 5}, header, netlist, control=False)
+    lines = text.splitlines()
+    assert not any(line.lower().startswith((".control", ".endc", "run", "wrdata")) for line in lines)
+    assert any(line.startswith(".tran") for line in lines) and lines[-1] == ".end"
+    assert ".control" in bench_text("benches/osc.sp", {"code": 5}, header, netlist)
+
+
+def test_neighbour_lies_across_the_target():
+    # the frequency falls as the code rises, so above the target the next code is nearer it
+    assert neighbour(14, 100.4e3) == 15
+    assert neighbour(14, 99.6e3) == 13
+    assert neighbour(0, 98e3) is None
+    assert neighbour(63, 103e3) is None
+    # the closer of c and that neighbour is the closest of c - 1, c and c + 1
+    falling = {code: 120e3 - 1.7e3 * code for code in range(64)}
+    for code in range(1, 63):
+        pair = {code: falling[code]}
+        other = neighbour(code, falling[code])
+        pair[other] = falling[other]
+        assert closest(pair) == closest({c: falling[c] for c in neighbours(code)})
+
+
+def test_trim_pins_step_from_code_to_code():
+    history = [(0.0, 32, 3.3), (0.8e-3, 14, 3.3), (1.14e-3, 15, 3.3)]
+    for bit in range(6):
+        values = [float(word) for word in step_pwl(history, bit).strip("[] ").split()]
+        points = list(zip(values[::2], values[1::2]))
+        levels = [3.3 * (code >> bit & 1) for _, code, _ in history]
+        assert points[0] == (0.0, levels[0])
+        assert points[1:3] == [(0.8e-3, levels[0]), (pytest.approx(0.8e-3 + CODE_EDGE), levels[1])]
+        assert points[3:] == [(1.14e-3, levels[1]), (pytest.approx(1.14e-3 + CODE_EDGE), levels[2])]
 
 
 def test_predicted_frequency_follows_r2():

@@ -142,7 +142,7 @@ Every row that reads the osc bench runs it with that row's settings, so the lock
 
     signoff sim signoff/bianco_sine.toml osc --corner slow --samples 0 --at code=32 --at ctl_start=0 --at en_at=10u --at tstop=1.3m
 
-The trim bench runs the same deck through signoff's header and cells, one ngspice run at a time, four runs a corner. The middle code runs alone for 0.8 ms. One run then steps the trim pins through c - 1, c and c + 1, and one run at each of -40 and 125 C steps the supply from 3.0 to 3.6 V. Each segment after a step waits 0.1 ms after a code step or 0.3 ms after a supply step, and each frequency is taken over the last 20 cycles before the next step. The bench prints the gm control's slope over each of these windows beside the frequency (codeN_ctl_slope_v_per_ms, hold_..._ctl_slope_v_per_ms).
+The trim bench runs the same deck through signoff's header and cells, one ngspice run at a time, three runs a corner. The search run starts at the middle code and runs for 0.8 ms, and the bench, which drives that ngspice run command by command through its pipe, then steps the trim pins to the computed code c and after that to the neighbour of c on the far side of 100 kHz. One run at each of -40 and 125 C then holds the chosen code and steps the supply from 3.0 to 3.6 V. Each segment after a step waits 0.1 ms after a code step or 0.3 ms after a supply step, and each frequency is taken over the last 20 cycles before the next step. The bench prints the gm control's slope over each of these windows beside the frequency (codeN_ctl_slope_v_per_ms, hold_..._ctl_slope_v_per_ms).
 
 The benches that CI runs at length, with their run lengths and the CPU time of one run at tt from runs of revision 31016e7 on a shared machine:
 
@@ -174,7 +174,7 @@ The datasheet's table of electrical characteristics is written from a sign-off r
 
 ## Trim
 
-The production tester reads the frequency at the middle code 32, computes the code c = round(59.72 (f32 / 100 kHz)^2 - 27.72), and then measures codes c - 1, c and c + 1 and keeps the closest. The formula follows from R2 = 44 kOhm + code x 1.587 kOhm with f proportional to 1/sqrt(R2). The trim bench in signoff/bianco_sine.toml does exactly this at 27 C and 3.3 V, and then holds the code at -40 and 125 C and at 3.0 and 3.6 V for the drift.
+The production tester reads the frequency at the middle code 32, computes the code c = round(59.72 (f32 / 100 kHz)^2 - 27.72), and then measures codes c - 1, c and c + 1 and keeps the closest. The formula follows from R2 = 44 kOhm + code x 1.587 kOhm with f proportional to 1/sqrt(R2). The trim bench in signoff/bianco_sine.toml reaches the same code at 27 C and 3.3 V with one read fewer: the frequency falls as the code rises (the model_trim_step row holds every step above zero), so of c - 1, c and c + 1 the closest is c or the neighbour on the far side of 100 kHz from c, and the bench reads only those two. It then holds the code at -40 and 125 C and at 3.0 and 3.6 V for the drift.
 
 ## Files
 
