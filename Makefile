@@ -18,8 +18,13 @@ test: pytest gds schematic merged rules model cosim signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Runs at once. With eight osc runs at once on an 8-core machine each took 1.83 times as long
+# as alone, and with four 1.36 times, so the total grows little below eight, while the trim
+# bench's runs, which follow one another at each corner, finish sooner: six at most.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+
 signoff: gds schematic merged model cosim
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run -j $(SIGNOFF_JOBS) $$config"; $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 # drawn core, rebuilt on every call because it takes seconds
 gds:
