@@ -355,3 +355,28 @@ With start held high while rst_n was released and sq high at the release, the co
 
 ## Trim command passed its time limit on a slower machine
 The clean-clone .ci/run of revision b8362bc, whose circuits are those of the landed d3cc229, failed after 7521 s on an 8-core machine whose osc runs took 1111 to 1691 s each against 458 to 551 s in the earlier clean-clone runs. The trim command passed its 60-minute limit at all three corners during its -40 C hold run: at tt its middle code took 14.7 minutes and its confirmation 28.5, and two 1.35 ms hold runs were still to come. No run stopped, and the figures printed before the limit (code 14 at 99.905 kHz at tt) are those of the earlier runs. The confirmation needs the code computed from the middle code, and the hold runs need the code that the confirmation keeps; the two hold runs also follow each other, so that the worker uses one core. On a machine this slow the chain would need an estimated 95 minutes. Not mended: the chain, like the rest of CI, needs faster runs (ci_time in signoff/pending).
+
+## Whole-chip runs too slow for CI on a slower machine
+The clean-clone run of b8362bc above, and CI's own run of the revision after it, which CI ended at its 7200 s, showed that on a slower machine the sign-off needs fewer simulated milliseconds or cheaper ones. These runs found where the time goes.
+
+- A 0.2 ms run of the osc deck at tt (circuits of d3cc229, extracted core, trtol=0.3, 40 ns bound) spent 65% of its time loading the devices (248 PSP transistors and 369 kit resistors, each an r3_cmc with internal nodes), 19% factoring and the rest in solving and the truncation test, at 3.1 Newton iterations a time point. With every kit resistor replaced by a plain one, a diagnostic copy that is not the design, the run took 30% less.
+- In the settled cycles of the clean-clone run's osc record at tt, 231 of 404 time points a cycle sat on the 40 ns bound and about 170 at the comparator's two edges a cycle, with steps down to 11 ps at each.
+- Eight such runs at once on the 8-core machine each took 1.83 times as long as one alone, and four 1.36 times (the osc deck's first 0.06 ms).
+
+Options tried on 0.5 ms runs of the osc deck at tt, five at a time (time, Newton iterations, time points a settled cycle, each against 424 s, 74349 and 404 with the sign-off's set):
+
+| Option | Time | Iterations | Points a cycle | Result |
+|---|---|---|---|---|
+| 100 ns bound | 362 s | 61155 | 270 | kept |
+| trtol=1 and a 100 ns bound | 319 s | 53171 | 206 | at tt, samples 2 and 5 stopped at 31 us with "timestep too small" at node vref, where the bias block's ready_b fell through the second ready inverter's threshold (2.71 to 2.21 V over the last steps of 100 ns) and ready began to rise into its many gates, and sample 9 stopped at 0.48 ms at node xdut.xcmp.buf2; the trim's middle code stopped at the same ready edge; both runs at slow and the counter bench at tt completed |
+| the comparator's output inverters with 1 MOhm sources (revision dc61118), 40 ns | 406 s | 68040 | 358 | not taken: the small steps at the edges fell from 137 to 81 a cycle, and the level-down inverter and the bench's gate still switch sharply |
+| the same with a 100 ns bound | 378 s | 56743 | 242 | not taken |
+| KLU (0.2 ms run) | 1% less | | | not taken |
+
+The whole-chip decks (osc, osc_shift and counter, and through the osc deck the trim and model benches) now bound the step at 100 ns and keep trtol=0.3.
+
+With that bound the trim's hold run at tt, -40 C and 3.0 V (code 14) stopped at 10.594 us with "timestep too small" at node vref, 0.58 us after en. A copy that saved every node, and the same copy with the 40 ns bound, ran the same steps to 10.45 us. There the bias block's cascode sources (pdb, pdc, pdg, pdp, pdi, the sources of XMPCB and its sisters) were charging from about 0 V at up to 10 V/us with a growing slope, as pg and pc fell after en, and the outputs ib_cmp, ib_int and ib_pk stood up to 34 mV below ground. The 100 ns run took one step of 51 ns there, where the other was held at 40 ns, and Newton found no next point after it; with 40 ns the sources overshot to 2.80 V and settled at 2.62 V by 10.7 us. Those sources floated while en was low and leaked to ground, so every enable swung them by 2.8 V within 0.3 us. Six minimum PMOS now hold them, and the reference's pdr, at vdd while en is low. They draw nothing then, because pg and pc are at vdd, and at enable the sources move only by the mirrors' 0.3 V. The trapezoidal rule's phase error at step h is (w h)^2/12, 0.033% at 100 kHz and 100 ns, so these runs read the frequency a few hundredths of a percent lower than with 40 ns: at slow, 77.346 kHz against 77.366 kHz (with trtol=1), and 100.345 against 100.379 kHz for code 1 in the trim. The lock case at slow, which a 100 ns bound had stopped at 0.566 ms on an earlier revision ("A 100 ns step bound stopped the lock run at slow"), completed with it.
+
+The trim bench's runs follow one another at each corner, so they set CI's longest chain. The middle code and the search now share one ngspice run, which the bench drives command by command through ngspice's pipe: it stops the run at 0.6 ms, computes the code from the middle code's frequency, steps the trim pins to it with PWL edges of 10 ns, and after its window to the neighbour on the far side of 100 kHz. Since the frequency falls as the code rises, the closer of those two is the closest of c - 1, c and c + 1, so the search reads one code fewer. The hold runs start their first window at 0.7 ms instead of 0.8 ms. A corner's chain falls from 4.99 to 3.79 ms. The middle code at slow read 70.174 kHz at 0.6 ms against 70.175 kHz at 0.8 ms. A start of 0.6 ms was tried for the hold runs and is too short: at -40 C, 3.0 V and slow the sine was still at 130 mV at 0.41 ms and reached 355 mV at 0.45 ms, so the 20 cycles before 0.6 ms held start-up cycles and read 101.404 kHz against 101.46 kHz in the cycles after them; before 0.7 ms they do not.
+
+signoff runs six benches at once instead of eight (SIGNOFF_JOBS in the Makefile), so that each trim run finishes sooner while the total grows by about a seventh.
