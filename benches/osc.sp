@@ -56,10 +56,11 @@ Xgate sq_b sq vddd 0 sg13g2_inv_1
 
 .save v(out) v(en) i(vdd) v(xdut.vctl)
 * The truncation error test sets the step at the edges, so 100 ns bounds it only
-* on the sine: 270 time points a settled cycle at tt against 404 with 40 ns. The
-* trapezoidal rule's phase error, (w h)^2/12 at step h, then reads the frequency
-* about 0.03% low. trtol=1 stopped runs in the comparator's output chain and at
-* the bias block's ready edge (doc/failures.md).
+* on the sine: 270 time points a settled cycle against 404 with 40 ns (0.5 ms runs
+* of the osc deck at tt on revision b33cc8b). The trapezoidal rule's phase error,
+* (w h)^2/12 at step h, is 0.033% at 100 kHz, and the runs read the frequency 0.03
+* to 0.05% lower than with 40 ns. trtol=1 stopped runs in the comparator's output
+* chain and at the bias block's ready edge (doc/failures.md).
 .tran 20n {tstop} 0 100n
 
 .control
