@@ -73,7 +73,7 @@ en low powers the IP down. Every bias current is off, out falls to vss through i
 
 When en rises, the buffer brings out to its DC level of 0.818 vref while the transconductor is held off, for about 11 to 35 us over the corners. The sine then grows from below its settled amplitude and the loop brings its peak-to-peak swing to 0.364 vref without overshoot beyond 10%. Start-up is timed from the rising edge of en.
 
-The trim code may change while the IP runs. The frequency follows a new code within a few cycles, but the voltages on C1 and C2 stay continuous across the step while the new R2 needs another ratio between them, so the amplitude jumps and the loop takes it back. A large step toward a higher code can trip the fast attack, which cuts the amplitude and moves the frequency until the loop has settled again. Let the oscillator settle after a code change before you count or rely on the amplitude. In whole-chip runs at 27 C and 3.3 V that stepped the code from 32 to the first code that the trim procedure reads at each corner (13 at tt, 0 at slow and 34 at fast, the osc bench's deck with the trim pins stepped at 0.8 ms, extracted core, revision bf49247), the period was within 0.05% of its settled value 15 us after the step, the amplitude left its settled value by at most 5.8%, 23.7% and 1.4% and was back within 1% of it 0.14, 0.40 and 0.03 ms after the step, and the fast attack did not trip.
+The trim code may change while the IP runs. The frequency follows a new code within a few cycles, but the voltages on C1 and C2 stay continuous across the step while the new R2 needs another ratio between them, so the amplitude jumps and the loop takes it back. A large step toward a higher code can trip the fast attack, which cuts the amplitude and moves the frequency until the loop has settled again. Let the oscillator settle after a code change before you count or rely on the amplitude. In whole-chip runs at 27 C and 3.3 V that stepped the code from 32 to one code below the code that the trim keeps at each corner (13 at tt, 0 at slow and 34 at fast, the osc bench's deck with the trim pins stepped at 0.8 ms, extracted core, revision bf49247), the period was within 0.05% of its settled value 15 us after the step, the amplitude left its settled value by at most 5.8%, 23.7% and 1.4% and was back within 1% of it 0.14, 0.40 and 0.03 ms after the step, and the fast attack did not trip.
 
 ## Trim procedure
 
@@ -95,7 +95,7 @@ This example comes from the counter bench at tt (`signoff sim signoff/bianco_sin
 3. The confirmation reads 6407 at code 14 (99.891 kHz), 6482 at code 15 (98.735 kHz) and 6539 at code 16 (97.874 kHz).
 4. Code 14 is kept, 0.11% below 100 kHz.
 
-The trim bench of the sign-off repeats the same search on out's zero crossings at every process corner (see the characteristics above).
+The trim bench of the sign-off reaches the same code on out's zero crossings at every process corner with one read fewer: after code 32 it reads c and then the neighbour of c on the far side of 100 kHz, because the frequency falls as the code rises and the closer of those two is the closest of c - 1, c and c + 1 (see the characteristics above).
 
 ## Curves
 
