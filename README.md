@@ -88,7 +88,7 @@ With en low the IP draws under 1 uA from vdd and out rests at vss. After en the 
 
 ![Start-up and settled spectrum at tt](doc/osc_tt.png)
 
-The whole CI run took 3339 s on 8 cores, over the 30 minutes that CI aims at (doc/run_table.md, signoff/pending). The trim command's four runs at each corner, one after the other, are the longest chain. The datasheet (doc/datasheet.md) gives the pins, the conditions of use, the electrical characteristics of this run, the trim procedure and the main curves. The amplitude loop's offset terms and lock figures are described in doc/amplitude_loop.md, the drawn core in doc/core_layout.md, and the failures met on the way in doc/failures.md.
+The whole CI run took 3339 s on 8 cores, over the 30 minutes that CI aims at (doc/run_table.md, signoff/pending). The trim command's runs at each corner, one after the other, are the longest chain. On a slower 8-core machine the same circuits took 7521 s and the trim passed its time limit. The clean-clone run of revision da7f96d on that machine, with the whole-chip runs' step bound at 100 ns, the trim's search in one run, the bias block's cascode sources held while en is low and six benches at once, met every row of the first table that it measured, with freq_trimmed 0.146, 0.325 and 0.090% (codes 14, 1 and 35) and drift 2.47, 2.48 and 2.58%, but its counter bench stopped at fast (mended since, doc/failures.md) and its spec check alone took 7438 s. The datasheet (doc/datasheet.md) gives the pins, the conditions of use, the electrical characteristics of this run, the trim procedure and the main curves. The amplitude loop's offset terms and lock figures are described in doc/amplitude_loop.md, the drawn core in doc/core_layout.md, and the failures met on the way in doc/failures.md.
 
 ## Use
 
@@ -149,7 +149,7 @@ The benches that CI runs at length, with their run lengths and the CPU time of o
 | Bench | Runs in CI | Run length | CPU time of one run at tt |
 |---|---|---|---|
 | osc | 16: tt, slow and fast, the lock_from_top start at each, and ten mismatch samples at tt | 1.3 ms (1.6 ms in the run of the last column) | 458 s at 1.6 ms |
-| trim | 12, four at each corner | 0.8, 1.49, 1.35 and 1.35 ms | 222, 442, 377 and 381 s |
+| trim | 9, three at each corner | 1.29 ms for the search, then 1.25 ms for each hold run | 1185, 999 and 1222 s with six runs at once on the slower machine (da7f96d) |
 | counter | 3 | until done rises, 1.16 ms at tt, at most 1.5 ms | 342 s |
 | model | 21, seven at each corner | the model's block and Verilog-A runs, then the transistor oscillator to 0.6 ms, one at a time | 76 s for the six model runs, and 162 s for the transistor run |
 
