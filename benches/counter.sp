@@ -54,9 +54,13 @@ Vstart start 0 PWL(0 0 {start_at} 0 {start_at + 2n} {vddd})
 Abridge [start rst_n sq_in] [start_d rst_n_d sq_d] bridge
 .model bridge adc_bridge in_low={vddd/2} in_high={vddd/2}
 
-* counter in Icarus, compiled by make cosim
+* counter in Icarus, compiled by make cosim. Icarus cannot step back, and with the
+* default output delay of 1 ns d_cosim cut the accepted step back to done's time
+* when done rose, so that a rejected step after it fell behind Icarus's time and
+* the run ended ("time reversal in Icarus Shim VPI"). With 1 us its outputs reach
+* ngspice 1 us late and no step is cut; the count is read when done is seen.
 Acounter [start_d rst_n_d sq_d] [done count15 count14 count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0] counter
-.model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/counter/counter_cosim.vvp"]
+.model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/counter/counter_cosim.vvp"] delay=1u
 
 * done as a voltage, which ends the run
 Adone [done] [done_v] done_level

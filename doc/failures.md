@@ -375,8 +375,10 @@ Options tried on 0.5 ms runs of the osc deck at tt, five at a time (time, Newton
 
 The whole-chip decks (osc, osc_shift and counter, and through the osc deck the trim and model benches) now bound the step at 100 ns and keep trtol=0.3.
 
-With that bound the trim's hold run at tt, -40 C and 3.0 V (code 14) stopped at 10.594 us with "timestep too small" at node vref, 0.58 us after en. A copy that saved every node, and the same copy with the 40 ns bound, ran the same steps to 10.45 us. There the bias block's cascode sources (pdb, pdc, pdg, pdp, pdi, the sources of XMPCB and its sisters) were charging from about 0 V at up to 10 V/us with a growing slope, as pg and pc fell after en, and the outputs ib_cmp, ib_int and ib_pk stood up to 34 mV below ground. The 100 ns run took one step of 51 ns there, where the other was held at 40 ns, and Newton found no next point after it; with 40 ns the sources overshot to 2.80 V and settled at 2.62 V by 10.7 us. Those sources floated while en was low and leaked to ground, so every enable swung them by 2.8 V within 0.3 us. Six minimum PMOS now hold them, and the reference's pdr, at vdd while en is low. They draw nothing then, because pg and pc are at vdd, and at enable the sources move only by the mirrors' 0.3 V. The trapezoidal rule's phase error at step h is (w h)^2/12, 0.033% at 100 kHz and 100 ns, so these runs read the frequency a few hundredths of a percent lower than with 40 ns: at slow, 77.346 kHz against 77.366 kHz (with trtol=1), and 100.345 against 100.379 kHz for code 1 in the trim. The lock case at slow, which a 100 ns bound had stopped at 0.566 ms on an earlier revision ("A 100 ns step bound stopped the lock run at slow"), completed with it.
+With that bound the trim's hold run at tt, -40 C and 3.0 V (code 14) stopped at 10.594 us with "timestep too small" at node vref, 0.58 us after en. A copy that saved every node, and the same copy with the 40 ns bound, ran the same steps to 10.45 us. There the bias block's cascode sources (pdb, pdc, pdg, pdp, pdi, the sources of XMPCB and its sisters) were charging from about 0 V at up to 10 V/us with a growing slope, as pg and pc fell after en, and the outputs ib_cmp, ib_int and ib_pk stood up to 34 mV below ground. The 100 ns run took one step of 51 ns there, where the other was held at 40 ns, and Newton found no next point after it; with 40 ns the sources overshot to 2.80 V and settled at 2.62 V by 10.7 us. Those sources floated while en was low and leaked to ground, so every enable swung them by 2.8 V within 0.3 us. Six minimum PMOS now hold them, and the reference's pdr, at vdd while en is low. They draw nothing then, because pg and pc are at vdd, and at enable the sources move only by the mirrors' 0.3 V. The trapezoidal rule's phase error at step h is (w h)^2/12, 0.033% at 100 kHz and 100 ns, and these runs read the frequency 0.03 to 0.05% lower than with 40 ns: the osc bench at slow 77.346 kHz against 77.366 kHz, and the trim's code 14 at tt 99.854 against 99.905 kHz and code 1 at slow 100.325 against 100.379 kHz (the clean-clone runs of da7f96d against those of b8362bc). The lock case at slow, which a 100 ns bound had stopped at 0.566 ms on an earlier revision ("A 100 ns step bound stopped the lock run at slow"), completed with it.
 
 The trim bench's runs follow one another at each corner, so they set CI's longest chain. The middle code and the search now share one ngspice run, which the bench drives command by command through ngspice's pipe: it stops the run at 0.6 ms, computes the code from the middle code's frequency, steps the trim pins to it with PWL edges of 10 ns, and after its window to the neighbour on the far side of 100 kHz. Since the frequency falls as the code rises, the closer of those two is the closest of c - 1, c and c + 1, so the search reads one code fewer. The hold runs start their first window at 0.7 ms instead of 0.8 ms. A corner's chain falls from 4.99 to 3.79 ms. The middle code at slow read 70.174 kHz at 0.6 ms against 70.175 kHz at 0.8 ms. A start of 0.6 ms was tried for the hold runs and is too short: at -40 C, 3.0 V and slow the sine was still at 130 mV at 0.41 ms and reached 355 mV at 0.45 ms, so the 20 cycles before 0.6 ms held start-up cycles and read 101.404 kHz against 101.46 kHz in the cycles after them; before 0.7 ms they do not.
 
 signoff runs six benches at once instead of eight (SIGNOFF_JOBS in the Makefile), so that each trim run finishes sooner while the total grows by about a seventh.
+
+Before the clean-clone run, the first 80 us of every whole-chip start-up that CI makes (the osc bench's variants with ten samples at each corner, the trim's search and hold conditions and the counter bench at each corner) ran with the 100 ns bound: with the cascode sources floating, the hold at tt, -40 C and 3.0 V stopped as above and the rest passed; with them held, all passed. The clean-clone .ci/run of revision da7f96d on the same slower 8-core machine then ran every whole-chip run to its end but one. The trim bench finished at 51.8, 56.8 and 59.3 minutes at slow, tt and fast, under its 60-minute limit but not within half of it (search 19 to 21 minutes, each hold run 14 to 20), with the same codes as before (14, 1 and 35), freq_trimmed 0.146, 0.325 and 0.090% and drift 2.47, 2.48 and 2.58%. The osc runs took 844 to 1313 s each. The peak-to-peak command's three runs took about 50 minutes. The spec check took 7438 s, so the whole run passed CI's 7200 s. At fast the counter bench ended at 1.0422 ms, as done rose, with "XSPICE time is behind vtime" and "time reversal in Icarus Shim VPI": d_cosim's default output delay of 1 ns made it cut the accepted step back to done's time, and the step after that fell behind the time that Icarus had reached, as on revision dc61118. d_cosim now delays its outputs by 1 us, so that no step is cut; the counter reads the count when done is seen. The counter bench at fast then ran to done (`signoff sim signoff/bianco_sine.toml counter --corner fast --samples 0` on the files of da7f96d with that delay): count 6401, 99.984 kHz against 99.989 kHz from out, 0.0042%. The whole run took 8678 s with the planted faults (1204 s) after the spec check.
