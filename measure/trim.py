@@ -162,7 +162,7 @@ def schedule(segments):
 
     # Drive the trim pins at the supply of their segment
     supplies = [vdd for _, vdd, _ in segments]
-    sources = {f"vt{bit}": pwl([vdd * (code >> bit & 1) for code, vdd, _ in segments]) for bit in range(6)}
+    sources = {f"vt{bit}": pwl([bits(code, vdd)[bit] for code, vdd, _ in segments]) for bit in range(6)}
 
     # Step the supply, and en with it, only where the segments ask for it
     if len(set(supplies)) > 1:
@@ -253,14 +253,12 @@ class Session:
                 break
             printed.append(text)
         else:
-            self.close()
             raise MeasurementError(f"ngspice ended during '{line}' in {self.place}")
         output = "".join(printed)
         self.log.write(output)
         self.log.flush()
         failed = re.search(r"(?im)^(error|fatal).*|timestep too small.*|simulation\(s\) aborted|no such command.*", output)
         if failed:
-            self.close()
             raise MeasurementError(f"ngspice failed in {self.place}: {failed[0]}")
         return output
 
@@ -273,7 +271,9 @@ class Session:
         return load_table(self.place / "osc.dat")
 
     def close(self):
-        """Quit ngspice, paused or not, and keep the rest of what it printed."""
+        """Quit ngspice, paused or not, and keep the rest of what it printed. A second call does nothing."""
+        if self.log.closed:
+            return
         if self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")

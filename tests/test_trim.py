@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from measure.trim import (CODE_EDGE, CODE_SETTLE, STARTUP, SUPPLY_SETTLE, bench_text, closest, code_for, drift_pct, error_pct, neighbour,
+from measure.trim import (CODE_EDGE, CODE_SETTLE, STARTUP, SUPPLY_SETTLE, Session, bench_text, closest, code_for, drift_pct, error_pct, neighbour,
                           neighbours, predicted, schedule, step_pwl, window_figures)
 from measure.waveform import MeasurementError
 
@@ -208,3 +208,18 @@ def test_window_without_enough_cycles_or_columns_fails():
     del table["v(xdut.vctl)"]
     with pytest.raises(MeasurementError):
         window_figures(table, 0, 0.8e-3)
+
+
+def test_session_reports_an_ngspice_error_and_closes_once(tmp_path):
+    deck = ("* session test, with the nodes that the search writes\n.subckt part a\nR1 a vctl 1k\nC1 vctl 0 1n\n.ends\n"
+            "Vdd vdd 0 1\nVen en 0 PWL(0 0 1u 0 1.01u 1)\nRl en out 1k\nCl out 0 1n\nXdut out part\n.tran 10n 10u 0 100n\n.end\n")
+    session = Session(tmp_path / "run", deck)
+    try:
+        table = session.run_until(2e-6, first=True)
+        assert table["time"][-1] > 2e-6
+        with pytest.raises(MeasurementError, match="no such command"):
+            session.command("nosuchcommand")
+    finally:
+        session.close()
+    session.close()
+    assert (tmp_path / "run" / "run.log").read_text()
