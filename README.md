@@ -142,7 +142,7 @@ Every row that reads the osc bench runs it with that row's settings, so the lock
 
     signoff sim signoff/bianco_sine.toml osc --corner slow --samples 0 --at code=32 --at ctl_start=0 --at en_at=10u --at tstop=1.3m
 
-The trim bench runs the same deck through signoff's header and cells, one ngspice run at a time, three runs a corner. The search run starts at the middle code and runs for 0.8 ms, and the bench, which drives that ngspice run command by command through its pipe, then steps the trim pins to the computed code c and after that to the neighbour of c on the far side of 100 kHz. One run at each of -40 and 125 C then holds the chosen code and steps the supply from 3.0 to 3.6 V. Each segment after a step waits 0.1 ms after a code step or 0.3 ms after a supply step, and each frequency is taken over the last 20 cycles before the next step. The bench prints the gm control's slope over each of these windows beside the frequency (codeN_ctl_slope_v_per_ms, hold_..._ctl_slope_v_per_ms).
+The trim bench runs the same deck through signoff's header and cells, one ngspice run at a time, three runs a corner. The search run starts at the middle code and runs for 0.6 ms, and the bench, which drives that ngspice run command by command through its pipe, then steps the trim pins to the computed code c and after that to the neighbour of c on the far side of 100 kHz. One run at each of -40 and 125 C then holds the chosen code, takes its first window up to 0.7 ms, and steps the supply from 3.0 to 3.6 V. Each segment after a step waits 0.1 ms after a code step or 0.3 ms after a supply step, and each frequency is taken over the last 20 cycles before the next step. The bench prints the gm control's slope over each of these windows beside the frequency (codeN_ctl_slope_v_per_ms, hold_..._ctl_slope_v_per_ms).
 
 The benches that CI runs at length, with their run lengths and the CPU time of one run at tt from runs of revision 31016e7 on a shared machine:
 
