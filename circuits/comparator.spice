@@ -34,17 +34,30 @@ XMidle_pull idle vss vdd vdd sg13_hv_pmos w=0.5u l=40u      ; weak, about 0.2 uA
 XMidle_sense idle ib vss vss sg13_hv_nmos w=2u l=1u          ; pulls idle low whenever ib flows
 XMidle_clamp stage idle vss vss sg13_hv_nmos w=1u l=0.45u    ; minimum, holds a node only
 
-* Buffer the output with three inverters.
-* stage crosses the first inverter's threshold at 16 mV/ns at most, so that
-* inverter is long and narrow. With minimum devices it drew up to 200 uA of
-* crossing current at ff, -40 C and 3.6 V, and the whole-chip transient stopped
-* in the middle of that edge.
-XMbuf1_n buf1 stage vss vss sg13_hv_nmos w=0.5u l=2u         ; long, under 20 uA of crossing current
-XMbuf1_p buf1 stage vdd vdd sg13_hv_pmos w=1u l=2u           ; twice the NMOS for a centred threshold
-XMbuf2_n buf2 buf1 vss vss sg13_hv_nmos w=1u l=0.45u         ; minimum logic
-XMbuf2_p buf2 buf1 vdd vdd sg13_hv_pmos w=2u l=0.4u          ; minimum logic
-XMbuf3_n outp buf2 vss vss sg13_hv_nmos w=2u l=0.45u         ; drives the level-down inverter and the wire
-XMbuf3_p outp buf2 vdd vdd sg13_hv_pmos w=4u l=0.4u          ; drives the level-down inverter and the wire
+* Buffer the output with three inverters whose edges are limited by 1 MOhm in
+* each source. A plain inverter switches in about 1 ns, and once stage passed
+* buf1's threshold buf1, buf2, outp and sq all switched inside one simulator
+* step, from which ngspice found no next step. Each stage now slews at about
+* 2.5 uA into 0.1 pF, 0.3 to 0.45 us an edge, which also keeps the edges'
+* supply current small beside the sine. The level-down inverter switches near
+* 0.6 V of outp's slow edge, so sq falls about 0.3 us earlier after a crossing
+* than it rises, which takes its duty cycle to 46.8 to 48.5% at the corners.
+* With edges this slow, the whole-chip runs follow them at trtol=3 after the start.
+XMbuf1_n buf1 stage buf1_ns vss sg13_hv_nmos w=0.5u l=2u     ; long, the 1 MOhm sets the current
+XMbuf1_p buf1 stage buf1_ps vdd sg13_hv_pmos w=1u l=2u       ; twice the NMOS for a centred threshold
+XRbuf1_n buf1_ns vss vss rhigh w=0.5u l=340u                 ; 1 MOhm, 2.5 uA at most
+XRbuf1_p vdd buf1_ps vss rhigh w=0.5u l=340u                 ; 1 MOhm, matches XRbuf1_n
+XCbuf1 buf1 vss cap_cmim w=8.2u l=8.2u                       ; 0.1 pF sets the slew
+XMbuf2_n buf2 buf1 buf2_ns vss sg13_hv_nmos w=1u l=0.45u     ; minimum, the 1 MOhm sets the current
+XMbuf2_p buf2 buf1 buf2_ps vdd sg13_hv_pmos w=2u l=0.4u      ; twice the NMOS
+XRbuf2_n buf2_ns vss vss rhigh w=0.5u l=340u                 ; 1 MOhm
+XRbuf2_p vdd buf2_ps vss rhigh w=0.5u l=340u                 ; 1 MOhm
+XCbuf2 buf2 vss cap_cmim w=8.2u l=8.2u                       ; 0.1 pF sets the slew
+XMbuf3_n outp buf2 buf3_ns vss sg13_hv_nmos w=2u l=0.45u     ; drives the level-down inverter and the wire
+XMbuf3_p outp buf2 buf3_ps vdd sg13_hv_pmos w=4u l=0.4u      ; twice the NMOS
+XRbuf3_n buf3_ns vss vss rhigh w=0.5u l=340u                 ; 1 MOhm
+XRbuf3_p vdd buf3_ps vss rhigh w=0.5u l=340u                 ; 1 MOhm
+XCbuf3 outp vss cap_cmim w=5.8u l=5.8u                       ; 50 fF beside the level-down gates and the wire
 
 * Wire-load estimates
 Cw_tail tail vss 10f
