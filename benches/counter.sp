@@ -68,14 +68,22 @@ Adone [done] [done_v] done_level
 
 .save v(out) v(done_v)
 * Step control as in the osc bench: the truncation error test sets the step at
-* the edges, and 100 ns bounds it on the sine
+* the edges, 100 ns bounds it on the sine, and trtol=0.3 of the option set
+* holds until 60 us after en. After it trtol=1, not the osc bench's 3, because
+* ngspice holds trtol at 1 at most beside XSPICE devices.
 .tran 20n {tstop} 0 100n
+.csparam loose_at=70u
+.csparam loose_trtol=1
 
 .control
 set wr_singlescale
 set wr_vecnames
-stop when v(done_v) > 0.5
+stop when time > $&loose_at
 run
+option trtol=$&loose_trtol
+delete all
+stop when v(done_v) > 0.5
+resume
 wrdata counter.dat v(out)
 eprvcd sq_d done count15 count14 count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 > counter.vcd
 .endc

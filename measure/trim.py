@@ -262,6 +262,13 @@ class Session:
             raise MeasurementError(f"ngspice failed in {self.place}: {failed[0]}")
         return output
 
+    def start(self):
+        """Run the start at the option set's trtol until the deck's loose_at, and take its loose_trtol from there,
+        as the deck's own .control section does."""
+        self.command("stop when time > $&loose_at")
+        self.command("run")
+        self.command("option trtol=$&loose_trtol")
+
     def run_until(self, when, first=False):
         """Run or resume the transient until its first time point after when, and return the record so far."""
         self.command("delete all")
@@ -304,7 +311,8 @@ def search(folder, header, netlist, settings):
     text = bench_text(DECK, run_settings, header, netlist, TRIM_TEMP, sources, control=False)
     session = Session(Path(folder, "search"), text)
     try:
-        table = session.run_until(MIDDLE_STARTUP, first=True)
+        session.start()
+        table = session.run_until(MIDDLE_STARTUP)
         middle = window_figures(table, 0.0, table["time"][-1])
         found, code = {}, code_for(middle[0])
         while code is not None and code not in found:

@@ -382,3 +382,22 @@ The trim bench's runs follow one another at each corner, so they set CI's longes
 signoff runs six benches at once instead of eight (SIGNOFF_JOBS in the Makefile), so that each trim run finishes sooner while the total grows by about a seventh.
 
 Before the clean-clone run, the first 80 us of every whole-chip start-up that CI makes (the osc bench's variants with ten samples at each corner, the trim's search and hold conditions and the counter bench at each corner) ran with the 100 ns bound: with the cascode sources floating, the hold at tt, -40 C and 3.0 V stopped as above and the rest passed; with them held, all passed. The clean-clone .ci/run of revision da7f96d on the same slower 8-core machine then ran every whole-chip run to its end but one. The trim bench finished at 51.8, 56.8 and 59.3 minutes at slow, tt and fast, under its 60-minute limit but not within half of it (search 19 to 21 minutes, each hold run 14 to 20), with the same codes as before (14, 1 and 35), freq_trimmed 0.146, 0.325 and 0.090% and drift 2.47, 2.48 and 2.58%. The osc runs took 844 to 1313 s each. The peak-to-peak command's three runs took about 50 minutes. The spec check took 7438 s, so the whole run passed CI's 7200 s. At fast the counter bench ended at 1.0422 ms, as done rose, with "XSPICE time is behind vtime" and "time reversal in Icarus Shim VPI": d_cosim's default output delay of 1 ns made it cut the accepted step back to done's time, and the step after that fell behind the time that Icarus had reached, as on revision dc61118. d_cosim now delays its outputs by 1 us, so that no step is cut; the counter reads the count when done is seen. The counter bench at fast then ran to done (`signoff sim signoff/bianco_sine.toml counter --corner fast --samples 0` on the files of da7f96d with that delay): count 6401, 99.984 kHz against 99.989 kHz from out, 0.0042%. The whole run took 8678 s with the planted faults (1204 s) after the spec check.
+
+## Whole-chip runs at looser step control after the start
+The runs above left the whole-chip decks at trtol=0.3 throughout, and after the 100 ns bound about 230 of the time points of a settled cycle still fell at the comparator's two edges. Runs of the osc deck at tt to 80 us or 150 us (circuits of d192a0d, variants of the deck or the cells in a copy, one ngspice run a core) counted the time points over 20 us of the sine, two cycles:
+
+| Variant | Time points in 60 to 80 us | Result |
+|---|---|---|
+| as signed off | 463 | |
+| comparator and level-down inverter left out (diagnostic, not the design) | 201 | the sine alone sits on the 100 ns bound |
+| the bench's counter gate left out, 3 fF in its place | 461 | the gate costs nothing |
+| the level-down inverter left out | 435 | |
+| the comparator's output inverters with 1 MOhm sources (as dc61118) | 427 | |
+| the same, and the level-down inverter with 1 MOhm sources | 409 | |
+| chgtol=1e-13 | 325 | not taken, as loose as a higher trtol at every small node |
+| reltol=2e-3 | 398 | not taken |
+| trtol=1 throughout | 367 | |
+| trtol=3 throughout | 224 | stopped runs before ("Looser step control stopped runs at logic edges") |
+| 1 MOhm output inverters and trtol=1 throughout | stopped at 31.2 us | "timestep too small" at node vref, the bias block's ready edge, as in the table above |
+
+In the steps of an edge, 50 to 80 of the time points fell within the 2 ns in which buf2, outp and sq switch, at steps of 10 to 40 ps, so the truncation error test, not the bound, set the cost. Every run that stopped at looser step control stopped at a logic edge: at the start (en, the bias block's ready, the integrator's preset release) or in the comparator's output chain, whose plain inverters drew tens to hundreds of uA of crossing current as they switched inside one step. The decks now hold trtol=0.3 until 60 us after en, past every edge of the start, and then take trtol=3 (ngspice's `stop when`, `option trtol` and `resume`, with the switch time and value given by `.csparam` lines of each deck; the trim's search sends the same commands through the pipe). The comparator's three output inverters have 1 MOhm in each source again, as in dc61118, so that after the start every edge of the chain slews at about 2.5 uA and its crossing current stays under 2 uA: outp's edges take 198 to 471 ns and sq's 6 to 32 ns in the comparator bench at the three corners. With the switch at 50 us, 150 us runs counted 234 to 238 time points in each 20 us from 100 to 140 us with the plain output inverters and 263 to 265 with the 1 MOhm ones, against 547 to 554 at trtol=0.3 throughout. The plain inverters were not kept, because they are the chain in which earlier runs at trtol=3 stopped. The counter deck switches to trtol=1, because ngspice holds trtol at 1 at most beside XSPICE devices and says so in its log. At each switch ngspice prints "Too many iterations without convergence" where the first run pauses and "pause requested" at the later pauses; the first is its message for the pause itself, which the trim search's logs had shown since a021a68, and the run goes on from the same time point.
