@@ -38,36 +38,36 @@ The test mode's reciprocal counter adds tclk, rst_n, start, done and count[15:0]
 
 ## Results
 
-The figures come from one whole run of .ci/run on a clean clone of revision 2b45086, which ran `signoff run` on signoff/bianco_sine.toml and signoff/core.toml. The corners are the specification's: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The oscillator's benches simulate the core (transconductor, buffer, trim bank, C1, C2, R1 and the vmid divider) from its drawn layout, extracted by Magic with its fingers merged into one transistor each, and every other block from its schematic with estimated wire loads. This is the view called "extracted core" below. signoff prints "on the schematic" for these rows, because the project writes the core's netlist from Magic's. The block rows of the second table come from the block benches on the schematics. The verdict was SIGNOFF OPEN for the oscillator, with every failing item in signoff/pending, and SIGNOFF PASS for the drawn core (DRC, LVS, extraction, its DC row and its planted layout fault). The logic and flow rows come instead from `signoff sim signoff/bianco_sine.toml logic --corner tt` and `... flow --corner tt` on revision 527569e, whose counter resets its synchronizer of sq high, and the counter bench at tt with that counter (`... counter --corner tt --samples 0`, revision bf49247) gave a count of 7604 and the same 0.0041%. The three planted faults of the oscillator's configuration were caught: the buffer's compensation on the Miller node (buffer_stability), a trim switch across two segments (model_trim_step) and a counter that counts 63 periods (logic_bench).
+The figures come from one whole run of .ci/run on a clean clone of revision d18b0f9, which ran `signoff run` on signoff/bianco_sine.toml and signoff/core.toml. The corners are the specification's: tt (3.3 V, 27 C), slow (ss with wcs passives, 3.0 V, -40 C) and fast (ff with bcs passives, 3.6 V, 125 C). The oscillator's benches simulate the core (transconductor, buffer, trim bank, C1, C2, R1 and the vmid divider) from its drawn layout, extracted by Magic with its fingers merged into one transistor each, and every other block from its schematic with estimated wire loads. This is the view called "extracted core" below. signoff prints "on the schematic" for these rows, because the project writes the core's netlist from Magic's. The block rows of the second table come from the block benches on the schematics. The verdict was SIGNOFF OPEN for the oscillator, with every failing item in signoff/pending, and SIGNOFF PASS for the drawn core (DRC, LVS, extraction, its DC row and its planted layout fault). The three planted faults of the oscillator's configuration were caught: the buffer's compensation on the Miller node (buffer_stability), a trim switch across two segments (model_trim_step) and a counter that counts 63 periods (logic_bench).
 
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
-| function_typical, envelope ripple | at most 1% | 0.13% | | | extracted core | met |
-| function, envelope ripple | at most 1% | 0.13% | 0.35% | 0.019% | extracted core | met |
-| amplitude | 360 to 440 mV | 403.6 mV | 407.2 mV | 397.2 mV | extracted core | met |
-| amplitude_mismatch, 10 samples at tt | 360 to 440 mV | 399.2 to 406.8 mV | | | extracted core | met |
-| thd | at most 2% | 0.31% | 0.36% | 0.35% | extracted core | met, stretch 1% met |
-| startup | at most 2 ms | 0.41 ms | 0.55 ms | 0.17 ms | extracted core | met |
+| function_typical, envelope ripple | at most 1% | 0.14% | | | extracted core | met |
+| function, envelope ripple | at most 1% | 0.14% | 0.37% | 0.019% | extracted core | met |
+| amplitude | 360 to 440 mV | 403.7 mV | 407.3 mV | 397.3 mV | extracted core | met |
+| amplitude_mismatch, 10 samples at tt | 360 to 440 mV | 399.7 to 408.1 mV | | | extracted core | met |
+| thd | at most 2% | 0.28% | 0.34% | 0.31% | extracted core | met, stretch 1% met |
+| startup | at most 2 ms | 0.42 ms | 0.54 ms | 0.19 ms | extracted core | met |
 | startup_overshoot | at most 10% | 0% | 0% | 0% | extracted core | met |
-| supply_current | at most 200 uA | 149.9 uA | | | extracted core | met |
-| off_current, vdd current with en low | at most 5 uA | 0.32 uA | 0.18 uA | 0.70 uA | extracted core | met |
+| supply_current | at most 200 uA | 149.8 uA | | | extracted core | met |
+| off_current, vdd current with en low | at most 5 uA | 0.32 uA | 0.18 uA | 0.71 uA | extracted core | met |
 | out_dc_level, mean of out | 1.7 to 1.9 V | 1.801 V | 1.801 V | 1.801 V | extracted core | met |
-| out_dc_level_mismatch, 10 samples at tt | 1.7 to 1.9 V | 1.773 to 1.816 V | | | extracted core | met |
-| peak_to_peak_regulation, amplitude change for +-20 mV of out's level at the detector | within 2 mV | 0.28 mV | | | extracted core | met |
-| freq_trimmed, trimmed at 27 C and 3.3 V | at most 1.5% | 0.095% (code 14) | 0.38% (code 1) | 0.13% (code 35) | extracted core | met |
-| drift | at most 6% | 2.47% | 2.49% | 2.57% | extracted core | met, stretch 3% met |
+| out_dc_level_mismatch, 10 samples at tt | 1.7 to 1.9 V | 1.785 to 1.814 V | | | extracted core | met |
+| peak_to_peak_regulation, amplitude change for +-20 mV of out's level at the detector | within 2 mV | 0.36 mV | | | extracted core | met |
+| freq_trimmed, trimmed at 27 C and 3.3 V | at most 1.5% | 0.14% (code 14) | 0.33% (code 1) | 0.093% (code 35) | extracted core | met |
+| drift | at most 6% | 2.47% | 2.49% | 2.58% | extracted core | met, stretch 3% met |
 | buffer_stability | at least 45 deg | 64.5 deg | 79.6 deg | 49.3 deg | schematic | met |
 | integrator_stability | at least 45 deg | 90.6 deg | 94.5 deg | 86.5 deg | schematic | met |
-| model_agreement, model against transistors at code 22 | at most 2% | 0.0005% | 0.082% | 0.16% | model, extracted core | met |
+| model_agreement, model against transistors at code 22 | at most 2% | 0.032% | 0.0082% | 0.20% | model, extracted core | met |
 | model_trim_step, largest step between codes | 0 to 2% | 1.84% | 1.80% | 1.84% | model | met |
-| counter_accuracy, counter against out at code 32 | at most 0.5% | 0.0041% | 0.0021% | 0.0005% | extracted core, counter RTL in Icarus | met |
+| counter_accuracy, counter against out at code 32 | at most 0.5% | 0.0039% | 0.0099% | 0.0068% | extracted core, counter RTL in Icarus | met |
 | logic_bench, failed checks | 0 | 0 | | | RTL in Icarus | met |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL in Icarus | met |
 | flow_setup_slack, worst of the slow and fast Liberty corners | at least 0 ns | 78.806 ns | | | routed counter | met |
 | flow_hold_slack, worst of the slow and fast Liberty corners | at least 0 ns | 0.095 ns | | | routed counter | met |
 | flow_violations, DRC markers and antenna nets | 0 | 0 | | | routed counter | met |
-| lock_from_top, settling | at most 2 ms | 0.84 ms | 0.82 ms | 0.39 ms | extracted core | met |
-| lock_control_level, gm control | 0.5 to 2.5 V | 1.114 V | 1.177 V | 1.014 V | extracted core | met |
+| lock_from_top, settling | at most 2 ms | 0.85 ms | 0.84 ms | 0.40 ms | extracted core | met |
+| lock_control_level, gm control | 0.5 to 2.5 V | 1.120 V | 1.181 V | 1.023 V | extracted core | met |
 
 | Block row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -82,13 +82,13 @@ The figures come from one whole run of .ci/run on a clean clone of revision 2b45
 | integrator_balance, amplitude error at zero current into vg | within 5 mV | 0.48 mV | 0.27 mV | 1.59 mV | met |
 | attack_margin | at least 20 mV | 94.4 mV | 75.1 mV | 122.6 mV | met |
 
-The counter's rows are judged at tt alone, because they do not depend on an analog corner. The counter bench runs the counter's RTL in Icarus under ngspice's d_cosim on the oscillator's sq, and read 7604, 9019 and 6398 counts at code 32 (84.166, 70.961 and 100.031 kHz at tt, slow and fast). doc/counter.md describes the counter, its testbenches and its flow, and doc/counter_bench.md the counter bench with a worked example of the trim procedure. The model bench runs the transistor oscillator and the Verilog-A model at code 22 (91.73 against 91.73 kHz at tt, 77.37 against 77.30 kHz at slow and 108.96 against 109.13 kHz at fast), and doc/model.md splits the frequency shift from the passives' 99.75 kHz at tt into its terms.
+The counter's rows are judged at tt alone, because they do not depend on an analog corner. The counter bench runs the counter's RTL in Icarus under ngspice's d_cosim on the oscillator's sq, and read 7606, 9020 and 6400 counts at code 32 (84.144, 70.953 and 100.000 kHz at tt, slow and fast). doc/counter.md describes the counter, its testbenches and its flow, and doc/counter_bench.md the counter bench with a worked example of the trim procedure. The model bench runs the transistor oscillator and the Verilog-A model at code 22 (91.70 against 91.73 kHz at tt, 77.31 against 77.30 kHz at slow and 108.90 against 109.13 kHz at fast), and doc/model.md splits the frequency shift from the passives' 99.75 kHz at tt into its terms.
 
 With en low the IP draws under 1 uA from vdd and out rests at vss. After en the bias block holds the transconductor off until out has settled at its DC level, and the sine then grows from below its settled amplitude, with no cycle above it at any corner or in any of the ten mismatch samples. The plot below is the tt run of the same clean-clone run, written by measure/plot.py from its kept waveform.
 
 ![Start-up and settled spectrum at tt](doc/osc_tt.png)
 
-The whole CI run took 3339 s on 8 cores, over the 30 minutes that CI aims at (doc/run_table.md, signoff/pending). The trim command's runs at each corner, one after the other, are the longest chain. On a slower 8-core machine the same circuits took 7521 s and the trim passed its time limit. The clean-clone run of revision da7f96d on that machine, with the whole-chip runs' step bound at 100 ns, the trim's search in one run, the bias block's cascode sources held while en is low and six benches at once, met every row of the first table that it measured, with freq_trimmed 0.146, 0.325 and 0.090% (codes 14, 1 and 35) and drift 2.47, 2.48 and 2.58%, but its counter bench stopped at fast (mended since, doc/failures.md) and its spec check alone took 7438 s. The datasheet (doc/datasheet.md) gives the pins, the conditions of use, the electrical characteristics of this run, the trim procedure and the main curves. The amplitude loop's offset terms and lock figures are described in doc/amplitude_loop.md, the drawn core in doc/core_layout.md, and the failures met on the way in doc/failures.md.
+The whole CI run took 4627 s on an 8-core machine, over the 30 minutes that CI aims at (doc/run_table.md, signoff/pending): the spec check 3711 s, the planted faults 860 s and the drawn core's configuration under a minute. On the same machine the clean-clone run of revision da7f96d, before the whole-chip decks took trtol=3 after the start, took 8678 s, and its spec check alone 7438 s. The datasheet (doc/datasheet.md) gives the pins, the conditions of use, the electrical characteristics of this run, the trim procedure and the main curves. The amplitude loop's offset terms and lock figures are described in doc/amplitude_loop.md, the drawn core in doc/core_layout.md, and the failures met on the way in doc/failures.md.
 
 ## Use
 
@@ -138,22 +138,25 @@ The osc bench takes its run settings as parameters, which `--at` sets:
 | ctl_start | 0 | gm control level at the start, set by an initial condition with the preset already released (use it with en_at=1n); 0 leaves the integrator's own preset |
 | tstop | 1.3m | end of the transient |
 
+The whole-chip decks (osc, osc_shift and counter, and through the osc deck the trim and model benches) bound the step at 100 ns and run their start at the option set's trtol=0.3, so that the truncation error test follows every logic edge of enable. From 60 us after en (the `.csparam` line loose_at) they take trtol=3 (loose_trtol; 1 in the counter deck, the most that ngspice allows beside XSPICE devices), when the comparator's output inverters, which slew through 1 MOhm, are the only edges left. This halves the time points of a settled cycle (doc/failures.md, "Whole-chip runs at looser step control after the start").
+
 Every row that reads the osc bench runs it with that row's settings, so the lock_from_top rows add a second run that starts from the top of the gm range. To run one variant alone, give every start setting. For example, the oscillator at the middle code at the slow corner:
 
     signoff sim signoff/bianco_sine.toml osc --corner slow --samples 0 --at code=32 --at ctl_start=0 --at en_at=10u --at tstop=1.3m
 
 The trim bench runs the same deck through signoff's header and cells, one ngspice run at a time, three runs a corner. The search run starts at the middle code and runs for 0.6 ms, and the bench, which drives that ngspice run command by command through its pipe, then steps the trim pins to the computed code c and after that to the neighbour of c on the far side of 100 kHz. One run at each of -40 and 125 C then holds the chosen code, takes its first window up to 0.7 ms, and steps the supply from 3.0 to 3.6 V. Each segment after a step waits 0.1 ms after a code step or 0.3 ms after a supply step, and each frequency is taken over the last 20 cycles before the next step. The bench prints the gm control's slope over each of these windows beside the frequency (codeN_ctl_slope_v_per_ms, hold_..._ctl_slope_v_per_ms).
 
-The benches that CI runs at length, with their run lengths and the CPU time of one run at tt from runs of revision 31016e7 on a shared machine:
+The benches that CI runs at length, with their run lengths and the longest sign-off run of each in the clean-clone run of revision d18b0f9 (six runs at once on an 8-core machine, doc/run_table.md):
 
-| Bench | Runs in CI | Run length | CPU time of one run at tt |
+| Bench | Runs in CI | Run length | Longest sign-off run |
 |---|---|---|---|
-| osc | 16: tt, slow and fast, the lock_from_top start at each, and ten mismatch samples at tt | 1.3 ms (1.6 ms in the run of the last column) | 458 s at 1.6 ms |
-| trim | 9, three at each corner | 1.29 ms for the search, then 1.25 ms for each hold run | 1185, 999 and 1222 s with six runs at once on the slower machine (da7f96d) |
-| counter | 3 | until done rises, 1.16 ms at tt, at most 1.5 ms | 342 s |
-| model | 21, seven at each corner | the model's block and Verilog-A runs, then the transistor oscillator to 0.6 ms, one at a time | 76 s for the six model runs, and 162 s for the transistor run |
+| osc | 16: tt, slow and fast, the lock_from_top start at each, and ten mismatch samples at tt | 1.3 ms | 11.9 minutes |
+| trim | 9, three at each corner | 1.29 ms for the search, then 1.25 ms for each hold run | 27.6 minutes for a corner's three runs |
+| counter | 3 | until done rises, 1.17 ms at tt, at most 1.5 ms | 12.6 minutes |
+| peak_to_peak | 3 at tt, one after the other in one worker | 1.0 ms each | 22.9 minutes for the three |
+| model | 21, seven at each corner | the model's block and Verilog-A runs, then the transistor oscillator to 0.6 ms, one at a time | 8.3 minutes |
 
-The osc bench takes about 290 s of CPU for each ms that it simulates. The peak_to_peak bench adds three 1.0 ms runs at tt, one after the other in one worker. In the clean-clone run of revision 2b45086 the benches took 299 CPU minutes in all (osc 131.5, trim 97.3, counter 21.2, peak_to_peak 18.2, model 15.6 and the block benches about 15), and the whole .ci/run 3339 s on 8 cores, because the trim command's four runs at each corner follow one another for about 32 minutes (doc/run_table.md).
+In that run the benches took 349 CPU minutes in all (osc 147.1, trim 79.8, counter 35.3, peak_to_peak 22.9, model 21.2 and the block benches about 42), each within half of its time-out. The counter deck runs at trtol=1 after the start, against 3 in the osc deck.
 
 Four records are made outside CI, each by a make target that runs `signoff sim` and writes its record with the git revision that it ran on. Rerun them after a change to the circuits, and commit the new record:
 

@@ -41,28 +41,28 @@ Min and max are taken over the three corners of the sign-off: tt (3.3 V, 27 C), 
 
 <!-- characteristics: written by measure/datasheet.py -->
 
-From the clean-clone .ci/run of revision 2b45086 (signoff run signoff/bianco_sine.toml).
+From the clean-clone .ci/run of revision d18b0f9 (signoff run signoff/bianco_sine.toml).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View |
 |---|---|---|---|---|---|---|
-| Output amplitude, untrimmed | code 22, 10 pF and 100 kOhm load | 397.2 | 403.6 | 407.2 | mV | extracted core |
-| Output amplitude under mismatch | tt, 10 fixed seeds | 399.2 | 403.1 | 406.8 | mV | extracted core |
-| Envelope ripple, last 20 cycles |  | 0.01908 | 0.1298 | 0.3531 | % | extracted core |
-| THD, harmonics 2 to 10 | 20 settled cycles | 0.3141 | 0.3141 | 0.3589 | % | extracted core |
-| Start-up to 90% of the final amplitude | from en rising | 0.167 | 0.4116 | 0.5507 | ms | extracted core |
+| Output amplitude, untrimmed | code 22, 10 pF and 100 kOhm load | 397.3 | 403.7 | 407.3 | mV | extracted core |
+| Output amplitude under mismatch | tt, 10 fixed seeds | 399.7 | 403.3 | 408.1 | mV | extracted core |
+| Envelope ripple, last 20 cycles |  | 0.01899 | 0.1444 | 0.3689 | % | extracted core |
+| THD, harmonics 2 to 10 | 20 settled cycles | 0.2833 | 0.2833 | 0.3432 | % | extracted core |
+| Start-up to 90% of the final amplitude | from en rising | 0.1853 | 0.4226 | 0.538 | ms | extracted core |
 | Start-up overshoot over the final amplitude | from en rising | 0 | 0 | 0 | % | extracted core |
 | DC level of out | mean over the last 20 cycles | 1.801 | 1.801 | 1.801 | V | extracted core |
-| DC level of out under mismatch | tt, 10 fixed seeds | 1.773 | 1.8 | 1.816 | V | extracted core |
-| Amplitude change for out's level moved at the detector | -20 and +20 mV, tt |  | 0.2792 |  | mV | extracted core |
-| vdd current with en low | out into 10 pF and 100 kOhm | 0.179 | 0.3219 | 0.7042 | uA | extracted core |
-| Supply current | settled, tt only |  | 149.9 |  | uA | extracted core |
-| Frequency error after trim | trimmed at 27 C and 3.3 V | 0.0951 | 0.0951 | 0.3788 | % | extracted core |
-| Frequency drift, trimmed code held | 3.0 to 3.6 V, -40 to 125 C | 2.475 | 2.475 | 2.573 | % | extracted core |
-| Lock from the highest gm | gm control started at 2.5 V | 0.3935 | 0.8397 | 0.8397 | ms | extracted core |
-| gm control level when locked |  | 1.014 | 1.114 | 1.177 | V | extracted core |
+| DC level of out under mismatch | tt, 10 fixed seeds | 1.785 | 1.801 | 1.814 | V | extracted core |
+| Amplitude change for out's level moved at the detector | -20 and +20 mV, tt |  | 0.3558 |  | mV | extracted core |
+| vdd current with en low | out into 10 pF and 100 kOhm | 0.179 | 0.322 | 0.7142 | uA | extracted core |
+| Supply current | settled, tt only |  | 149.8 |  | uA | extracted core |
+| Frequency error after trim | trimmed at 27 C and 3.3 V | 0.09279 | 0.1429 | 0.3292 | % | extracted core |
+| Frequency drift, trimmed code held | 3.0 to 3.6 V, -40 to 125 C | 2.469 | 2.469 | 2.576 | % | extracted core |
+| Lock from the highest gm | gm control started at 2.5 V | 0.4024 | 0.8504 | 0.8504 | ms | extracted core |
+| gm control level when locked |  | 1.023 | 1.12 | 1.181 | V | extracted core |
 | Output buffer phase margin | 10 pF and 100 kOhm load | 49.29 | 64.48 | 79.59 | deg | schematic |
-| Counter frequency error | 64 periods at 10 MHz tclk | 0.0005447 | 0.004123 | 0.004123 | % | extracted core, counter RTL |
-| Model against transistors, frequency | same corner and code | 0.000508 | 0.000508 | 0.1559 | % | model, extracted core |
+| Counter frequency error | 64 periods at 10 MHz tclk | 0.003933 | 0.003933 | 0.009868 | % | extracted core, counter RTL |
+| Model against transistors, frequency | same corner and code | 0.008215 | 0.03159 | 0.2039 | % | model, extracted core |
 | Largest trim step | 64 codes at -40, 27 and 125 C | 1.796 | 1.837 | 1.844 | % | model |
 
 <!-- end of characteristics -->
@@ -99,7 +99,7 @@ The trim bench of the sign-off reaches the same code on out's zero crossings at 
 
 ## Curves
 
-Start-up from en and the settled spectrum at tt, code 22 (osc bench, extracted core):
+Start-up from en and the settled spectrum at tt, code 22 (osc bench, extracted core, the clean-clone .ci/run of revision d18b0f9):
 
 ![Start-up and spectrum](osc_tt.png)
 

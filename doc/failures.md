@@ -401,3 +401,17 @@ The runs above left the whole-chip decks at trtol=0.3 throughout, and after the 
 | 1 MOhm output inverters and trtol=1 throughout | stopped at 31.2 us | "timestep too small" at node vref, the bias block's ready edge, as in the table above |
 
 In the steps of an edge, 50 to 80 of the time points fell within the 2 ns in which buf2, outp and sq switch, at steps of 10 to 40 ps, so the truncation error test, not the bound, set the cost. Every run that stopped at looser step control stopped at a logic edge: at the start (en, the bias block's ready, the integrator's preset release) or in the comparator's output chain, whose plain inverters drew tens to hundreds of uA of crossing current as they switched inside one step. The decks now hold trtol=0.3 until 60 us after en, past every edge of the start, and then take trtol=3 (ngspice's `stop when`, `option trtol` and `resume`, with the switch time and value given by `.csparam` lines of each deck; the trim's search sends the same commands through the pipe). The comparator's three output inverters have 1 MOhm in each source again, as in dc61118, so that after the start every edge of the chain slews at about 2.5 uA and its crossing current stays under 2 uA: outp's edges take 198 to 471 ns and sq's 6 to 32 ns in the comparator bench at the three corners. With the switch at 50 us, 150 us runs counted 234 to 238 time points in each 20 us from 100 to 140 us with the plain output inverters and 263 to 265 with the 1 MOhm ones, against 547 to 554 at trtol=0.3 throughout. The plain inverters were not kept, because they are the chain in which earlier runs at trtol=3 stopped. The counter deck switches to trtol=1, because ngspice holds trtol at 1 at most beside XSPICE devices and says so in its log. At each switch ngspice prints "Too many iterations without convergence" where the first run pauses and "pause requested" at the later pauses; the first is its message for the pause itself, which the trim search's logs had shown since a021a68, and the run goes on from the same time point.
+
+Before the commit, these runs used the two changes on the circuits of d192a0d, eight to nine ngspice runs at a time on the slower 8-core machine (`signoff sim signoff/bianco_sine.toml` with `-j` and `--samples` as given; the counter deck then asked for trtol=3, and ngspice ran it at 1 as its log says):
+
+| Run | Result |
+|---|---|
+| osc at tt, slow and fast, nominal and lock_from_top (`--samples 0`) | all six completed in 8 to 12 minutes each, against 844 to 1313 s with six at once in the clean-clone run of da7f96d; 17331, 15338 and 19052 time points in the nominal runs against 33921, 27173 and 38251, and 128, 118 and 139 a settled cycle (1.0 to 1.3 ms) against 262, 238 and 293; amplitude 403.72, 407.29 and 397.35 mV against 403.6, 407.4 and 397.5, THD 0.283, 0.343 and 0.306% against 0.308, 0.358 and 0.329, 91.669, 77.347 and 108.891 kHz against 77.346 kHz at slow |
+| osc at tt with ten samples (`--samples 10`) | all twelve completed; amplitude_mismatch 399.72 to 408.08 mV, the same draws as before within 0.2 mV; lock_control_slope_mismatch at most 1.5e-4 V/ms; out_dc_level_mismatch 1.785 to 1.814 V; sample 9, which stopped at trtol=1, completed |
+| trim at slow | code 1 at 100.329 kHz against 100.325, drift 2.485% against 2.484%; search 10 minutes and hold runs about 9 and 11 minutes, against 19, 14 and 19 |
+| counter at tt | count 7606 against 7607, 0.0039% |
+| comparator at tt, slow and fast | duty cycle 46.78 to 48.54%, delay from a crossing to an edge of sq 0.79 to 1.57 us, outp edges 198 to 471 ns, sq edges 6 to 32 ns |
+
+The THD reads about 0.02% lower with the slower output edges, whose kickback into out and vmid is smaller.
+
+The clean-clone .ci/run of revision d18b0f9 on the same slower 8-core machine (HOME empty, nothing else running) then exited 0 after 4627 s, against 8678 s for da7f96d: pytest 171 passed, the drawn core's build and rule measures passed, the spec check took 3711 s (52 of 57 items passed, every failing item on the pending list), the planted faults 860 s (3 of 3 caught), and the drawn core's configuration passed. Every whole-chip run completed, and each bench's longest sign-off run stayed within half of its time-out (osc 11.9 of 30 minutes, trim 27.6 of 60, counter 12.6 of 30, peak_to_peak 22.9 of 60, model 8.3 of 30). Its figures are those of the runs above, and the trim kept codes 14, 1 and 35 (freq_trimmed 0.143, 0.329 and 0.093%, drift 2.47, 2.49 and 2.58%). signoff noted that one operating point of the osc bench converged only by ngspice's transient fallback: mismatch sample 5's, with en low, where dynamic and true gmin stepping and source stepping failed after the output inverters gained their sources; before, dynamic gmin stepping had converged it. The fallback converged, and the sample's figures are those of the earlier runs of the same draw (405.7 mV). Which node held the stepping back was not traced.
