@@ -414,4 +414,4 @@ Before the commit, these runs used the two changes on the circuits of d192a0d, e
 
 The THD reads about 0.02% lower with the slower output edges, whose kickback into out and vmid is smaller.
 
-The clean-clone .ci/run of revision d18b0f9 on the same slower 8-core machine (HOME empty, nothing else running) then exited 0 after 4627 s, against 8678 s for da7f96d: pytest 171 passed, the drawn core's build and rule measures passed, the spec check took 3711 s (52 of 57 items passed, every failing item on the pending list), the planted faults 860 s (3 of 3 caught), and the drawn core's configuration passed. Every whole-chip run completed, and each bench's longest sign-off run stayed within half of its time-out (osc 11.9 of 30 minutes, trim 27.6 of 60, counter 12.6 of 30, peak_to_peak 22.9 of 60, model 8.3 of 30). Its figures are those of the runs above, and the trim kept codes 14, 1 and 35 (freq_trimmed 0.143, 0.329 and 0.093%, drift 2.47, 2.49 and 2.58%). signoff noted that one operating point of the osc bench converged only by ngspice's transient fallback: mismatch sample 5's, with en low, where dynamic and true gmin stepping and source stepping failed after the output inverters gained their sources; before, dynamic gmin stepping had converged it. The fallback converged, and the sample's figures are those of the earlier runs of the same draw (405.7 mV). Which node held the stepping back was not traced.
+The clean-clone .ci/run of revision d18b0f9 on the same slower 8-core machine (HOME empty, nothing else running) then exited 0 after 4627 s, against 8678 s for da7f96d: pytest 171 passed, the drawn core's build and rule measures passed, the spec check took 3711 s (52 of 57 items passed, every failing item on the pending list), the planted faults 860 s (3 of 3 caught), and the drawn core's configuration passed. Every whole-chip run completed, and each bench's longest sign-off run stayed within half of its time-out (osc 11.9 of 30 minutes, trim 27.6 of 60, counter 12.6 of 30, peak_to_peak 22.9 of 60, model 8.3 of 30). Its figures are those of the runs above, and the trim kept codes 14, 1 and 35 (freq_trimmed 0.143, 0.329 and 0.093%, drift 2.47, 2.49 and 2.58%). signoff noted that one operating point of the osc bench converged only by ngspice's transient fallback: mismatch sample 5's, with en low, where dynamic and true gmin stepping and source stepping failed after the output inverters gained their sources; before, dynamic gmin stepping had converged it. The fallback converged, and the sample's figures are those of the earlier runs of the same draw (405.7 mV). An operating point of that deck alone (en low) fails the same way; in copies of its netlist with one stage's two source resistors replaced by 1 Ohm, dynamic gmin stepping converges again when they are buf1's, and still fails, with source stepping then converging, when they are buf2's or buf3's. Not mended: the fallback converges to the en-low state, buf1's resistors are the stage that the looser step control needs most, and the node at which gmin stepping stops was not found.
