@@ -167,7 +167,7 @@ Four records are made outside CI, each by a make target that runs `signoff sim` 
 | `make robustness` | the osc bench at tt under 20 mismatch draws of seed 2, which CI does not make (`SAMPLES=4` for fewer, `JOBS=4` for four runs at a time) | doc/robustness.md |
 | `make model-records` | the Verilog-A model at tt with its block runs at three temperatures and three supplies, all 64 codes, and its frequency and amplitude at code 14 at eight temperatures | doc/model_records.md, doc/model_codes.png, doc/model_temperature.png |
 
-Each target exits non-zero when a run stops or a row is missed, after it has written its record. The crossing and robustness records ran on revision d638ff8, five crossings and three draws at a time beside each other on 8 cores, with the resistor chains of the bias block, integrator and peak detector drawn as single devices. Every run of both completed there, the osc rows were met at all sixteen crossings (395.8 to 407.8 mV, start-up overshoot 9.6% at most) and the twenty draws gave 393.9 to 409.3 mV with no overshoot. Those chains went back to units afterwards, because they moved a stop into one of CI's mismatch samples (doc/failures.md), so neither record has been run on the present circuits (signoff/pending). The transconductor and trim bank rows that some crossings miss do not depend on that change and are listed in signoff/pending. The stability bench's operating point was mended after that record, and its runs at the sixteen crossings on the present circuits are given in doc/failures.md. Run `make crossings` with at most as many JOBS as there are cores, because the osc bench's 30-minute limit ends runs that wait for a core. The model records ran on e5d4c94. The review runs record is from an earlier revision and is stale.
+Each target exits non-zero when a run stops or a row is missed, after it has written its record. The crossing and robustness records ran on revision 8ce0242, four crossings and four draws at a time beside each other on 8 cores. All twenty draws completed (397.3 to 408.3 mV, no overshoot). At the crossings the osc rows were met everywhere (395.9 to 408.0 mV, start-up overshoot 6.6% at most), but the lock_from_top case stopped at the four crossings with ff transistors at -40 C, three of them before the step control loosens, and the integrator bench found no loop crossover at two crossings (doc/failures.md, signoff/pending). The transconductor and trim bank rows that some crossings miss are listed in signoff/pending. Run `make crossings` with at most as many JOBS as there are cores, because the osc bench's 30-minute limit ends runs that wait for a core. The model records ran on e5d4c94. The review runs record is from an earlier revision and is stale.
 
 After a sign-off run, `make run-table` writes each bench's run count and CPU minutes to doc/run_table.md; .ci/run prints the same table.
 

@@ -400,7 +400,7 @@ The runs above left the whole-chip decks at trtol=0.3 throughout, and after the 
 | trtol=3 throughout | 224 | stopped runs before ("Looser step control stopped runs at logic edges") |
 | 1 MOhm output inverters and trtol=1 throughout | stopped at 31.2 us | "timestep too small" at node vref, the bias block's ready edge, as in the table above |
 
-In the steps of an edge, 50 to 80 of the time points fell within the 2 ns in which buf2, outp and sq switch, at steps of 10 to 40 ps, so the truncation error test, not the bound, set the cost. Every run that stopped at looser step control stopped at a logic edge: at the start (en, the bias block's ready, the integrator's preset release) or in the comparator's output chain, whose plain inverters drew tens to hundreds of uA of crossing current as they switched inside one step. The decks now hold trtol=0.3 until 60 us after en, past every edge of the start, and then take trtol=3 (ngspice's `stop when`, `option trtol` and `resume`, with the switch time and value given by `.csparam` lines of each deck; the trim's search sends the same commands through the pipe). The comparator's three output inverters have 1 MOhm in each source again, as in dc61118, so that after the start every edge of the chain slews at about 2.5 uA and its crossing current stays under 2 uA: outp's edges take 198 to 471 ns and sq's 6 to 32 ns in the comparator bench at the three corners. With the switch at 50 us, 150 us runs counted 234 to 238 time points in each 20 us from 100 to 140 us with the plain output inverters and 263 to 265 with the 1 MOhm ones, against 547 to 554 at trtol=0.3 throughout. The plain inverters were not kept, because they are the chain in which earlier runs at trtol=3 stopped. The counter deck switches to trtol=1, because ngspice holds trtol at 1 at most beside XSPICE devices and says so in its log. At each switch ngspice prints "Too many iterations without convergence" where the first run pauses and "pause requested" at the later pauses; the first is its message for the pause itself, which the trim search's logs had shown since a021a68, and the run goes on from the same time point.
+In the steps of an edge, 50 to 80 of the time points fell within the 2 ns in which buf2, outp and sq switch, at steps of 10 to 40 ps, so the truncation error test, not the bound, set the cost. Every run that stopped at looser step control stopped at a logic edge: at the start (en, the bias block's ready, the integrator's preset release) or in the comparator's output chain, whose plain inverters drew tens to hundreds of uA of crossing current as they switched inside one step. The decks now hold trtol=0.3 until 60 us after en, past every edge of the start, and then take trtol=3 (ngspice's `stop when`, `option trtol` and `resume`, with the switch time and value given by `.csparam` lines of each deck; the trim's search sends the same commands through the pipe). The comparator's three output inverters have 1 MOhm in each source again, as in dc61118, so that after the start every edge of the chain slews at about 2.5 uA and its crossing current stays under 2 uA: outp's edges take 198 to 471 ns and sq's 6 to 32 ns in the comparator bench at the three corners. With the switch at 50 us, 150 us runs counted 234 to 238 time points in each 20 us from 100 to 140 us with the plain output inverters and 263 to 265 with the 1 MOhm ones, against 547 to 554 at trtol=0.3 throughout. The plain inverters were not kept, because they are the chain in which earlier runs at trtol=3 stopped. The counter deck switches to trtol=1, because ngspice holds trtol at 1 at most beside XSPICE devices and says so in its log. At each switch ngspice prints "Too many iterations without convergence" where the first run pauses and "pause requested" at the later pauses; the trim search's logs had shown the first since a021a68, the run goes on from the time point at which it paused, and a small RC deck prints "pause requested" at the same kind of first pause. A run that stops before loose_at is carried on by the deck's resume, but signoff reads the stop in its log and takes no value from it, as in the crossing runs below.
 
 Before the commit, these runs used the two changes on the circuits of d192a0d, eight to nine ngspice runs at a time on the slower 8-core machine (`signoff sim signoff/bianco_sine.toml` with `-j` and `--samples` as given; the counter deck then asked for trtol=3, and ngspice ran it at 1 as its log says):
 
@@ -415,3 +415,11 @@ Before the commit, these runs used the two changes on the circuits of d192a0d, e
 The THD reads about 0.02% lower with the slower output edges, whose kickback into out and vmid is smaller.
 
 The clean-clone .ci/run of revision d18b0f9 on the same slower 8-core machine (HOME empty, nothing else running) then exited 0 after 4627 s, against 8678 s for da7f96d: pytest 171 passed, the drawn core's build and rule measures passed, the spec check took 3711 s (52 of 57 items passed, every failing item on the pending list), the planted faults 860 s (3 of 3 caught), and the drawn core's configuration passed. Every whole-chip run completed, and each bench's longest sign-off run stayed within half of its time-out (osc 11.9 of 30 minutes, trim 27.6 of 60, counter 12.6 of 30, peak_to_peak 22.9 of 60, model 8.3 of 30). Its figures are those of the runs above, and the trim kept codes 14, 1 and 35 (freq_trimmed 0.143, 0.329 and 0.093%, drift 2.47, 2.49 and 2.58%). signoff noted that one operating point of the osc bench converged only by ngspice's transient fallback: mismatch sample 5's, with en low, where dynamic and true gmin stepping and source stepping failed after the output inverters gained their sources; before, dynamic gmin stepping had converged it. The fallback converged, and the sample's figures are those of the earlier runs of the same draw (405.7 mV). An operating point of that deck alone (en low) fails the same way; in copies of its netlist with one stage's two source resistors replaced by 1 Ohm, dynamic gmin stepping converges again when they are buf1's, and still fails, with source stepping then converging, when they are buf2's or buf3's. Not mended: the fallback converges to the en-low state, buf1's resistors are the stage that the looser step control needs most, and the node at which gmin stepping stops was not found.
+
+## Lock case stopped at the four cold crossings of fast transistors
+`make crossings` on revision 8ce0242 (four crossings at a time beside four robustness runs on the slower 8-core machine) stopped the lock_from_top case, started with ctl at 2.5 V and en at 1 ns, at each of the four crossings with ff transistors at -40 C. Every stop names node vref, as nearly every stop here does. Copies of two of the decks with every node saved stopped at the same times.
+- ff_wcs_cold_3v6 stopped at 0.150 us, while the option set's trtol=0.3 still held. en, ready and the bias block's ramp were high from the start, and the mirror gates pg and pc were falling from vdd, 0.5 V over the last 110 ns, as the reference current came up. The steps had grown from 10 to 43 ns, and Newton found no point after the last of them. The same copy with the comparator's plain output inverters stopped at the same time point, so neither the comparator change nor the looser trtol causes this stop.
+- ff_wcs_cold_3v0 stopped at 0.2319 ms, after the switch to trtol=3, on 100 ns steps, as the integrator's fast-attack comparator tripped: cmp_out fell from 2.74 to 2.30 V and attack rose from 0 to 0.23 V into the NAND over the last three steps. A copy that kept trtol=0.3 throughout stopped at 0.134 ms. The same deck with the plain output inverters stopped at 25.6 us, still at trtol=0.3.
+- ff_bcs_cold_3v0 stopped at 0.152 us and ff_bcs_cold_3v6 at 23.6 us, both at trtol=0.3. With the plain output inverters they stopped at 0.152 us and 18.1 us.
+
+Every other run of the sixteen crossings completed, the nominal runs at these four crossings among them. The lock case at these corners is not one of CI's. Not mended: the stop at ff_wcs_cold_3v6 is at the bias block's enable edge, and the one at ff_wcs_cold_3v0 at the fast attack's plain logic. The fast attack trips only on a clipping sine, as in this start from the top. The nodes of the two ff_bcs_cold stops were not saved.
