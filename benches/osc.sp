@@ -66,8 +66,9 @@ Xgate sq_b sq vddd 0 sg13g2_inv_1
 * of enable: en, the integrator's preset release about 20 us later and the bias
 * block's ready about 22 us later; trtol=1 stopped runs at that ready edge. From
 * 60 us after en the only edges left are the comparator's, whose output
-* inverters slew through 1 MOhm, and trtol=3 then takes about 130 time points a
-* cycle against about 230 (80 us runs of this deck at tt on revision d192a0d).
+* inverters slew through 1 MOhm, and trtol=3 then takes 128 time points a
+* settled cycle at tt against 262 (1.3 ms runs of the osc deck, clean-clone runs
+* of d18b0f9 against da7f96d).
 .csparam loose_at={en_at + 60u}
 .csparam loose_trtol=3
 

@@ -38,10 +38,11 @@ XMidle_clamp stage idle vss vss sg13_hv_nmos w=1u l=0.45u    ; minimum, holds a 
 * each source. A plain inverter switches in about 1 ns, and once stage passed
 * buf1's threshold buf1, buf2, outp and sq all switched inside one simulator
 * step, from which ngspice found no next step. Each stage now slews at about
-* 2.5 uA into 0.1 pF, 0.3 to 0.45 us an edge, which also keeps the edges'
-* supply current small beside the sine. The level-down inverter switches near
-* 0.6 V of outp's slow edge, so sq falls about 0.3 us earlier after a crossing
-* than it rises, which takes its duty cycle to 46.8 to 48.5% at the corners.
+* 2.5 uA into 0.1 pF, outp 0.2 to 0.47 us an edge over the corners, which also
+* keeps the edges' supply current small beside the sine. The level-down inverter
+* switches near 0.6 V of outp's slow edge, so sq falls 0.15 to 0.32 us earlier
+* after a crossing than it rises, which takes its duty cycle to 46.8 to 48.5%
+* at the corners (comparator bench).
 * With edges this slow, the whole-chip runs follow them at trtol=3 after the start.
 XMbuf1_n buf1 stage buf1_ns vss sg13_hv_nmos w=0.5u l=2u     ; long, the 1 MOhm sets the current
 XMbuf1_p buf1 stage buf1_ps vdd sg13_hv_pmos w=1u l=2u       ; twice the NMOS for a centred threshold
